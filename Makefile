@@ -1,0 +1,30 @@
+# Annulet flow
+
+KIT ?= sky130
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+KITS := sky130 ihp-sg13g2
+DRAWN_KITS := sky130
+
+.PHONY: all install views signoff test
+
+all: install
+	$(MAKE) views KIT=sky130
+
+install: $(BIN)/annulet
+
+$(BIN)/annulet: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+views: install
+	$(BIN)/annulet views --kit $(KIT)
+
+signoff:
+	signoff run signoff/driver-$(KIT).toml
+
+test: install
+	PYTHON=$(BIN)/python DRAWN_KITS="$(DRAWN_KITS)" KITS="$(KITS)" sh scripts/test.sh

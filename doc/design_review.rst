@@ -1,0 +1,221 @@
+Design review
+=============
+
+The table below holds one row for each case in which the plan would have
+failed. Each row gives the failing case, its severity, the change made to the
+plan and the test or run that shows the change holds. Rows 1 to 10 follow the
+sections of the design review of the plan. Rows 11 and 12 come from the second
+review of the plan, which gives no severity, so they are rated on the same
+scale (blocker, serious, minor).
+
+This first landing contains the SKY130 technology file and its loader, the
+SKY130 device drawer, the primitives ``guardring``, ``taprow`` and
+``diffpair`` with their netlists, the sign-off configurations, the pending
+list and a connectivity test of the guard ring and the tap row. Only rows 7 and 10 are tested
+in this landing. For every other row, the last column names the later part of
+the order of work that brings the test. Until that part lands, the rule stands
+in the plan but nothing checks it, and its rows stay on the pending list.
+
+When you build a part, you add the tests that its rows name and remove those
+rows from the pending list in the same change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The plan read the per-side residual as dC = -2 Im(Y12,dd)/w, which
+       returns Cx - Cgd, because M1's drain is ``outn``. Its example of
+       1.97 fF for a 16 um nfet_01v8 also lacked the factor 2. A drain drive
+       of that device gives 3.91 fF. Sized to 1.97 fF, Cx falls on the
+       smallest MIM (2.64 fF) and isolation is 9 dB at tt, below the 10 dB
+       row.
+     - blocker
+     - The plan states the sign of every Y term and uses
+       dC = Cgd - Cx = +2 Im(Y12,dd)/w, with 3.9 fF per side for the 16 um
+       device (Annulet architecture, section The driver stage).
+     - Unit tests on an ideal pair of 4 mS transconductors with 4 fF from
+       each gate to its own drain expect +4.00 fF with no Cx, 0 with
+       Cx = Cgd and -4.00 fF with Cx = 2 Cgd. The 16 um device must read
+       3.9 fF ± 5 %. Not built yet. These tests belong to the sizing step.
+   * - 2
+     - The SKY130 MIM moves with its area capacitance (± 11.5 %) and its edge
+       growth (dw 0.15 ± 0.095 um), so a 1.25 um MIM swings +27 % and -23 %
+       between the cap corners while Cgd moves about 4 % from ss to ff. With
+       Cx matched at tt, a schematic probe of a 24 um pair gave 9.1 dB
+       isolation at ss, 125 C, cap high, against the 10 dB row. Centring Cx
+       between the extremes gave 10.5 to 13.6 dB.
+     - blocker
+     - Sizing picks the MIM with the best worst-case isolation over the
+       ss/cap-high and ff/cap-low corners on the extracted netlist. Each Cx
+       is at least 2 um on a side, the pair is about 40 um per side, and the
+       target is 11.5 dB (Annulet architecture, section Sizing).
+     - The ``yparams`` bench at ss_hot_rhigh and ff_cold_rlow on the
+       extracted block, printed by sizing with its margin, and
+       ``y12_rejection_db`` at every sign-off corner. Not built yet. The
+       test belongs to the sizing step, on the ``yparams`` bench that the
+       block step adds.
+   * - 3
+     - No step of the plan set RG, although k at 10 GHz falls as RG rises
+       (k_min of 2.2, 0.95 and 0.51 for RG of 2, 5 and 10 kOhm at ff,
+       -40 C, cap low). The model also put Cgd into Y21, while the kit gives
+       Cdg = 7.3 fF against Cgd = 3.9 fF for the same device. With a large
+       RG the model and ngspice then differ by a factor of 1.27 at Cx = 0
+       and 0.71 at Cx = 2 Cgd at 5 GHz, outside the allowed 1.2.
+     - serious
+     - Sizing bounds RG from the reference's Eq. (6) with the worst residual
+       at 10 GHz and writes it into the recipe. The model takes Cdg as its
+       own parameter and gives the reference's form (Cdg = Cgd) beside it
+       (Annulet architecture, sections Sizing and The Y-parameter model).
+     - ``yparams`` at tt with Cx at 0.7 and 1.3 Cgd must keep k_min above 1
+       at the sized RG, and the study at the sized RG must keep every
+       well-conditioned point within 1.2. Not built yet. The first test
+       belongs to the sizing step and the second to the Y-parameter model
+       and the study.
+   * - 4
+     - A ring with one segment deleted merges into one polygon with no hole,
+       which is what a ``taprow`` is. Two rings that share a side merge into
+       one polygon with two holes, and a side that touches only at a corner
+       merges closed. A check that looks only at the rings it finds passes a
+       cell whose ring was removed.
+     - serious
+     - The ring check starts from the devices. Every MOS gate and resistor
+       body must lie in the hole of exactly one ring, closed on the tap layer
+       and on its metal, merged so that a corner-only contact does not close
+       it. The check prints ``ring open`` or ``ring missing``, and the fault
+       ``ring_removed`` is added (Annulet architecture, section Geometry checks).
+     - Cases for a tap row alone (passes), a deleted segment, a gap of one
+       grid step, a corner-only contact, a shared side and a ring removed
+       from ``driver``, and the faults ``ring_segment_deleted`` and
+       ``ring_removed`` on both kits. Not built yet. These tests belong to
+       the ring check.
+   * - 5
+     - MR and MT share the gate net ``ibias``, so a centroid check that
+       groups devices by gate net sees the tail mirror as one device. A
+       mirror with every MT unit on one side then passes with nothing
+       compared. The same check asked ``cxpair``, which holds one MIM per
+       side, for coincident centroids and dummies, so a correct cell failed.
+     - serious
+     - Devices are named by all their terminal nets. ``cxpair`` is held to
+       mirror symmetry of its two MIMs and to the crossing check (the plan,
+       section Geometry checks).
+     - A tail mirror with one MT unit moved to the other side must fail, and
+       ``cxpair`` with one MIM moved by one grid step must fail. Not built
+       yet. These tests belong to the centroid check, and their cases need
+       ``tailmirror`` and ``cxpair``.
+   * - 6
+     - With the schematics read from the committed views, a recipe patch
+       changed only the GDS, so signoff's extraction stopped at the LVS
+       match. That is an error, not a catch. An odd tail ratio cannot be
+       halved and still drawn symmetric, and a fault is judged only where its
+       row passes without it.
+     - serious
+     - The schematics are read from ``build/<kit>/spice/``, which
+       ``make views`` writes as each fault's build, and ``[[rebuilt]]``
+       holds the committed views equal to them. N is a multiple of 4. The
+       ring faults run ``make check KIT=<kit>`` (Annulet architecture, section
+       Sign-off).
+     - ``signoff run --only faults`` on each kit must report every fault as
+       caught and none as an error. Not built yet. The test belongs to the
+       parts that add the faults, which are the ring check and the sizing
+       step on SKY130 and the SG13G2 block step on SG13G2.
+   * - 7
+     - The lock held no ``signoff/pending``, which signoff reads as an empty
+       list. Nothing could be pending, so every run would fail until the
+       whole plan was built.
+     - serious
+     - The lock holds ``signoff/pending`` with every row the plan allows at
+       this stage. A locked ``NAME:*`` row lets the project list
+       ``NAME:CHECK:*`` rows (Annulet architecture, section Pending list).
+     - Tested in this landing. Its CI must show ``lock`` as PASS and the
+       verdict OPEN, not FAIL.
+   * - 8
+     - The first step of the order of work held about 13 deliverables, and
+       the IHP step repeated the whole SKY130 effort in one issue.
+     - serious
+     - The order of work has 14 steps of about three hours each, and each
+       ends by removing named rows from the pending list (Annulet architecture, section
+       Order of work).
+     - The closing run of each step must show its rows gone from the pending
+       list and its items passing. The test belongs to the closing run of
+       each later step.
+   * - 9
+     - Each SKY130 run spends 6.7 s loading the kit's models, while the
+       block's AC sweep takes under a second. A timed ratio inside sign-off
+       therefore measures model loading, not the Verilog-A model.
+     - minor
+     - The timed budget is dropped. The ``va`` deck contains no kit device,
+       and speed is measured outside CI as a ratio (Annulet architecture, section
+       Budgets). Row 11 narrows this rule.
+     - A unit test that the ``va`` deck instantiates no kit device. Not
+       built yet. The test belongs to the Verilog-A step.
+   * - 10
+     - A p+ tap ring drawn with gdstk passed signoff's DRC (Magic's full
+       rules and the KLayout deck) and extraction, but its ``lvs`` item
+       failed with "the schematic holds no device". ``guardring`` and
+       ``taprow`` hold no device, so the command cannot match them to a
+       netlist. A two-finger nfet drawn the same way, with its port labels as
+       text on the metal's label datatype, matched.
+     - serious
+     - The ``lvs`` items of ``guardring`` and ``taprow`` stay as pending rows
+       whose reason starts with ``tool:`` and quotes the message. The ring
+       check and a connectivity test of the ring stand in, and the LVS of
+       every cell with devices checks the rings inside it (Annulet architecture, section
+       Primitives).
+     - Tested in this landing. The ``lvs`` items of ``guardring`` and
+       ``taprow`` are pending rows whose reason starts with ``tool:``. The
+       connectivity test in ``tests/test_ring_connectivity.py`` stands in.
+       It requires the tap, local interconnect and metal of the guard ring
+       and of the tap row to form one net labelled ``vss``, and a case with
+       one side cut on metal must fail. ``make test`` also runs it on the
+       built ``guardring`` and ``taprow``. The ring check joins it when that
+       part lands.
+   * - 11
+     - From the second review of the plan. The ``va`` bench must compare the
+       model with the extracted block, but its deck may hold no kit device,
+       so it can only compare with a stored figure. If the model is fitted at
+       an extracted gain of 14.0 dB and the loads are later resized so that
+       the extracted gain falls to 12.5 dB, the bench still compares 14.0
+       with 14.0 and prints 0 dB. The row passes with a true error of 1.5 dB
+       against its 0.5 dB limit. ``[[rebuilt]]`` does not catch this,
+       because it holds only the SPICE and LEF views, not the fitted
+       parameters.
+     - serious
+     - The ``va`` bench simulates the current extracted ``driver`` in every
+       sign-off, in a second deck if needed, and computes
+       ``va_gain_err_db`` and ``va_bw_err_pct`` from that result. The test
+       for no kit device applies only to the model's own deck (the plan,
+       sections Sign-off and Budgets).
+     - Not built yet. The case is on the pending list under the Verilog-A
+       rows, and its test belongs to the Verilog-A step.
+   * - 12
+     - From the second review of the plan. The corner crossings run only
+       ``ac``. At fast devices, 125 C and 1.62 V with high resistors and low
+       capacitors, Cx is about 0.98 x 0.81 = 0.79 of the nominal Cgd, and
+       sign-off runs ff only at 1.98 V and -40 C. Low threshold, low supply
+       and a larger load drop push the pair towards triode, which raises
+       Cgd. A rise of 16 % gives a residual of (1.16 - 0.79)/1.16 = 0.32,
+       or 9.9 dB of isolation, which misses the 10 dB row while the gain can still pass 12 dB. The crossings then
+       count as closed. The crossings also run in the step before the SG13G2
+       block exists, and the SG13G2 block step does not list them.
+     - serious
+     - ``ac``, ``yparams`` and ``supply`` run at every crossing on the
+       extracted netlists, with the resistor and capacitor corners crossed
+       too. The SG13G2 crossings belong to the SG13G2 block step (the plan,
+       sections Corner crossings and Order of work).
+     - Not built yet. The case is on the pending list under the crossings
+       rows, and its runs belong to the crossings step on SKY130 and the
+       SG13G2 block step on SG13G2. A single-device probe (ngspice,
+       nfet_01v8 40 um / 0.15 um nf 8, drain drive at 100 MHz) with the gate
+       held at 0.9 V and source and body at 0 V gave a Cgd of 9.85 fF at
+       tt, 27 C, Vd 1.2 V, 10.28 fF at ff, 125 C, Vd 0.6 V and 10.29 fF at
+       ff, -40 C, Vd 1.3 V. The hot case is 0.05 % below the cold one. The device stayed in saturation at
+       all three points (vdsat at most 0.21 V), so the probe shows no rise
+       at these biases and neither confirms nor rules out the case. The
+       ``yparams`` and ``supply`` benches at the crossings were not run,
+       because the block is not drawn yet.

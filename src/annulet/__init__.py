@@ -1,0 +1,3 @@
+"""Annulet layout primitives for differential RF stages."""
+
+__version__ = "0.1.0"

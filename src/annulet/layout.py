@@ -1,0 +1,96 @@
+"""Layout in integer nanometres"""
+
+from dataclasses import dataclass, field
+
+import gdstk
+
+
+@dataclass(frozen=True)
+class Rect:
+    layer: str
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        for value in (self.x0, self.y0, self.x1, self.y1):
+            if not isinstance(value, int):
+                raise TypeError(f"coordinate {value!r} on {self.layer} is not an integer nm")
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise ValueError(f"empty rectangle on {self.layer}: {self}")
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def moved(self, dx, dy):
+        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def mirrored_y(self, axis):
+        """Mirror about the horizontal line y = axis / 2."""
+        return Rect(self.layer, self.x0, axis - self.y1, self.x1, axis - self.y0)
+
+
+@dataclass(frozen=True)
+class Label:
+    layer: str
+    text: str
+    x: int
+    y: int
+
+    def moved(self, dx, dy):
+        return Label(self.layer, self.text, self.x + dx, self.y + dy)
+
+    def mirrored_y(self, axis):
+        return Label(self.layer, self.text, self.x, axis - self.y)
+
+
+@dataclass
+class Layout:
+    """Flat rectangles and labels of one cell, in nm."""
+
+    name: str
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1):
+        rect = Rect(layer, x0, y0, x1, y1)
+        self.rects.append(rect)
+        return rect
+
+    def label(self, layer, text, x, y):
+        self.labels.append(Label(layer, text, x, y))
+
+    def merge(self, other, dx=0, dy=0):
+        self.rects.extend(r.moved(dx, dy) for r in other.rects)
+        self.labels.extend(l.moved(dx, dy) for l in other.labels)
+
+    def bbox(self, layers=None):
+        chosen = [r for r in self.rects if layers is None or r.layer in layers]
+        if not chosen:
+            raise ValueError(f"{self.name}: nothing drawn on {layers}")
+        return (min(r.x0 for r in chosen), min(r.y0 for r in chosen),
+                max(r.x1 for r in chosen), max(r.y1 for r in chosen))
+
+    def to_gdstk(self, tech):
+        """Build a gdstk cell, converting nm to um only here."""
+        cell = gdstk.Cell(self.name)
+        for rect in self.rects:
+            layer, datatype = tech.layer(rect.layer)
+            cell.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
+                                     layer=layer, datatype=datatype))
+        for label in self.labels:
+            layer, texttype = tech.layer(label.layer)
+            cell.add(gdstk.Label(label.text, (label.x / 1000, label.y / 1000),
+                                 layer=layer, texttype=texttype))
+        return cell
+
+    def write_gds(self, tech, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.to_gdstk(tech))
+        library.write_gds(str(path))

@@ -1,0 +1,152 @@
+"""Technology file loader"""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from annulet.errors import InputError
+
+KITS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}
+
+TOP_KEYS = {"kit", "pdk", "grid", "layers", "routing", "rules", "devices", "figures"}
+ROUTING_KEYS = {"metal1", "metal2", "via1"}
+DEVICE_KEYS = {"nfet", "mim", "resistor"}
+LAYER_KEYS = {
+    "sky130": {
+        "diff", "tap", "nsdm", "psdm", "poly", "npc", "licon", "li", "li_label",
+        "mcon", "met1", "met1_label", "via", "met2", "met2_label", "boundary",
+    },
+}
+RULE_KEYS = {
+    "sky130": {
+        "diff_width", "diff_space", "tap_area", "implant_width", "implant_space",
+        "implant_enclosure", "poly_width", "poly_space", "poly_diff_space",
+        "poly_tap_space", "diff_gate_extension", "poly_gate_extension", "licon_size",
+        "licon_space", "diff_licon_enclosure", "diff_licon_enclosure_end",
+        "tap_licon_enclosure_end", "poly_licon_enclosure", "poly_licon_enclosure_end",
+        "licon_gate_space", "poly_licon_diff_space", "npc_licon_enclosure", "npc_width",
+        "npc_space", "li_width", "li_space", "li_licon_enclosure_end", "li_area",
+        "mcon_size", "mcon_space", "met1_width", "met1_space", "met1_mcon_enclosure",
+        "met1_mcon_enclosure_end", "met1_area", "via_size", "via_space",
+        "met1_via_enclosure", "met1_via_enclosure_end", "met2_width", "met2_space",
+        "met2_via_enclosure", "met2_via_enclosure_end", "met2_area",
+    },
+}
+FIGURE_KEYS = {
+    "sky130": {
+        "mim_area_cap", "mim_edge_growth", "resistor_sheet", "resistor_head",
+        "resistor_length_extension",
+    },
+}
+
+
+@dataclass(frozen=True)
+class Tech:
+    path: Path
+    kit: str
+    pdk: str
+    grid: int
+    layers: dict
+    routing: dict
+    rules: dict
+    devices: dict
+    figures: dict
+
+    def layer(self, name):
+        return tuple(self.layers[name])
+
+    def snap_up(self, value):
+        """Round a length in nm up to the manufacturing grid."""
+        return -(-value // self.grid) * self.grid
+
+
+def pdk_root(path):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise InputError(path, "pdk", "PDK_ROOT is not set, so no kit is installed")
+    return Path(root)
+
+
+def _check_keys(path, table, prefix, required):
+    for key in table:
+        if key not in required:
+            raise InputError(path, prefix + key, "unknown key")
+    for key in sorted(required):
+        if key not in table:
+            raise InputError(path, prefix + key, "missing key")
+
+
+def _integer(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise InputError(path, key, f"must be an integer, got {value!r}")
+    return value
+
+
+def load(path):
+    """Read and check a technology file; raise InputError naming file, key and reason."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise InputError(path, "-", "file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(path, "-", f"not valid TOML ({error})") from None
+
+    # Check the kit before the tables, which depend on it
+    for key in ("kit", "pdk"):
+        if key not in data:
+            raise InputError(path, key, "missing key")
+    kit = data["kit"]
+    if kit not in KITS:
+        raise InputError(path, "kit", f"kit {kit!r} is not installed (known: {', '.join(KITS)})")
+    pdk = data["pdk"]
+    if pdk != KITS[kit]:
+        raise InputError(path, "pdk", f"{pdk!r} is not the kit folder of {kit!r}")
+    if not (pdk_root(path) / pdk).is_dir():
+        raise InputError(path, "pdk", f"kit {pdk!r} is not installed under PDK_ROOT")
+    if kit not in LAYER_KEYS:
+        raise InputError(path, "kit", f"kit {kit!r} has no drawer in this release")
+
+    _check_keys(path, data, "", TOP_KEYS)
+    grid = _integer(path, "grid", data["grid"])
+    if grid <= 0:
+        raise InputError(path, "grid", "must be positive")
+
+    layers = data["layers"]
+    _check_keys(path, layers, "layers.", LAYER_KEYS[kit])
+    for name, value in layers.items():
+        if (not isinstance(value, list) or len(value) != 2
+                or not all(isinstance(v, int) and 0 <= v < 65536 for v in value)):
+            raise InputError(path, f"layers.{name}", f"must be [layer, datatype], got {value!r}")
+
+    routing = data["routing"]
+    _check_keys(path, routing, "routing.", ROUTING_KEYS)
+    for name, value in routing.items():
+        if value not in layers:
+            raise InputError(path, f"routing.{name}", f"layer {value!r} is not in [layers]")
+
+    rules = data["rules"]
+    _check_keys(path, rules, "rules.", RULE_KEYS[kit])
+    for name, value in rules.items():
+        _integer(path, f"rules.{name}", value)
+        if value <= 0:
+            raise InputError(path, f"rules.{name}", f"must be positive, got {value}")
+        if not name.endswith("_area") and value % grid:
+            raise InputError(path, f"rules.{name}", f"{value} nm is off the {grid} nm grid")
+
+    devices = data["devices"]
+    _check_keys(path, devices, "devices.", DEVICE_KEYS)
+    for name, value in devices.items():
+        if not isinstance(value, str) or not value:
+            raise InputError(path, f"devices.{name}", "must be a device name")
+
+    figures = data["figures"]
+    _check_keys(path, figures, "figures.", FIGURE_KEYS[kit])
+    for name, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise InputError(path, f"figures.{name}", f"must be a positive number, got {value!r}")
+
+    return Tech(path, kit, pdk, grid, layers, routing, rules, devices, figures)
+

@@ -1,0 +1,51 @@
+"""View writer"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from annulet import recipe as recipes
+from annulet import tech as techs
+from annulet.errors import InputError
+from annulet.primitives import DiffPair, GuardRing, TapRow
+
+
+def cells(tech, recipe):
+    """Every drawn cell of the kit, in the plan's order."""
+    return [GuardRing(), TapRow(), DiffPair(recipe.diffpair)]
+
+
+def write_views(kit, root, out, recipe_path=None):
+    tech = techs.load(Path(root) / "tech" / f"{kit}.toml")
+    recipe_path = Path(recipe_path or Path(root) / "recipes" / f"driver-{kit}.toml")
+    recipe = recipes.load(recipe_path, tech)
+    gds_dir = Path(out) / "gds"
+    spice_dir = Path(out) / "spice"
+    gds_dir.mkdir(parents=True, exist_ok=True)
+    spice_dir.mkdir(parents=True, exist_ok=True)
+    for cell in cells(tech, recipe):
+        layout = cell.draw(tech)
+        layout.write_gds(tech, gds_dir / f"{cell.name}.gds")
+        netlist = (f"* {cell.name} from {recipe_path.name}, written by annulet views; do not edit\n"
+                   + cell.netlist(tech))
+        (spice_dir / f"{cell.name}.spice").write_text(netlist)
+        print(f"views: {kit} {cell.name}: gds and spice written")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="annulet views", description="Write GDS and SPICE of every cell.")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--root", default=".", help="project root holding tech/ and recipes/")
+    parser.add_argument("--recipe", help="block recipe (default recipes/driver-<kit>.toml)")
+    parser.add_argument("--out", help="output folder (default build/<kit>)")
+    args = parser.parse_args(argv)
+    try:
+        write_views(args.kit, args.root, args.out or Path(args.root) / "build" / args.kit, args.recipe)
+    except InputError as error:
+        print(f"views: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Test layouts built at test time"""

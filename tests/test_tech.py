@@ -1,0 +1,111 @@
+"""Technology file loader"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from annulet import tech
+from annulet.errors import InputError
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = (ROOT / "tech" / "sky130.toml").read_text()
+
+
+def write(tmp_path, text):
+    path = tmp_path / "sky130.toml"
+    path.write_text(text)
+    return path
+
+
+def expect_error(path, key, reason):
+    with pytest.raises(InputError) as caught:
+        tech.load(path)
+    message = str(caught.value)
+    assert str(path) in message
+    assert caught.value.key == key
+    assert reason in caught.value.reason
+    return message
+
+
+def test_sky130_loads(sky130):
+    assert sky130.kit == "sky130"
+    assert sky130.grid == 5
+    assert sky130.rules["poly_width"] == 150
+    assert sky130.layer("met1") == (68, 20)
+    assert sky130.devices["nfet"] == "sky130_fd_pr__nfet_01v8"
+
+
+def test_every_rule_names_its_kit_rule():
+    for line in SOURCE.split("[rules]")[1].split("[devices]")[0].splitlines():
+        if "=" in line:
+            assert re.search(r"#\s*[a-z0-9]+\.[0-9a-z]+", line), line
+
+
+def test_unknown_key_fails(tmp_path):
+    path = write(tmp_path, SOURCE.replace("[rules]\n", "[rules]\npoly_halo = 100\n"))
+    expect_error(path, "rules.poly_halo", "unknown key")
+
+
+def test_unknown_top_key_fails(tmp_path):
+    path = write(tmp_path, SOURCE.replace("grid = 5\n", "grid = 5\nspacing = 3\n"))
+    expect_error(path, "spacing", "unknown key")
+
+
+def test_missing_key_fails(tmp_path):
+    text = re.sub(r"\npoly_space = .*\n", "\n", SOURCE)
+    expect_error(write(tmp_path, text), "rules.poly_space", "missing key")
+
+
+def test_missing_layer_fails(tmp_path):
+    text = re.sub(r"\nmcon = .*\n", "\n", SOURCE)
+    expect_error(write(tmp_path, text), "layers.mcon", "missing key")
+
+
+def test_value_one_step_off_grid_fails(tmp_path):
+    text = SOURCE.replace("poly_width = 150 ", "poly_width = 151 ")
+    expect_error(write(tmp_path, text), "rules.poly_width", "off the 5 nm grid")
+
+
+def test_value_on_grid_loads(tmp_path):
+    loaded = tech.load(write(tmp_path, SOURCE.replace("poly_width = 150 ", "poly_width = 155 ")))
+    assert loaded.rules["poly_width"] == 155
+
+
+def test_area_is_not_held_to_the_grid(tmp_path):
+    loaded = tech.load(write(tmp_path, SOURCE.replace("tap_area = 70110", "tap_area = 70111")))
+    assert loaded.rules["tap_area"] == 70111
+
+
+def test_kit_not_installed_fails(tmp_path):
+    text = SOURCE.replace('kit = "sky130"', 'kit = "nokit"').replace('pdk = "sky130A"', 'pdk = "nokit"')
+    message = expect_error(write(tmp_path, text), "kit", "not installed")
+    assert "nokit" in message
+
+
+def test_kit_folder_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    expect_error(write(tmp_path, SOURCE), "pdk", "not installed under PDK_ROOT")
+
+
+def test_missing_file_fails(tmp_path):
+    expect_error(tmp_path / "absent.toml", "-", "file not found")
+
+
+def test_garbled_file_fails(tmp_path):
+    expect_error(write(tmp_path, SOURCE[:400] + "\n[rules\npoly = "), "-", "not valid TOML")
+
+
+def test_garbled_layer_fails(tmp_path):
+    path = write(tmp_path, SOURCE.replace("poly = [66, 20]", "poly = [66]"))
+    expect_error(path, "layers.poly", "[layer, datatype]")
+
+
+def test_text_where_a_number_belongs_fails(tmp_path):
+    path = write(tmp_path, SOURCE.replace("poly_space = 210", 'poly_space = "210"'))
+    expect_error(path, "rules.poly_space", "integer")
+
+
+def test_unset_kit_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    expect_error(write(tmp_path, SOURCE), "pdk", "PDK_ROOT is not set")
