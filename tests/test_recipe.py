@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from annulet import recipe
-from annulet.errors import InputError
+from annulet.inputs import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = (ROOT / "recipes" / "driver-sky130.toml").read_text()

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from annulet import tech
-from annulet.errors import InputError
+from annulet.inputs import InputError
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = (ROOT / "tech" / "sky130.toml").read_text()

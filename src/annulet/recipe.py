@@ -1,10 +1,9 @@
 """Block recipe loader"""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from annulet.errors import InputError
+from annulet.inputs import InputError, check_keys, read_toml
 from annulet.tech import KITS
 
 DIFFPAIR_KEYS = {"fingers", "finger_width", "length", "dummies"}
@@ -34,20 +33,8 @@ def _positive_int(path, key, value):
 def load(path, tech):
     """Read and check a recipe against its technology; raise InputError naming file, key and reason."""
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise InputError(path, "-", "file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(path, "-", f"not valid TOML ({error})") from None
-
-    for key in data:
-        if key not in ("kit", "diffpair"):
-            raise InputError(path, key, "unknown key")
-    for key in ("kit", "diffpair"):
-        if key not in data:
-            raise InputError(path, key, "missing key")
+    data = read_toml(path)
+    check_keys(path, data, "", {"kit", "diffpair"})
     kit = data["kit"]
     if kit not in KITS:
         raise InputError(path, "kit", f"kit {kit!r} is not installed (known: {', '.join(KITS)})")
@@ -55,14 +42,7 @@ def load(path, tech):
         raise InputError(path, "kit", f"recipe is for {kit!r} but the technology is {tech.kit!r}")
 
     table = data["diffpair"]
-    if not isinstance(table, dict):
-        raise InputError(path, "diffpair", "must be a table")
-    for key in table:
-        if key not in DIFFPAIR_KEYS:
-            raise InputError(path, f"diffpair.{key}", "unknown key")
-    for key in sorted(DIFFPAIR_KEYS):
-        if key not in table:
-            raise InputError(path, f"diffpair.{key}", "missing key")
+    check_keys(path, table, "diffpair.", DIFFPAIR_KEYS)
     values = {key: _positive_int(path, f"diffpair.{key}", table[key]) for key in DIFFPAIR_KEYS}
     for key in ("finger_width", "length"):
         if values[key] % tech.grid:

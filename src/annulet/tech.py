@@ -1,11 +1,10 @@
 """Technology file loader"""
 
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from annulet.errors import InputError
+from annulet.inputs import InputError, check_keys, read_toml
 
 KITS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}
 
@@ -56,25 +55,12 @@ class Tech:
     def layer(self, name):
         return tuple(self.layers[name])
 
-    def snap_up(self, value):
-        """Round a length in nm up to the manufacturing grid."""
-        return -(-value // self.grid) * self.grid
-
 
 def pdk_root(path):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise InputError(path, "pdk", "PDK_ROOT is not set, so no kit is installed")
     return Path(root)
-
-
-def _check_keys(path, table, prefix, required):
-    for key in table:
-        if key not in required:
-            raise InputError(path, prefix + key, "unknown key")
-    for key in sorted(required):
-        if key not in table:
-            raise InputError(path, prefix + key, "missing key")
 
 
 def _integer(path, key, value):
@@ -86,13 +72,7 @@ def _integer(path, key, value):
 def load(path):
     """Read and check a technology file; raise InputError naming file, key and reason."""
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise InputError(path, "-", "file not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise InputError(path, "-", f"not valid TOML ({error})") from None
+    data = read_toml(path)
 
     # Check the kit before the tables, which depend on it
     for key in ("kit", "pdk"):
@@ -109,26 +89,26 @@ def load(path):
     if kit not in LAYER_KEYS:
         raise InputError(path, "kit", f"kit {kit!r} has no drawer in this release")
 
-    _check_keys(path, data, "", TOP_KEYS)
+    check_keys(path, data, "", TOP_KEYS)
     grid = _integer(path, "grid", data["grid"])
     if grid <= 0:
         raise InputError(path, "grid", "must be positive")
 
     layers = data["layers"]
-    _check_keys(path, layers, "layers.", LAYER_KEYS[kit])
+    check_keys(path, layers, "layers.", LAYER_KEYS[kit])
     for name, value in layers.items():
         if (not isinstance(value, list) or len(value) != 2
                 or not all(isinstance(v, int) and 0 <= v < 65536 for v in value)):
             raise InputError(path, f"layers.{name}", f"must be [layer, datatype], got {value!r}")
 
     routing = data["routing"]
-    _check_keys(path, routing, "routing.", ROUTING_KEYS)
+    check_keys(path, routing, "routing.", ROUTING_KEYS)
     for name, value in routing.items():
         if value not in layers:
             raise InputError(path, f"routing.{name}", f"layer {value!r} is not in [layers]")
 
     rules = data["rules"]
-    _check_keys(path, rules, "rules.", RULE_KEYS[kit])
+    check_keys(path, rules, "rules.", RULE_KEYS[kit])
     for name, value in rules.items():
         _integer(path, f"rules.{name}", value)
         if value <= 0:
@@ -137,13 +117,13 @@ def load(path):
             raise InputError(path, f"rules.{name}", f"{value} nm is off the {grid} nm grid")
 
     devices = data["devices"]
-    _check_keys(path, devices, "devices.", DEVICE_KEYS)
+    check_keys(path, devices, "devices.", DEVICE_KEYS)
     for name, value in devices.items():
         if not isinstance(value, str) or not value:
             raise InputError(path, f"devices.{name}", "must be a device name")
 
     figures = data["figures"]
-    _check_keys(path, figures, "figures.", FIGURE_KEYS[kit])
+    check_keys(path, figures, "figures.", FIGURE_KEYS[kit])
     for name, value in figures.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise InputError(path, f"figures.{name}", f"must be a positive number, got {value!r}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from annulet import recipe as recipes
 from annulet import tech as techs
-from annulet.errors import InputError
+from annulet.inputs import InputError
 from annulet.primitives import DiffPair, GuardRing, TapRow
 
 

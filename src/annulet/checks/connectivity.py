@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from annulet import tech as techs
-from annulet.errors import InputError
+from annulet.inputs import InputError
 
 # Name the conductors from tap up to metal1, with the cut between each pair
 STACKS = {"sky130": ("tap", "licon", "li", "mcon", "met1")}

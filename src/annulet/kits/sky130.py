@@ -135,7 +135,7 @@ class Drawer:
         r = self.rule
         return r["poly_gate_extension"] + r["poly_space"]
 
-    def poly_contact(self, layout, x0, x1, y0, net_layer_top=True):
+    def poly_contact(self, layout, x0, x1, y0, to_metal1=True):
         """A contacted poly bar from x0 to x1 with its bottom at y0, up to metal1 or li."""
         r = self.rule
         licon = r["licon_size"]
@@ -152,7 +152,7 @@ class Drawer:
         layout.add("npc", xs[0] - n, yl - n, xs[-1] + licon + n, yl + licon + n)
         li = layout.add("li", xs[0] - r["li_licon_enclosure_end"], yl,
                         xs[-1] + licon + r["li_licon_enclosure_end"], yl + licon)
-        if not net_layer_top:
+        if not to_metal1:
             return li
         mcon = r["mcon_size"]
         ym = yl + (licon - mcon) // 2
@@ -252,7 +252,7 @@ class Drawer:
                 px0, px1 = min(x0, x1 + length - pad_width), x1 + length
             else:
                 px0, px1 = x0, max(x1 + length, x0 + pad_width)
-            li = self.poly_contact(layout, px0, px1, -offset - bar_height, net_layer_top=False)
+            li = self.poly_contact(layout, px0, px1, -offset - bar_height, to_metal1=False)
             pad_list.append((net, li))
         gate_list = [(net, x, x + length) for net, x in zip(gates, xs)]
         return Row((diff.x0, diff.y0, diff.x1, diff.y1), strips, bars, pad_list, gate_list)
