@@ -132,8 +132,9 @@ rows from the pending list in the same change.
      - The lock holds ``signoff/pending`` with every row the plan allows at
        this stage. A locked ``NAME:*`` row lets the project list
        ``NAME:CHECK:*`` rows (Annulet architecture, section Pending list).
-     - Tested in this landing. Its CI must show ``lock`` as PASS and the
-       verdict OPEN, not FAIL.
+     - Tested in this landing. ``make test`` on a clean clone, with the
+       lock beside it, shows ``lock`` as PASS and the verdict OPEN, not
+       FAIL, for both kits.
    * - 8
      - The first step of the order of work held about 13 deliverables, and
        the IHP step repeated the whole SKY130 effort in one issue.

@@ -3,6 +3,7 @@
 import klayout.db as kdb
 import pytest
 
+from annulet.layout import Rect
 from annulet.primitives import DiffPair, GuardRing, TapRow
 from annulet.recipe import DiffPairRecipe
 
@@ -108,3 +109,10 @@ def test_two_dummies_share_one_pad(sky130):
     layout = DiffPair(DiffPairRecipe(fingers=4, finger_width=2000, length=150, dummies=2)).draw(sky130)
     pads = [r for r in layout.rects if r.layer == "npc"]
     assert len(pads) == 4
+
+
+def test_coordinates_are_integer_nm():
+    with pytest.raises(TypeError, match="not an integer nm"):
+        Rect("met1", 0, 0, 150.5, 300)
+    with pytest.raises(ValueError, match="empty rectangle"):
+        Rect("met1", 0, 0, 0, 300)

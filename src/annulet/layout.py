@@ -28,13 +28,6 @@ class Rect:
     def height(self):
         return self.y1 - self.y0
 
-    def moved(self, dx, dy):
-        return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-
-    def mirrored_y(self, axis):
-        """Mirror about the horizontal line y = axis / 2."""
-        return Rect(self.layer, self.x0, axis - self.y1, self.x1, axis - self.y0)
-
 
 @dataclass(frozen=True)
 class Label:
@@ -42,12 +35,6 @@ class Label:
     text: str
     x: int
     y: int
-
-    def moved(self, dx, dy):
-        return Label(self.layer, self.text, self.x + dx, self.y + dy)
-
-    def mirrored_y(self, axis):
-        return Label(self.layer, self.text, self.x, axis - self.y)
 
 
 @dataclass
@@ -65,10 +52,6 @@ class Layout:
 
     def label(self, layer, text, x, y):
         self.labels.append(Label(layer, text, x, y))
-
-    def merge(self, other, dx=0, dy=0):
-        self.rects.extend(r.moved(dx, dy) for r in other.rects)
-        self.labels.extend(l.moved(dx, dy) for l in other.labels)
 
     def bbox(self, layers=None):
         chosen = [r for r in self.rects if layers is None or r.layer in layers]

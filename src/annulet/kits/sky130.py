@@ -18,11 +18,9 @@ def spread(start, end, size, space):
 class Row:
     """Where a finger row put its terminals, for the primitive to route."""
 
-    diff: tuple
     strips: list      # (net, x centre, met1 rect) for each source/drain region
     bars: dict        # net -> met1 rect of the gate bar
     pads: list        # (net, li rect) for each dummy gate pad
-    gates: list       # (net, x0, x1) for each gate
 
 
 class Drawer:
@@ -187,7 +185,7 @@ class Drawer:
         first = outer
         xs = [first + i * pitch for i in range(len(gates))]
         right = xs[-1] + length + outer
-        diff = layout.add("diff", 0, 0, right, width)
+        layout.add("diff", 0, 0, right, width)
         e = r["implant_enclosure"]
         layout.add("nsdm", -e, -e, right + e, width + e)
 
@@ -254,5 +252,4 @@ class Drawer:
                 px0, px1 = x0, max(x1 + length, x0 + pad_width)
             li = self.poly_contact(layout, px0, px1, -offset - bar_height, to_metal1=False)
             pad_list.append((net, li))
-        gate_list = [(net, x, x + length) for net, x in zip(gates, xs)]
-        return Row((diff.x0, diff.y0, diff.x1, diff.y1), strips, bars, pad_list, gate_list)
+        return Row(strips, bars, pad_list)

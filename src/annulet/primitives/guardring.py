@@ -2,26 +2,20 @@
 
 from annulet.kits import drawer
 from annulet.layout import Layout
-from annulet.netlist import subcircuit
+from annulet.primitives.tapcell import TapCell
 
 
-class GuardRing:
+class GuardRing(TapCell):
     """A closed p+ tap ring with contacts and metal1 around a hole, tied to vss."""
 
     name = "guardring"
-    ports = ("vss",)
+    title = "guard ring, tap and metal only"
 
     def __init__(self, inner_width=5000, inner_height=5000):
         if inner_width <= 0 or inner_height <= 0:
             raise ValueError(f"guardring: hole {inner_width} x {inner_height} nm must be positive")
         self.inner_width = inner_width
         self.inner_height = inner_height
-
-    def devices(self, tech):
-        return []
-
-    def netlist(self, tech):
-        return subcircuit(self.name, self.ports, self.devices(tech), "guard ring, tap and metal only")
 
     def draw(self, tech):
         kit = drawer(tech)

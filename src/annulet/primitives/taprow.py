@@ -2,25 +2,19 @@
 
 from annulet.kits import drawer
 from annulet.layout import Layout
-from annulet.netlist import subcircuit
+from annulet.primitives.tapcell import TapCell
 
 
-class TapRow:
+class TapRow(TapCell):
     """A straight row of contacted p+ taps up to metal1, tied to vss."""
 
     name = "taprow"
-    ports = ("vss",)
+    title = "tap row, tap and metal only"
 
     def __init__(self, length=10000):
         if length <= 0:
             raise ValueError(f"taprow: length {length} nm must be positive")
         self.length = length
-
-    def devices(self, tech):
-        return []
-
-    def netlist(self, tech):
-        return subcircuit(self.name, self.ports, self.devices(tech), "tap row, tap and metal only")
 
     def draw(self, tech):
         kit = drawer(tech)

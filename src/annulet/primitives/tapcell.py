@@ -1,0 +1,16 @@
+"""Cells of tap and metal only"""
+
+from annulet.netlist import subcircuit
+
+
+class TapCell:
+    """A cell that holds no device and has the one port vss."""
+
+    ports = ("vss",)
+    title = ""
+
+    def devices(self, tech):
+        return []
+
+    def netlist(self, tech):
+        return subcircuit(self.name, self.ports, self.devices(tech), self.title)
