@@ -5,6 +5,11 @@ from dataclasses import dataclass, field
 import gdstk
 
 
+def snap(value, grid):
+    """Round a length in nm down to the manufacturing grid."""
+    return value // grid * grid
+
+
 @dataclass(frozen=True)
 class Rect:
     layer: str

@@ -2,15 +2,17 @@
 
 from dataclasses import dataclass
 
+from annulet.layout import snap
 
-def spread(start, end, size, space):
-    """Place as many cuts of one size as fit in [start, end], centred, on a 5 nm grid."""
+
+def spread(start, end, size, space, grid):
+    """Place as many cuts of one size as fit in [start, end], centred, on the grid."""
     room = end - start
     if room < size:
         return []
     count = (room - size) // (size + space) + 1
     used = count * size + (count - 1) * space
-    first = start + ((room - used) // 2) // 5 * 5
+    first = start + snap((room - used) // 2, grid)
     return [first + i * (size + space) for i in range(count)]
 
 
@@ -28,6 +30,7 @@ class Drawer:
 
     def __init__(self, tech):
         self.tech = tech
+        self.grid = tech.grid
         self.rule = tech.rules
         self.metal1 = tech.routing["metal1"]
         self.metal2 = tech.routing["metal2"]
@@ -36,11 +39,11 @@ class Drawer:
     # Cut arrays
 
     def cuts_x(self, layout, layer, size, space, x0, x1, y0):
-        for x in spread(x0, x1, size, space):
+        for x in spread(x0, x1, size, space, self.grid):
             layout.add(layer, x, y0, x + size, y0 + size)
 
     def cuts_y(self, layout, layer, size, space, y0, y1, x0):
-        for y in spread(y0, y1, size, space):
+        for y in spread(y0, y1, size, space, self.grid):
             layout.add(layer, x0, y, x0 + size, y + size)
 
     # Via from metal1 to metal2
@@ -77,13 +80,13 @@ class Drawer:
         layout.add(self.metal1, x0, y0, x1, y1)
         licon, mcon = r["licon_size"], r["mcon_size"]
         if horizontal:
-            yl = (y0 + y1 - licon) // 2 // 5 * 5
-            ym = (y0 + y1 - mcon) // 2 // 5 * 5
+            yl = snap((y0 + y1 - licon) // 2, self.grid)
+            ym = snap((y0 + y1 - mcon) // 2, self.grid)
             self.cuts_x(layout, "licon", licon, r["licon_space"], x0 + licon_keep, x1 - licon_keep, yl)
             self.cuts_x(layout, "mcon", mcon, r["mcon_space"], x0 + mcon_keep, x1 - mcon_keep, ym)
         else:
-            xl = (x0 + x1 - licon) // 2 // 5 * 5
-            xm = (x0 + x1 - mcon) // 2 // 5 * 5
+            xl = snap((x0 + x1 - licon) // 2, self.grid)
+            xm = snap((x0 + x1 - mcon) // 2, self.grid)
             self.cuts_y(layout, "licon", licon, r["licon_space"], y0 + licon_keep, y1 - licon_keep, xl)
             self.cuts_y(layout, "mcon", mcon, r["mcon_space"], y0 + mcon_keep, y1 - mcon_keep, xm)
 
@@ -98,6 +101,21 @@ class Drawer:
         self.tap_strip(layout, x0, y0, x0 + length, y0 + width,
                        r["tap_licon_enclosure_end"], r["met1_mcon_enclosure_end"])
         return (x0, y0, x0 + length, y0 + width)
+
+    def ring_hole(self, layout):
+        """The hole of a ring around all that is drawn."""
+        # Keep 300 nm clear, above difftap.3 (270 nm), so nsdm and psdm of 125 nm never meet
+        x0, y0, x1, y1 = layout.bbox()
+        c = 300
+        return tuple(snap(v, self.grid) for v in (x0 - c, y0 - c, x1 + c, y1 + c))
+
+    def tie_to_ring(self, layout, pad, hole):
+        """Run a dummy pad's li sideways into the ring's middle."""
+        middle = self.tap_width() // 2
+        if pad.x0 - hole[0] < hole[2] - pad.x1:
+            layout.add("li", hole[0] - middle, pad.y0, pad.x1, pad.y1)
+        else:
+            layout.add("li", pad.x0, pad.y0, hole[2] + middle, pad.y1)
 
     def tap_ring(self, layout, x0, y0, x1, y1):
         """A closed tap ring whose hole is (x0, y0, x1, y1); returns the outer box."""
@@ -141,7 +159,7 @@ class Drawer:
         layout.add("poly", x0, y0, x1, y0 + height)
         yl = y0 + r["poly_licon_enclosure"]
         xs = spread(x0 + r["poly_licon_enclosure_end"], x1 - r["poly_licon_enclosure_end"],
-                    licon, r["licon_space"])
+                    licon, r["licon_space"], self.grid)
         if not xs:
             raise ValueError(f"poly bar from {x0} to {x1} holds no contact")
         for x in xs:
@@ -154,7 +172,7 @@ class Drawer:
             return li
         mcon = r["mcon_size"]
         ym = yl + (licon - mcon) // 2
-        ms = spread(li.x0, li.x1, mcon, r["mcon_space"])
+        ms = spread(li.x0, li.x1, mcon, r["mcon_space"], self.grid)
         for x in ms:
             layout.add("mcon", x, ym, x + mcon, ym + mcon)
         e, end = r["met1_mcon_enclosure"], r["met1_mcon_enclosure_end"]
@@ -194,7 +212,7 @@ class Drawer:
         centres += [x - r["licon_gate_space"] - licon // 2 for x in xs[1:]]
         centres += [xs[-1] + length + r["licon_gate_space"] + licon // 2]
         ly0 = r["diff_licon_enclosure_end"]
-        lys = spread(ly0, width - ly0, licon, r["licon_space"])
+        lys = spread(ly0, width - ly0, licon, r["licon_space"], self.grid)
         strip_half = r["via_size"] // 2 + r["met1_via_enclosure"]
         strip_y0 = lys[0] - r["li_licon_enclosure_end"]
         strip_y1 = lys[-1] + licon + r["li_licon_enclosure_end"]
@@ -204,7 +222,7 @@ class Drawer:
                 layout.add("licon", xc - licon // 2, y, xc + licon // 2, y + licon)
             layout.add("li", xc - licon // 2, strip_y0, xc + licon // 2, strip_y1)
             for y in spread(strip_y0 + r["met1_mcon_enclosure_end"], strip_y1 - r["met1_mcon_enclosure_end"],
-                            mcon, r["mcon_space"]):
+                            mcon, r["mcon_space"], self.grid):
                 layout.add("mcon", xc - mcon // 2, y, xc + mcon // 2, y + mcon)
             met1 = layout.add(self.metal1, xc - strip_half, strip_y0, xc + strip_half, strip_y1)
             strips.append((net, xc, met1))

@@ -1,7 +1,7 @@
 """Input pair"""
 
 from annulet.kits import drawer
-from annulet.layout import Layout
+from annulet.layout import Layout, snap
 from annulet.netlist import Device, subcircuit
 from annulet.primitives.guardring import label_ring
 
@@ -15,7 +15,6 @@ class DiffPair:
 
     name = "diffpair"
     ports = ("inp", "inn", "outp", "outn", "tail", "vss")
-    clearance = 300
 
     def __init__(self, recipe):
         self.recipe = recipe
@@ -86,28 +85,22 @@ class DiffPair:
         bus_x0 = first_strip - via // 2 - r["met2_via_enclosure_end"]
         bus_x1 = last_strip + via // 2 + r["met2_via_enclosure_end"]
         for k, net in enumerate(buses):
-            yc = (width * (5 - 2 * k) // 6) // 5 * 5
+            yc = snap(width * (5 - 2 * k) // 6, tech.grid)
             layout.add(kit.metal2, bus_x0, yc - height // 2, bus_x1, yc + height // 2)
             for strip_net, xc, _ in row.strips:
                 if strip_net == net:
                     kit.via_stack(layout, xc, yc, count)
-            layout.label(kit.metal2 + "_label", net, (bus_x0 + bus_x1) // 2 // 5 * 5, yc)
+            layout.label(kit.metal2 + "_label", net, snap((bus_x0 + bus_x1) // 2, tech.grid), yc)
 
         # Gate bars carry the inputs
         for net, bar in row.bars.items():
-            layout.label(kit.metal1 + "_label", net, (bar.x0 + bar.x1) // 2 // 5 * 5,
-                         (bar.y0 + bar.y1) // 2 // 5 * 5)
+            layout.label(kit.metal1 + "_label", net, snap((bar.x0 + bar.x1) // 2, tech.grid),
+                         snap((bar.y0 + bar.y1) // 2, tech.grid))
 
-        # Ring around everything, with the dummy pads tied to it on li
-        x0, y0, x1, y1 = layout.bbox()
-        c = self.clearance
-        hole = (x0 - c, y0 - c, x1 + c, y1 + c)
-        hole = tuple(v // 5 * 5 for v in hole)
+        # Ring around everything, with the dummy pads tied to it
+        hole = kit.ring_hole(layout)
         outer = kit.tap_ring(layout, *hole)
         for _, pad in row.pads:
-            if pad.x0 < (x0 + x1) // 2:
-                layout.add("li", hole[0] - kit.tap_width() // 2, pad.y0, pad.x1, pad.y1)
-            else:
-                layout.add("li", pad.x0, pad.y0, hole[2] + kit.tap_width() // 2, pad.y1)
+            kit.tie_to_ring(layout, pad, hole)
         label_ring(layout, kit, outer[0], outer[1], outer[2])
         return layout

@@ -1,7 +1,7 @@
 """Guard ring"""
 
 from annulet.kits import drawer
-from annulet.layout import Layout
+from annulet.layout import Layout, snap
 from annulet.primitives.tapcell import TapCell
 
 
@@ -30,5 +30,6 @@ class GuardRing(TapCell):
 
 def label_ring(layout, kit, x0, y0, x1):
     """Label vss on the middle of the ring's bottom side."""
-    width = kit.tap_width()
-    layout.label(kit.metal1 + "_label", "vss", (x0 + x1) // 2 // 5 * 5, y0 + width // 2 // 5 * 5)
+    x = snap((x0 + x1) // 2, kit.grid)
+    y = y0 + snap(kit.tap_width() // 2, kit.grid)
+    layout.label(kit.metal1 + "_label", "vss", x, y)

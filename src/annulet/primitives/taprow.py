@@ -1,7 +1,7 @@
 """Tap row"""
 
 from annulet.kits import drawer
-from annulet.layout import Layout
+from annulet.layout import Layout, snap
 from annulet.primitives.tapcell import TapCell
 
 
@@ -22,5 +22,6 @@ class TapRow(TapCell):
             raise ValueError(f"taprow: length {self.length} nm is off the {tech.grid} nm grid")
         layout = Layout(self.name)
         x0, y0, x1, y1 = kit.tap_row(layout, 0, 0, self.length)
-        layout.label(kit.metal1 + "_label", "vss", (x0 + x1) // 2 // 5 * 5, (y0 + y1) // 2 // 5 * 5)
+        layout.label(kit.metal1 + "_label", "vss", snap((x0 + x1) // 2, tech.grid),
+                     snap((y0 + y1) // 2, tech.grid))
         return layout
