@@ -12,7 +12,7 @@ for kit in $DRAWN_KITS; do
     $PYTHON -m annulet.cli views --kit "$kit" || status=1
 done
 echo "test: views of the second input-pair size"
-$PYTHON -m annulet.cli views --kit sky130 --recipe tests/recipes/driver-sky130-small.toml \
+$PYTHON -m annulet.cli views --kit sky130 --recipe tests/cases/driver-sky130-small.toml \
     --out build/sky130-small || status=1
 
 echo "test: connectivity of the rings that hold no device"

@@ -21,4 +21,4 @@ def default_recipe(sky130):
 
 @pytest.fixture(scope="session")
 def small_recipe(sky130):
-    return recipe.load(ROOT / "tests" / "recipes" / "driver-sky130-small.toml", sky130)
+    return recipe.load(ROOT / "tests" / "cases" / "driver-sky130-small.toml", sky130)

@@ -1,5 +1,6 @@
 """Block recipe loader"""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -17,12 +18,19 @@ def load_text(tmp_path, sky130, text):
     return recipe.load(path, sky130)
 
 
+def with_length(length):
+    text, count = re.subn(r"(?m)^length = \d+", f"length = {length}", SOURCE)
+    assert count == 1, "the recipe holds no single length line"
+    return text
+
+
 def expect_error(tmp_path, sky130, text, key, reason):
     with pytest.raises(InputError) as caught:
         load_text(tmp_path, sky130, text)
     assert caught.value.key == key
     assert reason in caught.value.reason
-    assert "driver-sky130.toml" in str(caught.value)
+    assert str(tmp_path / "driver-sky130.toml") in str(caught.value)
+    return caught.value.reason
 
 
 def test_default_recipe_holds_40_um_per_side(default_recipe):
@@ -61,3 +69,12 @@ def test_other_kit_fails(tmp_path, sky130):
 
 def test_garbled_recipe_fails(tmp_path, sky130):
     expect_error(tmp_path, sky130, SOURCE.replace("[diffpair]", "[diffpair"), "-", "not valid TOML")
+
+
+def test_gate_one_step_under_poly_width_fails(tmp_path, sky130):
+    reason = expect_error(tmp_path, sky130, with_length(145), "diffpair.length", "under the poly_width rule")
+    assert "145 nm" in reason and "150 nm" in reason
+
+
+def test_gate_at_poly_width_loads(tmp_path, sky130):
+    assert load_text(tmp_path, sky130, with_length(150)).diffpair.length == 150

@@ -109,3 +109,22 @@ def test_text_where_a_number_belongs_fails(tmp_path):
 def test_unset_kit_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     expect_error(write(tmp_path, SOURCE), "pdk", "PDK_ROOT is not set")
+
+
+def test_pdk_of_another_kit_fails(tmp_path):
+    # Name a kit folder that is installed, so only the match with the kit can refuse it
+    path = write(tmp_path, SOURCE.replace('pdk = "sky130A"', 'pdk = "ihp-sg13g2"'))
+    expect_error(path, "pdk", "'ihp-sg13g2' is not the kit folder of 'sky130'")
+
+
+def test_routing_on_an_unknown_layer_fails(tmp_path):
+    path = write(tmp_path, SOURCE.replace('metal2 = "met2"', 'metal2 = "met3"'))
+    expect_error(path, "routing.metal2", "layer 'met3' is not in [layers]")
+
+
+def test_zero_grid_fails(tmp_path):
+    expect_error(write(tmp_path, SOURCE.replace("grid = 5\n", "grid = 0\n")), "grid", "must be positive")
+
+
+def test_grid_of_one_loads(tmp_path):
+    assert tech.load(write(tmp_path, SOURCE.replace("grid = 5\n", "grid = 1\n"))).grid == 1

@@ -50,4 +50,11 @@ def load(path, tech):
     if values["fingers"] % 4:
         raise InputError(path, "diffpair.fingers",
                          f"{values['fingers']} is not a multiple of 4 (ABBA units of two fingers)")
+
+    # Refuse a gate shorter than the kit's poly width
+    shortest = tech.rules["poly_width"]
+    if values["length"] < shortest:
+        raise InputError(path, "diffpair.length",
+                         f"gate length {values['length']} nm is under the poly_width rule of {shortest} nm")
+
     return Recipe(path, kit, DiffPairRecipe(**values))
