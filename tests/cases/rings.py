@@ -31,8 +31,13 @@ def left_side(layout, layer):
     return next(r for r in layout.rects if r.layer == layer and r.x1 == 0 and r.y0 == 0)
 
 
-def split(layout, strip, gap, grid):
-    """Two pieces of a strip with a gap across it, clear of every cut and label."""
+def top_side(layout, layer):
+    """The ring's top side on one layer, which spans the whole width."""
+    return max((r for r in layout.rects if r.layer == layer), key=lambda r: r.y1)
+
+
+def clear_span(layout, strip, gap, grid):
+    """The start and end of a gap along a strip, clear of every cut and label."""
     vertical = strip.height > strip.width
     start, end = (strip.y0, strip.y1) if vertical else (strip.x0, strip.x1)
 
@@ -48,12 +53,31 @@ def split(layout, strip, gap, grid):
         for low in (middle + offset, middle - offset):
             high = low + gap
             if start < low and high < end and all(high <= a or low >= b for a, b in blocked):
-                if vertical:
-                    return [Rect(strip.layer, strip.x0, strip.y0, strip.x1, low),
-                            Rect(strip.layer, strip.x0, high, strip.x1, strip.y1)]
-                return [Rect(strip.layer, strip.x0, strip.y0, low, strip.y1),
-                        Rect(strip.layer, high, strip.y0, strip.x1, strip.y1)]
+                return low, high
     raise ValueError(f"no gap of {gap} nm on {strip.layer} clears the cuts")
+
+
+def split(layout, strip, gap, grid):
+    """Two pieces of a strip with a gap across it, clear of every cut and label."""
+    low, high = clear_span(layout, strip, gap, grid)
+    if strip.height > strip.width:
+        return [Rect(strip.layer, strip.x0, strip.y0, strip.x1, low),
+                Rect(strip.layer, strip.x0, high, strip.x1, strip.y1)]
+    return [Rect(strip.layer, strip.x0, strip.y0, low, strip.y1),
+            Rect(strip.layer, high, strip.y0, strip.x1, strip.y1)]
+
+
+def slot(layout, strip, length, grid):
+    """Four pieces of a strip round a slot in its middle third, clear of every cut and label."""
+    low, high = clear_span(layout, strip, length, grid)
+    layer, x0, y0, x1, y1 = strip.layer, strip.x0, strip.y0, strip.x1, strip.y1
+    if strip.height > strip.width:
+        margin = strip.width // 3 // grid * grid
+        return [Rect(layer, x0, y0, x1, low), Rect(layer, x0, high, x1, y1),
+                Rect(layer, x0, low, x0 + margin, high), Rect(layer, x1 - margin, low, x1, high)]
+    margin = strip.height // 3 // grid * grid
+    return [Rect(layer, x0, y0, low, y1), Rect(layer, high, y0, x1, y1),
+            Rect(layer, low, y0, high, y0 + margin), Rect(layer, low, y1 - margin, high, y1)]
 
 
 def replace(layout, old, new):
@@ -68,21 +92,52 @@ def good_row(tech, folder, length=10000):
     return write(TapRow(length).draw(tech), tech, folder, f"row_{length}")
 
 
+def changed_side(tech, folder, layer, change, size, name):
+    """A ring whose left side on one layer is replaced by the pieces that change gives."""
+    layout = GuardRing().draw(tech)
+    side = left_side(layout, layer)
+    replace(layout, side, change(layout, side, size, tech.grid))
+    return write(layout, tech, folder, name)
+
+
+def changed_row(tech, folder, layer, change, size, name):
+    """A tap row whose strip on one layer is replaced by the pieces that change gives."""
+    layout = TapRow().draw(tech)
+    strip = next(r for r in layout.rects if r.layer == layer)
+    replace(layout, strip, change(layout, strip, size, tech.grid))
+    return write(layout, tech, folder, name)
+
+
 def cut_ring(tech, folder, layer, gap=None):
     """A ring with its left side cut on one layer, by one grid step unless told; 0 abuts, below 0 overlaps."""
     gap = tech.grid if gap is None else gap
-    layout = GuardRing().draw(tech)
-    side = left_side(layout, layer)
-    replace(layout, side, split(layout, side, gap, tech.grid))
-    return write(layout, tech, folder, f"ring_cut_{layer}_{gap}")
+    return changed_side(tech, folder, layer, split, gap, f"ring_cut_{layer}_{gap}")
 
 
 def cut_row(tech, folder, layer, gap=None):
     gap = tech.grid if gap is None else gap
-    layout = TapRow().draw(tech)
-    strip = next(r for r in layout.rects if r.layer == layer)
-    replace(layout, strip, split(layout, strip, gap, tech.grid))
-    return write(layout, tech, folder, f"row_cut_{layer}_{gap}")
+    return changed_row(tech, folder, layer, split, gap, f"row_cut_{layer}_{gap}")
+
+
+def slot_ring(tech, folder, layer, length=None):
+    """A ring with a slot of one grid step, unless told, punched through its left side on one layer."""
+    length = tech.grid if length is None else length
+    return changed_side(tech, folder, layer, slot, length, f"ring_slot_{layer}_{length}")
+
+
+def slot_row(tech, folder, layer, length=None):
+    length = tech.grid if length is None else length
+    return changed_row(tech, folder, layer, slot, length, f"row_slot_{layer}_{length}")
+
+
+def cut_and_slot_ring(tech, folder, layer):
+    """A ring cut on its left side and slotted on its top side on one layer, so the hole count stays 1."""
+    layout = GuardRing().draw(tech)
+    side = left_side(layout, layer)
+    replace(layout, side, split(layout, side, tech.grid, tech.grid))
+    top = top_side(layout, layer)
+    replace(layout, top, slot(layout, top, tech.grid, tech.grid))
+    return write(layout, tech, folder, f"ring_cut_and_slot_{layer}")
 
 
 def corner_ring(tech, folder, corners):

@@ -34,12 +34,18 @@ def pieces_of(shapes):
     return shapes.merged(True, 0)
 
 
+def holes_of(polygon):
+    return kdb.Region([kdb.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
+
+
 def where(layout, x, y):
     return f"({x * layout.dbu:.3f}, {y * layout.dbu:.3f}) um"
 
 
-def inspect(gds_path, tech, holes=None):
-    """Return the cell name and the failures of one GDS; holes, if given, is the count each conductor must have."""
+def inspect(gds_path, tech, holes):
+    """Return the cell name and the failures of one GDS; holes is the count each conductor must have."""
+    if isinstance(holes, bool) or not isinstance(holes, int) or holes < 0:
+        raise ValueError(f"hole count must be a whole number of 0 or more, got {holes!r}")
     path = Path(gds_path)
     name = path.stem
 
@@ -83,16 +89,31 @@ def inspect(gds_path, tech, holes=None):
         if count != 1:
             failures.append(f"{layer} in {count} pieces")
 
-    # Compare the holes of the conductors
+    # Compare each whole conductor's holes with the count that belongs
     # A ring cut once on one layer stays one piece, so only its lost hole shows the cut.
-    if all(pieces[layer].count() == 1 for layer in conductors):
-        found = {layer: next(pieces[layer].each()).holes() for layer in conductors}
-        if len(set(found.values())) > 1:
-            opened = [layer for layer in conductors if found[layer] < max(found.values())]
-            counts = ", ".join(f"{layer} {found[layer]}" for layer in conductors)
-            failures.append(f"ring open on {', '.join(opened)} (holes: {counts})")
-        elif holes is not None and found[conductors[0]] != holes:
-            failures.append(f"{found[conductors[0]]} holes on every layer where {holes} belong")
+    whole = [layer for layer in conductors if pieces[layer].count() == 1]
+    found = {layer: next(pieces[layer].each()).holes() for layer in whole}
+    counts = f"holes: {', '.join(f'{layer} {found[layer]}' for layer in whole)}; {holes} belong"
+    opened = [layer for layer in whole if found[layer] < holes]
+    extra = [layer for layer in whole if found[layer] > holes]
+    if opened:
+        failures.append(f"ring open on {', '.join(opened)} ({counts})")
+    if extra:
+        failures.append(f"extra hole in {', '.join(extra)} ({counts})")
+
+    # Match the holes across the conductors
+    # Equal counts can still hide a cut ring whose lost hole reappears as a slot elsewhere.
+    if not opened and not extra:
+        hole_regions = {layer: holes_of(next(pieces[layer].each())) for layer in whole}
+        for layer in whole:
+            others = [other for other in whole if other != layer]
+            for hole in hole_regions[layer].each():
+                missed = [other for other in others if hole_regions[other].overlapping(kdb.Region(hole)).is_empty()]
+                if missed:
+                    centre = hole.bbox().center()
+                    failures.append(f"hole in {layer} at {where(layout, centre.x, centre.y)} "
+                                    f"is not a hole in {', '.join(missed)}")
+                    break
 
     # Check each cut between its two conductors
     for lower, cut, upper in zip(conductors, cuts, conductors[1:]):
@@ -128,10 +149,20 @@ def inspect(gds_path, tech, holes=None):
     return name, failures
 
 
-def check(gds_path, tech, holes=None):
+def check(gds_path, tech, holes):
     """Return the failure messages of one GDS; an empty list is a pass."""
     name, failures = inspect(gds_path, tech, holes)
     return [f"connectivity: {name}: {reason}" for reason in failures]
+
+
+def hole_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if count < 0:
+        raise argparse.ArgumentTypeError(f"{count} is below 0")
+    return count
 
 
 def main(argv=None):
@@ -139,7 +170,8 @@ def main(argv=None):
         prog="python -m annulet.checks.connectivity",
         description="Check that tap, li and met1 of a ring or tap row form one net labelled vss.")
     parser.add_argument("--tech", required=True, help="technology file")
-    parser.add_argument("--holes", type=int, help="holes each layer must have: 1 for a ring, 0 for a row")
+    parser.add_argument("--holes", type=hole_count, required=True,
+                        help="holes each layer must have (1 for a ring, 0 for a row)")
     parser.add_argument("gds", nargs="+", metavar="GDS")
     args = parser.parse_args(argv)
 
