@@ -3,7 +3,8 @@
 import klayout.db as kdb
 import pytest
 
-from annulet.layout import Rect
+from annulet.kits import drawer
+from annulet.layout import Label, Layout, Rect
 from annulet.primitives import DiffPair, GuardRing, TapRow
 from annulet.recipe import DiffPairRecipe
 
@@ -40,6 +41,18 @@ def test_every_vertex_is_on_the_grid(sky130, default_recipe, small_recipe, tmp_p
         assert count > 0
 
 
+@pytest.mark.parametrize("length, cut", [(300, "licon"), (405, "licon")])
+def test_tap_row_too_short_for_a_contact_is_refused(sky130, length, cut):
+    with pytest.raises(ValueError, match=f"taprow: tap strip {length} nm long holds no {cut}"):
+        TapRow(length).draw(sky130)
+
+
+def test_shortest_contacted_tap_row(sky130):
+    # One licon with its tap enclosure at both ends: 120 + 170 + 120 = 410 nm (licon.7, licon.1).
+    layout = TapRow(410).draw(sky130)
+    assert [len([r for r in layout.rects if r.layer == cut]) for cut in ("licon", "mcon")] == [1, 1]
+
+
 def test_one_step_off_grid_is_refused(sky130):
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         TapRow(2002).draw(sky130)
@@ -51,12 +64,34 @@ def labels(layout):
     return {label.text: label.layer for label in layout.labels}
 
 
+def labels_off_metal(layout):
+    """Labels whose point lies in no rectangle of their own metal, edges included."""
+    missed = []
+    for label in layout.labels:
+        metal = label.layer.removesuffix("_label")
+        if not any(r.layer == metal and r.x0 <= label.x <= r.x1 and r.y0 <= label.y <= r.y1
+                   for r in layout.rects):
+            missed.append(label.text)
+    return missed
+
+
 def test_every_port_is_labelled_on_metal(sky130, default_recipe, small_recipe):
     for cell in all_cells(default_recipe, small_recipe):
         layout = cell.draw(sky130)
         found = labels(layout)
+        print(f"labels: {cell.name}: {sorted(found)}")
         assert set(found) == set(cell.ports), cell.name
         assert all(layer in ("met1_label", "met2_label") for layer in found.values())
+        assert labels_off_metal(layout) == [], cell.name
+
+
+@pytest.mark.parametrize("dx, dy", [(-400, 0), (0, 600)], ids=["left", "up"])
+def test_label_moved_off_its_metal_is_found(sky130, default_recipe, dx, dy):
+    layout = DiffPair(default_recipe.diffpair).draw(sky130)
+    inp = next(label for label in layout.labels if label.text == "inp")
+    layout.labels = [label for label in layout.labels if label is not inp]
+    layout.labels.append(Label(inp.layer, inp.text, inp.x + dx, inp.y + dy))
+    assert labels_off_metal(layout) == ["inp"]
 
 
 def test_diffpair_row_length_matches_hand_calculation(sky130, default_recipe):
@@ -64,9 +99,10 @@ def test_diffpair_row_length_matches_hand_calculation(sky130, default_recipe):
     # Inner regions: 55 + 170 + 55 = 280 nm (licon.11, licon.1), 17 of them.
     # Outer regions: 55 + 170 + 40 = 265 nm (licon.5a), above the 250 nm of poly.7.
     # Row: 2 * 265 + 18 * 150 + 17 * 280 = 7990 nm.
+    # The row runs bottom to top once the cell is turned.
     layout = DiffPair(default_recipe.diffpair).draw(sky130)
     x0, y0, x1, y1 = layout.bbox(["diff"])
-    assert (x1 - x0, y1 - y0) == (7990, 5000)
+    assert (x1 - x0, y1 - y0) == (5000, 7990)
 
 
 def test_diffpair_is_common_centroid(sky130, default_recipe, small_recipe):
@@ -83,32 +119,55 @@ def test_diffpair_is_common_centroid(sky130, default_recipe, small_recipe):
 
 def test_diffpair_netlist(sky130, default_recipe):
     pair = DiffPair(default_recipe.diffpair)
-    devices = pair.devices(sky130)
+    devices = pair.devices()
     by_name = {}
     for device in devices:
         by_name.setdefault(device.name.split("_")[0], []).append(device)
     assert len(by_name["M1"]) == len(by_name["M2"]) == 8
     assert len(by_name["MD"]) == 2
-    assert sum(d.params["W"] for d in by_name["M1"]) == pytest.approx(40.0)
+    assert sum(d.sizes["width"] for d in by_name["M1"]) == 40000
     assert {d.nets for d in by_name["M1"]} == {("outn", "inp", "tail", "vss")}
     assert {d.nets for d in by_name["M2"]} == {("outp", "inn", "tail", "vss")}
     assert {d.nets for d in by_name["MD"]} == {("tail", "vss", "tail", "vss")}
     text = pair.netlist(sky130)
     assert ".subckt diffpair inp inn outp outn tail vss" in text
+    assert "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15\n" in text
     assert " m=" not in text.lower()
 
 
-def test_narrow_finger_is_refused(sky130):
-    with pytest.raises(ValueError, match="no room for three metal2 buses"):
-        DiffPair(DiffPairRecipe(fingers=4, finger_width=600, length=150, dummies=1)).draw(sky130)
-    with pytest.raises(ValueError, match="finger width 250 nm is under"):
-        DiffPair(DiffPairRecipe(fingers=4, finger_width=250, length=150, dummies=1)).draw(sky130)
+def pair(width=2000, length=150, dummies=1):
+    return DiffPair(DiffPairRecipe(fingers=4, finger_width=width, length=length, dummies=dummies))
 
 
-def test_two_dummies_share_one_pad(sky130):
-    layout = DiffPair(DiffPairRecipe(fingers=4, finger_width=2000, length=150, dummies=2)).draw(sky130)
-    pads = [r for r in layout.rects if r.layer == "npc"]
-    assert len(pads) == 4
+def test_finger_width_at_the_bus_limit(sky130):
+    # Three buses of one via each need 3 x (150 + 2 x 55 + 140) = 1200 nm (via.1a, m2.4, m2.2).
+    with pytest.raises(ValueError, match="finger width 1195 nm leaves no room for three metal2 buses"):
+        pair(1195).draw(sky130)
+    layout = pair(1200).draw(sky130)
+    assert len([r for r in layout.rects if r.layer == "met2"]) == 5
+
+
+def test_finger_width_at_the_contact_limit(sky130):
+    # One licon with its end enclosure on both sides: 170 + 2 x 60 = 290 nm (licon.1, licon.5c).
+    kit = drawer(sky130)
+    gates, regions = ["g", "g"], ["s", "d", "s"]
+    with pytest.raises(ValueError, match="finger width 285 nm is under 290 nm"):
+        kit.mos_row(Layout("row"), gates, regions, 285, 150, {"g": "top"})
+    layout = Layout("row")
+    kit.mos_row(layout, gates, regions, 290, 150, {"g": "top"})
+    assert layout.bbox(["diff"])[3] == 290
+
+
+def test_gate_length_under_the_limit_is_refused(sky130):
+    with pytest.raises(ValueError, match="gate length 145 nm is under 150 nm"):
+        pair(length=145).draw(sky130)
+
+
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_dummies_of_one_end_share_a_pad_at_each_side(sky130, dummies):
+    # Two gate bars and four dummy pads, whatever the number of dummies at each end.
+    layout = pair(dummies=dummies).draw(sky130)
+    assert len([r for r in layout.rects if r.layer == "npc"]) == 6
 
 
 def test_coordinates_are_integer_nm():

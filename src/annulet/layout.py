@@ -58,6 +58,16 @@ class Layout:
     def label(self, layer, text, x, y):
         self.labels.append(Label(layer, text, x, y))
 
+    def turn(self):
+        """Turn every shape and label by 90 degrees anticlockwise about the origin."""
+        self.rects = [Rect(r.layer, -r.y1, r.x0, -r.y0, r.x1) for r in self.rects]
+        self.labels = [Label(label.layer, label.text, -label.y, label.x) for label in self.labels]
+
+    def move(self, dx, dy):
+        """Shift every shape and label by (dx, dy)."""
+        self.rects = [Rect(r.layer, r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy) for r in self.rects]
+        self.labels = [Label(label.layer, label.text, label.x + dx, label.y + dy) for label in self.labels]
+
     def bbox(self, layers=None):
         chosen = [r for r in self.rects if layers is None or r.layer in layers]
         if not chosen:

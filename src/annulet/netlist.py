@@ -2,29 +2,23 @@
 
 from dataclasses import dataclass, field
 
+from annulet.kits import drawer
+
 
 @dataclass(frozen=True)
 class Device:
-    """One kit device: instance name, kit model, terminal nets in the model's order, sizes in um."""
+    """One kit device: instance name, kind from the technology's [devices], terminal nets, sizes in nm."""
 
     name: str
-    model: str
+    kind: str
     nets: tuple
-    params: dict = field(default_factory=dict)
-
-    def spice(self):
-        sizes = " ".join(f"{key}={_number(value)}" for key, value in self.params.items())
-        return f"X{self.name} {' '.join(self.nets)} {self.model} {sizes}".rstrip()
+    sizes: dict = field(default_factory=dict)
 
 
-def _number(value):
-    text = f"{value:.6f}".rstrip("0").rstrip(".")
-    return text or "0"
-
-
-def subcircuit(name, ports, devices, title):
+def subcircuit(name, ports, devices, title, tech):
     """Text of one .subckt; no multiplier is used, every unit is its own instance."""
+    kit = drawer(tech)
     lines = [f"* {title}", f".subckt {name} {' '.join(ports)}"]
-    lines += [device.spice() for device in devices]
+    lines += [kit.instance(device) for device in devices]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

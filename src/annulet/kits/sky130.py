@@ -39,27 +39,38 @@ class Drawer:
     # Cut arrays
 
     def cuts_x(self, layout, layer, size, space, x0, x1, y0):
-        for x in spread(x0, x1, size, space, self.grid):
+        placed = spread(x0, x1, size, space, self.grid)
+        for x in placed:
             layout.add(layer, x, y0, x + size, y0 + size)
+        return placed
 
     def cuts_y(self, layout, layer, size, space, y0, y1, x0):
-        for y in spread(y0, y1, size, space, self.grid):
+        placed = spread(y0, y1, size, space, self.grid)
+        for y in placed:
             layout.add(layer, x0, y, x0 + size, y + size)
+        return placed
 
     # Via from metal1 to metal2
 
-    def via_stack(self, layout, xc, yc, count_y=1):
-        """Via1 cuts in a column centred on (xc, yc), with landing pads on both metals."""
+    def via_span(self, count):
+        """Length of a line of via1 cuts."""
+        r = self.rule
+        return count * r["via_size"] + (count - 1) * r["via_space"]
+
+    def via_array(self, layout, xc, yc, columns=1, rows=1, ends="y"):
+        """Via1 cuts centred on (xc, yc) with a metal1 landing pad; ends names the axis of the wider enclosure."""
         r = self.rule
         size, space = r["via_size"], r["via_space"]
-        height = count_y * size + (count_y - 1) * space
-        x0, y0 = xc - size // 2, yc - height // 2
-        for i in range(count_y):
-            y = y0 + i * (size + space)
-            layout.add(self.via1, x0, y, x0 + size, y + size)
-        layout.add(self.metal1, x0 - r["met1_via_enclosure"], y0 - r["met1_via_enclosure_end"],
-                   x0 + size + r["met1_via_enclosure"], y0 + height + r["met1_via_enclosure_end"])
-        return (x0, y0, x0 + size, y0 + height)
+        width, height = self.via_span(columns), self.via_span(rows)
+        x0, y0 = xc - width // 2, yc - height // 2
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * (size + space), y0 + j * (size + space)
+                layout.add(self.via1, x, y, x + size, y + size)
+        side, end = r["met1_via_enclosure"], r["met1_via_enclosure_end"]
+        ex, ey = (side, end) if ends == "y" else (end, side)
+        layout.add(self.metal1, x0 - ex, y0 - ey, x0 + width + ex, y0 + height + ey)
+        return (x0, y0, x0 + width, y0 + height)
 
     # Taps
 
@@ -68,11 +79,12 @@ class Drawer:
         r = self.rule
         horizontal = x1 - x0 >= y1 - y0
         across = (y1 - y0) if horizontal else (x1 - x0)
+        length = (x1 - x0) if horizontal else (y1 - y0)
         need = r["licon_size"] + 2 * r["met1_mcon_enclosure_end"]
         if across < need:
-            raise ValueError(f"tap strip {across} nm wide is under {need} nm")
+            raise ValueError(f"{layout.name}: tap strip {across} nm wide is under {need} nm")
         if (x1 - x0) * (y1 - y0) < r["tap_area"]:
-            raise ValueError(f"tap strip of {(x1 - x0) * (y1 - y0)} nm2 is under psd.10b")
+            raise ValueError(f"{layout.name}: tap strip of {(x1 - x0) * (y1 - y0)} nm2 is under psd.10b")
         e = r["implant_enclosure"]
         layout.add("tap", x0, y0, x1, y1)
         layout.add("psdm", x0 - e, y0 - e, x1 + e, y1 + e)
@@ -82,13 +94,18 @@ class Drawer:
         if horizontal:
             yl = snap((y0 + y1 - licon) // 2, self.grid)
             ym = snap((y0 + y1 - mcon) // 2, self.grid)
-            self.cuts_x(layout, "licon", licon, r["licon_space"], x0 + licon_keep, x1 - licon_keep, yl)
-            self.cuts_x(layout, "mcon", mcon, r["mcon_space"], x0 + mcon_keep, x1 - mcon_keep, ym)
+            licons = self.cuts_x(layout, "licon", licon, r["licon_space"], x0 + licon_keep, x1 - licon_keep, yl)
+            mcons = self.cuts_x(layout, "mcon", mcon, r["mcon_space"], x0 + mcon_keep, x1 - mcon_keep, ym)
         else:
             xl = snap((x0 + x1 - licon) // 2, self.grid)
             xm = snap((x0 + x1 - mcon) // 2, self.grid)
-            self.cuts_y(layout, "licon", licon, r["licon_space"], y0 + licon_keep, y1 - licon_keep, xl)
-            self.cuts_y(layout, "mcon", mcon, r["mcon_space"], y0 + mcon_keep, y1 - mcon_keep, xm)
+            licons = self.cuts_y(layout, "licon", licon, r["licon_space"], y0 + licon_keep, y1 - licon_keep, xl)
+            mcons = self.cuts_y(layout, "mcon", mcon, r["mcon_space"], y0 + mcon_keep, y1 - mcon_keep, xm)
+
+        # Refuse a strip too short to hold both cuts, which would leave its tap floating
+        for cuts, name in ((licons, "licon"), (mcons, "mcon")):
+            if not cuts:
+                raise ValueError(f"{layout.name}: tap strip {length} nm long holds no {name}")
 
     def tap_width(self):
         """Width of a ring or row: the contact with its one-direction enclosure of metal1 on each side."""
@@ -137,11 +154,13 @@ class Drawer:
 
     # MOS finger row
 
-    def sd_pitch(self):
+    def inner_region(self):
+        """Width of a contacted diffusion region between two gates."""
         r = self.rule
         return 2 * r["licon_gate_space"] + r["licon_size"]
 
-    def sd_outer(self):
+    def end_region(self):
+        """Width of the contacted diffusion region at a row end."""
         r = self.rule
         return max(r["diff_gate_extension"],
                    r["licon_gate_space"] + r["licon_size"] + r["diff_licon_enclosure"])
@@ -151,17 +170,20 @@ class Drawer:
         r = self.rule
         return r["poly_gate_extension"] + r["poly_space"]
 
+    def bar_height(self):
+        r = self.rule
+        return r["licon_size"] + 2 * r["poly_licon_enclosure"]
+
     def poly_contact(self, layout, x0, x1, y0, to_metal1=True):
         """A contacted poly bar from x0 to x1 with its bottom at y0, up to metal1 or li."""
         r = self.rule
         licon = r["licon_size"]
-        height = licon + 2 * r["poly_licon_enclosure"]
-        layout.add("poly", x0, y0, x1, y0 + height)
+        layout.add("poly", x0, y0, x1, y0 + self.bar_height())
         yl = y0 + r["poly_licon_enclosure"]
         xs = spread(x0 + r["poly_licon_enclosure_end"], x1 - r["poly_licon_enclosure_end"],
                     licon, r["licon_space"], self.grid)
         if not xs:
-            raise ValueError(f"poly bar from {x0} to {x1} holds no contact")
+            raise ValueError(f"{layout.name}: poly bar from {x0} to {x1} holds no contact")
         for x in xs:
             layout.add("licon", x, yl, x + licon, yl + licon)
         n = r["npc_licon_enclosure"]
@@ -172,53 +194,56 @@ class Drawer:
             return li
         mcon = r["mcon_size"]
         ym = yl + (licon - mcon) // 2
-        ms = spread(li.x0, li.x1, mcon, r["mcon_space"], self.grid)
-        for x in ms:
+        metal_cuts = spread(li.x0, li.x1, mcon, r["mcon_space"], self.grid)
+        for x in metal_cuts:
             layout.add("mcon", x, ym, x + mcon, ym + mcon)
         e, end = r["met1_mcon_enclosure"], r["met1_mcon_enclosure_end"]
-        return layout.add(self.metal1, ms[0] - end, ym - e, ms[-1] + mcon + end, ym + mcon + e)
+        return layout.add(self.metal1, metal_cuts[0] - end, ym - e, metal_cuts[-1] + mcon + end, ym + mcon + e)
 
     def mos_row(self, layout, gates, regions, width, length, sides):
-        """Draw one nfet finger row.
+        """Draw one nfet finger row along x.
 
         gates: net of each gate; regions: net of each of the len(gates) + 1 diffusion
         regions; sides: for each gate net, "top" or "bottom" for its contact bar, or
-        "pad" for a dummy gate contacted alone at the bottom.
+        "pad" for a dummy gate contacted at both ends. Every bar spans every gate that
+        is not a dummy, so all bars have the same length.
         """
         r = self.rule
         if len(regions) != len(gates) + 1:
-            raise ValueError("a row of n gates needs n + 1 diffusion regions")
+            raise ValueError(f"{layout.name}: a row of n gates needs n + 1 diffusion regions")
+        for net, side in sides.items():
+            if side not in ("top", "bottom", "pad"):
+                raise ValueError(f"{layout.name}: gate net {net}: side {side!r} is not top, bottom or pad")
         licon, mcon = r["licon_size"], r["mcon_size"]
         min_width = licon + 2 * r["diff_licon_enclosure_end"]
         if width < min_width:
-            raise ValueError(f"finger width {width} nm is under {min_width} nm")
+            raise ValueError(f"{layout.name}: finger width {width} nm is under {min_width} nm (licon.5c)")
         if length < r["poly_width"]:
-            raise ValueError(f"gate length {length} nm is under poly.1a ({r['poly_width']} nm)")
+            raise ValueError(f"{layout.name}: gate length {length} nm is under {r['poly_width']} nm (poly.1a)")
         for value, name in ((width, "finger width"), (length, "gate length")):
             if value % self.tech.grid:
-                raise ValueError(f"{name} {value} nm is off the {self.tech.grid} nm grid")
+                raise ValueError(f"{layout.name}: {name} {value} nm is off the {self.tech.grid} nm grid")
 
-        pitch = length + self.sd_pitch()
-        outer = self.sd_outer()
-        first = outer
-        xs = [first + i * pitch for i in range(len(gates))]
+        pitch = length + self.inner_region()
+        outer = self.end_region()
+        xs = [outer + i * pitch for i in range(len(gates))]
         right = xs[-1] + length + outer
         layout.add("diff", 0, 0, right, width)
         e = r["implant_enclosure"]
         layout.add("nsdm", -e, -e, right + e, width + e)
 
-        # Source and drain contacts up to metal1
+        # Contact every source and drain up to metal1
         centres = [outer - r["licon_gate_space"] - licon // 2]
         centres += [x - r["licon_gate_space"] - licon // 2 for x in xs[1:]]
         centres += [xs[-1] + length + r["licon_gate_space"] + licon // 2]
-        ly0 = r["diff_licon_enclosure_end"]
-        lys = spread(ly0, width - ly0, licon, r["licon_space"], self.grid)
+        end = r["diff_licon_enclosure_end"]
+        contact_rows = spread(end, width - end, licon, r["licon_space"], self.grid)
         strip_half = r["via_size"] // 2 + r["met1_via_enclosure"]
-        strip_y0 = lys[0] - r["li_licon_enclosure_end"]
-        strip_y1 = lys[-1] + licon + r["li_licon_enclosure_end"]
+        strip_y0 = contact_rows[0] - r["li_licon_enclosure_end"]
+        strip_y1 = contact_rows[-1] + licon + r["li_licon_enclosure_end"]
         strips = []
         for net, xc in zip(regions, centres):
-            for y in lys:
+            for y in contact_rows:
                 layout.add("licon", xc - licon // 2, y, xc + licon // 2, y + licon)
             layout.add("li", xc - licon // 2, strip_y0, xc + licon // 2, strip_y1)
             for y in spread(strip_y0 + r["met1_mcon_enclosure_end"], strip_y1 - r["met1_mcon_enclosure_end"],
@@ -227,32 +252,29 @@ class Drawer:
             met1 = layout.add(self.metal1, xc - strip_half, strip_y0, xc + strip_half, strip_y1)
             strips.append((net, xc, met1))
 
-        # Gates, joined per net by a bar above or below the row
+        # Run each gate to its own bar and end it at the endcap on the other side
         offset = self.bar_offset()
-        bar_height = licon + 2 * r["poly_licon_enclosure"]
         extension = r["poly_gate_extension"]
-        spans = {}
+        active = []
         for net, x in zip(gates, xs):
             side = sides[net]
-            if side not in ("top", "bottom", "pad"):
-                raise ValueError(f"gate net {net}: side {side!r} is not top, bottom or pad")
-            top = width + (offset if side == "top" else extension)
-            bottom = -(offset if side in ("bottom", "pad") else extension)
+            top = width + (extension if side == "bottom" else offset)
+            bottom = -(extension if side == "top" else offset)
             layout.add("poly", x, bottom, x + length, top)
-            spans.setdefault(net, []).append(x)
-        bars, pads = {}, {}
-        for net, starts in spans.items():
-            side = sides[net]
-            if side == "pad":
-                continue
-            x0, x1 = min(starts), max(starts) + length
-            if side == "top":
-                bars[net] = self.poly_contact(layout, x0, x1, width + offset)
-            else:
-                bars[net] = self.poly_contact(layout, x0, x1, -offset - bar_height)
+            if side != "pad":
+                active.append(x)
 
-        # Dummy gates: one pad per run of neighbours, opening away from the row's centre
-        pad_list = []
+        # Span every bar over the whole active row
+        bars = {}
+        low, high = min(active), max(active) + length
+        for net, side in sides.items():
+            if side == "top":
+                bars[net] = self.poly_contact(layout, low, high, width + offset)
+            elif side == "bottom":
+                bars[net] = self.poly_contact(layout, low, high, -offset - self.bar_height())
+
+        # Contact each run of neighbouring dummies at both ends, with pads opening away from the centre
+        pads = []
         middle = right // 2
         pad_width = licon + 2 * r["poly_licon_enclosure_end"]
         runs = []
@@ -268,6 +290,27 @@ class Drawer:
                 px0, px1 = min(x0, x1 + length - pad_width), x1 + length
             else:
                 px0, px1 = x0, max(x1 + length, x0 + pad_width)
-            li = self.poly_contact(layout, px0, px1, -offset - bar_height, to_metal1=False)
-            pad_list.append((net, li))
-        return Row(strips, bars, pad_list)
+            for y0 in (width + offset, -offset - self.bar_height()):
+                pads.append((net, self.poly_contact(layout, px0, px1, y0, to_metal1=False)))
+        return Row(strips, bars, pads)
+
+    # Netlist lines
+
+    def instance(self, device):
+        """One SPICE line; SKY130's nfet subcircuit takes W and L in um without a unit suffix."""
+        if device.kind != "nfet":
+            raise ValueError(f"device {device.name}: kind {device.kind!r} has no SKY130 netlist form")
+        if set(device.sizes) != {"width", "length"}:
+            raise ValueError(f"device {device.name}: nfet sizes must be width and length, got {sorted(device.sizes)}")
+        if len(device.nets) != 4:
+            raise ValueError(f"device {device.name}: nfet needs drain, gate, source and body, got {device.nets}")
+        sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
+        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['nfet']} {sizes}"
+
+
+def micrometres(nm):
+    """Write a whole number of nm as um, exactly and without trailing zeros."""
+    if isinstance(nm, bool) or not isinstance(nm, int) or nm <= 0:
+        raise ValueError(f"size {nm!r} is not a positive whole number of nm")
+    whole, part = divmod(nm, 1000)
+    return f"{whole}.{part:03d}".rstrip("0") if part else str(whole)

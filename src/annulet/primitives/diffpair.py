@@ -3,14 +3,15 @@
 from annulet.kits import drawer
 from annulet.layout import Layout, snap
 from annulet.netlist import Device, subcircuit
-from annulet.primitives.guardring import label_ring
 
 
 class DiffPair:
-    """M1 and M2 interdigitated ABBA in one row, dummies at the ends, inside a guard ring.
+    """M1 and M2 interdigitated ABBA in one upright row, dummies at the ends, inside a guard ring.
 
     M1 has gate inp and drain outn, M2 gate inn and drain outp; both sources are tail.
     Each unit is two fingers around a shared drain, so a device has fingers / 2 units.
+    The ports sit on the edges of the block's floorplan: inp left, inn right, outn and
+    outp on top either side of the axis, and tail at the bottom on the axis.
     """
 
     name = "diffpair"
@@ -26,7 +27,7 @@ class DiffPair:
         return "ABBA" * (self.recipe.fingers // 4)
 
     def row(self):
-        """Gate nets and diffusion-region nets along the row, left to right."""
+        """Gate nets and diffusion-region nets along the row, from the bottom end of the upright cell."""
         nets = {"A": ("inp", "outn"), "B": ("inn", "outp")}
         dummies = self.recipe.dummies
         gates = ["vss"] * dummies
@@ -39,11 +40,9 @@ class DiffPair:
         regions += ["tail"] * dummies
         return gates, regions
 
-    def devices(self, tech):
+    def devices(self):
         """One instance per finger, M1 and M2 first, then the dummies (gate vss, shorted to tail)."""
-        w = self.recipe.finger_width / 1000
-        l = self.recipe.length / 1000
-        model = tech.devices["nfet"]
+        sizes = {"width": self.recipe.finger_width, "length": self.recipe.length}
         fingers = {"M1": [], "M2": [], "MD": []}
         gates, regions = self.row()
         for i, gate in enumerate(gates):
@@ -54,53 +53,91 @@ class DiffPair:
         devices = []
         for name, terminals in fingers.items():
             for index, (drain, gate, source) in enumerate(terminals):
-                devices.append(Device(f"{name}_{index}", model, (drain, gate, source, "vss"),
-                                      {"W": w, "L": l}))
+                devices.append(Device(f"{name}_{index}", "nfet", (drain, gate, source, "vss"), sizes))
         return devices
 
     def netlist(self, tech):
-        return subcircuit(self.name, self.ports, self.devices(tech),
+        return subcircuit(self.name, self.ports, self.devices(),
                           f"input pair, {self.recipe.fingers} fingers of "
-                          f"{self.recipe.finger_width} nm by {self.recipe.length} nm per side")
+                          f"{self.recipe.finger_width} nm by {self.recipe.length} nm per side", tech)
+
+    def buses(self, kit):
+        """Via count and centre line of each metal2 bus across the row, outn, tail and outp."""
+        r = kit.rule
+        width = self.recipe.finger_width
+        band = width // 3
+        fits = (band - r["met2_space"] - 2 * r["met2_via_enclosure"] - r["via_size"]) // (r["via_size"] + r["via_space"]) + 1
+        count = max(1, min(3, fits))
+        height = kit.via_span(count) + 2 * r["met2_via_enclosure"]
+        if band - height < r["met2_space"]:
+            raise ValueError(f"diffpair: finger width {width} nm leaves no room for three metal2 buses")
+
+        # Mirror the drain buses about the row's middle, so both drains see the same wiring
+        edge = snap(width // 6, kit.grid)
+        centres = {"outn": width - edge, "tail": snap(width // 2, kit.grid), "outp": edge}
+        return count, height, centres
 
     def draw(self, tech):
+        """Draw the row along x with M1's bar on top, then turn it so M1's bar lies on the left edge."""
         kit = drawer(tech)
         r = tech.rules
         layout = Layout(self.name)
         gates, regions = self.row()
         width = self.recipe.finger_width
-        sides = {"inp": "top", "inn": "bottom", "vss": "pad"}
-        row = kit.mos_row(layout, gates, regions, width, self.recipe.length, sides)
+        count, height, centres = self.buses(kit)
+        row = kit.mos_row(layout, gates, regions, width, self.recipe.length,
+                          {"inp": "top", "inn": "bottom", "vss": "pad"})
 
-        # Three metal2 buses across the strips, drains outside, tail in the middle
-        buses = ("outn", "tail", "outp")
-        via = r["via_size"]
-        pitch = via + r["via_space"]
-        band = width // 3
-        count = max(1, min(3, (band - r["met2_space"] - 2 * r["met2_via_enclosure"] - via) // pitch + 1))
-        height = count * via + (count - 1) * r["via_space"] + 2 * r["met2_via_enclosure"]
-        if band - height < r["met2_space"]:
-            raise ValueError(f"diffpair: finger width {width} nm leaves no room for three metal2 buses")
-        first_strip, last_strip = row.strips[0][1], row.strips[-1][1]
-        bus_x0 = first_strip - via // 2 - r["met2_via_enclosure_end"]
-        bus_x1 = last_strip + via // 2 + r["met2_via_enclosure_end"]
-        for k, net in enumerate(buses):
-            yc = snap(width * (5 - 2 * k) // 6, tech.grid)
-            layout.add(kit.metal2, bus_x0, yc - height // 2, bus_x1, yc + height // 2)
-            for strip_net, xc, _ in row.strips:
-                if strip_net == net:
-                    kit.via_stack(layout, xc, yc, count)
-            layout.label(kit.metal2 + "_label", net, snap((bus_x0 + bus_x1) // 2, tech.grid), yc)
+        # Join every source and drain strip to its bus
+        for net, xc, _ in row.strips:
+            kit.via_array(layout, xc, centres[net], rows=count)
 
-        # Gate bars carry the inputs
+        # Join the middle of each gate bar to its port stub
+        bar = row.bars["inp"]
+        middle = snap((bar.x0 + bar.x1) // 2, tech.grid)
+        stubs = {}
         for net, bar in row.bars.items():
-            layout.label(kit.metal1 + "_label", net, snap((bar.x0 + bar.x1) // 2, tech.grid),
-                         snap((bar.y0 + bar.y1) // 2, tech.grid))
+            stubs[net] = kit.via_array(layout, middle, (bar.y0 + bar.y1) // 2, columns=count, ends="x")
 
-        # Ring around everything, with the dummy pads tied to it
+        # Surround everything with the ring and tie the dummy pads to it
         hole = kit.ring_hole(layout)
         outer = kit.tap_ring(layout, *hole)
         for _, pad in row.pads:
             kit.tie_to_ring(layout, pad, hole)
-        label_ring(layout, kit, outer[0], outer[1], outer[2])
+
+        # Take the cell's edges at the ring's implant, where every port ends
+        e = r["implant_enclosure"]
+        edge = (outer[0] - e, outer[1] - e, outer[2] + e, outer[3] + e)
+        half = kit.tap_width() // 2
+
+        # Run the drain buses out past the far row end and tail past the near end
+        first, last = row.strips[0][1], row.strips[-1][1]
+        reach = r["via_size"] // 2 + r["met2_via_enclosure_end"]
+        for net, yc in centres.items():
+            y0 = yc - height // 2
+            if net == "tail":
+                y0 = (width - height - (width - height) % (2 * tech.grid)) // 2
+                layout.add(kit.metal2, edge[0], y0, last + reach, width - y0)
+                layout.label(kit.metal2 + "_label", net, edge[0] + half, yc)
+            else:
+                layout.add(kit.metal2, first - reach, y0, edge[2], y0 + height)
+                layout.label(kit.metal2 + "_label", net, edge[2] - half, yc)
+
+        # Run the gate stubs out, inp past the top side and inn past the bottom
+        side, end = r["met2_via_enclosure"], r["met2_via_enclosure_end"]
+        for net, (x0, y0, x1, y1) in stubs.items():
+            if net == "inp":
+                layout.add(kit.metal2, x0 - side, y0 - end, x1 + side, edge[3])
+                layout.label(kit.metal2 + "_label", net, middle, edge[3] - half)
+            else:
+                layout.add(kit.metal2, x0 - side, edge[1], x1 + side, y1 + end)
+                layout.label(kit.metal2 + "_label", net, middle, edge[1] + half)
+
+        # Label vss on the ring corner that ends up at the bottom left
+        layout.label(kit.metal1 + "_label", "vss", outer[0] + half, outer[3] - half)
+
+        # Turn the row upright and put the cell's lower left corner at the origin
+        layout.turn()
+        x0, y0, _, _ = layout.bbox()
+        layout.move(-x0, -y0)
         return layout

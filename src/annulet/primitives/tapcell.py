@@ -9,8 +9,8 @@ class TapCell:
     ports = ("vss",)
     title = ""
 
-    def devices(self, tech):
+    def devices(self):
         return []
 
     def netlist(self, tech):
-        return subcircuit(self.name, self.ports, self.devices(tech), self.title)
+        return subcircuit(self.name, self.ports, self.devices(), self.title, tech)
