@@ -4,17 +4,20 @@ Design review
 The table below holds one row for each case in which the plan would have
 failed. Each row gives the failing case, its severity, the change made to the
 plan and the test or run that shows the change holds. Rows 1 to 10 follow the
-sections of the design review of the plan. Rows 11 and 12 come from the second
-review of the plan, which gives no severity, so they are rated on the same
-scale (blocker, serious, minor).
+first ten findings of Design review of the plan. Rows 11 and 12 come from its
+section Second review, which gives no severity, so they are rated on the same
+scale (blocker, serious, minor). Rows 13 to 17 come from its section Review of
+the block floorplan and keep the severity that the section gives them.
 
-This first landing contains the SKY130 technology file and its loader, the
+So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow`` and
 ``diffpair`` with their netlists, the sign-off configurations, the pending
-list and a connectivity test of the guard ring and the tap row. Only rows 7 and 10 are tested
-in this landing. For every other row, the last column names the later part of
-the order of work that brings the test. Until that part lands, the rule stands
-in the plan but nothing checks it, and its rows stay on the pending list.
+list and a connectivity check of the guard ring and the tap row.
+``diffpair`` is drawn to the block's floorplan (Annulet architecture, section
+The block). Only rows 7 and 10 are tested. For every other row, the last
+column names the later part of the order of work that brings the test. Until
+that part lands, the rule stands in the plan but nothing checks it, and its
+rows stay on the pending list.
 
 When you build a part, you add the tests that its rows name and remove those
 rows from the pending list in the same change.
@@ -54,7 +57,8 @@ rows from the pending list in the same change.
      - Sizing picks the MIM with the best worst-case isolation over the
        ss/cap-high and ff/cap-low corners on the extracted netlist. Each Cx
        is at least 2 um on a side, the pair is about 40 um per side, and the
-       target is 11.5 dB (Annulet architecture, section Sizing).
+       target is 11.5 dB (Annulet architecture, section Sizing). Row 17
+       widens the two corner pairings to all four.
      - The ``yparams`` bench at ss_hot_rhigh and ff_cold_rlow on the
        extracted block, printed by sizing with its margin, and
        ``y12_rejection_db`` at every sign-off corner. Not built yet. The
@@ -72,6 +76,7 @@ rows from the pending list in the same change.
        at 10 GHz and writes it into the recipe. The model takes Cdg as its
        own parameter and gives the reference's form (Cdg = Cgd) beside it
        (Annulet architecture, sections Sizing and The Y-parameter model).
+       Row 14 replaces the bound from Eq. (6).
      - ``yparams`` at tt with Cx at 0.7 and 1.3 Cgd must keep k_min above 1
        at the sized RG, and the study at the sized RG must keep every
        well-conditioned point within 1.2. Not built yet. The first test
@@ -102,8 +107,8 @@ rows from the pending list in the same change.
        side, for coincident centroids and dummies, so a correct cell failed.
      - serious
      - Devices are named by all their terminal nets. ``cxpair`` is held to
-       mirror symmetry of its two MIMs and to the crossing check (the plan,
-       section Geometry checks).
+       mirror symmetry of its two MIMs and to the crossing check (Annulet
+       architecture, section Geometry checks).
      - A tail mirror with one MT unit moved to the other side must fail, and
        ``cxpair`` with one MIM moved by one grid step must fail. Not built
        yet. These tests belong to the centroid check, and their cases need
@@ -132,7 +137,7 @@ rows from the pending list in the same change.
      - The lock holds ``signoff/pending`` with every row the plan allows at
        this stage. A locked ``NAME:*`` row lets the project list
        ``NAME:CHECK:*`` rows (Annulet architecture, section Pending list).
-     - Tested in this landing. ``make test`` on a clean clone, with the
+     - Tested since the first landing. ``make test`` on a clean clone, with the
        lock beside it, shows ``lock`` as PASS and the verdict OPEN, not
        FAIL, for both kits.
    * - 8
@@ -168,14 +173,16 @@ rows from the pending list in the same change.
        check and a connectivity test of the ring stand in, and the LVS of
        every cell with devices checks the rings inside it (Annulet architecture, section
        Primitives).
-     - Tested in this landing. The ``lvs`` items of ``guardring`` and
-       ``taprow`` are pending rows whose reason starts with ``tool:``. The
-       connectivity test in ``tests/test_ring_connectivity.py`` stands in.
-       It requires the tap, local interconnect and metal of the guard ring
-       and of the tap row to form one net labelled ``vss``, and a case with
-       one side cut on metal must fail. ``make test`` also runs it on the
-       built ``guardring`` and ``taprow``. The ring check joins it when that
-       part lands.
+     - Tested since the first landing. The ``lvs`` items of ``guardring``
+       and ``taprow`` are pending rows whose reason starts with ``tool:``.
+       The connectivity check (``python -m annulet.checks.connectivity``)
+       stands in. It requires the tap, li and met1 of the guard ring and of
+       the tap row to form one net labelled ``vss``, and each of the three
+       layers must have the hole count that its required ``--holes`` option
+       gives (1 for a ring, 0 for a tap row). A case with one side cut on
+       metal must fail. ``make test`` also runs the check on the built
+       ``guardring`` and ``taprow``. The ring check joins it when that part
+       lands.
    * - 11
      - From the second review of the plan. The ``va`` bench must compare the
        model with the extracted block, but its deck may hold no kit device,
@@ -190,8 +197,8 @@ rows from the pending list in the same change.
      - The ``va`` bench simulates the current extracted ``driver`` in every
        sign-off, in a second deck if needed, and computes
        ``va_gain_err_db`` and ``va_bw_err_pct`` from that result. The test
-       for no kit device applies only to the model's own deck (the plan,
-       sections Sign-off and Budgets).
+       for no kit device applies only to the model's own deck (Annulet
+       architecture, sections Sign-off and Budgets).
      - Not built yet. The case is on the pending list under the Verilog-A
        rows, and its test belongs to the Verilog-A step.
    * - 12
@@ -207,8 +214,8 @@ rows from the pending list in the same change.
      - serious
      - ``ac``, ``yparams`` and ``supply`` run at every crossing on the
        extracted netlists, with the resistor and capacitor corners crossed
-       too. The SG13G2 crossings belong to the SG13G2 block step (the plan,
-       sections Corner crossings and Order of work).
+       too. The SG13G2 crossings belong to the SG13G2 block step (Annulet
+       architecture, sections Corner crossings and Order of work).
      - Not built yet. The case is on the pending list under the crossings
        rows, and its runs belong to the crossings step on SKY130 and the
        SG13G2 block step on SG13G2. A single-device probe (ngspice,
@@ -220,3 +227,91 @@ rows from the pending list in the same change.
        at these biases and neither confirms nor rules out the case. The
        ``yparams`` and ``supply`` benches at the crossings were not run,
        because the block is not drawn yet.
+   * - 13
+     - The floorplan routes ``outn`` and ``outp`` through ``cxpair`` on their
+       way up to ``loadpair``. The plan built ``driver_nocx`` by leaving the
+       whole ``cxpair`` instance out, so both drains were cut off from their
+       loads. Its LVS would fail, and the isolation row would divide by the
+       \|Y12\| of a stage that does not work.
+     - blocker
+     - ``driver_nocx`` drops only the two MIM devices, that is their top
+       plates and the cuts onto them. Every route of ``cxpair`` stays, so the
+       drains keep their loads and the reference carries the same routing
+       coupling as the block (Annulet architecture, section The block).
+     - LVS of ``driver_nocx`` must pass with each drain on its load, and the
+       ``supply`` bench must give ``driver_nocx`` the same current as
+       ``driver``. Not built yet. Both belong to the step that draws
+       ``driver`` and ``driver_nocx`` and adds the ``ac``, ``yparams`` and
+       ``supply`` benches on them.
+   * - 14
+     - The plan bounded RG with the reference's Eq. (6). With the residual of
+       2.32 fF at ss/cap-high and a gm of 5.5 mS, that equation gives
+       1.2 kOhm, not the 5 kOhm the plan named. Eq. (6) also has no Cdg
+       term, so with Cdg above Cx the k at the bound falls below 1. The
+       review's schematic ngspice run of the 40 um pair at ss, 125 C, 1.62 V
+       gave k_min = 0.28 with RG = 5 kOhm and 1.72 with RG = 1 kOhm.
+     - serious
+     - Sizing bounds RG with the general Rollett k of the extracted Y matrix.
+       It tries both signs of the residual and takes RG at its high corner.
+       The Y-parameter model carries the gate resistance that lies behind the
+       extracted Cdg (Annulet architecture, sections Sizing and The
+       Y-parameter model).
+     - ``k_min`` at every sign-off corner and at the four pairings of device
+       and passive corners, printed by sizing with its margin. Not built yet.
+       The test belongs to the sizing step and runs on the ``yparams`` bench
+       that the step drawing ``driver`` and ``driver_nocx`` adds. No test is
+       named yet for the gate resistance in the model.
+   * - 15
+     - In ``loadpair``, a trace that starts at ``outn`` runs through the poly
+       body of RL1, across the ``vdd`` strap and through RL2 to ``outp``. The
+       two labels then share one net with one set of shapes, so any routing
+       difference between the sides passes. ``biaspair`` and the block have
+       the same path through their resistors.
+     - serious
+     - The crossing check cuts poly at every resistor body and diffusion at
+       every gate, the way the kit's LVS deck separates nets, and fails a
+       pair whose two labels end up in one net (Annulet architecture, section
+       Geometry checks).
+     - A ``loadpair`` with one grid step of extra length on ``outn`` must
+       fail. Not built yet. The test belongs to the step that adds ``cxpair``
+       and the crossing check, and its case needs the ``loadpair`` of the
+       step that draws ``tailmirror``, ``loadpair`` and ``biaspair``.
+   * - 16
+     - The two branches of ``cxpair`` overlap where they cross, so they must
+       be on different layers there. A reflection about the axis maps the
+       crossing onto itself with both branches on one layer. A check that
+       held the cell equal to its own mirror image would therefore ask for
+       the branches to be shorted.
+     - minor
+     - ``cxpair`` is a mirror image everywhere except at the crossing. There
+       each branch changes layer as often as the other and has the same
+       length on each layer. The crossing check holds the area on each
+       conducting layer and the cut count on each via layer equal. It prints
+       the perimeters without a limit, because a drawn example of this
+       crossing had perimeters that differ by two wire ends. The block's
+       ``yparams`` bench prints the residual of each side, so that unequal
+       coupling at the crossing shows (Annulet architecture, sections The
+       block and Geometry checks).
+     - The crossing check on ``cxpair``, and the residual of each side from
+       ``yparams`` at tt. Not built yet. The first belongs to the step that
+       adds ``cxpair`` and the crossing check, and the second to the step
+       that draws ``driver`` and ``driver_nocx`` with their benches.
+   * - 17
+     - Sizing centred Cx over ss/cap-high and ff/cap-low only. The review's
+       schematic run gave a Cgd of 9.90 fF at ss, 9.79 fF at tt and 9.69 fF
+       at ff, which falls from slow to fast, while the extracted probe in the
+       plan rose (9.996, 10.38 and 10.77 fF). If the schematic trend holds,
+       the worst pairings are ss/cap-low and ff/cap-high, which sizing never
+       ran. The same run put the tail node at 0.08 V at ss, 125 C with
+       ``vcm`` at 0.9 V, so the tail device was in triode.
+     - minor
+     - Sizing takes the worst isolation over all four pairings of device
+       corner and cap corner. It sets ``vcm`` for the tail device's headroom
+       at the slow corner and for M1's at the fast, low-supply corner. The
+       probe figures serve only as a guide (Annulet architecture, section
+       Sizing).
+     - Sizing's printed table must list all four pairings, and the
+       ``supply`` bench at ss, 125 C must show the tail current within 5 % of
+       its tt value. Not built yet. Both belong to the sizing step, which
+       runs the ``supply`` bench that the step drawing ``driver`` and
+       ``driver_nocx`` adds.

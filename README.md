@@ -1,15 +1,17 @@
 # Annulet
 
-Annulet is a Python library of layout primitives for differential RF stages. It draws with gdstk on SKY130 and IHP SG13G2, and each primitive gives its layout and its SPICE netlist from the same object. The library is proved on one block, a capacitively neutralized, cross-coupled differential driver stage with resistive loads, signed off over corners, mismatch and extraction.
+Annulet is a Python library of layout primitives for differential RF stages. It draws with gdstk, and each primitive gives its layout and its SPICE netlist from the same object. The primitives are meant to build one block, a capacitively neutralized, cross-coupled differential driver stage with resistive loads.
+
+Today the library draws three primitives on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list. The block, its benches and its corner and mismatch runs do not exist yet, so every specification row of the block is pending.
 
 ## Set-up
 
 You need two commands:
 
     make        # installs the package into .venv and builds every view of SKY130
-    make test   # runs the tests and the sign-off of both kits
+    make test   # runs the tests, the checks and the sign-off runs of both kits
 
-Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, every one of them listed in `signoff/pending`, which `make test` prints.
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures, every one of them listed in `signoff/pending`, which `make test` prints. No run of this release ends in `SIGNOFF PASS`.
 
 ## Tools
 
@@ -27,26 +29,45 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 ## What is built
 
-This release draws three SKY130 primitives. Their netlists are committed under `views/sky130/`, and `[[rebuilt]]` in the sign-off configuration holds them equal to the ones that `make views` builds.
+The three primitives are drawn on SKY130 only. Their netlists are committed under `views/sky130/`, and `[[rebuilt]]` in the sign-off configuration holds them equal to the ones that `make views` builds.
 
 | cell | contents | ports |
 | --- | --- | --- |
 | `guardring` | a closed p+ tap ring with contacts up to met1, of any inner size | `vss` |
 | `taprow` | a straight row of contacted p+ taps up to met1 | `vss` |
-| `diffpair` | M1 and M2 of `sky130_fd_pr__nfet_01v8`, interdigitated ABBA in one row, one dummy gate at each row end, inside its own guard ring | `inp inn outp outn tail vss` |
+| `diffpair` | M1 and M2 of `sky130_fd_pr__nfet_01v8`, interdigitated ABBA in one row, with dummy gates at both row ends, inside its own guard ring | `inp inn outp outn tail vss` |
 
-In `diffpair`, M1 has gate `inp` and drain `outn`, and M2 has gate `inn` and drain `outp`. Each unit is two fingers around a shared drain. The gates of M1 are joined by a contacted poly bar above the row and those of M2 by one below it, with the port labels on their met1. Three met2 buses cross the row (`outn` at the top, `tail` in the middle and `outp` at the bottom). The dummy gates are tied to `vss` on li, and their diffusion is shorted to `tail`, so LVS drops them.
+The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um without a suffix, for example `W=5 L=0.15`.
 
-The pair's size comes from `recipes/driver-sky130.toml`:
+### The input pair
 
-| key | meaning | default |
+`diffpair` is drawn to the block's floorplan. M1 has gate `inp` and drain `outn`, M2 has gate `inn` and drain `outp`, and both sources are on `tail`. Each unit is two fingers around a shared drain. The ABBA row of units is turned by 90 degrees, so the row runs from bottom to top and the gate fingers run from left to right.
+
+The gate bar of M1 (contacted poly, up to met1) lies along the left side of the row and the gate bar of M2 along the right side. Both bars span every active finger of the row, so both gates see the same wiring. Three met2 buses run vertically over the source and drain strips, with `outn` left of the vertical axis, `tail` on the axis and `outp` right of it.
+
+The recipe key `dummies` sets the number of dummy gates at each row end. Their diffusion is shorted to `tail`. Each dummy gate is contacted at both of its ends by poly pads, which are tied to the guard ring on li, so the cell is mirror-symmetric about its vertical axis.
+
+Every port is labelled on metal in the top cell. `inp` is a met2 stub that runs from the middle of M1's bar across the ring to the left edge, and `inn` is its mirror image on the right.
+
+| port | edge | layer |
 | --- | --- | --- |
-| `fingers` | fingers per device, a multiple of 4 | 8 |
-| `finger_width` | nm | 5000 |
-| `length` | gate length, nm | 150 |
-| `dummies` | dummy gates at each row end | 1 |
+| `inp` | left | met2 |
+| `inn` | right | met2 |
+| `outn` | top, left of the axis | met2 |
+| `outp` | top, right of the axis | met2 |
+| `tail` | bottom, on the axis | met2 |
+| `vss` | the guard ring | met1 |
 
-The default gives 40 um of gate per side, which the isolation row needs on SKY130. `make test` also signs off a second size (4 fingers of 2 um, two dummies at each end) from `tests/recipes/driver-sky130-small.toml`, for DRC, LVS and extraction.
+The pair's size comes from `recipes/driver-sky130.toml`. `make test` also draws and checks a second size from `tests/cases/driver-sky130-small.toml`.
+
+| key | meaning | default | second size |
+| --- | --- | --- | --- |
+| `fingers` | fingers per device, a multiple of 4 | 8 | 4 |
+| `finger_width` | nm | 5000 | 2000 |
+| `length` | gate length, nm | 150 | 150 |
+| `dummies` | dummy gates at each row end | 1 | 2 |
+
+The default gives 40 um of gate per side, which the isolation row needs on SKY130.
 
 ## Inputs
 
@@ -58,12 +79,26 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | --- | --- |
 | `make views KIT=sky130` | GDS in `build/sky130/gds/` and SPICE in `build/sky130/spice/` for every drawn cell |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
-| `make test` | the unit tests, the views, the ring connectivity check, both sign-offs, the pending list and the run time |
+| `make test` | the unit tests, the views of both sizes, the ring connectivity check, the sign-off runs below, the pending list and the run time |
 
 ## Sign-off
 
 `signoff/driver-sky130.toml` and `signoff/driver-ihp-sg13g2.toml` include the locked specification (`signoff/driver-<kit>.limits.toml`, copied unchanged from the lock) and list all nine cells of the block. Cells that are not drawn yet fail, and each such failure is a row of `signoff/pending`.
 
-Signoff's LVS refuses a cell with no device ("the schematic holds no device"). The `lvs` items of `guardring` and `taprow` therefore stay pending with a reason that starts with `tool:`, and the connectivity check (`python -m annulet.checks.connectivity`) stands in: the tap, li and met1 of the ring must each be one piece, joined by contacts, with the `vss` label on the metal.
+`make test` makes three sign-off runs:
+
+| run | last line | what it shows |
+| --- | --- | --- |
+| `signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex` | `SIGNOFF PARTIAL` | DRC, LVS and extraction of the second size. It is partial because `--only` leaves the other checks out. The drc, lvs and pex items of the drawn cells pass, except the two `tool:` rows for the `lvs` of `guardring` and `taprow`. |
+| `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
+| `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
+
+Signoff's LVS matches every finger of `diffpair`, dummy gates included. In the full SKY130 sign-off it matches 18 devices (16 fingers and 2 dummy gates) and 6 ports at the default size.
+
+Signoff's LVS refuses a cell with no device ("the schematic holds no device"). The `lvs` items of `guardring` and `taprow` therefore stay pending with a reason that starts with `tool:`, and the connectivity check stands in for them:
+
+    python -m annulet.checks.connectivity --tech tech/sky130.toml --holes N GDS...
+
+The option `--holes` is required. It gives the number of holes that each of tap, li and met1 must have (1 for a ring, 0 for a tap row). The check compares each of the three layers with it, and requires every hole of one layer to lie over a hole of the other two, so a ring that is cut in one place and slotted in another still fails. Each layer must also be one piece, joined to the next by contacts, with the `vss` label on the metal.
 
 The project's table of design-review findings is in `doc/design_review.rst`.
