@@ -93,8 +93,8 @@ class DiffPair:
             kit.via_array(layout, xc, centres[net], rows=count)
 
         # Join the middle of each gate bar to its port stub
-        bar = row.bars["inp"]
-        middle = snap((bar.x0 + bar.x1) // 2, tech.grid)
+        span = row.bars["inp"]
+        middle = snap((span.x0 + span.x1) // 2, tech.grid)
         stubs = {}
         for net, bar in row.bars.items():
             stubs[net] = kit.via_array(layout, middle, (bar.y0 + bar.y1) // 2, columns=count, ends="x")
@@ -116,6 +116,7 @@ class DiffPair:
         for net, yc in centres.items():
             y0 = yc - height // 2
             if net == "tail":
+                # Centre tail exactly, one grid step taller where the finger width is an odd number of steps
                 y0 = (width - height - (width - height) % (2 * tech.grid)) // 2
                 layout.add(kit.metal2, edge[0], y0, last + reach, width - y0)
                 layout.label(kit.metal2 + "_label", net, edge[0] + half, yc)
