@@ -175,3 +175,8 @@ def test_coordinates_are_integer_nm():
         Rect("met1", 0, 0, 150.5, 300)
     with pytest.raises(ValueError, match="empty rectangle"):
         Rect("met1", 0, 0, 0, 300)
+
+
+def test_via_ends_on_no_axis_is_refused(sky130):
+    with pytest.raises(ValueError, match="row: via ends 'z' is not x or y"):
+        drawer(sky130).via_array(Layout("row"), 0, 0, ends="z")

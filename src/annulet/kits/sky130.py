@@ -59,6 +59,8 @@ class Drawer:
 
     def via_array(self, layout, xc, yc, columns=1, rows=1, ends="y"):
         """Via1 cuts centred on (xc, yc) with a metal1 landing pad; ends names the axis of the wider enclosure."""
+        if ends not in ("x", "y"):
+            raise ValueError(f"{layout.name}: via ends {ends!r} is not x or y")
         r = self.rule
         size, space = r["via_size"], r["via_space"]
         width, height = self.via_span(columns), self.via_span(rows)

@@ -114,13 +114,13 @@ class DiffPair:
         first, last = row.strips[0][1], row.strips[-1][1]
         reach = r["via_size"] // 2 + r["met2_via_enclosure_end"]
         for net, yc in centres.items():
-            y0 = yc - height // 2
             if net == "tail":
                 # Centre tail exactly, one grid step taller where the finger width is an odd number of steps
                 y0 = (width - height - (width - height) % (2 * tech.grid)) // 2
                 layout.add(kit.metal2, edge[0], y0, last + reach, width - y0)
                 layout.label(kit.metal2 + "_label", net, edge[0] + half, yc)
             else:
+                y0 = yc - height // 2
                 layout.add(kit.metal2, first - reach, y0, edge[2], y0 + height)
                 layout.label(kit.metal2 + "_label", net, edge[2] - half, yc)
 
