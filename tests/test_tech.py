@@ -128,3 +128,40 @@ def test_zero_grid_fails(tmp_path):
 
 def test_grid_of_one_loads(tmp_path):
     assert tech.load(write(tmp_path, SOURCE.replace("grid = 5\n", "grid = 1\n"))).grid == 1
+
+
+def test_cut_onto_unnamed_layer_fails(tmp_path):
+    text = SOURCE.replace('mcon = { below = ["li"]', 'mcon = { below = ["li2"]')
+    expect_error(write(tmp_path, text), "cuts.mcon.below", "layer 'li2' is not in [layers]")
+
+
+def test_cut_without_upper_layer_fails(tmp_path):
+    text = SOURCE.replace('via = { below = ["met1"], above = "met2" }', 'via = { below = ["met1"] }')
+    expect_error(write(tmp_path, text), "cuts.via.above", "missing key")
+
+
+def test_label_on_unjoined_conductor_fails(tmp_path):
+    text = SOURCE.replace('met2_label = "met2"', 'met2_label = "boundary"')
+    expect_error(write(tmp_path, text), "labels.met2_label", "'boundary' is joined by no cut")
+
+
+def test_label_on_conductor_without_lef_name_fails(tmp_path):
+    text = SOURCE.replace('met2 = "met2"\n', "").replace('li = "li1"', 'li = "li1"\n')
+    expect_error(write(tmp_path, text), "labels.met2_label", "'met2' has no LEF name in [lef]")
+
+
+def test_garbled_lef_name_fails(tmp_path):
+    text = SOURCE.replace('li = "li1"', 'li = "li 1"')
+    expect_error(write(tmp_path, text), "lef.li", "must be a LEF layer name, got 'li 1'")
+
+
+def test_ring_layer_not_named_fails(tmp_path):
+    text = SOURCE.replace('layers = ["tap", "li", "met1"]', 'layers = ["tap", "li", "metal1"]')
+    expect_error(write(tmp_path, text), "rings.layers", "layer 'metal1' is not in [layers]")
+
+
+def test_tables_the_checks_read(sky130):
+    assert sky130.cuts["licon"] == (("diff", "tap", "poly"), "li")
+    assert sky130.labels["met2_label"] == "met2"
+    assert sky130.lef["li"] == "li1"
+    assert sky130.rings == ("tap", "li", "met1")

@@ -1,6 +1,7 @@
 """Technology file loader"""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,7 +9,10 @@ from annulet.inputs import InputError, check_keys, read_toml
 
 KITS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}
 
-TOP_KEYS = {"kit", "pdk", "grid", "layers", "routing", "rules", "devices", "figures"}
+TOP_KEYS = {"kit", "pdk", "grid", "layers", "cuts", "labels", "lef", "rings", "routing", "rules", "devices",
+            "figures"}
+CUT_KEYS = {"below", "above"}
+RING_KEYS = {"layers"}
 ROUTING_KEYS = {"metal1", "metal2", "via1"}
 DEVICE_KEYS = {"nfet", "mim", "resistor"}
 LAYER_KEYS = {
@@ -47,6 +51,10 @@ class Tech:
     pdk: str
     grid: int
     layers: dict
+    cuts: dict       # cut layer -> (conductors below, conductor above)
+    labels: dict     # label layer -> conductor
+    lef: dict        # conductor -> LEF layer name
+    rings: tuple     # layers a guard ring is closed on
     routing: dict
     rules: dict
     devices: dict
@@ -67,6 +75,13 @@ def _integer(path, key, value):
     if isinstance(value, bool) or not isinstance(value, int):
         raise InputError(path, key, f"must be an integer, got {value!r}")
     return value
+
+
+def table(path, data, key):
+    """A table of free keys, refused when it is something else."""
+    if not isinstance(data[key], dict):
+        raise InputError(path, key, "must be a table")
+    return data[key]
 
 
 def load(path):
@@ -101,6 +116,48 @@ def load(path):
                 or not all(isinstance(v, int) and 0 <= v < 65536 for v in value)):
             raise InputError(path, f"layers.{name}", f"must be [layer, datatype], got {value!r}")
 
+    def named(key, value):
+        if not isinstance(value, str) or value not in layers:
+            raise InputError(path, key, f"layer {value!r} is not in [layers]")
+        return value
+
+    cuts = {}
+    table(path, data, "cuts")
+    for cut, joins in data["cuts"].items():
+        named(f"cuts.{cut}", cut)
+        check_keys(path, joins, f"cuts.{cut}.", CUT_KEYS)
+        below = joins["below"]
+        if not isinstance(below, list) or not below:
+            raise InputError(path, f"cuts.{cut}.below", "must be a list of layers")
+        cuts[cut] = (tuple(named(f"cuts.{cut}.below", name) for name in below),
+                     named(f"cuts.{cut}.above", joins["above"]))
+
+    labels = {}
+    table(path, data, "labels")
+    conductors = {name for below, above in cuts.values() for name in (*below, above)}
+    for label, conductor in data["labels"].items():
+        named(f"labels.{label}", label)
+        if named(f"labels.{label}", conductor) not in conductors:
+            raise InputError(path, f"labels.{label}", f"{conductor!r} is joined by no cut in [cuts]")
+        labels[label] = conductor
+
+    lef = {}
+    table(path, data, "lef")
+    for conductor, name in data["lef"].items():
+        named(f"lef.{conductor}", conductor)
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+            raise InputError(path, f"lef.{conductor}", f"must be a LEF layer name, got {name!r}")
+        lef[conductor] = name
+    for label, conductor in labels.items():
+        if conductor not in lef:
+            raise InputError(path, f"labels.{label}", f"{conductor!r} has no LEF name in [lef]")
+
+    check_keys(path, data["rings"], "rings.", RING_KEYS)
+    ring_layers = data["rings"]["layers"]
+    if not isinstance(ring_layers, list) or not ring_layers:
+        raise InputError(path, "rings.layers", "must be a list of layers")
+    rings = tuple(named("rings.layers", name) for name in ring_layers)
+
     routing = data["routing"]
     check_keys(path, routing, "routing.", ROUTING_KEYS)
     for name, value in routing.items():
@@ -128,5 +185,5 @@ def load(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise InputError(path, f"figures.{name}", f"must be a positive number, got {value!r}")
 
-    return Tech(path, kit, pdk, grid, layers, routing, rules, devices, figures)
+    return Tech(path, kit, pdk, grid, layers, cuts, labels, lef, rings, routing, rules, devices, figures)
 
