@@ -4,6 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from annulet import lef
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
@@ -21,19 +22,28 @@ def write_views(kit, root, out, recipe_path=None):
     recipe = recipes.load(recipe_path, tech)
     gds_dir = Path(out) / "gds"
     spice_dir = Path(out) / "spice"
-    gds_dir.mkdir(parents=True, exist_ok=True)
-    spice_dir.mkdir(parents=True, exist_ok=True)
+    lef_dir = Path(out) / "lef"
+    for folder in (gds_dir, spice_dir, lef_dir):
+        folder.mkdir(parents=True, exist_ok=True)
     for cell in cells(tech, recipe):
         layout = cell.draw(tech)
+
+        # Put the lower left at the origin, where the LEF has it; guardring and taprow draw around their own start
+        x0, y0, _, _ = layout.bbox()
+        layout.move(-x0, -y0)
+
         layout.write_gds(tech, gds_dir / f"{cell.name}.gds")
         netlist = (f"* {cell.name} from {recipe_path.name}, written by annulet views; do not edit\n"
                    + cell.netlist(tech))
         (spice_dir / f"{cell.name}.spice").write_text(netlist)
-        print(f"views: {kit} {cell.name}: gds and spice written")
+        abstract = (f"# {cell.name} from {recipe_path.name}, written by annulet views; do not edit\n"
+                    + lef.abstract(layout, tech, cell.ports, cell.directions))
+        (lef_dir / f"{cell.name}.lef").write_text(abstract)
+        print(f"views: {kit} {cell.name}: gds, spice and lef written")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="annulet views", description="Write GDS and SPICE of every cell.")
+    parser = argparse.ArgumentParser(prog="annulet views", description="Write GDS, SPICE and LEF of every cell.")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--root", default=".", help="project root holding tech/ and recipes/")
     parser.add_argument("--recipe", help="block recipe (default recipes/driver-<kit>.toml)")
@@ -41,7 +51,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         write_views(args.kit, args.root, args.out or Path(args.root) / "build" / args.kit, args.recipe)
-    except InputError as error:
+    except (InputError, ValueError) as error:
         print(f"views: {error}", file=sys.stderr)
         return 2
     return 0

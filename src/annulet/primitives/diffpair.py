@@ -16,6 +16,8 @@ class DiffPair:
 
     name = "diffpair"
     ports = ("inp", "inn", "outp", "outn", "tail", "vss")
+    directions = {"inp": "INPUT", "inn": "INPUT", "outp": "OUTPUT", "outn": "OUTPUT", "tail": "INOUT",
+                  "vss": "INOUT"}
 
     def __init__(self, recipe):
         self.recipe = recipe

@@ -7,6 +7,7 @@ class TapCell:
     """A cell that holds no device and has the one port vss."""
 
     ports = ("vss",)
+    directions = {"vss": "INOUT"}
     title = ""
 
     def devices(self):
