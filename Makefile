@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views signoff test
+.PHONY: all install views check signoff test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -22,6 +22,9 @@ $(BIN)/annulet: pyproject.toml
 
 views: install
 	$(BIN)/annulet views --kit $(KIT)
+
+check: install
+	$(BIN)/annulet check --kit $(KIT)
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml

@@ -23,6 +23,13 @@ for kit in $DRAWN_KITS; do
         "build/$kit/gds/taprow.gds" || status=1
 done
 
+echo "test: geometry checks"
+for kit in $DRAWN_KITS; do
+    $PYTHON -m annulet.cli check --kit "$kit" || status=1
+done
+$PYTHON -m annulet.cli check --kit sky130 --recipe tests/cases/driver-sky130-small.toml \
+    --views build/sky130-small || status=1
+
 # Run the second size first: every sign-off run empties its own report folder
 echo "test: sign-off of the second input-pair size (drc, lvs, pex)"
 signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex || status=1

@@ -1,17 +1,18 @@
 """Command line"""
 
+import importlib
 import sys
 
-from annulet import views
+# Import a command's module only when it runs, so one command's failure cannot stop another
+COMMANDS = {"views": "annulet.views", "check": "annulet.checks.run"}
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    commands = {"views": views.main}
-    if not argv or argv[0] not in commands:
-        print(f"usage: annulet {{{','.join(commands)}}} [options]", file=sys.stderr)
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: annulet {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
         return 2
-    return commands[argv[0]](argv[1:])
+    return importlib.import_module(COMMANDS[argv[0]]).main(argv[1:])
 
 
 if __name__ == "__main__":
