@@ -12,12 +12,13 @@ the block floorplan and keep the severity that the section gives them.
 So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow`` and
 ``diffpair`` with their netlists, the sign-off configurations, the pending
-list and a connectivity check of the guard ring and the tap row.
+list, a connectivity check of the guard ring and the tap row, the LEF
+writer, and the centroid and ring checks with the two SKY130 ring faults.
 ``diffpair`` is drawn to the block's floorplan (Annulet architecture, section
-The block). Only rows 7 and 10 are tested. For every other row, the last
-column names the later part of the order of work that brings the test. Until
-that part lands, the rule stands in the plan but nothing checks it, and its
-rows stay on the pending list.
+The block). Rows 7 and 10 are tested, and rows 4, 5 and 6 in part. For
+every other row, the last column names the later part of the order of work
+that brings the test. Until that part lands, the rule stands in the plan but
+nothing checks it, and its rows stay on the pending list.
 
 When you build a part, you add the tests that its rows name and remove those
 rows from the pending list in the same change.
@@ -94,11 +95,19 @@ rows from the pending list in the same change.
        and on its metal, merged so that a corner-only contact does not close
        it. The check prints ``ring open`` or ``ring missing``, and the fault
        ``ring_removed`` is added (Annulet architecture, section Geometry checks).
-     - Cases for a tap row alone (passes), a deleted segment, a gap of one
-       grid step, a corner-only contact, a shared side and a ring removed
-       from ``driver``, and the faults ``ring_segment_deleted`` and
-       ``ring_removed`` on both kits. Not built yet. These tests belong to
-       the ring check.
+     - In ``tests/test_rings.py``: ``test_tap_row_alone_passes``,
+       ``test_deleted_side_fails_open``,
+       ``test_gap_of_one_grid_step_fails_open``,
+       ``test_corner_only_contact_fails_open``,
+       ``test_shared_side_passes``, ``test_no_ring_fails_missing`` and
+       ``test_ring_removed_between_neighbours_fails_missing``, which stands
+       in for a ring removed from ``driver`` until the block is drawn. On
+       SKY130 the faults ``ring_segment_deleted`` and ``ring_removed`` run
+       ``make check KIT=sky130`` in the sign-off's ``faults`` check. Two
+       cases fail and are listed misses on the pending list: a removed ring
+       among three neighbouring rings is called open, and met1 of the ring's
+       net crossing a gate makes a closed ring read as open. The SG13G2
+       faults come with the SG13G2 primitives.
    * - 5
      - MR and MT share the gate net ``ibias``, so a centroid check that
        groups devices by gate net sees the tail mirror as one device. A
@@ -109,10 +118,11 @@ rows from the pending list in the same change.
      - Devices are named by all their terminal nets. ``cxpair`` is held to
        mirror symmetry of its two MIMs and to the crossing check (Annulet
        architecture, section Geometry checks).
-     - A tail mirror with one MT unit moved to the other side must fail, and
-       ``cxpair`` with one MIM moved by one grid step must fail. Not built
-       yet. These tests belong to the centroid check, and their cases need
-       ``tailmirror`` and ``cxpair``.
+     - In ``tests/test_centroid.py``:
+       ``test_tail_mirror_sharing_its_gate_net_passes`` and
+       ``test_tail_mirror_with_one_unit_moved_across_fails``, on a row drawn
+       like the tail mirror, with MR and MT on one gate net. The case of
+       ``cxpair`` with one MIM moved by one grid step comes with ``cxpair``.
    * - 6
      - With the schematics read from the committed views, a recipe patch
        changed only the GDS, so signoff's extraction stopped at the LVS
@@ -126,9 +136,9 @@ rows from the pending list in the same change.
        ring faults run ``make check KIT=<kit>`` (Annulet architecture, section
        Sign-off).
      - ``signoff run --only faults`` on each kit must report every fault as
-       caught and none as an error. Not built yet. The test belongs to the
-       parts that add the faults, which are the ring check and the sizing
-       step on SKY130 and the SG13G2 block step on SG13G2.
+       caught and none as an error. On SKY130 the two ring faults run in
+       every sign-off. The three circuit faults come with the sizing step,
+       and the SG13G2 faults with the SG13G2 block step.
    * - 7
      - The lock held no ``signoff/pending``, which signoff reads as an empty
        list. Nothing could be pending, so every run would fail until the

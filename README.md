@@ -29,7 +29,7 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 ## What is built
 
-The three primitives are drawn on SKY130 only. Their netlists are committed under `views/sky130/`, and `[[rebuilt]]` in the sign-off configuration holds them equal to the ones that `make views` builds.
+The three primitives are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -69,17 +69,35 @@ The pair's size comes from `recipes/driver-sky130.toml`. `make test` also draws 
 
 The default gives 40 um of gate per side, which the isolation row needs on SKY130.
 
+### LEF views
+
+`annulet views` writes one LEF abstract per cell, `CLASS BLOCK`, with its origin at the lower left of everything drawn. Each port's pin holds the merged metal under that port's labels, on the labelled layer only, so every pin sits on its own net's metal. All other metal on li1, met1 and met2 goes under `OBS`. The writer refuses a port with no label, a label on no metal, a label that is no port and two ports' labels on one piece of metal.
+
+## Geometry checks
+
+`make check KIT=sky130` reads each built GDS with KLayout's Python module. It never reads the generator's placement lists. Each check prints one line per cell, and the command exits non-zero on any failure, on a missing or unreadable GDS or netlist, on a missing port label and on a layer that the technology file does not name.
+
+| check | what it holds | failure lines |
+| --- | --- | --- |
+| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. The devices of each diffusion row share one centroid exactly, in integer nm, and each row ends in a dummy (gate on `vss`, or gate and both sides on one net) at both ends. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
+| rings | Every MOS gate lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A gate is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
+
+Resistor bodies join the rings check, and resistor segments the centroid check, with `loadpair` and `biaspair`. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+
+The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
+
 ## Inputs
 
-The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
+The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the cuts that join each conductor to the next as the kit's LVS deck joins them, the layer each label names, the LEF name of each metal, the layers a guard ring is closed on, the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
 
 ## Commands
 
 | target | result |
 | --- | --- |
-| `make views KIT=sky130` | GDS in `build/sky130/gds/` and SPICE in `build/sky130/spice/` for every drawn cell |
+| `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
+| `make check KIT=sky130` | the centroid and ring checks on every drawn cell, one line per cell and check |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
-| `make test` | the unit tests, the views of both sizes, the ring connectivity check, the sign-off runs below, the pending list and the run time |
+| `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and the run time |
 
 ## Sign-off
 
