@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from annulet import tech
 from annulet.checks.connectivity import check
 from cases import rings
 
@@ -42,7 +43,8 @@ BAD = [
                  id="label off metal"),
     pytest.param(rings.stray_label, RING, "guardring: stray label 'vdd' on met1_label", id="stray label"),
     pytest.param(rings.stray_licon, RING, "guardring: 1 licon cut(s) not on tap", id="licon off tap"),
-    pytest.param(rings.unnamed_layer, RING, "guardring: layer 1/0 is not in sky130.toml", id="unnamed layer"),
+    pytest.param(rings.unnamed_layer, RING, "ring_unnamed_layer: ring_unnamed_layer.gds: layer 1/0 is not in sky130.toml",
+                 id="unnamed layer"),
     pytest.param(rings.two_top_cells, RING, "two_top_cells: two_top_cells.gds holds 2 top cells",
                  id="two top cells"),
     pytest.param(rings.no_top_cell, RING, "no_top_cell: no_top_cell.gds holds no top cell", id="no top cell"),
@@ -151,3 +153,13 @@ def test_command_fails_ring_cut_on_every_layer(sky130, tmp_path):
     assert result.returncode == 1
     assert result.stdout == ("connectivity: guardring: ring open on tap, li, met1 "
                              "(holes: tap 0, li 0, met1 0; 1 belong)\n")
+
+
+def test_ring_layers_with_no_cut_between_them_fail(sky130, tmp_path):
+    """The stack comes from the technology, which here joins tap to met1 by no single cut."""
+    text = (ROOT / "tech" / "sky130.toml").read_text().replace('layers = ["tap", "li", "met1"]',
+                                                               'layers = ["tap", "met1"]')
+    (tmp_path / "sky130.toml").write_text(text)
+    gds = rings.good_ring(sky130, tmp_path)
+    failures = check(gds, tech.load(tmp_path / "sky130.toml"), RING)
+    assert failures == [f"connectivity: {gds.stem}: sky130.toml names 0 cuts from tap to met1, not 1"]

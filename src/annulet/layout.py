@@ -5,6 +5,13 @@ from dataclasses import dataclass, field
 import gdstk
 
 
+def um(nm):
+    """Write a whole number of nm as um with three decimals, without float arithmetic."""
+    sign = "-" if nm < 0 else ""
+    whole, part = divmod(abs(nm), 1000)
+    return f"{sign}{whole}.{part:03d}"
+
+
 def snap(value, grid):
     """Round a length in nm down to the manufacturing grid."""
     return value // grid * grid

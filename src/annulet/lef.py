@@ -2,15 +2,10 @@
 
 import klayout.db as kdb
 
+from annulet.layout import um as micrometres
+
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
 USES = {"vss": "GROUND", "vdd": "POWER"}
-
-
-def micrometres(nm):
-    """Write a whole number of nm as um with three decimals, without float arithmetic."""
-    sign = "-" if nm < 0 else ""
-    whole, part = divmod(abs(nm), 1000)
-    return f"{sign}{whole}.{part:03d}"
 
 
 def place(x, y):

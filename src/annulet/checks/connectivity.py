@@ -7,83 +7,45 @@ from pathlib import Path
 import klayout.db as kdb
 
 from annulet import tech as techs
+from annulet.checks.gds import CheckError, Drawing, pieces_of, where
 from annulet.inputs import InputError
-
-# Name the conductors from tap up to metal1, with the cut between each pair
-STACKS = {"sky130": ("tap", "licon", "li", "mcon", "met1")}
 
 NET = "vss"
 
 
-def reason_of(error):
-    """The reason klayout gives, without the file path and the method name."""
-    reason = str(error).split(":")[0].strip()
-    return reason.removesuffix(" in Layout.read").removesuffix(", in file")
-
-
-def region(layout, cell, tech, name):
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index))
-
-
-def pieces_of(shapes):
-    """Merge so that shapes touching only at a corner stay apart."""
-    # Ask for minimum coherence, because klayout's default joins kissing corners
-    return shapes.merged(True, 0)
+def stack(tech):
+    """The ring's conductors from tap up, and the cut that joins each to the next, from the technology."""
+    conductors = list(tech.rings)
+    cuts = []
+    for lower, upper in zip(conductors, conductors[1:]):
+        joining = [cut for cut, (below, above) in tech.cuts.items() if lower in below and above == upper]
+        if len(joining) != 1:
+            raise CheckError(f"{tech.path.name} names {len(joining)} cuts from {lower} to {upper}, not 1")
+        cuts.append(joining[0])
+    return conductors, cuts
 
 
 def holes_of(polygon):
     return kdb.Region([kdb.Polygon(list(polygon.each_point_hole(n))) for n in range(polygon.holes())])
 
 
-def where(layout, x, y):
-    return f"({x * layout.dbu:.3f}, {y * layout.dbu:.3f}) um"
-
-
 def inspect(gds_path, tech, holes):
     """Return the cell name and the failures of one GDS; holes is the count each conductor must have."""
     if isinstance(holes, bool) or not isinstance(holes, int) or holes < 0:
         raise ValueError(f"hole count must be a whole number of 0 or more, got {holes!r}")
-    path = Path(gds_path)
-    name = path.stem
+    name = Path(gds_path).stem
 
-    # Read the file
-    if tech.kit not in STACKS:
-        return name, [f"no layer stack for kit {tech.kit!r}"]
-    if not path.exists():
-        return name, [f"{path.name} not found"]
-    if not path.is_file():
-        return name, [f"{path.name} is not a file"]
-    layout = kdb.Layout()
+    # Read the file, which must name no layer the technology lacks
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        return name, [f"{path.name} cannot be read by klayout ({reason_of(error)})"]
-
-    # Find the one top cell
-    tops = layout.top_cells()
-    if not tops:
-        return name, [f"{path.name} holds no top cell"]
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        return name, [f"{path.name} holds {len(tops)} top cells ({names})"]
-    top = tops[0]
-    name = top.name
+        conductors, cuts = stack(tech)
+        drawing = Drawing(gds_path, tech)
+    except CheckError as error:
+        return name, [str(error)]
+    name = drawing.name
     failures = []
 
-    # Refuse layers the technology does not name
-    names = {tuple(value): key for key, value in tech.layers.items()}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        if (info.layer, info.datatype) not in names:
-            failures.append(f"layer {info.layer}/{info.datatype} is not in {tech.path.name}")
-
     # Count the pieces of each conductor
-    stack = STACKS[tech.kit]
-    conductors, cuts = stack[0::2], stack[1::2]
-    pieces = {layer: pieces_of(region(layout, top, tech, layer)) for layer in conductors}
+    pieces = {layer: pieces_of(drawing.region(layer)) for layer in conductors}
     for layer in conductors:
         count = pieces[layer].count()
         if count != 1:
@@ -111,15 +73,15 @@ def inspect(gds_path, tech, holes):
                 missed = [other for other in others if hole_regions[other].overlapping(kdb.Region(hole)).is_empty()]
                 if missed:
                     centre = hole.bbox().center()
-                    failures.append(f"hole in {layer} at {where(layout, centre.x, centre.y)} "
+                    failures.append(f"hole in {layer} at {where(centre.x, centre.y)} "
                                     f"is not a hole in {', '.join(missed)}")
                     break
 
     # Check each cut between its two conductors
     for lower, cut, upper in zip(conductors, cuts, conductors[1:]):
-        below = region(layout, top, tech, lower)
-        above = region(layout, top, tech, upper)
-        placed = pieces_of(region(layout, top, tech, cut))
+        below = drawing.region(lower)
+        above = drawing.region(upper)
+        placed = pieces_of(drawing.region(cut))
         if placed.is_empty():
             failures.append(f"no {cut} joins {lower} to {upper}")
         for layer, word, conductor in ((lower, "on", below), (upper, "under", above)):
@@ -127,23 +89,20 @@ def inspect(gds_path, tech, holes):
             if stray:
                 centre = stray[0].bbox().center()
                 failures.append(f"{len(stray)} {cut} cut(s) not {word} {layer}, first at "
-                                + where(layout, centre.x, centre.y))
+                                + where(centre.x, centre.y))
 
     # Find the vss label on metal and report every other text
-    label_layer = conductors[-1] + "_label"
+    label_layer = next((label for label, conductor in tech.labels.items() if conductor == conductors[-1]), None)
     metal = list(pieces[conductors[-1]].each())
     found = False
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        layer = names.get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
-        for text in kdb.Texts(top.begin_shapes_rec(index)).each():
-            spot = where(layout, text.x, text.y)
-            if layer != label_layer or text.string != NET:
-                failures.append(f"stray label {text.string!r} on {layer} at {spot}")
-                continue
-            found = True
-            if not any(polygon.inside(kdb.Point(text.x, text.y)) for polygon in metal):
-                failures.append(f"label {NET} at {spot} is not on {conductors[-1]}")
+    for text in drawing.texts():
+        spot = where(text.x, text.y)
+        if text.layer != label_layer or text.text != NET:
+            failures.append(f"stray label {text.text!r} on {text.layer} at {spot}")
+            continue
+        found = True
+        if not any(polygon.inside(kdb.Point(text.x, text.y)) for polygon in metal):
+            failures.append(f"label {NET} at {spot} is not on {conductors[-1]}")
     if not found:
         failures.append(f"no {NET} label on {label_layer}")
     return name, failures

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from annulet.layout import um
+
 
 class CheckError(Exception):
     """An input that a check cannot judge: a missing or garbled file, a stray layer, a missing label."""
@@ -24,7 +26,7 @@ def pieces_of(shapes):
 
 def where(x, y):
     """A point in integer nm, written in um for a message."""
-    return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+    return f"({um(x)}, {um(y)}) um"
 
 
 @dataclass(frozen=True)
