@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views check signoff test
+.PHONY: all install views check characterise signoff test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -25,6 +25,9 @@ views: install
 
 check: install
 	$(BIN)/annulet check --kit $(KIT)
+
+characterise: install
+	$(BIN)/annulet characterise --kit $(KIT)
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml

@@ -5,13 +5,16 @@ import pytest
 
 from annulet.kits import drawer
 from annulet.layout import Label, Layout, Rect
-from annulet.primitives import DiffPair, GuardRing, TapRow
+from annulet.primitives import DiffPair, GuardRing, TailMirror, TapRow, bias_pair, load_pair
 from annulet.recipe import DiffPairRecipe
 
 
 def all_cells(default_recipe, small_recipe):
-    return [GuardRing(), GuardRing(1200, 30000), TapRow(), TapRow(2000),
-            DiffPair(default_recipe.diffpair), DiffPair(small_recipe.diffpair)]
+    cells = [GuardRing(), GuardRing(1200, 30000), TapRow(), TapRow(2000)]
+    for recipe in (default_recipe, small_recipe):
+        cells += [DiffPair(recipe.diffpair), TailMirror(recipe.tailmirror), load_pair(recipe.loadpair),
+                  bias_pair(recipe.biaspair)]
+    return cells
 
 
 def read_back(layout, tech, tmp_path):
@@ -180,3 +183,12 @@ def test_coordinates_are_integer_nm():
 def test_via_ends_on_no_axis_is_refused(sky130):
     with pytest.raises(ValueError, match="row: via ends 'z' is not x or y"):
         drawer(sky130).via_array(Layout("row"), 0, 0, ends="z")
+
+
+def test_body_overlap_of_the_checks_is_the_drawn_one(sky130):
+    # The checks take a body as the poly under poly.res less 80 nm at each head; the drawer ends
+    # poly.res at the slots' inner edge, 2160 - 80 - 2000 = 80 nm into the head.
+    conductor, overlap, _ = sky130.bodies["polyres"]
+    print(f"bodies: polyres cuts {conductor}, {overlap} nm into each head")
+    assert conductor == "poly"
+    assert overlap == drawer(sky130).resistor_overlap() == 80

@@ -32,9 +32,12 @@ def rewrite(path, change):
 def test_clean_cells_pass(built, capsys):
     status, lines = judge(built, capsys)
     assert status == 0
-    assert len(lines) == 3 * len(CHECKS)
+    assert len(lines) == 6 * len(CHECKS)
     assert all(" pass: " in line for line in lines)
-    assert "rings pass: diffpair: " in "\n".join(lines)
+    text = "\n".join(lines)
+    for cell in ("diffpair", "tailmirror", "loadpair", "biaspair"):
+        assert f"rings pass: {cell}: " in text
+        assert f"centroid pass: {cell}: 2 devices, centroids coincide" in text
 
 
 def test_missing_gds_fails(built, capsys):

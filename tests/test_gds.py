@@ -5,7 +5,7 @@ import pytest
 
 from annulet.checks.gds import CheckError, Drawing, Nets, ports_of
 from annulet.primitives import DiffPair
-from cases import drawings
+from cases import drawings, resistors
 
 
 def refused(reason, read):
@@ -126,3 +126,28 @@ def test_ports_of_netlist_without_the_cell_fails(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text(".subckt other a b\n.ends\n")
     refused("cell.spice holds no .subckt cell", lambda: ports_of(path, "cell"))
+
+
+def segment_nets(tech, folder, marker):
+    """Trace the nets of one labelled resistor segment, and name the net at each head and in the body."""
+    gds, spice = resistors.lone_segment(tech, folder, marker)
+    print(f"nets: {gds.stem}")
+    drawing = Drawing(gds, tech)
+    nets = Nets(drawing, ports_of(spice, drawing.name))
+    poly = next(r for r in drawing.region("poly").each())
+    box = poly.bbox()
+    found = [nets.net_at("poly", box.center().x, y) for y in (box.bottom + 100, box.center().y, box.top - 100)]
+    print(f"  poly at the bottom head, body and top head: {found}")
+    return found
+
+
+def test_resistor_marker_cuts_poly_into_two_heads(tmp_path, sky130):
+    assert segment_nets(sky130, tmp_path, "drawn") == ["a", None, "b"]
+
+
+def test_resistor_without_marker_joins_its_heads(tmp_path, sky130):
+    refused("segment_none: ports a, b are one net", lambda: segment_nets(sky130, tmp_path, "none"))
+
+
+def test_marker_one_grid_step_narrower_than_the_poly_joins_the_heads(tmp_path, sky130):
+    refused("segment_narrow: ports a, b are one net", lambda: segment_nets(sky130, tmp_path, "narrow"))

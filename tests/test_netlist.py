@@ -42,5 +42,24 @@ def test_bad_device_is_refused(sky130, device, reason):
         drawer(sky130).instance(device)
 
 
+def resistor(width=1410, length=13000, nets=("vdd", "outn", "vss"), sizes=None):
+    return Device("R1_0", "resistor", nets, sizes or {"width": width, "length": length})
+
+
+def test_sky130_resistor_gives_ends_then_body(sky130):
+    line = drawer(sky130).instance(resistor())
+    assert line == "XR1_0 vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=13"
+
+
+@pytest.mark.parametrize("device, reason", [
+    (resistor(sizes={"width": 1410}), "resistor sizes must be width and length"),
+    (resistor(nets=("vdd", "outn")), "needs two ends and a body"),
+    (resistor(length=13000.5), "not a positive whole number of nm"),
+], ids=["missing length", "two nets", "float length"])
+def test_bad_resistor_is_refused(sky130, device, reason):
+    with pytest.raises(ValueError, match=reason):
+        drawer(sky130).instance(device)
+
+
 def test_micrometres_are_exact():
     assert [micrometres(n) for n in (5, 150, 1000, 123455)] == ["0.005", "0.15", "1", "123.455"]

@@ -18,10 +18,46 @@ def load_text(tmp_path, sky130, text):
     return recipe.load(path, sky130)
 
 
-def with_length(length):
-    text, count = re.subn(r"(?m)^length = \d+", f"length = {length}", SOURCE)
-    assert count == 1, "the recipe holds no single length line"
-    return text
+def table_span(table):
+    """Start and end of one table's text in the recipe, from its header to the next header."""
+    start = re.search(rf"(?m)^\[{table}\]$", SOURCE)
+    assert start, f"the recipe holds no [{table}]"
+    following = re.compile(r"(?m)^\[").search(SOURCE, start.end())
+    return start.start(), following.start() if following else len(SOURCE)
+
+
+def in_table(table, change):
+    """The recipe with change applied to one table's text only."""
+    start, end = table_span(table)
+    return SOURCE[:start] + change(SOURCE[start:end]) + SOURCE[end:]
+
+
+def with_value(table, key, value):
+    """The recipe with one key of one table set to value."""
+    def change(text):
+        changed, count = re.subn(rf"(?m)^({key} = )\S+", rf"\g<1>{value}", text)
+        assert count == 1, f"the recipe holds no {table}.{key}"
+        return changed
+    return in_table(table, change)
+
+
+def with_line(table, line):
+    """The recipe with one more line at the end of one table."""
+    return in_table(table, lambda text: text.rstrip("\n") + f"\n{line}\n\n")
+
+
+def without_key(table, key):
+    """The recipe with one key of one table left out."""
+    def change(text):
+        kept = [line for line in text.splitlines(keepends=True) if not line.startswith(f"{key} = ")]
+        assert len(kept) == len(text.splitlines(keepends=True)) - 1, f"the recipe holds no {table}.{key}"
+        return "".join(kept)
+    return in_table(table, change)
+
+
+def without_table(table):
+    """The recipe with one whole table left out."""
+    return in_table(table, lambda text: "")
 
 
 def expect_error(tmp_path, sky130, text, key, reason):
@@ -39,28 +75,27 @@ def test_default_recipe_holds_40_um_per_side(default_recipe):
 
 
 def test_unknown_key_fails(tmp_path, sky130):
-    expect_error(tmp_path, sky130, SOURCE.replace("dummies = 1", "dummies = 1\nspares = 2"),
-                 "diffpair.spares", "unknown key")
+    print("recipe: diffpair.spares added")
+    expect_error(tmp_path, sky130, with_line("diffpair", "spares = 2"), "diffpair.spares", "unknown key")
 
 
 def test_missing_key_fails(tmp_path, sky130):
-    text = "\n".join(line for line in SOURCE.splitlines() if not line.startswith("length"))
-    expect_error(tmp_path, sky130, text, "diffpair.length", "missing key")
+    print("recipe: diffpair.length left out")
+    expect_error(tmp_path, sky130, without_key("diffpair", "length"), "diffpair.length", "missing key")
 
 
 def test_width_one_step_off_grid_fails(tmp_path, sky130):
-    expect_error(tmp_path, sky130, SOURCE.replace("finger_width = 5000", "finger_width = 5001"),
+    expect_error(tmp_path, sky130, with_value("diffpair", "finger_width", 5001),
                  "diffpair.finger_width", "off the 5 nm grid")
 
 
 def test_fingers_not_a_multiple_of_four_fails(tmp_path, sky130):
-    expect_error(tmp_path, sky130, SOURCE.replace("fingers = 8", "fingers = 6"),
-                 "diffpair.fingers", "multiple of 4")
+    expect_error(tmp_path, sky130, with_value("diffpair", "fingers", 6), "diffpair.fingers", "multiple of 4")
 
 
 def test_zero_dummies_fails(tmp_path, sky130):
-    expect_error(tmp_path, sky130, SOURCE.replace("dummies = 1", "dummies = 0"),
-                 "diffpair.dummies", "positive integer")
+    print("recipe: diffpair.dummies = 0")
+    expect_error(tmp_path, sky130, with_value("diffpair", "dummies", 0), "diffpair.dummies", "positive integer")
 
 
 def test_other_kit_fails(tmp_path, sky130):
@@ -72,9 +107,90 @@ def test_garbled_recipe_fails(tmp_path, sky130):
 
 
 def test_gate_one_step_under_poly_width_fails(tmp_path, sky130):
-    reason = expect_error(tmp_path, sky130, with_length(145), "diffpair.length", "under the poly_width rule")
+    reason = expect_error(tmp_path, sky130, with_value("diffpair", "length", 145), "diffpair.length",
+                          "under the poly_width rule")
     assert "145 nm" in reason and "150 nm" in reason
 
 
 def test_gate_at_poly_width_loads(tmp_path, sky130):
-    assert load_text(tmp_path, sky130, with_length(150)).diffpair.length == 150
+    assert load_text(tmp_path, sky130, with_value("diffpair", "length", 150)).diffpair.length == 150
+
+
+def test_helpers_change_only_their_own_table():
+    # Each table of the default recipe holds dummies = 1, so a change must stay inside one of them
+    text = with_value("tailmirror", "dummies", 3)
+    assert text.count("dummies = 3") == 1 and text.count("dummies = 1") == 3
+    assert text.index("dummies = 3") > text.index("[tailmirror]")
+    assert text.index("dummies = 3") < text.index("[loadpair]")
+    with pytest.raises(AssertionError, match="no diffpair.ratio"):
+        with_value("diffpair", "ratio", 4)
+
+
+@pytest.mark.parametrize("table, key, value, reason", [
+    ("tailmirror", "ratio", 6, "multiple of 4"),
+    ("tailmirror", "length", 145, "under the poly_width rule of 150 nm"),
+    ("loadpair", "segments", 3, "multiple of 2"),
+    ("biaspair", "segments", 1, "multiple of 2"),
+    ("biaspair", "width", 345, "under the resistor_width rule of 350 nm"),
+    ("loadpair", "width", 345, "under the resistor_width rule of 350 nm"),
+    ("loadpair", "length", 13001, "off the 5 nm grid"),
+    ("biaspair", "length", 7649, "off the 5 nm grid"),
+    ("tailmirror", "finger_width", 8001, "off the 5 nm grid"),
+    ("tailmirror", "reference_current", 0, "positive integer"),
+    ("tailmirror", "reference_current", 1.5, "positive integer"),
+    ("loadpair", "dummies", 0, "positive integer"),
+], ids=lambda value: str(value))
+def test_value_just_past_a_limit_fails(tmp_path, sky130, table, key, value, reason):
+    print(f"recipe: {table}.{key} = {value}")
+    expect_error(tmp_path, sky130, with_value(table, key, value), f"{table}.{key}", reason)
+
+
+@pytest.mark.parametrize("table, key, value", [
+    ("tailmirror", "ratio", 4),
+    ("tailmirror", "ratio", 12),
+    ("tailmirror", "length", 150),
+    ("loadpair", "segments", 2),
+    ("loadpair", "segments", 4),
+    ("biaspair", "width", 350),
+    ("loadpair", "length", 13005),
+    ("tailmirror", "reference_current", 1),
+], ids=lambda value: str(value))
+def test_value_at_a_limit_loads(tmp_path, sky130, table, key, value):
+    print(f"recipe: {table}.{key} = {value}")
+    loaded = load_text(tmp_path, sky130, with_value(table, key, value))
+    assert getattr(getattr(loaded, table), key) == value
+
+
+def test_tail_current_is_n_times_the_reference(default_recipe, small_recipe):
+    for mirror in (default_recipe.tailmirror, small_recipe.tailmirror):
+        print(f"recipe: N = {mirror.ratio}, {mirror.reference_current} uA, tail {mirror.tail_current} uA")
+    assert default_recipe.tailmirror.tail_current == 8 * 130 == 1040
+    assert small_recipe.tailmirror.tail_current == 4 * 100 == 400
+
+
+@pytest.mark.parametrize("table", ["tailmirror", "loadpair", "biaspair"])
+def test_missing_table_fails(tmp_path, sky130, table):
+    print(f"recipe: [{table}] left out")
+    expect_error(tmp_path, sky130, without_table(table), table, "missing key")
+
+
+def test_table_given_as_a_value_fails(tmp_path, sky130):
+    # Put the value among the top keys, since a line after a header belongs to that table
+    print("recipe: biaspair = 2 in place of its table")
+    text = without_table("biaspair").replace('kit = "sky130"\n', 'kit = "sky130"\nbiaspair = 2\n', 1)
+    expect_error(tmp_path, sky130, text, "biaspair", "must be a table")
+
+
+@pytest.mark.parametrize("table, line, key", [
+    ("tailmirror", "fingers = 2", "tailmirror.fingers"),
+    ("loadpair", "ratio = 4", "loadpair.ratio"),
+])
+def test_unknown_key_in_a_new_table_fails(tmp_path, sky130, table, line, key):
+    print(f"recipe: {line} added to [{table}]")
+    expect_error(tmp_path, sky130, with_line(table, line), key, "unknown key")
+
+
+@pytest.mark.parametrize("table, key", [("tailmirror", "reference_current"), ("biaspair", "dummies")])
+def test_missing_key_in_a_new_table_fails(tmp_path, sky130, table, key):
+    print(f"recipe: {table}.{key} left out")
+    expect_error(tmp_path, sky130, without_key(table, key), f"{table}.{key}", "missing key")

@@ -27,7 +27,7 @@ def test_closed_ring_passes(sky130, tmp_path):
 
 def test_tap_row_alone_passes(sky130, tmp_path):
     assert judge(sky130, cases.tap_row(sky130, tmp_path)) == (
-        [], "no device is guarded, because the cell holds no MOS gate")
+        [], "no device is guarded, because the cell holds no MOS gate or resistor body")
 
 
 def test_diffpair_guards_every_finger(sky130, default_recipe, tmp_path):

@@ -165,3 +165,74 @@ def test_tables_the_checks_read(sky130):
     assert sky130.labels["met2_label"] == "met2"
     assert sky130.lef["li"] == "li1"
     assert sky130.rings == ("tap", "li", "met1")
+
+
+BODY = 'polyres = { conductor = "poly", overlap = 80, row = "rpm" }'
+
+
+def body(text):
+    """The technology with its one [bodies] line replaced."""
+    assert SOURCE.count(BODY) == 1
+    print(f"tech: [bodies] {text or '(empty)'}")
+    return SOURCE.replace(BODY, text)
+
+
+def test_bodies_table_reads(sky130):
+    assert sky130.bodies == {"polyres": ("poly", 80, "rpm")}
+
+
+def test_body_of_an_unknown_marker_fails(tmp_path):
+    path = write(tmp_path, body('polyrez = { conductor = "poly", overlap = 80, row = "rpm" }'))
+    expect_error(path, "bodies.polyrez", "layer 'polyrez' is not in [layers]")
+
+
+def test_body_on_an_unknown_conductor_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "poly2", overlap = 80, row = "rpm" }'))
+    expect_error(path, "bodies.polyres.conductor", "layer 'poly2' is not in [layers]")
+
+
+def test_body_on_a_conductor_no_cut_joins_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "rpm", overlap = 80, row = "rpm" }'))
+    expect_error(path, "bodies.polyres.conductor", "'rpm' is joined by no cut in [cuts]")
+
+
+def test_body_without_overlap_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "poly", row = "rpm" }'))
+    expect_error(path, "bodies.polyres.overlap", "missing key")
+
+
+def test_body_with_an_unknown_key_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "poly", overlap = 80, row = "rpm", width = 350 }'))
+    expect_error(path, "bodies.polyres.width", "unknown key")
+
+
+def test_overlap_as_text_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "poly", overlap = "80", row = "rpm" }'))
+    expect_error(path, "bodies.polyres.overlap", "must be an integer, got '80'")
+
+
+@pytest.mark.parametrize("overlap", [83, 77, -5, -80])
+def test_overlap_off_the_grid_or_negative_fails(tmp_path, overlap):
+    path = write(tmp_path, body(f'polyres = {{ conductor = "poly", overlap = {overlap}, row = "rpm" }}'))
+    expect_error(path, "bodies.polyres.overlap", f"{overlap} nm is not a length on the 5 nm grid")
+
+
+@pytest.mark.parametrize("overlap", [0, 85])
+def test_overlap_on_the_grid_loads(tmp_path, overlap):
+    loaded = tech.load(write(tmp_path, body(f'polyres = {{ conductor = "poly", overlap = {overlap}, row = "rpm" }}')))
+    assert loaded.bodies == {"polyres": ("poly", overlap, "rpm")}
+
+
+def test_body_without_a_row_layer_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "poly", overlap = 80 }'))
+    expect_error(path, "bodies.polyres.row", "missing key")
+
+
+def test_body_on_an_unknown_row_layer_fails(tmp_path):
+    path = write(tmp_path, body('polyres = { conductor = "poly", overlap = 80, row = "rpn" }'))
+    expect_error(path, "bodies.polyres.row", "layer 'rpn' is not in [layers]")
+
+
+def test_bodies_other_than_a_table_fail(tmp_path):
+    text = body("").replace("[bodies]\n", "").replace("grid = 5\n", "grid = 5\nbodies = 3\n")
+    expect_error(write(tmp_path, text), "bodies", "must be a table")

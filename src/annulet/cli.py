@@ -4,7 +4,7 @@ import importlib
 import sys
 
 # Import a command's module only when it runs, so one command's failure cannot stop another
-COMMANDS = {"views": "annulet.views", "check": "annulet.checks.run"}
+COMMANDS = {"views": "annulet.views", "check": "annulet.checks.run", "characterise": "annulet.characterise"}
 
 
 def main(argv=None):

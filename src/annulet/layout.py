@@ -70,6 +70,11 @@ class Layout:
         self.rects = [Rect(r.layer, -r.y1, r.x0, -r.y0, r.x1) for r in self.rects]
         self.labels = [Label(label.layer, label.text, -label.y, label.x) for label in self.labels]
 
+    def flip(self):
+        """Mirror every shape and label about the x axis, so top and bottom swap and left stays left."""
+        self.rects = [Rect(r.layer, r.x0, -r.y1, r.x1, -r.y0) for r in self.rects]
+        self.labels = [Label(label.layer, label.text, label.x, -label.y) for label in self.labels]
+
     def move(self, dx, dy):
         """Shift every shape and label by (dx, dy)."""
         self.rects = [Rect(r.layer, r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy) for r in self.rects]

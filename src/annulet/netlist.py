@@ -15,6 +15,15 @@ class Device:
     sizes: dict = field(default_factory=dict)
 
 
+def numbered(groups, kind, sizes, body):
+    """One device per tuple of terminal nets, named <group>_<index> group by group, with the body net last."""
+    devices = []
+    for name, terminals in groups.items():
+        for index, nets in enumerate(terminals):
+            devices.append(Device(f"{name}_{index}", kind, (*nets, body), sizes))
+    return devices
+
+
 def subcircuit(name, ports, devices, title, tech):
     """Text of one .subckt; no multiplier is used, every unit is its own instance."""
     kit = drawer(tech)

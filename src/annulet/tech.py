@@ -9,16 +9,18 @@ from annulet.inputs import InputError, check_keys, read_toml
 
 KITS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}
 
-TOP_KEYS = {"kit", "pdk", "grid", "layers", "cuts", "labels", "lef", "rings", "routing", "rules", "devices",
+TOP_KEYS = {"kit", "pdk", "grid", "layers", "cuts", "labels", "lef", "rings", "bodies", "routing", "rules", "devices",
             "figures"}
 CUT_KEYS = {"below", "above"}
 RING_KEYS = {"layers"}
+BODY_KEYS = {"conductor", "overlap", "row"}
 ROUTING_KEYS = {"metal1", "metal2", "via1"}
 DEVICE_KEYS = {"nfet", "mim", "resistor"}
 LAYER_KEYS = {
     "sky130": {
         "diff", "tap", "nsdm", "psdm", "poly", "npc", "licon", "li", "li_label",
         "mcon", "met1", "met1_label", "via", "met2", "met2_label", "boundary",
+        "rpm", "polyres",
     },
 }
 RULE_KEYS = {
@@ -34,12 +36,17 @@ RULE_KEYS = {
         "met1_mcon_enclosure_end", "met1_area", "via_size", "via_space",
         "met1_via_enclosure", "met1_via_enclosure_end", "met2_width", "met2_space",
         "met2_via_enclosure", "met2_via_enclosure_end", "met2_area",
+        "resistor_width", "resistor_space", "resistor_diff_space", "resistor_terminal",
+        "resistor_licon_width", "resistor_licon_length", "resistor_licon_space",
+        "resistor_licon_enclosure", "rpm_width", "rpm_space",
+        "rpm_enclosure", "resistor_psdm_enclosure", "resistor_npc_enclosure",
     },
 }
 FIGURE_KEYS = {
     "sky130": {
         "mim_area_cap", "mim_edge_growth", "resistor_sheet", "resistor_head",
-        "resistor_length_extension",
+        "resistor_head_width_extension", "resistor_width_reduction", "resistor_narrow_width",
+        "resistor_narrow_reduction", "resistor_length_extension",
     },
 }
 
@@ -55,6 +62,7 @@ class Tech:
     labels: dict     # label layer -> conductor
     lef: dict        # conductor -> LEF layer name
     rings: tuple     # layers a guard ring is closed on
+    bodies: dict     # resistor marker layer -> (the conductor it cuts, its overlap of each head in nm, row layer)
     routing: dict
     rules: dict
     devices: dict
@@ -158,6 +166,20 @@ def load(path):
         raise InputError(path, "rings.layers", "must be a list of layers")
     rings = tuple(named("rings.layers", name) for name in ring_layers)
 
+    bodies = {}
+    table(path, data, "bodies")
+    for marker, body in data["bodies"].items():
+        named(f"bodies.{marker}", marker)
+        check_keys(path, body, f"bodies.{marker}.", BODY_KEYS)
+        conductor = named(f"bodies.{marker}.conductor", body["conductor"])
+        if conductor not in conductors:
+            raise InputError(path, f"bodies.{marker}.conductor", f"{conductor!r} is joined by no cut in [cuts]")
+        overlap = _integer(path, f"bodies.{marker}.overlap", body["overlap"])
+        if overlap < 0 or overlap % grid:
+            raise InputError(path, f"bodies.{marker}.overlap", f"{overlap} nm is not a length on the {grid} nm grid")
+        row = named(f"bodies.{marker}.row", body["row"])
+        bodies[marker] = (conductor, overlap, row)
+
     routing = data["routing"]
     check_keys(path, routing, "routing.", ROUTING_KEYS)
     for name, value in routing.items():
@@ -185,5 +207,5 @@ def load(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise InputError(path, f"figures.{name}", f"must be a positive number, got {value!r}")
 
-    return Tech(path, kit, pdk, grid, layers, cuts, labels, lef, rings, routing, rules, devices, figures)
+    return Tech(path, kit, pdk, grid, layers, cuts, labels, lef, rings, bodies, routing, rules, devices, figures)
 

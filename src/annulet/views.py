@@ -8,12 +8,13 @@ from annulet import lef
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
-from annulet.primitives import DiffPair, GuardRing, TapRow
+from annulet.primitives import DiffPair, GuardRing, TailMirror, TapRow, bias_pair, load_pair
 
 
 def cells(tech, recipe):
     """Every drawn cell of the kit, in the plan's order."""
-    return [GuardRing(), TapRow(), DiffPair(recipe.diffpair)]
+    return [GuardRing(), TapRow(), DiffPair(recipe.diffpair), TailMirror(recipe.tailmirror),
+            load_pair(recipe.loadpair), bias_pair(recipe.biaspair)]
 
 
 def write_views(kit, root, out, recipe_path=None):

@@ -37,6 +37,27 @@ class Finger:
 
 
 @dataclass(frozen=True)
+class Segment:
+    """One resistor body: the nets at its two ends, its box in nm, and the direction its row runs in."""
+
+    ends: tuple         # the two end nets, sorted
+    box: object         # kdb.Box of the body
+    across: str         # "x" or "y", across the body's length
+
+    @property
+    def name(self):
+        return "/".join(self.ends)
+
+    @property
+    def dummy(self):
+        return self.ends[0] == self.ends[1]
+
+    @property
+    def area(self):
+        return self.box.width() * self.box.height()
+
+
+@dataclass(frozen=True)
 class Device:
     """The fingers of one row that share all their terminal nets, with their area-weighted centre in nm."""
 
@@ -137,9 +158,67 @@ def mos_rows(drawing, nets):
     return rows
 
 
+def segments(drawing, nets, marker):
+    """Each resistor body of one marker with the nets of its two heads; a body whose length direction cannot be told stops the check."""
+    conductor, overlap, _ = drawing.tech.bodies[marker]
+    found = []
+    for body in drawing.bodies_under(marker):
+        box = body.bbox()
+        centre = box.center()
+        if not body.is_box():
+            raise CheckError(f"{drawing.name}: the resistor body at {where(centre.x, centre.y)} is not a rectangle")
+
+        # Probe the conductor just beyond the marker's overlap of each head
+        step = overlap + 1
+        beside = {
+            "x": (nets.net_at(conductor, box.left - step, centre.y), nets.net_at(conductor, box.right + step, centre.y)),
+            "y": (nets.net_at(conductor, centre.x, box.bottom - step), nets.net_at(conductor, centre.x, box.top + step)),
+        }
+        ends = [axis for axis, pair in beside.items() if None not in pair]
+        if len(ends) != 1:
+            raise CheckError(f"{drawing.name}: the resistor body at {where(centre.x, centre.y)} has heads on "
+                             f"{len(ends)} axes, so its length direction is unclear")
+        across = "y" if ends[0] == "x" else "x"
+        found.append(Segment(tuple(sorted(beside[ends[0]])), box, across))
+    return found
+
+
+def resistor_rows(drawing, nets):
+    """The segments on each merged piece of their row layer, ordered across their length."""
+    rows = []
+    for marker, (_, _, row_layer) in sorted(drawing.tech.bodies.items()):
+        pieces = list(pieces_of(drawing.region(row_layer)).each())
+        members = [[] for _ in pieces]
+        for segment in segments(drawing, nets, marker):
+            centre = segment.box.center()
+            inside = [i for i, piece in enumerate(pieces) if piece.inside(centre)]
+            if not inside:
+                raise CheckError(f"{drawing.name}: the resistor body at {where(centre.x, centre.y)} lies on no "
+                                 f"{row_layer}")
+            members[inside[0]].append(segment)
+
+        for piece, units in zip(pieces, members):
+            if not units:
+                continue
+            centre = piece.bbox().center()
+            axes = {unit.across for unit in units}
+            if len(axes) > 1:
+                raise CheckError(f"{drawing.name}: the row at {where(centre.x, centre.y)} holds resistor bodies "
+                                 f"with their length along both x and y")
+            axis = axes.pop()
+
+            # Order along the row by the doubled centre, which stays an integer
+            def position(unit):
+                along = unit.box.left + unit.box.right, unit.box.bottom + unit.box.top
+                return along if axis == "x" else along[::-1]
+
+            rows.append(Row((centre.x, centre.y), axis, tuple(sorted(units, key=position))))
+    return rows
+
+
 def rows(drawing, nets):
-    """Every row of matched units in the drawing; MOS finger rows are the only kind so far."""
-    return mos_rows(drawing, nets)
+    """Every row of matched units in the drawing, MOS finger rows first, then resistor rows."""
+    return mos_rows(drawing, nets) + resistor_rows(drawing, nets)
 
 
 def devices(drawing, nets):
@@ -151,7 +230,7 @@ def judge(drawing, nets):
     """Dummies at every row end and one exact centroid for the devices of each row."""
     found = rows(drawing, nets)
     if not found:
-        return [], "no MOS gate"
+        return [], "no MOS gate or resistor body"
 
     failures = []
     notes = []

@@ -106,6 +106,17 @@ class Drawing:
         """Each MOS channel, poly over diffusion, as its own polygon."""
         return list(pieces_of(self.region("poly") & self.region("diff")).each())
 
+    def bodies_under(self, marker):
+        """Each resistor body of one marker, its conductor under the marker less the overlap of the heads."""
+        conductor, overlap, _ = self.tech.bodies[marker]
+        under = self.region(conductor) & self.region(marker)
+        heads = (self.region(conductor) - self.region(marker)).sized(overlap) & self.region(conductor)
+        return list(pieces_of(under - heads).each())
+
+    def bodies(self):
+        """Each resistor body of every marker, as its own polygon."""
+        return [body for marker in sorted(self.tech.bodies) for body in self.bodies_under(marker)]
+
 
 def ports_of(spice_path, cell):
     """The ports of a cell's subcircuit in its SPICE view."""
@@ -122,7 +133,8 @@ def ports_of(spice_path, cell):
 class Nets:
     """The nets of a drawing, traced from the labels through the conductors and cuts.
 
-    Diffusion is cut at every gate, as the kit's LVS deck cuts it, so a channel's two sides are two nets.
+    Diffusion is cut at every gate and a resistor's conductor at its body, as the kit's LVS deck
+    cuts them, so a channel's two sides and a resistor's two ends are two nets each.
     """
 
     def __init__(self, drawing, ports):
@@ -137,6 +149,12 @@ class Nets:
         if "diff" in self.layers and "poly" in self.layers:
             self.layers["diff"] = self.layers["diff"] - self.layers["poly"]
             self.l2n.register(self.layers["diff"], "diff_cut_at_gates")
+        for marker, (conductor, _, _) in sorted(tech.bodies.items()):
+            index = drawing.indexes.get(marker)
+            if index is None:
+                continue
+            self.layers[conductor] = self.layers[conductor] - self.l2n.make_layer(index, marker)
+            self.l2n.register(self.layers[conductor], f"{conductor}_cut_at_{marker}")
         for name in conductors:
             self.l2n.connect(self.layers[name])
         for cut, (below, above) in tech.cuts.items():

@@ -8,12 +8,18 @@ CLOSED, NESTED, OPEN, MISSING = "closed", "nested", "open", "missing"
 
 
 def devices_of(drawing):
-    """Every device that a guard ring must hold, each as its own polygon.
+    """Every device that a guard ring must hold, MOS gates and resistor bodies, each as its own polygon."""
+    return drawing.gates() + drawing.bodies()
 
-    Today only MOS gates are found, because the technology names no resistor layer yet.
-    Resistor bodies are added here once it does.
-    """
-    return drawing.gates()
+
+def counted(gates, bodies):
+    """The devices in words, gates first."""
+    parts = []
+    if gates:
+        parts.append("1 gate" if gates == 1 else f"{gates} gates")
+    if bodies:
+        parts.append("1 resistor body" if bodies == 1 else f"{bodies} resistor bodies")
+    return " and ".join(parts)
 
 
 def holes_of(piece):
@@ -76,11 +82,13 @@ def corner(device):
     return box.left, box.bottom
 
 
-def finding(kind, cell, chosen, text):
-    """One message about a group of devices, naming the lowest of the leftmost."""
-    x, y = min(corner(device) for device in chosen)
-    subject = "1 gate lies" if len(chosen) == 1 else f"{len(chosen)} gates lie"
-    return f"ring {kind}: {cell}: {subject} {text}, the first at {where(x, y)}"
+def finding(kind, cell, chosen, gates, text):
+    """One message about a group of devices, naming the lowest of the leftmost; the first gates are MOS."""
+    x, y = min(corner(device) for _, device in chosen)
+    shown = [index for index, _ in chosen]
+    number = sum(index < gates for index in shown), sum(index >= gates for index in shown)
+    verb = "lies" if len(chosen) == 1 else "lie"
+    return f"ring {kind}: {cell}: {counted(*number)} {verb} {text}, the first at {where(x, y)}"
 
 
 def judge(drawing, nets):
@@ -90,9 +98,10 @@ def judge(drawing, nets):
     """
     cell = drawing.name
     layers = list(drawing.tech.rings)
+    gates = len(drawing.gates())
     devices = devices_of(drawing)
     if not devices:
-        return [], "no device is guarded, because the cell holds no MOS gate"
+        return [], "no device is guarded, because the cell holds no MOS gate or resistor body"
 
     # Place every device on every ring layer
     placed = {layer: place(drawing, layer, devices) for layer in layers}
@@ -120,7 +129,7 @@ def judge(drawing, nets):
         chosen = [index for index, (verdict, _) in verdicts.items() if verdict == kind]
         if chosen:
             named = [layer for layer in layers if any(layer in verdicts[index][1] for index in chosen)]
-            failures.append(finding(kind, cell, [devices[index] for index in chosen],
+            failures.append(finding(kind, cell, [(index, devices[index]) for index in chosen], gates,
                                     f"{texts[kind]} on {', '.join(named)}"))
 
     # Compare the rings across layers, so a shared side left out on one layer is found
@@ -139,13 +148,12 @@ def judge(drawing, nets):
                     others.add(other)
         if split:
             named = ", ".join(other for other in layers if other in others)
-            failures.append(finding(OPEN, cell, [devices[index] for index in sorted(split)],
+            failures.append(finding(OPEN, cell, [(index, devices[index]) for index in sorted(split)], gates,
                                     f"in one ring on {layer} but in separate rings on {named}"))
     if failures:
         return failures, ""
 
     # Count the rings on the first layer
     count = len({placed[layers[0]][index] for index in closed})
-    devices_text = "1 gate" if len(devices) == 1 else f"{len(devices)} gates"
     rings_text = "1 ring" if count == 1 else f"{count} rings"
-    return [], f"{devices_text} in {rings_text} closed on {', '.join(layers)}"
+    return [], f"{counted(gates, len(devices) - gates)} in {rings_text} closed on {', '.join(layers)}"

@@ -121,11 +121,11 @@ class Drawer:
                        r["tap_licon_enclosure_end"], r["met1_mcon_enclosure_end"])
         return (x0, y0, x0 + length, y0 + width)
 
-    def ring_hole(self, layout):
-        """The hole of a ring around all that is drawn."""
-        # Keep 300 nm clear, above difftap.3 (270 nm), so nsdm and psdm of 125 nm never meet
+    def ring_hole(self, layout, clearance=300):
+        """The hole of a ring around all that is drawn, clearance beyond it."""
+        # Keep 300 nm clear by default, above difftap.3 (270 nm), so nsdm and psdm of 125 nm never meet
         x0, y0, x1, y1 = layout.bbox()
-        c = 300
+        c = clearance
         return tuple(snap(v, self.grid) for v in (x0 - c, y0 - c, x1 + c, y1 + c))
 
     def tie_to_ring(self, layout, pad, hole):
@@ -296,10 +296,101 @@ class Drawer:
                 pads.append((net, self.poly_contact(layout, px0, px1, y0, to_metal1=False)))
         return Row(strips, bars, pads)
 
+    # Precision resistor
+
+    def resistor_clearance(self):
+        """Clearance from a resistor row's rpm to a ring's hole, keeping psdm apart and poly.9."""
+        r = self.rule
+        implants = r["resistor_psdm_enclosure"] + r["implant_space"] + r["implant_enclosure"]
+        need = max(implants, r["resistor_diff_space"]) - r["rpm_enclosure"]
+        return -(-max(need, 300) // self.grid) * self.grid
+
+    def resistor_pitch(self, width):
+        """Centre-to-centre step of neighbouring segments: poly.2, and licon.2c between their slots."""
+        r = self.rule
+        if width < r["resistor_width"]:
+            raise ValueError(f"resistor width {width} nm is under {r['resistor_width']} nm")
+        slots = self.resistor_slots(0, width)
+        margin = min(slots[0], width - slots[-1] - r["resistor_licon_width"])
+        return width + max(r["resistor_space"], r["resistor_licon_space"] - 2 * margin)
+
+    def resistor_slots(self, x0, width):
+        """Left edges of the contact slots across a head of the given width."""
+        r = self.rule
+        e = r["resistor_licon_enclosure"]
+        slots = spread(x0 + e, x0 + width - e, r["resistor_licon_width"], r["resistor_licon_space"], self.grid)
+        if not slots:
+            raise ValueError(f"resistor width {width} nm holds no contact slot")
+        return slots
+
+    def resistor_overlap(self):
+        """How far poly.res reaches into a head, to the inner edge of its slots."""
+        r = self.rule
+        return r["resistor_terminal"] - r["resistor_licon_enclosure"] - r["resistor_licon_length"]
+
+    def resistor_length(self, length):
+        """Drawn poly length of a segment whose body, between the poly.res ends, is length."""
+        return length + 2 * (self.rule["resistor_terminal"] - self.resistor_overlap())
+
+    def resistor_segment(self, layout, x0, y0, width, length, to_metal1=True):
+        """One vertical res_high_po segment from (x0, y0); returns the li of its bottom and top heads.
+
+        The implants and rpm go over the whole row, drawn by resistor_implants.
+        """
+        r = self.rule
+        if width < r["resistor_width"]:
+            raise ValueError(f"{layout.name}: resistor width {width} nm is under {r['resistor_width']} nm")
+        for value, name in ((width, "resistor width"), (length, "resistor length")):
+            if value % self.grid:
+                raise ValueError(f"{layout.name}: {name} {value} nm is off the {self.grid} nm grid")
+        terminal, overlap = r["resistor_terminal"], self.resistor_overlap()
+        top = y0 + self.resistor_length(length)
+        layout.add("poly", x0, y0, x0 + width, top)
+        layout.add("polyres", x0, y0 + terminal - overlap, x0 + width, top - terminal + overlap)
+
+        # Contact each head through slots, up to li and, unless a dummy, to metal1
+        e = r["resistor_licon_enclosure"]
+        slot_width, slot_length = r["resistor_licon_width"], r["resistor_licon_length"]
+        slots = self.resistor_slots(x0, width)
+        heads = []
+        for h0 in (y0, top - terminal):
+            for x in slots:
+                layout.add("licon", x, h0 + e, x + slot_width, h0 + e + slot_length)
+            li = layout.add("li", slots[0] - e, h0, slots[-1] + slot_width + e, h0 + terminal)
+            if to_metal1:
+                self.li_to_metal1(layout, li)
+            heads.append(li)
+        return heads
+
+    def li_to_metal1(self, layout, li):
+        """An array of mcon over a piece of li, with metal1 over them."""
+        r = self.rule
+        size, space = r["mcon_size"], r["mcon_space"]
+        end = r["met1_mcon_enclosure_end"]
+        xs = spread(li.x0 + end, li.x1 - end, size, space, self.grid)
+        ys = spread(li.y0 + end, li.y1 - end, size, space, self.grid)
+        if not xs or not ys:
+            raise ValueError(f"{layout.name}: li of {li.width} by {li.height} nm holds no mcon")
+        for x in xs:
+            for y in ys:
+                layout.add("mcon", x, y, x + size, y + size)
+        return layout.add(self.metal1, xs[0] - end, ys[0] - end, xs[-1] + size + end, ys[-1] + size + end)
+
+    def resistor_implants(self, layout, x0, y0, x1, y1):
+        """psdm, npc and rpm over a row of segments whose poly spans (x0, y0, x1, y1)."""
+        r = self.rule
+        for layer, grow in (("psdm", r["resistor_psdm_enclosure"]), ("npc", r["resistor_npc_enclosure"]),
+                            ("rpm", r["rpm_enclosure"])):
+            layout.add(layer, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+        if min(x1 - x0, y1 - y0) + 2 * r["rpm_enclosure"] < r["rpm_width"]:
+            raise ValueError(f"{layout.name}: rpm over the row is under {r['rpm_width']} nm (rpm.1a)")
+
     # Netlist lines
 
     def instance(self, device):
-        """One SPICE line; SKY130's nfet subcircuit takes W and L in um without a unit suffix."""
+        """One SPICE line; SKY130's subcircuits take W and L in um without a unit suffix."""
+        if device.kind == "resistor":
+            return self.resistor_instance(device)
         if device.kind != "nfet":
             raise ValueError(f"device {device.name}: kind {device.kind!r} has no SKY130 netlist form")
         if set(device.sizes) != {"width", "length"}:
@@ -308,6 +399,17 @@ class Drawer:
             raise ValueError(f"device {device.name}: nfet needs drain, gate, source and body, got {device.nets}")
         sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
         return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['nfet']} {sizes}"
+
+
+    def resistor_instance(self, device):
+        """A res_high_po, ends first and then its body on the substrate."""
+        if set(device.sizes) != {"width", "length"}:
+            raise ValueError(f"device {device.name}: resistor sizes must be width and length, "
+                             f"got {sorted(device.sizes)}")
+        if len(device.nets) != 3:
+            raise ValueError(f"device {device.name}: resistor needs two ends and a body, got {device.nets}")
+        sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
+        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['resistor']} {sizes}"
 
 
 def micrometres(nm):

@@ -2,7 +2,7 @@
 
 from annulet.kits import drawer
 from annulet.layout import Layout, snap
-from annulet.netlist import Device, subcircuit
+from annulet.netlist import numbered, subcircuit
 
 
 class DiffPair:
@@ -52,11 +52,7 @@ class DiffPair:
             name = {"inp": "M1", "inn": "M2", "vss": "MD"}[gate]
             drain, source = (left, right) if left != "tail" else (right, left)
             fingers[name].append((drain, gate, source))
-        devices = []
-        for name, terminals in fingers.items():
-            for index, (drain, gate, source) in enumerate(terminals):
-                devices.append(Device(f"{name}_{index}", "nfet", (drain, gate, source, "vss"), sizes))
-        return devices
+        return numbered(fingers, "nfet", sizes, "vss")
 
     def netlist(self, tech):
         return subcircuit(self.name, self.ports, self.devices(),
