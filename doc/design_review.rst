@@ -10,12 +10,14 @@ scale (blocker, serious, minor). Rows 13 to 17 come from its section Review of
 the block floorplan and keep the severity that the section gives them.
 
 So far the project holds the SKY130 technology file and its loader, the
-SKY130 device drawer, the primitives ``guardring``, ``taprow`` and
-``diffpair`` with their netlists, the sign-off configurations, the pending
-list, a connectivity check of the guard ring and the tap row, the LEF
-writer, and the centroid and ring checks with the two SKY130 ring faults.
-``diffpair`` is drawn to the block's floorplan (Annulet architecture, section
-The block). Rows 7 and 10 are tested, and rows 4, 5 and 6 in part. For
+SKY130 device drawer, the primitives ``guardring``, ``taprow``,
+``diffpair``, ``tailmirror``, ``loadpair`` and ``biaspair`` with their
+netlists, the sign-off configurations, the pending list, a connectivity
+check of the guard ring and the tap row, the LEF writer, the centroid and
+ring checks with the two SKY130 ring faults, and a characterisation run of
+the tail mirror. The primitives are drawn to the block's floorplan (Annulet
+architecture, section The block). Rows 7 and 10 are tested, and rows 4, 5,
+6, 15 and 17 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -101,7 +103,12 @@ rows from the pending list in the same change.
        ``test_corner_only_contact_fails_open``,
        ``test_shared_side_passes``, ``test_no_ring_fails_missing`` and
        ``test_ring_removed_between_neighbours_fails_missing``, which stands
-       in for a ring removed from ``driver`` until the block is drawn. On
+       in for a ring removed from ``driver`` until the block is drawn. The
+       resistor bodies of ``loadpair`` and ``biaspair`` are held by
+       ``test_built_pair_guards_every_body``,
+       ``test_pair_with_a_deleted_ring_side_fails_open`` and
+       ``test_pair_without_its_ring_fails_missing`` in
+       ``tests/test_resistor_checks.py``. On
        SKY130 the faults ``ring_segment_deleted`` and ``ring_removed`` run
        ``make check KIT=sky130`` in the sign-off's ``faults`` check. Two
        cases fail and are listed misses on the pending list: a removed ring
@@ -121,7 +128,10 @@ rows from the pending list in the same change.
      - In ``tests/test_centroid.py``:
        ``test_tail_mirror_sharing_its_gate_net_passes`` and
        ``test_tail_mirror_with_one_unit_moved_across_fails``, on a row drawn
-       like the tail mirror, with MR and MT on one gate net. The case of
+       like the tail mirror, with MR and MT on one gate net. On the drawn
+       ``tailmirror``, ``test_built_tail_mirror_passes`` and
+       ``test_tail_mirror_with_one_unit_moved_across_fails`` in
+       ``tests/test_resistor_checks.py`` do the same. The case of
        ``cxpair`` with one MIM moved by one grid step comes with ``cxpair``.
    * - 6
      - With the schematics read from the committed views, a recipe patch
@@ -137,7 +147,10 @@ rows from the pending list in the same change.
        Sign-off).
      - ``signoff run --only faults`` on each kit must report every fault as
        caught and none as an error. On SKY130 the two ring faults run in
-       every sign-off. The three circuit faults come with the sizing step,
+       every sign-off. A tail ratio that is no multiple of 4 is refused by
+       the recipe loader (``test_value_just_past_a_limit_fails`` in
+       ``tests/test_recipe.py``, with a ratio of 6) and by ``tailmirror``
+       itself (``test_ratio_not_a_multiple_of_four_is_refused``). The three circuit faults come with the sizing step,
        and the SG13G2 faults with the SG13G2 block step.
    * - 7
      - The lock held no ``signoff/pending``, which signoff reads as an empty
@@ -283,9 +296,13 @@ rows from the pending list in the same change.
        pair whose two labels end up in one net (Annulet architecture, section
        Geometry checks).
      - A ``loadpair`` with one grid step of extra length on ``outn`` must
-       fail. Not built yet. The test belongs to the step that adds ``cxpair``
-       and the crossing check, and its case needs the ``loadpair`` of the
-       step that draws ``tailmirror``, ``loadpair`` and ``biaspair``.
+       fail. The shared reader of the geometry checks already cuts poly at
+       every poly.res marker, so the two heads of a segment are two nets
+       (``test_resistor_marker_cuts_poly_into_two_heads`` in
+       ``tests/test_gds.py``, and without the marker
+       ``test_resistor_without_marker_joins_its_heads``). The crossing
+       check and its ``loadpair`` case belong to the step that adds
+       ``cxpair``.
    * - 16
      - The two branches of ``cxpair`` overlap where they cross, so they must
        be on different layers there. A reflection about the axis maps the
@@ -322,6 +339,11 @@ rows from the pending list in the same change.
        Sizing).
      - Sizing's printed table must list all four pairings, and the
        ``supply`` bench at ss, 125 C must show the tail current within 5 % of
-       its tt value. Not built yet. Both belong to the sizing step, which
+       its tt value. Not built yet. The tail mirror's own headroom is
+       measured: ``make characterise`` puts MT's saturation voltage at
+       202 mV at ss, 125 C, 1.62 V with 130 uA into MR and its drain at
+       0.4 V, and ``test_saturation_voltage_against_the_overdrive`` in
+       ``tests/test_characterise.py`` holds it to 0.7 to 1.0 times the
+       overdrive. Both belong to the sizing step, which
        runs the ``supply`` bench that the step drawing ``driver`` and
        ``driver_nocx`` adds.

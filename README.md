@@ -2,7 +2,7 @@
 
 Annulet is a Python library of layout primitives for differential RF stages. It draws with gdstk, and each primitive gives its layout and its SPICE netlist from the same object. The primitives are meant to build one block, a capacitively neutralized, cross-coupled differential driver stage with resistive loads.
 
-Today the library draws three primitives on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list. The block, its benches and its corner and mismatch runs do not exist yet, so every specification row of the block is pending.
+Today the library draws six primitives on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list. The block, its benches and its corner and mismatch runs do not exist yet, so every specification row of the block is pending.
 
 ## Set-up
 
@@ -29,13 +29,16 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 ## What is built
 
-The three primitives are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
+The six primitives are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
 
 | cell | contents | ports |
 | --- | --- | --- |
 | `guardring` | a closed p+ tap ring with contacts up to met1, of any inner size | `vss` |
 | `taprow` | a straight row of contacted p+ taps up to met1 | `vss` |
 | `diffpair` | M1 and M2 of `sky130_fd_pr__nfet_01v8`, interdigitated ABBA in one row, with dummy gates at both row ends, inside its own guard ring | `inp inn outp outn tail vss` |
+| `tailmirror` | MR and MT of `sky130_fd_pr__nfet_01v8` in one row, MT split in two halves about MR, with dummy gates at both row ends, inside its own guard ring | `ibias tail vss` |
+| `loadpair` | RL1 and RL2 of `sky130_fd_pr__res_high_po`, interdigitated ABBA segments in one row, with dummy segments at both row ends, inside its own guard ring | `outp outn vdd vss` |
+| `biaspair` | RG1 and RG2, the `loadpair` drawing with its own sizes, turned upside down | `inp inn vcm vss` |
 
 The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um without a suffix, for example `W=5 L=0.15`.
 
@@ -69,6 +72,63 @@ The pair's size comes from `recipes/driver-sky130.toml`. `make test` also draws 
 
 The default gives 40 um of gate per side, which the isolation row needs on SKY130.
 
+### The tail mirror
+
+`tailmirror` holds MR, a diode at `ibias`, and MT, whose drain is `tail`. Both are built from units of two fingers around a shared drain, with every source on `vss`. MR is one unit and MT is N units, N being the tail ratio. The row runs along x as N/2 MT units, the MR unit and N/2 MT units, so MR sits on the cell's vertical axis and the two centroids coincide. N must be a multiple of 4, so that N and N/2 both split evenly about MR. The dummy gates at the row ends have every terminal on `vss`.
+
+The gate bar lies below the row and spans every active finger. MR's drain strip runs down into it. A met2 bus joins the MT drains in the upper half of the row, and every source strip runs up on met1 into the ring.
+
+| port | edge | layer |
+| --- | --- | --- |
+| `tail` | top, on the axis | met2 |
+| `ibias` | bottom, on the axis | met2 |
+| `vss` | the guard ring | met1 |
+
+| key | meaning | default | second size |
+| --- | --- | --- | --- |
+| `ratio` | N, MT units per MR unit, a multiple of 4 | 8 | 4 |
+| `finger_width` | nm | 8000 | 2000 |
+| `length` | gate length, nm | 500 | 300 |
+| `dummies` | dummy gates at each row end | 1 | 2 |
+| `reference_current` | uA into MR | 130 | 100 |
+
+The default mirror carries N x 130 uA = 1040 uA in the tail, so the stage draws about 1.17 mA with the reference.
+
+The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss, 125 C and 1.62 V, with the recipe's reference current into MR and MT's drain held at 0.4 V. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm.
+
+| length | MT vdsat | tail current | output resistance |
+| --- | --- | --- | --- |
+| 300 nm | 157 mV | 964 uA | 3.41 kOhm |
+| 500 nm (default) | 202 mV | 983 uA | 4.25 kOhm |
+| 800 nm | 253 mV | 998 uA | 4.99 kOhm |
+
+500 nm is the default. Against 300 nm it adds 25 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. With MT's saturation voltage at 202 mV at the slow corner, the tail node must stay above about 0.25 V there, which `vcm` has to provide. The tail current reads 5.5 % below N x 130 uA, because MR sits at its own gate voltage of 0.78 V while MT's drain is at 0.4 V.
+
+### The resistor pairs
+
+`loadpair` and `biaspair` are one class of resistor pair in `sky130_fd_pr__res_high_po`. Each resistor is `segments` upright segments in parallel. The segments of both resistors stand in one row as ABBA units, so their centroids coincide, with dummy segments at both row ends. Both heads of a dummy are tied to the ring on li, and its netlist instance has every terminal on `vss`.
+
+A segment is drawn as Magic writes one. Each head is 2.16 um of poly with slotted contacts of 0.19 by 2.0 um, and the poly.res marker covers the body and reaches 80 nm into each head, up to the slots. The marker's length is the model's `L`, which is what Magic extracts. One psdm, npc and rpm rectangle covers the whole row, and the ring keeps 615 nm from the poly, so that the two psdm layers stay 380 nm apart.
+
+In `loadpair` a met1 bar joins the upper heads of every active segment, and a met2 stub carries `vdd` from its middle to the top edge. Each side's lower heads are joined by a met2 bus, side 1's above side 2's. The two buses have the same length and run one stub's width past opposite row ends, where each side's stub runs down to the bottom edge. Both stubs reach up to the top of the upper bus, so the two sides' metal has the same area on every layer. `biaspair` is the same drawing turned upside down, with the shared net at the bottom.
+
+| cell | port | edge | layer |
+| --- | --- | --- | --- |
+| `loadpair` | `vdd` | top, on the axis | met2 |
+| `loadpair` | `outn`, `outp` | bottom, left and right of the axis | met2 |
+| `biaspair` | `inp`, `inn` | top, left and right of the axis | met2 |
+| `biaspair` | `vcm` | bottom, on the axis | met2 |
+| both | `vss` | the guard ring | met1 |
+
+| key | meaning | `loadpair` | `biaspair` | second size |
+| --- | --- | --- | --- | --- |
+| `segments` | segments per resistor, in parallel, a multiple of 2 | 2 | 2 | 4 and 2 |
+| `width` | segment width, nm | 1410 | 1410 | 690 and 2850 |
+| `length` | body length between the poly.res ends, nm | 13000 | 7650 | 6000 and 4000 |
+| `dummies` | dummy segments at each row end | 1 | 1 | 2 and 1 |
+
+The library gives each side's resistance at the nominal corner from the technology's figures, which come from the kit's combined ngspice model: a head term of 345.8312 Ohm um over (w - 0.001 um + 0.1558 um) for both ends together, and 325 Ohm per square over a body of (l + 0.247 um) by (w - 0.001 um). A default segment is 3276.6 Ohm, so RL is 1638.3 Ohm and RG (7.65 um) is 1021.3 Ohm. The hand sizing of the block sets these values in a later step.
+
 ### LEF views
 
 `annulet views` writes one LEF abstract per cell, `CLASS BLOCK`, with its origin at the lower left of everything drawn. Each port's pin holds the merged metal under that port's labels, on the labelled layer only, so every pin sits on its own net's metal. All other metal on li1, met1 and met2 goes under `OBS`. The writer refuses a port with no label, a label on no metal, a label that is no port and two ports' labels on one piece of metal.
@@ -79,10 +139,10 @@ The default gives 40 um of gate per side, which the isolation row needs on SKY13
 
 | check | what it holds | failure lines |
 | --- | --- | --- |
-| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. The devices of each diffusion row share one centroid exactly, in integer nm, and each row ends in a dummy (gate on `vss`, or gate and both sides on one net) at both ends. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
-| rings | Every MOS gate lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A gate is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
+| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The devices of each diffusion row, and of the segments on each piece of rpm, share one centroid exactly, in integer nm. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
+| rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
 
-Resistor bodies join the rings check, and resistor segments the centroid check, with `loadpair` and `biaspair`. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head, which is where Magic's extracted body ends, so a dummy head tied to the ring does not reach into the body. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
@@ -96,6 +156,7 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | --- | --- |
 | `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
 | `make check KIT=sky130` | the centroid and ring checks on every drawn cell, one line per cell and check |
+| `make characterise` | the tail mirror's deck at ss, 125 C, 1.62 V on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
 | `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and the run time |
 
@@ -111,7 +172,16 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-Signoff's LVS matches every finger of `diffpair`, dummy gates included. In the full SKY130 sign-off it matches 18 devices (16 fingers and 2 dummy gates) and 6 ports at the default size.
+Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
+
+| cell | devices matched | ports | area |
+| --- | --- | --- | --- |
+| `diffpair` | 18 (16 fingers, 2 dummy gates) | 6 | 74.942 um2 |
+| `tailmirror` | 20 (2 MR fingers, 16 MT fingers, 2 dummy gates) | 3 | 188.45 um2 |
+| `loadpair` | 6 (4 segments, 2 dummy segments) | 4 | 222.38 um2 |
+| `biaspair` | 6 (4 segments, 2 dummy segments) | 4 | 160.48 um2 |
+
+Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The `loadpair` and `biaspair` items are extracted with capacitance only, because Magic's resistance extraction can fail on cells with no MOS.
 
 Signoff's LVS refuses a cell with no device ("the schematic holds no device"). The `lvs` items of `guardring` and `taprow` therefore stay pending with a reason that starts with `tool:`, and the connectivity check stands in for them:
 
