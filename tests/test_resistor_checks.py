@@ -324,3 +324,14 @@ def test_cut_off_pair_fails(sky130, default_recipe, tmp_path, judged):
 def test_missing_pair_fails(sky130, tmp_path, judged):
     with pytest.raises(CheckError, match="loadpair.gds not found"):
         judged(sky130, (tmp_path / "loadpair.gds", tmp_path / "loadpair.spice"))
+
+
+def test_body_on_no_rpm_stops_the_centroid_check(sky130, default_recipe, tmp_path):
+    def strip_rpm(layout):
+        layout.rects = [r for r in layout.rects if r.layer != "rpm"]
+
+    paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "no_rpm", strip_rpm)
+    with pytest.raises(CheckError) as error:
+        judge(sky130, paths)
+    print(f"centroid: {error.value}")
+    assert "lies on no rpm" in str(error.value)

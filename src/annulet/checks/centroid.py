@@ -130,22 +130,25 @@ def fingers(drawing, nets):
     return found
 
 
-def mos_rows(drawing, nets):
-    """The fingers on each merged piece of diffusion, ordered across their length."""
-    pieces = list(pieces_of(drawing.region("diff")).each())
+def rows_on(drawing, layer, units, kind, kinds):
+    """The units on each merged piece of a layer, ordered across their length; a unit on no piece stops the check."""
+    pieces = list(pieces_of(drawing.region(layer)).each())
     members = [[] for _ in pieces]
-    for finger in fingers(drawing, nets):
-        index = next(i for i, piece in enumerate(pieces) if piece.inside(finger.box.center()))
-        members[index].append(finger)
+    for unit in units:
+        centre = unit.box.center()
+        inside = [i for i, piece in enumerate(pieces) if piece.inside(centre)]
+        if not inside:
+            raise CheckError(f"{drawing.name}: the {kind} at {where(centre.x, centre.y)} lies on no {layer}")
+        members[inside[0]].append(unit)
 
     rows = []
-    for piece, units in zip(pieces, members):
-        if not units:
+    for piece, found in zip(pieces, members):
+        if not found:
             continue
         centre = piece.bbox().center()
-        axes = {unit.across for unit in units}
+        axes = {unit.across for unit in found}
         if len(axes) > 1:
-            raise CheckError(f"{drawing.name}: the row at {where(centre.x, centre.y)} holds fingers "
+            raise CheckError(f"{drawing.name}: the row at {where(centre.x, centre.y)} holds {kinds} "
                              f"with their length along both x and y")
         axis = axes.pop()
 
@@ -154,8 +157,13 @@ def mos_rows(drawing, nets):
             along = unit.box.left + unit.box.right, unit.box.bottom + unit.box.top
             return along if axis == "x" else along[::-1]
 
-        rows.append(Row((centre.x, centre.y), axis, tuple(sorted(units, key=position))))
+        rows.append(Row((centre.x, centre.y), axis, tuple(sorted(found, key=position))))
     return rows
+
+
+def mos_rows(drawing, nets):
+    """The fingers on each merged piece of diffusion."""
+    return rows_on(drawing, "diff", fingers(drawing, nets), "finger", "fingers")
 
 
 def segments(drawing, nets, marker):
@@ -184,35 +192,10 @@ def segments(drawing, nets, marker):
 
 
 def resistor_rows(drawing, nets):
-    """The segments on each merged piece of their row layer, ordered across their length."""
+    """The segments on each merged piece of their marker's row layer."""
     rows = []
-    for marker, (_, _, row_layer) in sorted(drawing.tech.bodies.items()):
-        pieces = list(pieces_of(drawing.region(row_layer)).each())
-        members = [[] for _ in pieces]
-        for segment in segments(drawing, nets, marker):
-            centre = segment.box.center()
-            inside = [i for i, piece in enumerate(pieces) if piece.inside(centre)]
-            if not inside:
-                raise CheckError(f"{drawing.name}: the resistor body at {where(centre.x, centre.y)} lies on no "
-                                 f"{row_layer}")
-            members[inside[0]].append(segment)
-
-        for piece, units in zip(pieces, members):
-            if not units:
-                continue
-            centre = piece.bbox().center()
-            axes = {unit.across for unit in units}
-            if len(axes) > 1:
-                raise CheckError(f"{drawing.name}: the row at {where(centre.x, centre.y)} holds resistor bodies "
-                                 f"with their length along both x and y")
-            axis = axes.pop()
-
-            # Order along the row by the doubled centre, which stays an integer
-            def position(unit):
-                along = unit.box.left + unit.box.right, unit.box.bottom + unit.box.top
-                return along if axis == "x" else along[::-1]
-
-            rows.append(Row((centre.x, centre.y), axis, tuple(sorted(units, key=position))))
+    for marker, (_, _, layer) in sorted(drawing.tech.bodies.items()):
+        rows += rows_on(drawing, layer, segments(drawing, nets, marker), "resistor body", "resistor bodies")
     return rows
 
 
