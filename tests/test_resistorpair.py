@@ -9,8 +9,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from annulet import tech as techs
 from annulet.characterise import figures
+from annulet.kits import drawer
 from annulet.primitives import bias_pair, load_pair
 from annulet.recipe import ResistorPairRecipe
 from annulet.views import write_views
@@ -193,8 +193,7 @@ def simulated_cases(default_recipe, small_recipe):
 
 def deck(sky130, cases):
     """One op run: 1 V from each pair's shared net to one side, with vss and the driven side at 0."""
-    library = techs.pdk_root(sky130.path) / sky130.pdk / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert library.is_file(), f"no model library at {library}"
+    library = drawer(sky130).model_library()
     lines = ["Resistor pairs at tt, 30 C, the model's tnom", f'.lib "{library}" tt']
     lines += [f".include {cell.name}.spice" for cell in {cell.name: cell for cell, _ in cases.values()}.values()]
     lines.append(".temp 30")
@@ -245,7 +244,7 @@ def test_deck_drives_the_named_side(sky130, default_recipe, small_recipe):
 def test_deck_without_the_model_library_fails(sky130, default_recipe, small_recipe, tmp_path, monkeypatch):
     print("resistorpair: PDK_ROOT on an empty folder")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(AssertionError, match="no model library"):
+    with pytest.raises(ValueError, match="no model library"):
         deck(sky130, simulated_cases(default_recipe, small_recipe))
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
+from annulet.kits import drawer
 from annulet.primitives import TailMirror
 
 # Figures that the tail mirror's deck must print, in its order
@@ -51,10 +52,7 @@ def figures(log, names):
 
 def header(tech, recipe, corner="ss"):
     """The kit's model section for a corner and the recipe's reference current."""
-    root = techs.pdk_root(tech.path)
-    library = root / tech.pdk / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not library.is_file():
-        raise RunError(f"no model library at {library}")
+    library = drawer(tech).model_library()
     return (f'.lib "{library}" {corner}\n'
             f".param iref = {recipe.tailmirror.reference_current}u\n")
 

@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from annulet.layout import snap
+from annulet.tech import pdk_root
 
 
 def spread(start, end, size, space, grid):
@@ -385,6 +386,24 @@ class Drawer:
         if min(x1 - x0, y1 - y0) + 2 * r["rpm_enclosure"] < r["rpm_width"]:
             raise ValueError(f"{layout.name}: rpm over the row is under {r['rpm_width']} nm (rpm.1a)")
 
+    def resistance(self, width, length):
+        """A segment's resistance in Ohm at the nominal corner, from the technology's figures of the kit's model."""
+        figures = self.tech.figures
+        narrowing = figures["resistor_narrow_reduction"] * max(figures["resistor_narrow_width"] - width, 0)
+        effective = (width - figures["resistor_width_reduction"] - narrowing) / 1000
+        head = figures["resistor_head"] / (effective + figures["resistor_head_width_extension"] / 1000)
+        body = figures["resistor_sheet"] * (length + figures["resistor_length_extension"]) / 1000 / effective
+        return head + body
+
+    # Models
+
+    def model_library(self):
+        """The kit's combined ngspice library, which signoff also simulates with."""
+        library = pdk_root(self.tech.path) / self.tech.pdk / "libs.tech" / "combined" / "sky130.lib.spice"
+        if not library.is_file():
+            raise ValueError(f"no model library at {library}")
+        return library
+
     # Netlist lines
 
     def instance(self, device):
@@ -399,7 +418,6 @@ class Drawer:
             raise ValueError(f"device {device.name}: nfet needs drain, gate, source and body, got {device.nets}")
         sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
         return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['nfet']} {sizes}"
-
 
     def resistor_instance(self, device):
         """A res_high_po, ends first and then its body on the substrate."""

@@ -52,14 +52,8 @@ class ResistorPair:
                           f"{recipe.length} nm in parallel per side", tech)
 
     def resistance(self, tech):
-        """Each side's resistance in Ohm from the technology's figures, at the nominal corner."""
-        figures = tech.figures
-        narrowing = figures["resistor_narrow_reduction"] * max(figures["resistor_narrow_width"] - self.recipe.width, 0)
-        width = (self.recipe.width - figures["resistor_width_reduction"] - narrowing) / 1000
-        length = (self.recipe.length + figures["resistor_length_extension"]) / 1000
-        head = figures["resistor_head"] / (width + figures["resistor_head_width_extension"] / 1000)
-        body = figures["resistor_sheet"] * length / width
-        return (head + body) / self.recipe.segments
+        """Each side's resistance in Ohm at the nominal corner, its segments in parallel."""
+        return drawer(tech).resistance(self.recipe.width, self.recipe.length) / self.recipe.segments
 
     def draw(self, tech):
         """Draw the row, run the shared net out of the top and each side's net out of the bottom on metal2."""
