@@ -75,7 +75,7 @@ def test_moved_unit_shifts_its_side_by_half_a_step(sky130, small_recipe, tmp_pat
     tech = cases.roomy(sky130)
     paths = cases.diffpair(tech, small_recipe.diffpair, tmp_path, "moved",
                            partial(cases.move_unit, dummies=2, unit=2, dy=5))
-    [(_, (m1, m2))] = devices(tech, paths)
+    m1, m2 = devices(tech, paths)
     assert (m1.name, m2.name) == ("inp/outn/tail", "inn/outp/tail")
     assert m2.centroid[1] - m1.centroid[1] == Fraction(5, 2)
     assert m2.centroid[0] == m1.centroid[0]
@@ -111,9 +111,9 @@ def test_tail_mirror_centroids_by_hand(sky130, tmp_path):
     mr = (340 + Fraction(15, 2) * 430, 1000)
     assert mt == (2490, 1000) and mr == (3565, 1000)
 
-    [(centre, found)] = devices(sky130, cases.tail_mirror(sky130, tmp_path, "TTTRT"))
+    found = devices(sky130, cases.tail_mirror(sky130, tmp_path, "TTTRT"))
     figures = [(device.name, device.fingers, device.centroid) for device in found]
-    print(f"centroid: row at {centre} nm: {figures}")
+    print(f"centroid: tail mirror: {figures}")
     assert figures == [("ibias/tail/vss", 8, mt), ("ibias/ibias/vss", 2, mr)]
 
 
@@ -200,8 +200,55 @@ def test_missing_port_label_fails(sky130, default_recipe, tmp_path):
         judge(sky130, paths)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: centroids are compared within one row only, so M1 and M2 "
-                   "in two rows of their own each pass as a row with no pair")
 def test_pair_split_over_two_rows_fails(sky130, tmp_path):
-    failures, _ = judge(sky130, cases.split_pair(sky130, tmp_path))
-    assert any(failure.startswith("centroid unequal: splitpair:") for failure in failures)
+    failures, summary = judge(sky130, cases.split_pair(sky130, tmp_path))
+    assert failures == ["centroid unequal: splitpair: inp/outn/tail at (0.9850, 1.0000) um, "
+                        "inn/outp/tail at (5.3850, 1.0000) um"]
+    assert summary.startswith("2 devices over 2 rows, centroids differ; row at ")
+
+
+def test_two_row_common_centroid_passes(sky130, tmp_path):
+    # Place the two rows by hand: fingers start 265 nm in along x at a pitch of 430 nm, so the four active
+    # fingers 1 to 4 of each row average index 2.5 and x = 265 + 2.5 * 430 + 150 / 2 = 1415 nm. The upper
+    # row stands one finger width (2000 nm), two bar offsets (130 + 210 nm) and one bar (170 + 2 * 50 nm)
+    # above the lower, 2950 nm, so y = 2000 / 2 + 2950 / 2 = 2475 nm
+    failures, summary = judge(sky130, cases.two_rows(sky130, tmp_path, "AB", "BA"))
+    assert failures == []
+    assert summary == ("2 devices over 2 rows, centroids coincide at (1.4150, 2.4750) um; "
+                       "row at (1.415, 1.000) um: dummies at both ends; row at (1.415, 3.950) um: dummies at both ends")
+
+    m1, m2 = devices(sky130, cases.two_rows(sky130, tmp_path, "AB", "BA"))
+    assert (m1.name, m1.fingers, m1.rows) == ("inp/outn/tail", 4, 2)
+    assert (m2.name, m2.fingers, m2.rows) == ("inn/outp/tail", 4, 2)
+
+
+def test_two_rows_in_one_order_fail(sky130, tmp_path):
+    failures, summary = judge(sky130, cases.two_rows(sky130, tmp_path, "AB", "AB"))
+    assert failures == ["centroid unequal: tworows: inp/outn/tail at (0.9850, 2.4750) um, "
+                        "inn/outp/tail at (1.8450, 2.4750) um"]
+    assert summary.startswith("2 devices over 2 rows, centroids differ; ")
+
+
+# Move one finger of the upper row (B A) by one grid step, which moves its side's centroid by a quarter step
+@pytest.mark.parametrize("finger, moved", [(1, "inn/outp/tail"), (3, "inp/outn/tail")], ids=["M2 finger", "M1 finger"])
+def test_two_rows_one_grid_step_off_fail(sky130, tmp_path, finger, moved):
+    tech = cases.roomy(sky130)
+    paths = cases.two_rows(tech, tmp_path, "AB", "BA", change=partial(cases.move_upper_finger, finger=finger, dx=5))
+    failures, _ = judge(tech, paths)
+    assert len(failures) == 1 and failures[0].startswith("centroid unequal: tworows: ")
+    found = {device.name: device.centroid for device in devices(tech, paths)}
+    other = next(name for name in found if name != moved)
+    assert found[moved][0] - found[other][0] == Fraction(5, 4)
+    assert found[moved][1] == found[other][1]
+
+
+def test_missing_dummy_in_one_of_two_rows_fails(sky130, tmp_path):
+    def drop(layout):
+        rows = sorted((r for r in layout.rects if r.layer == "diff"), key=lambda r: r.y0)
+        fingers = sorted((r for r in layout.rects if r.layer == "poly" and cases.overlaps(r, rows[-1])),
+                         key=lambda r: r.x0)
+        layout.rects = [r for r in layout.rects if r != fingers[-1]]
+    failures, summary = judge(sky130, cases.two_rows(sky130, tmp_path, "AB", "BA", change=drop))
+    assert failures == ["dummy missing: tworows: the row at (1.415, 3.950) um ends in inp/outn/tail at its right end"]
+    assert summary.endswith("row at (1.415, 1.000) um: dummies at both ends; "
+                            "row at (1.415, 3.950) um: no dummy at the right end")

@@ -80,5 +80,81 @@ def test_layer_the_technology_does_not_name_fails(built, capsys):
     assert "centroid error: guardring: guardring.gds: layer 99/7 is not in sky130.toml" in lines
 
 
+def layer_of(tech, name):
+    return tuple(tech.layers[name])
+
+
+def shapes_on(cell, tech, name):
+    layer = layer_of(tech, name)
+    return [shape for shape in cell.polygons if (shape.layer, shape.datatype) == layer]
+
+
+def overlapping(a, b):
+    (ax0, ay0), (ax1, ay1) = a.bounding_box()
+    (bx0, by0), (bx1, by1) = b.bounding_box()
+    return ax0 < bx1 and bx0 < ax1 and ay0 < by1 and by0 < ay1
+
+
+def netlist_count(built, cell, model):
+    return sum(model in line for line in (built / "spice" / f"{cell}.spice").read_text().splitlines())
+
+
+NFET = "sky130_fd_pr__nfet_01v8"
+RES = "sky130_fd_pr__res_high_po"
+
+
+def test_diffusion_cleared_fails(built, capsys, sky130):
+    rewrite(built / "gds" / "diffpair.gds", lambda cell: cell.remove(*shapes_on(cell, sky130, "diff")))
+    status, lines = judge(built, capsys)
+    assert status == 1
+    reason = f"diffpair: the GDS holds 0 MOS gates where diffpair.spice holds 18 {NFET}"
+    assert f"centroid error: {reason}" in lines
+    assert f"rings error: {reason}" in lines
+
+
+def test_one_gate_missing_fails(built, capsys, sky130):
+    def drop_finger(cell):
+        diff = shapes_on(cell, sky130, "diff")[0]
+        fingers = [shape for shape in shapes_on(cell, sky130, "poly") if overlapping(shape, diff)]
+        cell.remove(min(fingers, key=lambda shape: shape.bounding_box()[0][1]))
+    rewrite(built / "gds" / "diffpair.gds", drop_finger)
+    status, lines = judge(built, capsys)
+    assert status == 1
+    assert f"centroid error: diffpair: the GDS holds 17 MOS gates where diffpair.spice holds 18 {NFET}" in lines
+
+
+def test_one_gate_too_many_fails(built, capsys, sky130):
+    def add_finger(cell):
+        (x0, y0), (x1, y1) = shapes_on(cell, sky130, "diff")[0].bounding_box()
+        poly, datatype = layer_of(sky130, "poly")
+        cell.add(gdstk.rectangle((x0 - 0.2, y0 + 0.05), (x1 + 0.2, y0 + 0.2), layer=poly, datatype=datatype))
+    rewrite(built / "gds" / "diffpair.gds", add_finger)
+    status, lines = judge(built, capsys)
+    assert status == 1
+    assert f"rings error: diffpair: the GDS holds 19 MOS gates where diffpair.spice holds 18 {NFET}" in lines
+
+
+def test_one_resistor_body_missing_fails(built, capsys, sky130):
+    count = netlist_count(built, "loadpair", RES)
+    rewrite(built / "gds" / "loadpair.gds", lambda cell: cell.remove(shapes_on(cell, sky130, "polyres")[0]))
+    status, lines = judge(built, capsys)
+    assert status == 1
+    assert (f"centroid error: loadpair: the GDS holds {count - 1} resistor bodies where loadpair.spice holds "
+            f"{count} {RES}") in lines
+
+
+def test_one_resistor_body_too_many_fails(built, capsys, sky130):
+    def add_body(cell):
+        poly, marker = layer_of(sky130, "poly"), layer_of(sky130, "polyres")
+        cell.add(gdstk.rectangle((-10, -10), (-8.6, -4), layer=poly[0], datatype=poly[1]))
+        cell.add(gdstk.rectangle((-10, -9), (-8.6, -5), layer=marker[0], datatype=marker[1]))
+    count = netlist_count(built, "biaspair", RES)
+    rewrite(built / "gds" / "biaspair.gds", add_body)
+    status, lines = judge(built, capsys)
+    assert status == 1
+    assert (f"rings error: biaspair: the GDS holds {count + 1} resistor bodies where biaspair.spice holds "
+            f"{count} {RES}") in lines
+
+
 def test_make_check_names_every_check():
     assert set(run.CHECKS) == {"centroid", "rings"}

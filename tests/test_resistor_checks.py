@@ -69,7 +69,7 @@ def test_built_pair_centroids_by_hand(sky130, tmp_path, request, recipe, cell, s
     expected = (1030 + Fraction(width, 2) + mean * (width + 210), 1030 + Fraction(length + 4160, 2))
 
     paths = cases.pair(sky130, recipe, tmp_path, cell)
-    [(_, found)] = devices(sky130, paths)
+    found = devices(sky130, paths)
     figures = [(device.name, device.fingers, device.centroid) for device in found]
     print(f"centroid: {cell}: {figures}")
     assert figures == [(names[0], segments, expected), (names[1], segments, expected)]
@@ -110,7 +110,7 @@ def test_moved_segment_shifts_its_side_by_half_a_step(sky130, default_recipe, tm
     tech = cases.roomy(sky130)
     paths = cases.pair(tech, default_recipe, tmp_path, "loadpair", "moved",
                        partial(cases.move_segment, index=3, dx=5))
-    [(_, (rl1, rl2))] = devices(tech, paths)
+    rl1, rl2 = devices(tech, paths)
     assert (rl1.name, rl2.name) == ("outn/vdd", "outp/vdd")
     assert rl2.centroid[0] - rl1.centroid[0] == Fraction(5, 2)
     assert rl2.centroid[1] == rl1.centroid[1]
@@ -133,7 +133,7 @@ def test_segment_one_grid_step_narrower_fails(sky130, default_recipe, tmp_path, 
 
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "narrowed",
                        partial(cases.narrow_segment, index=index, dx=5))
-    [(_, found)] = devices(sky130, paths)
+    found = devices(sky130, paths)
     assert {device.name: device.centroid[0] for device in found} == centres
     assert judge(sky130, paths)[0] == [f"centroid unequal: loadpair: {listed}"]
 
@@ -275,7 +275,7 @@ MIRRORS = [
 def test_tail_mirror_with_one_unit_moved_across_fails(sky130, default_recipe, tmp_path, order, mt, mr):
     expected = [1355 + mt * 780, 1355 + mr * 780]
     paths = cases.tail_mirror(sky130, default_recipe, tmp_path, order)
-    [(_, found)] = devices(sky130, paths)
+    found = devices(sky130, paths)
     figures = [(device.name, device.fingers, device.centroid) for device in found]
     print(f"centroid: tailmirror {order}: {figures}")
     assert figures == [("ibias/tail/vss", 16, (expected[0], 5375)), ("ibias/ibias/vss", 2, (expected[1], 5375))]

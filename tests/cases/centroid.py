@@ -213,6 +213,116 @@ def split_pair(tech, folder):
     return write(layout, netlist, tech, folder, "splitpair")
 
 
+def pair_row(units):
+    """Gate and diffusion nets of one input-pair row of two-finger units, A for M1 and B for M2, on tail."""
+    nets = {"A": ("inp", "outn"), "B": ("inn", "outp")}
+    gates, regions = ["vss"], ["tail", "tail"]
+    for unit in units:
+        gate, drain = nets[unit]
+        gates += [gate, gate]
+        regions += [drain, "tail"]
+    return gates + ["vss"], regions + ["tail"]
+
+
+def two_rows(tech, folder, lower="AB", upper="BA", name="tworows", change=None):
+    """An input pair over two rows along x in one ring, the upper row above the lower, sharing buses.
+
+    The inp bar lies between the rows and serves both. The inn bars lie below the lower row and
+    above the upper one and meet on met1 beyond the right end. Each drain and tail bus of one row
+    meets its twin in the other row beyond a row end on met2: outn and tail on the left, outp on
+    the right. The buses run outn, tail, outp from the top of the lower row down, and the other way
+    round in the upper row, so that no joint crosses another net.
+    """
+    kit = drawer(tech)
+    r = tech.rules
+    width, length = 2000, 150
+    layout = Layout(name)
+
+    # Draw the lower row, then the upper one with its inp bar on top of the lower row's
+    sides = ({"inp": "top", "inn": "bottom", "vss": "pad"}, {"inp": "bottom", "inn": "top", "vss": "pad"})
+    rise = width + 2 * kit.bar_offset() + kit.bar_height()
+    drawn, netlists = [], []
+    for index, (units, bars) in enumerate(zip((lower, upper), sides)):
+        gates, regions = pair_row(units)
+        part = Layout(name)
+        row = kit.mos_row(part, gates, regions, width, length, bars)
+        dy = index * rise
+        part.move(0, dy)
+        layout.rects += part.rects
+        strips = [(net, xc) for net, xc, _ in row.strips]
+        moved = {net: Rect(bar.layer, bar.x0, bar.y0 + dy, bar.x1, bar.y1 + dy) for net, bar in row.bars.items()}
+        pads = [Rect(pad.layer, pad.x0, pad.y0 + dy, pad.x1, pad.y1 + dy) for _, pad in row.pads]
+        drawn.append((dy, strips, moved, pads))
+        netlists += devices_of(gates, regions, "ML" if index == 0 else "MU")
+
+    # Land each strip on its net's bus, outn at the top of the lower row and at the bottom of the upper
+    band = width // 3
+    orders = (("outn", "tail", "outp"), ("outp", "tail", "outn"))
+    height = kit.via_span(1) + 2 * r["met2_via_enclosure"]
+    reach = r["via_size"] // 2 + r["met2_via_enclosure_end"]
+    buses = []
+    for (dy, strips, _, _), order in zip(drawn, orders):
+        centres = {net: dy + snap(width - band * i - band // 2, tech.grid) for i, net in enumerate(order)}
+        for net, xc in strips:
+            kit.via_array(layout, xc, centres[net])
+        buses.append(centres)
+    xs = [xc for _, strips, _, _ in drawn for _, xc in strips]
+    left, right = min(xs) - reach, max(xs) + reach
+    space = r["met2_space"]
+    ends = {"outn": (left - space - height, None), "tail": (left - 2 * (space + height), None),
+            "outp": (None, right + space + height)}
+
+    # Run each bus along its strips and out to its joint, then join the two rows' buses
+    for dy, strips, _, _ in drawn:
+        centres = buses[0] if dy == 0 else buses[1]
+        for net, yc in centres.items():
+            spots = [xc for strip_net, xc in strips if strip_net == net]
+            x0, x1 = spots[0] - reach, spots[-1] + reach
+            x0 = ends[net][0] if ends[net][0] is not None else x0
+            x1 = ends[net][1] if ends[net][1] is not None else x1
+            layout.add(kit.metal2, x0, yc - height // 2, x1, yc + height // 2)
+            if dy == 0:
+                layout.label(kit.metal2 + "_label", net, spots[0], yc)
+    for net, (x0, x1) in ends.items():
+        low, high = sorted((buses[0][net], buses[1][net]))
+        x = x0 if x0 is not None else x1 - height
+        layout.add(kit.metal2, x, low - height // 2, x + height, high + height // 2)
+
+    # Join the two inn bars on met1 beyond the right end
+    joint = right + space
+    (_, _, low_bars, _), (_, _, high_bars, _) = drawn
+    for bar in (low_bars["inn"], high_bars["inn"]):
+        layout.add(kit.metal1, bar.x1 - height, bar.y0, joint + height, bar.y1)
+    layout.add(kit.metal1, joint, low_bars["inn"].y0, joint + height, high_bars["inn"].y1)
+
+    # Surround both rows with one ring and tie every dummy pad to it
+    hole = kit.ring_hole(layout)
+    outer = kit.tap_ring(layout, *hole)
+    for _, _, _, pads in drawn:
+        for pad in pads:
+            kit.tie_to_ring(layout, pad, hole)
+    half = kit.tap_width() // 2
+    layout.label(kit.metal1 + "_label", "vss", outer[0] + half, outer[1] + half)
+    for net in ("inp", "inn"):
+        bar = low_bars[net]
+        layout.label(kit.metal1 + "_label", net, (bar.x0 + bar.x1) // 2, (bar.y0 + bar.y1) // 2)
+
+    if change is not None:
+        change(layout)
+    netlist = subcircuit(name, ("inp", "inn", "outp", "outn", "tail", "vss"), netlists,
+                         f"input pair over two rows, {lower} below {upper}", tech)
+    return write(layout, netlist, tech, folder, name)
+
+
+def move_upper_finger(layout, finger, dx):
+    """Move one poly finger of the upper row of two_rows by dx along the row, leaving its contacts."""
+    rows = sorted((r for r in layout.rects if r.layer == "diff"), key=lambda r: r.y0)
+    upper = rows[-1]
+    fingers = sorted((r for r in layout.rects if r.layer == "poly" and overlaps(r, upper)), key=lambda r: r.x0)
+    old = fingers[finger]
+    layout.rects = [Rect(r.layer, r.x0 + dx, r.y0, r.x1 + dx, r.y1) if r == old else r for r in layout.rects]
+
+
 def bare(tech, folder, name, shapes):
     """A hand-drawn cell of the given shapes, with a met1 pad apart from them for the vss label."""
     layout = Layout(name)

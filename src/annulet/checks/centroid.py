@@ -23,6 +23,8 @@ class Finger:
     box: object         # kdb.Box of the channel
     across: str         # "x" or "y", the direction of the channel length
 
+    kind = "MOS"
+
     @property
     def name(self):
         return "/".join((self.gate, *self.sides))
@@ -44,6 +46,8 @@ class Segment:
     box: object         # kdb.Box of the body
     across: str         # "x" or "y", across the body's length
 
+    kind = "resistor"
+
     @property
     def name(self):
         return "/".join(self.ends)
@@ -59,28 +63,26 @@ class Segment:
 
 @dataclass(frozen=True)
 class Device:
-    """The fingers of one row that share all their terminal nets, with their area-weighted centre in nm."""
+    """The units of one device over every row that holds it, with their area-weighted centre in nm."""
 
+    kind: str           # "MOS" or "resistor"
     name: str
-    fingers: int
+    fingers: int        # units, MOS fingers or resistor segments
+    rows: int           # rows that hold a unit of it
     centroid: tuple     # (x, y) as exact fractions of a nm
 
 
 @dataclass(frozen=True)
 class Row:
-    """The matched units on one piece of body layer, in order along the row."""
+    """The units on one piece of body layer, in order along the row."""
 
     centre: tuple       # (x, y) in nm, the middle of the piece's bounding box
     axis: str           # "x" or "y", the direction the row runs in
     units: tuple
 
-    def devices(self):
-        """Every device of the row that is not a dummy, in order of its first unit along the row."""
-        groups = {}
-        for unit in self.units:
-            if not unit.dummy:
-                groups.setdefault(unit.name, []).append(unit)
-        return [Device(name, len(units), centroid_of(units)) for name, units in groups.items()]
+    @property
+    def kind(self):
+        return self.units[0].kind
 
 
 def centroid_of(units):
@@ -204,48 +206,71 @@ def rows(drawing, nets):
     return mos_rows(drawing, nets) + resistor_rows(drawing, nets)
 
 
+def grouped(found):
+    """Every device that is not a dummy, its units gathered over all rows, in order of its first unit."""
+    groups = {}
+    for index, row in enumerate(found):
+        for unit in row.units:
+            if not unit.dummy:
+                groups.setdefault((unit.kind, unit.name), []).append((index, unit))
+    return [Device(kind, name, len(members), len({index for index, _ in members}),
+                   centroid_of([unit for _, unit in members]))
+            for (kind, name), members in groups.items()]
+
+
 def devices(drawing, nets):
-    """Each row's centre and its devices, row by row."""
-    return [(row.centre, row.devices()) for row in rows(drawing, nets)]
+    """Each device of the drawing, over every row that holds it."""
+    return grouped(rows(drawing, nets))
+
+
+def ends_of(drawing, row):
+    """The failures and the words for a row's two ends, each of which must be a dummy."""
+    failures, missing = [], []
+    for unit, end in zip((row.units[0], row.units[-1]), ENDS[row.axis]):
+        if not unit.dummy:
+            missing.append(end)
+            failures.append(f"dummy missing: {drawing.name}: the row at {where(*row.centre)} ends in {unit.name} "
+                            f"at its {end} end")
+    if not missing:
+        return failures, "dummies at both ends"
+    if len(missing) == 1:
+        return failures, f"no dummy at the {missing[0]} end"
+    return failures, "no dummy at either end"
 
 
 def judge(drawing, nets):
-    """Dummies at every row end and one exact centroid for the devices of each row."""
+    """Dummies at both ends of every row, and one exact centroid for the devices of each kind over all rows."""
     found = rows(drawing, nets)
     if not found:
         return [], "no MOS gate or resistor body"
 
-    failures = []
-    notes = []
+    # Require a dummy at both ends of each row
+    failures, ends = [], []
     for row in found:
-        place = where(*row.centre)
+        missing, words = ends_of(drawing, row)
+        failures += missing
+        ends.append(words)
 
-        # Require a dummy at both row ends
-        missing = []
-        for unit, end in zip((row.units[0], row.units[-1]), ENDS[row.axis]):
-            if not unit.dummy:
-                missing.append(end)
-                failures.append(f"dummy missing: {drawing.name}: the row at {place} ends in {unit.name} "
-                                f"at its {end} end")
-        if not missing:
-            ends = "dummies at both ends"
-        elif len(missing) == 1:
-            ends = f"no dummy at the {missing[0]} end"
+    # Hold the devices of each kind to one centroid, wherever their units stand
+    parts = grouped(found)
+    notes = []
+    for kind in dict.fromkeys(row.kind for row in found):
+        chosen = [device for device in parts if device.kind == kind]
+        count = sum(row.kind == kind for row in found)
+        over = "" if count == 1 else f" over {count} rows"
+        if not chosen:
+            notes.append(f"no device but dummies{over}")
+        elif len(chosen) == 1:
+            notes.append(f"1 device ({chosen[0].name}){over}, no pair to compare")
+        elif len({device.centroid for device in chosen}) == 1:
+            notes.append(f"{len(chosen)} devices{over}, centroids coincide at {at(chosen[0].centroid)}")
         else:
-            ends = "no dummy at either end"
-
-        # Hold every device of the row to one centroid
-        parts = row.devices()
-        centroids = {device.centroid for device in parts}
-        if not parts:
-            note = f"no device but dummies, {ends}"
-        elif len(parts) == 1:
-            note = f"1 device ({parts[0].name}), no pair to compare, {ends}"
-        elif len(centroids) == 1:
-            note = f"{len(parts)} devices, centroids coincide at {at(parts[0].centroid)}, {ends}"
-        else:
-            listed = ", ".join(f"{device.name} at {at(device.centroid)}" for device in parts)
+            listed = ", ".join(f"{device.name} at {at(device.centroid)}" for device in chosen)
             failures.append(f"centroid unequal: {drawing.name}: {listed}")
-            note = f"{len(parts)} devices, centroids differ, {ends}"
-        notes.append(note if len(found) == 1 else f"row at {place}: {note}")
-    return failures, "; ".join(notes)
+            notes.append(f"{len(chosen)} devices{over}, centroids differ")
+
+    # Give the ends alone for one row, else row by row
+    if len(found) == 1:
+        return failures, f"{notes[0]}, {ends[0]}"
+    rows_text = [f"row at {where(*row.centre)}: {words}" for row, words in zip(found, ends)]
+    return failures, "; ".join(notes + rows_text)

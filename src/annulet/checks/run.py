@@ -7,7 +7,7 @@ from pathlib import Path
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet import views
-from annulet.checks import centroid, rings
+from annulet.checks import centroid, devices, rings
 from annulet.checks.gds import CheckError, Drawing, Nets, ports_of
 from annulet.inputs import InputError
 
@@ -22,9 +22,13 @@ def finding(name, cell, error):
 
 def judge_cell(tech, folder, cell, names):
     """One line per check for one cell, and whether any check failed."""
+    spice = Path(folder) / "spice" / f"{cell}.spice"
     try:
         drawing = Drawing(Path(folder) / "gds" / f"{cell}.gds", tech)
-        nets = Nets(drawing, ports_of(Path(folder) / "spice" / f"{cell}.spice", cell))
+
+        # Count the devices first, so a lost layer cannot leave the checks nothing to judge
+        devices.compare(drawing, spice, cell)
+        nets = Nets(drawing, ports_of(spice, cell))
     except CheckError as error:
         return [finding(name, cell, error) for name in names], True
     lines, failed = [], False
