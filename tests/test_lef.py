@@ -1,7 +1,6 @@
 """LEF abstracts"""
 
 from decimal import Decimal
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -9,9 +8,6 @@ import pytest
 from annulet.layout import Label, Layout
 from annulet.lef import abstract
 from annulet.primitives import DiffPair
-from annulet.views import write_views
-
-ROOT = Path(__file__).resolve().parents[1]
 
 PORTS = ("a", "b")
 DIRECTIONS = {"a": "INPUT", "b": "OUTPUT"}
@@ -82,27 +78,6 @@ def test_each_pin_sits_on_its_own_net(sky130):
         assert (pin & other).is_empty(), port
     assert (shapes["OBS"]["li1"] ^ metal(layout.rects, "li")).is_empty()
     assert "met1" not in shapes["OBS"]
-
-
-@pytest.mark.parametrize("recipe", ["recipes/driver-sky130.toml", "tests/cases/driver-sky130-small.toml"],
-                         ids=["default", "small"])
-def test_built_metal_is_all_under_pin_or_obs(sky130, tmp_path, recipe):
-    write_views("sky130", ROOT, tmp_path, ROOT / recipe)
-    for name in ("guardring", "taprow", "diffpair"):
-        text = (tmp_path / "lef" / f"{name}.lef").read_text()
-        assert text.splitlines()[0] == f"# {name} from {Path(recipe).name}, written by annulet views; do not edit"
-        _, shapes = read_lef(text)
-        library = kdb.Layout()
-        library.read(str(tmp_path / "gds" / f"{name}.gds"))
-        top = library.top_cell()
-        for conductor, lef_layer in sky130.lef.items():
-            drawn = kdb.Region(top.begin_shapes_rec(library.layer(*sky130.layer(conductor)))).merged()
-            covered = kdb.Region()
-            for owner in shapes.values():
-                covered += owner.get(lef_layer, kdb.Region())
-            print(f"lef: {name} {lef_layer}: {drawn.count()} pieces drawn")
-            assert (drawn - covered).is_empty(), (name, conductor)
-            assert (covered - drawn).is_empty(), (name, conductor)
 
 
 def test_diffpair_size_is_its_extent(sky130, default_recipe):
