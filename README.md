@@ -181,7 +181,7 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 | `loadpair` | 6 (4 segments, 2 dummy segments) | 4 | 222.38 um2 |
 | `biaspair` | 6 (4 segments, 2 dummy segments) | 4 | 160.48 um2 |
 
-Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The `loadpair` and `biaspair` items are extracted with capacitance only, because Magic's resistance extraction can fail on cells with no MOS.
+Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 8.14 fF and 136 resistors of wiring for `loadpair` and 8.077 fF and 136 resistors for `biaspair`.
 
 Signoff's LVS refuses a cell with no device ("the schematic holds no device"). The `lvs` items of `guardring` and `taprow` therefore stay pending with a reason that starts with `tool:`, and the connectivity check stands in for them:
 
