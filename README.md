@@ -142,7 +142,7 @@ The library gives each side's resistance at the nominal corner from the technolo
 | centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The devices of each diffusion row, and of the segments on each piece of rpm, share one centroid exactly, in integer nm. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
 | rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
 
-The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head, which is where Magic's extracted body ends, so a dummy head tied to the ring does not reach into the body. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
