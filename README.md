@@ -19,10 +19,10 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 | tool | used for |
 | --- | --- |
-| Python 3.11 | the package, with gdstk, numpy and klayout from PyPI |
+| Python 3.11 | the package, with gdstk and klayout from PyPI |
 | `signoff` | the project's sign-off: DRC with Magic's full rules and the kit's KLayout deck, LVS, extraction and the specification |
 | Magic, Netgen, KLayout | called by `signoff` |
-| ngspice | the benches, once the block is built |
+| ngspice | the tail mirror's characterisation in `make characterise` and `make test`, and the block's benches once the block is built |
 | GNU make | the flow |
 
 `.ci/run` installs make if it is missing, installs the Python packages into `.venv` and calls `make test`.
