@@ -1,15 +1,18 @@
 Tail mirror: MT at the slow, hot, low-supply corner (ss, 125 C, 1.62 V)
-* The run folder holds header.spice (the kit's ss section and the recipe's
-* reference current iref) and the built tailmirror.spice; `make characterise`
-* writes both and runs this deck. MT's drain is held at 0.4 V, near where the
-* tail node of the block sits.
 
+* Include the kit's ss section with the recipe's iref, and the built cell
+* `make characterise` writes both files into the run folder beside this deck.
 .include header.spice
 .include tailmirror.spice
 .temp 125
 
+* Feed the ideal reference source from the supply
+* Vdd feeds nothing else, so its 1.62 V changes no figure of this deck.
 Vdd vdd 0 1.62
 Iref vdd ibias {iref}
+
+* Hold MT's drain at an assumed bias of 0.4 V
+* No run of the block gives the voltage of its tail node yet.
 Vtail tail 0 0.4
 xdut ibias tail 0 tailmirror
 

@@ -94,7 +94,7 @@ The gate bar lies below the row and spans every active finger. MR's drain strip 
 
 The default mirror carries N x 130 uA = 1040 uA in the tail, so the stage draws about 1.17 mA with the reference.
 
-The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss, 125 C and 1.62 V, with the recipe's reference current into MR and MT's drain held at 0.4 V. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm.
+The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss and 125 C, with the recipe's reference current into MR from an ideal source and MT's drain held at 0.4 V. That drain voltage is an assumed bias for the block's tail node, which no run of the block gives yet. The deck's supply of 1.62 V feeds only the ideal reference source, so it changes no figure. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm.
 
 | length | MT vdsat | tail current | output resistance |
 | --- | --- | --- | --- |
