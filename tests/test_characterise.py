@@ -6,6 +6,7 @@ import pytest
 
 from annulet import characterise
 from annulet.characterise import TAILMIRROR, RunError, figures
+from annulet.primitives import TailMirror
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "characterisation" / "tailmirror-sky130.sp"
@@ -43,6 +44,20 @@ def test_missing_pdk_root_fails(sky130, default_recipe, tmp_path, monkeypatch):
     with pytest.raises(Exception) as caught:
         characterise.tailmirror(sky130, default_recipe, DECK, tmp_path / "run")
     assert "PDK_ROOT" in str(caught.value)
+
+
+def test_written_files_name_their_command(sky130, default_recipe, tmp_path, monkeypatch):
+    # Hide ngspice, so the run stops just after both files are written
+    monkeypatch.setattr(characterise.shutil, "which", lambda name: None)
+    with pytest.raises(RunError, match="ngspice is not on PATH"):
+        characterise.tailmirror(sky130, default_recipe, DECK, tmp_path / "run")
+    bodies = {"header": characterise.header(sky130, default_recipe),
+              "tailmirror": TailMirror(default_recipe.tailmirror).netlist(sky130)}
+    for name, body in bodies.items():
+        first, rest = (tmp_path / "run" / f"{name}.spice").read_text().split("\n", 1)
+        print(f"characterise: {name}.spice: {first}")
+        assert first == f"* {name} from driver-sky130.toml, written by annulet characterise; do not edit"
+        assert rest == body
 
 
 def test_saturation_voltage_against_the_overdrive(sky130, default_recipe, tmp_path):

@@ -57,6 +57,11 @@ def header(tech, recipe, corner="ss"):
             f".param iref = {recipe.tailmirror.reference_current}u\n")
 
 
+def written(name, recipe):
+    """The first line of each file that this command writes, naming the command."""
+    return f"* {name} from {recipe.path.name}, written by annulet characterise; do not edit\n"
+
+
 def tailmirror(tech, recipe, deck, folder):
     """Run the tail mirror's deck in its own folder and return its figures."""
     if tech.kit != "sky130":
@@ -65,8 +70,9 @@ def tailmirror(tech, recipe, deck, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(header(tech, recipe))
-    (folder / "tailmirror.spice").write_text(TailMirror(recipe.tailmirror).netlist(tech))
+    (folder / "header.spice").write_text(written("header", recipe) + header(tech, recipe))
+    netlist = TailMirror(recipe.tailmirror).netlist(tech)
+    (folder / "tailmirror.spice").write_text(written("tailmirror", recipe) + netlist)
     shutil.copy(deck, folder / "tailmirror.sp")
     ngspice = shutil.which("ngspice")
     if not ngspice:
