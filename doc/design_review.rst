@@ -340,9 +340,10 @@ rows from the pending list in the same change.
      - Sizing's printed table must list all four pairings, and the
        ``supply`` bench at ss, 125 C must show the tail current within 5 % of
        its tt value. Not built yet. The tail mirror's own headroom is
-       measured: ``make characterise`` puts MT's saturation voltage at
-       202 mV at ss, 125 C, 1.62 V with 130 uA into MR and its drain at
-       0.4 V, and ``test_saturation_voltage_against_the_overdrive`` in
+       measured. ``make characterise`` gives MT's saturation voltage at the
+       slow corner, with the run's conditions and figures in Annulet,
+       section The tail mirror, and
+       ``test_saturation_voltage_against_the_overdrive`` in
        ``tests/test_characterise.py`` holds it to 0.7 to 1.0 times the
        overdrive. Both belong to the sizing step, which
        runs the ``supply`` bench that the step drawing ``driver`` and

@@ -104,7 +104,7 @@ The length sets a trade between the output resistance of the mirror and the head
 | 500 nm (default) | 202 mV | 983 uA | 4.25 kOhm |
 | 800 nm | 253 mV | 998 uA | 4.99 kOhm |
 
-500 nm is the default. Against 300 nm it adds 25 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. With MT's saturation voltage at 202 mV at the slow corner, the tail node must stay above about 0.25 V there, which `vcm` has to provide. The tail current reads 5.5 % below N x 130 uA, because MR sits at its own gate voltage of 0.78 V while MT's drain is at 0.4 V.
+500 nm is the default. Against 300 nm it adds 25 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. Given MT's saturation voltage at the default length, the tail node must stay above about 0.25 V at the slow corner, which `vcm` has to provide. The tail current reads 5.5 % below N times the reference current, because MR's drain sits at its own gate voltage of 0.78 V, well above MT's drain.
 
 ### The resistor pairs
 
@@ -158,7 +158,7 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | --- | --- |
 | `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
 | `make check KIT=sky130` | the centroid and ring checks on every drawn cell, one line per cell and check |
-| `make characterise` | the tail mirror's deck at ss, 125 C, 1.62 V on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` |
+| `make characterise` | the tail mirror's deck at the slow corner on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
 | `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and the run time |
 
