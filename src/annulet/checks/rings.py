@@ -111,8 +111,9 @@ def judge(drawing, nets):
         outside = [layer for layer in layers if states[layer] in (OPEN, MISSING)]
         nested = [layer for layer in layers if states[layer] == NESTED]
 
-        # Call a ring missing when any of its layers leaves nothing round the device
-        # The metal of a block's vss net can pass round a device whose ring was removed.
+        # Call the ring missing when any one layer has nothing round the device, even where
+        # another layer reads open, because a block's vss metal can pass round a device whose
+        # ring was removed.
         if any(states[layer] == MISSING for layer in layers):
             verdicts[index] = (MISSING, tuple(outside))
         elif outside:
@@ -132,8 +133,8 @@ def judge(drawing, nets):
             failures.append(finding(kind, cell, [(index, devices[index]) for index in chosen], gates,
                                     f"{texts[kind]} on {', '.join(named)}"))
 
-    # Compare the rings across layers, so a shared side left out on one layer is found
-    # Two rings that share a side become one hole on the layer that lacks it.
+    # Compare each device's ring across the layers, because two rings that share a side become
+    # one hole on a layer where that side is left out, and their devices still read closed there.
     closed = [index for index, (verdict, _) in verdicts.items() if verdict == CLOSED]
     for layer in layers:
         split = set()
