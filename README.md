@@ -19,10 +19,10 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 | tool | used for |
 | --- | --- |
-| Python 3.11 | the package, with gdstk, numpy and klayout from PyPI |
+| Python 3.11 | the package, with gdstk and klayout from PyPI |
 | `signoff` | the project's sign-off: DRC with Magic's full rules and the kit's KLayout deck, LVS, extraction and the specification |
 | Magic, Netgen, KLayout | called by `signoff` |
-| ngspice | the benches, once the block is built |
+| ngspice | the tail mirror's characterisation in `make characterise` and `make test`, and the block's benches once the block is built |
 | GNU make | the flow |
 
 `.ci/run` installs make if it is missing, installs the Python packages into `.venv` and calls `make test`.
@@ -48,7 +48,9 @@ The kit's device drawer writes the device parameters of each netlist in the kit'
 
 The gate bar of M1 (contacted poly, up to met1) lies along the left side of the row and the gate bar of M2 along the right side. Both bars span every active finger of the row, so both gates see the same wiring. Three met2 buses run vertically over the source and drain strips, with `outn` left of the vertical axis, `tail` on the axis and `outp` right of it.
 
-The recipe key `dummies` sets the number of dummy gates at each row end. Their diffusion is shorted to `tail`. Each dummy gate is contacted at both of its ends by poly pads, which are tied to the guard ring on li, so the cell is mirror-symmetric about its vertical axis.
+The recipe key `dummies` sets the number of dummy gates at each row end. Their diffusion is shorted to `tail`. Each dummy gate is contacted at both of its ends by poly pads, which are tied to the guard ring on li.
+
+The cell is its own mirror image about its vertical axis on every layer except poly and via1, and the mirror maps `inp` onto `inn`, `outn` onto `outp` and `tail` onto itself. Because the row runs along the axis, the mirror maps each unit onto itself, not onto the other device, so two parts of the drawing are not mirrored. Each active finger runs from its own gate bar and stops 210 nm short of the other bar, so both ends of every active finger differ from the mirror image. Each drain strip has its via1 cuts only over its own device's bus, M1's left of the axis and M2's right. An XOR of the default size's built GDS with its mirror image, layer by layer in KLayout, found 32 pieces of 210 by 150 nm on poly (1.008 um2) and 24 of the 63 via1 cuts with no image (48 pieces, 1.08 um2), and nothing on any other layer. The dummy gates, the metal and every other cut are mirrored exactly.
 
 Every port is labelled on metal in the top cell. `inp` is a met2 stub that runs from the middle of M1's bar across the ring to the left edge, and `inn` is its mirror image on the right.
 
@@ -94,7 +96,7 @@ The gate bar lies below the row and spans every active finger. MR's drain strip 
 
 The default mirror carries N x 130 uA = 1040 uA in the tail, so the stage draws about 1.17 mA with the reference.
 
-The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss, 125 C and 1.62 V, with the recipe's reference current into MR and MT's drain held at 0.4 V. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm.
+The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss and 125 C, with the recipe's reference current into MR from an ideal source and MT's drain held at 0.4 V. That drain voltage is an assumed bias for the block's tail node, which no run of the block gives yet. The deck's supply of 1.62 V feeds only the ideal reference source, so it changes no figure. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm.
 
 | length | MT vdsat | tail current | output resistance |
 | --- | --- | --- | --- |
@@ -102,7 +104,7 @@ The length sets a trade between the output resistance of the mirror and the head
 | 500 nm (default) | 202 mV | 983 uA | 4.25 kOhm |
 | 800 nm | 253 mV | 998 uA | 4.99 kOhm |
 
-500 nm is the default. Against 300 nm it adds 25 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. With MT's saturation voltage at 202 mV at the slow corner, the tail node must stay above about 0.25 V there, which `vcm` has to provide. The tail current reads 5.5 % below N x 130 uA, because MR sits at its own gate voltage of 0.78 V while MT's drain is at 0.4 V.
+500 nm is the default. Against 300 nm it adds 25 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. Given MT's saturation voltage at the default length, the tail node must stay above about 0.25 V at the slow corner, which `vcm` has to provide. The tail current reads 5.5 % below N times the reference current, because MR's drain sits at its own gate voltage of 0.78 V, well above MT's drain.
 
 ### The resistor pairs
 
@@ -142,7 +144,7 @@ The library gives each side's resistance at the nominal corner from the technolo
 | centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The devices of each diffusion row, and of the segments on each piece of rpm, share one centroid exactly, in integer nm. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
 | rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
 
-The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head, which is where Magic's extracted body ends, so a dummy head tied to the ring does not reach into the body. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
@@ -156,7 +158,7 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | --- | --- |
 | `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
 | `make check KIT=sky130` | the centroid and ring checks on every drawn cell, one line per cell and check |
-| `make characterise` | the tail mirror's deck at ss, 125 C, 1.62 V on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` |
+| `make characterise` | the tail mirror's deck at the slow corner on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
 | `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and the run time |
 
@@ -181,7 +183,7 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 | `loadpair` | 6 (4 segments, 2 dummy segments) | 4 | 222.38 um2 |
 | `biaspair` | 6 (4 segments, 2 dummy segments) | 4 | 160.48 um2 |
 
-Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The `loadpair` and `biaspair` items are extracted with capacitance only, because Magic's resistance extraction can fail on cells with no MOS.
+Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 8.14 fF and 136 resistors of wiring for `loadpair` and 8.077 fF and 136 resistors for `biaspair`.
 
 Signoff's LVS refuses a cell with no device ("the schematic holds no device"). The `lvs` items of `guardring` and `taprow` therefore stay pending with a reason that starts with `tool:`, and the connectivity check stands in for them:
 
