@@ -1,4 +1,4 @@
-Tail mirror: MT at the slow, hot, low-supply corner (ss, 125 C, 1.62 V)
+Tail mirror: MT at the slow, hot corner (ss, 125 C)
 
 * Include the kit's ss section with the recipe's iref, and the built cell
 * `make characterise` writes both files into the run folder beside this deck.
