@@ -46,17 +46,17 @@ def devices(tech, paths):
 # the clearance to the ring's hole 415 (rpm.4 110 + psd.2 380 + psd.5a 125, less rpm.3), the ring 290
 # and its psd.5a 125. Neighbours are a width plus poly.2 (210 nm) apart, and a segment's poly is its
 # length under polyres plus two heads of 2160 nm that polyres reaches 80 nm into, so length + 4160 nm.
-# One dummy then 1221 puts side 1 at 1 and 4 and side 2 at 2 and 3 (mean 5/2); two dummies then
-# 12211221 put side 1 at 2, 5, 6 and 9 and side 2 at 3, 4, 7 and 8 (mean 11/2).
+# One dummy then 12212112 puts side 1 at 1, 4, 6 and 7 and side 2 at 2, 3, 5 and 8 (mean 9/2); two
+# dummies put side 1 at 2, 5, 7 and 8 and side 2 at 3, 4, 6 and 9 (mean 11/2).
 BUILT = [
-    pytest.param("default_recipe", "loadpair", (2, 1410, 13000, 1), Fraction(5, 2), ("outn/vdd", "outp/vdd"),
-                 "(5.7850, 9.6100)", id="loadpair"),
-    pytest.param("default_recipe", "biaspair", (2, 1410, 7650, 1), Fraction(5, 2), ("inp/vcm", "inn/vcm"),
-                 "(5.7850, 6.9350)", id="biaspair"),
+    pytest.param("default_recipe", "loadpair", (4, 1410, 27205, 1), Fraction(9, 2), ("outn/vdd", "outp/vdd"),
+                 "(9.0250, 16.7125)", id="loadpair"),
+    pytest.param("default_recipe", "biaspair", (4, 1410, 16505, 1), Fraction(9, 2), ("inp/vcm", "inn/vcm"),
+                 "(9.0250, 11.3625)", id="biaspair"),
     pytest.param("small_recipe", "loadpair", (4, 690, 6000, 2), Fraction(11, 2), ("outn/vdd", "outp/vdd"),
                  "(6.3250, 6.1100)", id="small loadpair"),
-    pytest.param("small_recipe", "biaspair", (2, 2850, 4000, 1), Fraction(5, 2), ("inp/vcm", "inn/vcm"),
-                 "(10.1050, 5.1100)", id="small biaspair"),
+    pytest.param("small_recipe", "biaspair", (4, 2850, 9255, 1), Fraction(9, 2), ("inp/vcm", "inn/vcm"),
+                 "(16.2250, 7.7375)", id="small biaspair"),
 ]
 
 
@@ -77,27 +77,32 @@ def test_built_pair_centroids_by_hand(sky130, tmp_path, request, recipe, cell, s
 
 
 def test_pair_with_room_to_move_passes(sky130, default_recipe, tmp_path):
-    # Space the segments 220 nm apart, so x = 1030 + 705 + 5/2 * 1630 = 5810 nm
+    # Space the segments 220 nm apart, so x = 1030 + 705 + 9/2 * 1630 = 9070 nm
     tech = cases.roomy(sky130)
     failures, summary = judge(tech, cases.pair(tech, default_recipe, tmp_path))
     assert failures == []
-    assert summary == "2 devices, centroids coincide at (5.8100, 9.6100) um, dummies at both ends"
+    assert summary == "2 devices, centroids coincide at (9.0700, 16.7125) um, dummies at both ends"
 
 
-# Move one active segment of two a side by one grid step, which moves its side's centroid by half a step
-LOAD = "outn/vdd at ({}, 9.6100) um, outp/vdd at ({}, 9.6100) um"
-BIAS = "inp/vcm at ({}, 6.9350) um, inn/vcm at ({}, 6.9350) um"
+# Move one active segment of four a side by one grid step, which moves its side's centroid by a quarter
+# of a step from 9070 nm; index 8 is RL2's segment at the right row end
 MOVED = [
-    pytest.param("loadpair", 2, -5, LOAD.format("5.8100", "5.8075"), id="RL2 segment left one step"),
-    pytest.param("loadpair", 2, 5, LOAD.format("5.8100", "5.8125"), id="RL2 segment right one step"),
-    pytest.param("loadpair", 1, 5, LOAD.format("5.8125", "5.8100"), id="RL1 segment right one step"),
-    pytest.param("loadpair", 4, -5, LOAD.format("5.8075", "5.8100"), id="RL1 segment left one step"),
-    pytest.param("biaspair", 3, 5, BIAS.format("5.8100", "5.8125"), id="RG2 segment right one step"),
+    pytest.param("loadpair", 2, -5, "outp/vdd", id="RL2 segment left one step"),
+    pytest.param("loadpair", 2, 5, "outp/vdd", id="RL2 segment right one step"),
+    pytest.param("loadpair", 1, 5, "outn/vdd", id="RL1 segment right one step"),
+    pytest.param("loadpair", 4, -5, "outn/vdd", id="RL1 segment left one step"),
+    pytest.param("loadpair", 8, -5, "outp/vdd", id="RL2 end segment left one step"),
+    pytest.param("biaspair", 3, 5, "inn/vcm", id="RG2 segment right one step"),
 ]
+NAMES = {"loadpair": ("outn/vdd", "outp/vdd", "16.7125"), "biaspair": ("inp/vcm", "inn/vcm", "11.3625")}
 
 
-@pytest.mark.parametrize("cell, index, dx, listed", MOVED)
-def test_segment_one_grid_step_off_fails(sky130, default_recipe, tmp_path, cell, index, dx, listed):
+@pytest.mark.parametrize("cell, index, dx, side", MOVED)
+def test_segment_one_grid_step_off_fails(sky130, default_recipe, tmp_path, cell, index, dx, side):
+    *names, y = NAMES[cell]
+    centres = {name: 9070 + (Fraction(dx, 4) if name == side else 0) for name in names}
+    listed = ", ".join(f"{name} at ({centroid.micrometres(centres[name])}, {y}) um" for name in names)
+
     tech = cases.roomy(sky130)
     paths = cases.pair(tech, default_recipe, tmp_path, cell, "moved",
                        partial(cases.move_segment, index=index, dx=dx))
@@ -106,30 +111,31 @@ def test_segment_one_grid_step_off_fails(sky130, default_recipe, tmp_path, cell,
     assert summary == "2 devices, centroids differ, dummies at both ends"
 
 
-def test_moved_segment_shifts_its_side_by_half_a_step(sky130, default_recipe, tmp_path):
+def test_moved_segment_shifts_its_side_by_a_quarter_of_a_step(sky130, default_recipe, tmp_path):
     tech = cases.roomy(sky130)
     paths = cases.pair(tech, default_recipe, tmp_path, "loadpair", "moved",
                        partial(cases.move_segment, index=3, dx=5))
     [(_, (rl1, rl2))] = devices(tech, paths)
     assert (rl1.name, rl2.name) == ("outn/vdd", "outp/vdd")
-    assert rl2.centroid[0] - rl1.centroid[0] == Fraction(5, 2)
+    assert rl2.centroid[0] - rl1.centroid[0] == Fraction(5, 4)
     assert rl2.centroid[1] == rl1.centroid[1]
 
 
 # Narrow one segment by one grid step, which moves its centre by half a step and lightens it by 5 nm of
-# width in 1410: the segment at 2650 nm against RL1's other at 7510 nm, or at 4270 nm against RL2's at 5890 nm
+# width in 1410 against the three other segments of its side: RL1 at indexes 1, 4, 6 and 7, RL2 at 2, 3, 5 and 8
 NARROWED = [
-    pytest.param(1, 7510, "outn/vdd", id="RL1 segment"),
-    pytest.param(2, 5890, "outp/vdd", id="RL2 segment"),
+    pytest.param(1, (4, 6, 7), "outn/vdd", id="RL1 segment"),
+    pytest.param(2, (3, 5, 8), "outp/vdd", id="RL2 segment"),
 ]
 
 
-@pytest.mark.parametrize("index, other, side", NARROWED)
-def test_segment_one_grid_step_narrower_fails(sky130, default_recipe, tmp_path, index, other, side):
+@pytest.mark.parametrize("index, others, side", NARROWED)
+def test_segment_one_grid_step_narrower_fails(sky130, default_recipe, tmp_path, index, others, side):
     left = 1030 + 1620 * index
-    x = (1405 * (left + Fraction(1405, 2)) + 1410 * (other + 705)) / 2815
-    centres = {"outn/vdd": 5785, "outp/vdd": 5785, side: x}
-    listed = ", ".join(f"{name} at ({centroid.micrometres(centres[name])}, 9.6100) um" for name in centres)
+    rest = sum(1030 + 1620 * other + 705 for other in others)
+    x = (1405 * (left + Fraction(1405, 2)) + 1410 * rest) / (1405 + 3 * 1410)
+    centres = {"outn/vdd": 9025, "outp/vdd": 9025, side: x}
+    listed = ", ".join(f"{name} at ({centroid.micrometres(centres[name])}, 16.7125) um" for name in centres)
 
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "narrowed",
                        partial(cases.narrow_segment, index=index, dx=5))
@@ -138,12 +144,13 @@ def test_segment_one_grid_step_narrower_fails(sky130, default_recipe, tmp_path, 
     assert judge(sky130, paths)[0] == [f"centroid unequal: loadpair: {listed}"]
 
 
-# Take a row's centre from its rpm, which stays when a dummy is gone
+# Take a row's centre from its rpm, which stays when a dummy is gone; KLayout gives a box's centre
+# rounded down to whole nm, so 16712.5 nm reads 16.712 um
 DROPPED = [
-    pytest.param("loadpair", "left", "(5.785, 9.610) um ends in outn/vdd", id="loadpair left"),
-    pytest.param("loadpair", "right", "(5.785, 9.610) um ends in outn/vdd", id="loadpair right"),
-    pytest.param("biaspair", "left", "(5.785, 6.935) um ends in inp/vcm", id="biaspair left"),
-    pytest.param("biaspair", "right", "(5.785, 6.935) um ends in inp/vcm", id="biaspair right"),
+    pytest.param("loadpair", "left", "(9.025, 16.712) um ends in outn/vdd", id="loadpair left"),
+    pytest.param("loadpair", "right", "(9.025, 16.712) um ends in outp/vdd", id="loadpair right"),
+    pytest.param("biaspair", "left", "(9.025, 11.362) um ends in inp/vcm", id="biaspair left"),
+    pytest.param("biaspair", "right", "(9.025, 11.362) um ends in inn/vcm", id="biaspair right"),
 ]
 
 
@@ -158,22 +165,23 @@ def test_missing_end_dummy_fails(sky130, default_recipe, tmp_path, cell, end, te
 
 def test_segment_of_another_length_stays_in_its_row(sky130, default_recipe, tmp_path):
     # Lengthen one RL2 segment by one grid step at its top. It stays on the row's rpm, and its
-    # body centre rises by 2.5 nm, so RL2's centroid rises by 1.25 nm. Weighted by the bodies of
-    # 12845 and 12840 nm, it also moves 1620 x 5 / (2 x 25685) = 0.16 nm towards that segment.
+    # body centre rises by 2.5 nm. Weighted by the bodies of 27050 nm and three of 27045 nm, RL2's
+    # centroid rises by 27050 x 2.5 / 108185 = 0.63 nm to 16713.13 nm, and moves 5 x 4050 / 108185
+    # = 0.19 nm towards that segment, which stands 4050 nm left of the axis, to 9024.81 nm.
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "longer",
                        partial(cases.lengthen, indexes=[2], dy=5))
     failures, summary = judge(sky130, paths)
     assert failures == [
-        "centroid unequal: loadpair: outn/vdd at (5.7850, 9.6100) um, outp/vdd at (5.7848, 9.6113) um",
+        "centroid unequal: loadpair: outn/vdd at (9.0250, 16.7125) um, outp/vdd at (9.0248, 16.7131) um",
     ]
     assert summary == "2 devices, centroids differ, dummies at both ends"
 
 
 def test_side_of_another_length_with_its_own_dummies_fails(sky130, small_recipe, tmp_path):
-    # Lengthen RL2 (indexes 3, 4, 7 and 8) and the inner dummy at each end (1 and 10); the
+    # Lengthen RL2 (indexes 3, 4, 6 and 9) and the inner dummy at each end (1 and 10); the
     # segments share one rpm, so they stay one row and RL2's centroid lies 2.5 nm higher
     paths = cases.pair(sky130, small_recipe, tmp_path, "loadpair", "longer_side",
-                       partial(cases.lengthen, indexes=[1, 3, 4, 7, 8, 10], dy=5))
+                       partial(cases.lengthen, indexes=[1, 3, 4, 6, 9, 10], dy=5))
     failures, _ = judge(sky130, paths)
     print(f"centroid: {failures}")
     assert any(failure.startswith("centroid unequal: loadpair:") for failure in failures)
@@ -188,11 +196,12 @@ def test_marker_over_the_heads_stops_the_centroid_check(sky130, default_recipe, 
     assert str(error.value).startswith("loadpair: the resistor body at ")
 
 
-# Count by hand: two segments a side and a dummy at each end, or four a side and two dummies at each end
+# Count by hand: four segments a side and one or two dummies at each end
 RINGED = [
-    pytest.param("default_recipe", "loadpair", "6 resistor bodies", id="loadpair"),
-    pytest.param("default_recipe", "biaspair", "6 resistor bodies", id="biaspair"),
+    pytest.param("default_recipe", "loadpair", "10 resistor bodies", id="loadpair"),
+    pytest.param("default_recipe", "biaspair", "10 resistor bodies", id="biaspair"),
     pytest.param("small_recipe", "loadpair", "12 resistor bodies", id="small loadpair"),
+    pytest.param("small_recipe", "biaspair", "10 resistor bodies", id="small biaspair"),
 ]
 
 
@@ -208,7 +217,7 @@ def test_pair_with_a_deleted_ring_side_fails_open(sky130, default_recipe, tmp_pa
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", f"deleted_{side}",
                        partial(cases.drop_ring_sides, sides=[side], margin=margin))
     assert judge_rings(sky130, paths) == ([
-        f"ring open: loadpair: 6 resistor bodies lie in no closed ring on {ALL}, the first at (1.030, 3.190) um"], "")
+        f"ring open: loadpair: 10 resistor bodies lie in no closed ring on {ALL}, the first at (1.030, 3.190) um"], "")
 
 
 def test_pair_without_its_ring_fails_missing(sky130, default_recipe, tmp_path):
@@ -217,16 +226,16 @@ def test_pair_without_its_ring_fails_missing(sky130, default_recipe, tmp_path):
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "no_ring",
                        partial(cases.drop_ring_sides, sides=["left", "right", "bottom", "top"], margin=margin))
     assert judge_rings(sky130, paths) == ([
-        f"ring missing: loadpair: 6 resistor bodies lie in no closed ring on {ALL}, the first at (1.030, 3.190) um"],
+        f"ring missing: loadpair: 10 resistor bodies lie in no closed ring on {ALL}, the first at (1.030, 3.190) um"],
         "")
 
 
 def test_marker_over_the_heads_fails_open_at_the_tied_dummies(sky130, default_recipe, tmp_path):
-    # Show that no head is left to subtract, so each body runs the whole 17160 nm of its poly
+    # Show that no head is left to subtract, so each body runs the whole 31365 nm of its poly
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "whole_marker", cases.whole_marker)
     drawing = Drawing(paths[0], sky130)
     boxes = sorted((body.bbox().left, body.bbox().bottom, body.bbox().top) for body in drawing.bodies())
-    assert boxes == [(1030 + 1620 * i, 1030, 18190) for i in range(6)]
+    assert boxes == [(1030 + 1620 * i, 1030, 32395) for i in range(10)]
 
     # Expect the dummies to fail on li, because their heads' li runs into the ring and notches its hole
     assert judge_rings(sky130, paths) == ([
@@ -242,7 +251,7 @@ def test_marker_over_the_heads_with_a_deleted_ring_side_fails_open(sky130, defau
 
     paths = cases.pair(sky130, default_recipe, tmp_path, "loadpair", "whole_marker_open", change)
     assert judge_rings(sky130, paths) == ([
-        f"ring open: loadpair: 6 resistor bodies lie in no closed ring on {ALL}, the first at (1.030, 1.030) um"], "")
+        f"ring open: loadpair: 10 resistor bodies lie in no closed ring on {ALL}, the first at (1.030, 1.030) um"], "")
 
 
 def test_built_tail_mirror_guards_every_gate(sky130, default_recipe, tmp_path):

@@ -35,7 +35,7 @@ def recipes(default_recipe, small_recipe, which):
     return {"default": default_recipe, "small": small_recipe}[which]
 
 
-def pair(width=1410, length=13000, segments=2, dummies=1):
+def pair(width=1410, length=13000, segments=4, dummies=1):
     return load_pair(ResistorPairRecipe(segments, width, length, dummies))
 
 
@@ -74,14 +74,14 @@ def test_default_netlists_in_full(sky130, default_recipe):
     load = load_pair(default_recipe.loadpair).netlist(sky130)
     bias = bias_pair(default_recipe.biaspair).netlist(sky130)
     print(f"loadpair: {len(load.splitlines())} lines, biaspair: {len(bias.splitlines())} lines")
-    for line in ("XR1_0 vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=13",
-                 "XR2_1 vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=13",
-                 "XRD_1 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=13"):
+    for line in ("XR1_0 vdd outn vss sky130_fd_pr__res_high_po W=1.41 L=27.205",
+                 "XR2_3 vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=27.205",
+                 "XRD_1 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=27.205"):
         assert line + "\n" in load
-    for line in ("XR1_1 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=7.65",
-                 "XR2_0 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=7.65"):
+    for line in ("XR1_3 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=16.505",
+                 "XR2_0 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=16.505"):
         assert line + "\n" in bias
-    assert "XR1_2 " not in load + bias and "XRD_2 " not in load + bias
+    assert "XR1_4 " not in load + bias and "XRD_2 " not in load + bias
 
 
 @pytest.mark.parametrize("recipe", RECIPES, ids=["default", "small"])
@@ -123,11 +123,27 @@ def test_sides_hold_equal_segments(default_recipe, small_recipe):
             assert sides[0] == sides[1] and sides[0]
 
 
-@pytest.mark.parametrize("segments", [1, 3, 5])
-def test_odd_segment_count_is_refused(segments):
+@pytest.mark.parametrize("segments", [2, 3, 6])
+def test_segment_count_off_a_multiple_of_4_is_refused(segments):
     print(f"loadpair: {segments} segments")
-    with pytest.raises(ValueError, match=f"loadpair: {segments} segments is not a multiple of 2"):
+    with pytest.raises(ValueError, match=f"loadpair: {segments} segments is not a multiple of 4"):
         pair(segments=segments)
+
+
+@pytest.mark.parametrize("segments, order", [(4, "12212112"), (8, "1221211212212112")])
+def test_each_side_ends_the_row_once(segments, order):
+    units = pair(segments=segments).units()
+    print(f"loadpair: {segments} segments: {units}")
+    assert units == order
+
+    # Read the row backwards with the sides swapped, which must give the row again
+    swapped = units[::-1].translate(str.maketrans("12", "21"))
+    assert swapped == units
+    assert (units[0], units[-1]) == ("1", "2")
+
+    # Sum each side's places along the row, which must agree for coincident centroids
+    places = {side: sum(i for i, unit in enumerate(units) if unit == side) for side in "12"}
+    assert places["1"] == places["2"]
 
 
 @pytest.mark.parametrize("width, length, reason", [
@@ -146,19 +162,33 @@ def test_bad_size_is_refused(sky130, width, length, reason):
 def test_size_at_a_limit_is_drawn(sky130, width, length):
     print(f"loadpair: {width} by {length} nm")
     layout = pair(width, length).draw(sky130)
-    assert len([rect for rect in layout.rects if rect.layer == "polyres"]) == 6
+    assert len([rect for rect in layout.rects if rect.layer == "polyres"]) == 10
 
 
 # Each side of the default loadpair by hand, from the kit model's figures for w = 1.41 um,
-# l = 13 um and two segments in parallel (one head term per segment, tt, 30 C):
-#   (345.8312 / (1.409 + 0.1558) + 325 x (13 + 0.247) / 1.409) / 2
-#   = (221.007 + 3055.554) / 2 = 1638.280 Ohm
-# A missed head is 6.7 % off and a missed parallel a factor of 2, both far outside 0.1 %.
-LOAD_OHM = 1638.280
+# l = 27.205 um and four segments in parallel (one head term per segment, tt, 30 C):
+#   (345.8312 / (1.409 + 0.1558) + 325 x (27.205 + 0.247) / 1.409) / 4
+#   = (221.007 + 6332.079) / 4 = 1638.272 Ohm
+# A missed head is 3.4 % off and a missed parallel a factor of 2 or more, both far outside 0.1 %.
+LOAD_OHM = 1638.272
 
-# Each side of the default biaspair likewise, l = 7.65 um:
-#   (345.8312 / 1.5648 + 325 x 7.897 / 1.409) / 2 = (221.007 + 1821.522) / 2 = 1021.265 Ohm
-BIAS_OHM = 1021.265
+# Each side of the default biaspair likewise, l = 16.505 um:
+#   (345.8312 / 1.5648 + 325 x 16.752 / 1.409) / 4 = (221.007 + 3864.017) / 4 = 1021.256 Ohm
+BIAS_OHM = 1021.256
+
+# The same sides as drawn before with two segments of 13 and 7.65 um, and the second size's
+# biaspair with two segments of w = 2.85 um and l = 4 um against four of l = 9.255 um:
+#   (221.007 + 325 x 13.247 / 1.409) / 2 = (221.007 + 3055.554) / 2 = 1638.280 Ohm
+#   (221.007 + 325 x 7.897 / 1.409) / 2 = (221.007 + 1821.522) / 2 = 1021.265 Ohm
+#   (345.8312 / (2.849 + 0.1558) + 325 x 4.247 / 2.849) / 2 = (115.093 + 484.477) / 2 = 299.785 Ohm
+#   (115.093 + 325 x 9.502 / 2.849) / 4 = (115.093 + 1083.942) / 4 = 299.759 Ohm
+# One grid step of 5 nm on the length moves a side of four by 325 x 0.005 / 1.409 / 4 = 0.288 Ohm
+# at w = 1.41 um and by 325 x 0.005 / 2.849 / 4 = 0.143 Ohm at w = 2.85 um.
+KEPT = [
+    pytest.param("default_recipe", "loadpair", 1638.280, 1638.272, 0.288, id="RL"),
+    pytest.param("default_recipe", "biaspair", 1021.265, 1021.256, 0.288, id="RG"),
+    pytest.param("small_recipe", "biaspair", 299.785, 299.759, 0.143, id="small RG"),
+]
 
 
 def test_load_pair_resistance_matches_hand_calculation(sky130, default_recipe):
@@ -171,6 +201,24 @@ def test_bias_pair_resistance_matches_hand_calculation(sky130, default_recipe):
     found = bias_pair(default_recipe.biaspair).resistance(sky130)
     print(f"biaspair: {found:.3f} Ohm a side against {BIAS_OHM} Ohm by hand")
     assert found == pytest.approx(BIAS_OHM, rel=1e-3)
+
+
+@pytest.mark.parametrize("recipe, cell, old, hand, step", KEPT)
+def test_four_segments_keep_the_resistance_of_two(sky130, request, recipe, cell, old, hand, step):
+    chosen = getattr(request.getfixturevalue(recipe), cell)
+    found = BUILDERS[cell](chosen).resistance(sky130)
+    print(f"{cell}: {chosen.segments} of {chosen.length} nm: {found:.3f} Ohm a side, "
+          f"{hand} by hand, {old} with two segments, {step} Ohm a grid step")
+    assert chosen.segments == 4
+    assert found == pytest.approx(hand, abs=1e-3)
+    assert abs(found - old) < step / 2
+
+    # Check that one grid step either way lands further from the old value
+    kit = drawer(sky130)
+    for length in (chosen.length - sky130.grid, chosen.length + sky130.grid):
+        other = kit.resistance(chosen.width, length) / chosen.segments
+        assert abs(other - old) > abs(found - old)
+        assert abs(other - found) == pytest.approx(step, abs=1e-3)
 
 
 def simulated_cases(default_recipe, small_recipe):

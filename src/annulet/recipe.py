@@ -31,7 +31,7 @@ class TailMirrorRecipe:
 
 @dataclass(frozen=True)
 class ResistorPairRecipe:
-    segments: int       # per resistor, in parallel, a multiple of 2 for ABBA
+    segments: int       # per resistor, in parallel, a multiple of 4 for ABBA BAAB
     width: int          # nm
     length: int         # nm, the body between the heads
     dummies: int        # dummy segments at each row end
@@ -107,7 +107,8 @@ def load(path, tech):
     narrowest = tech.rules["resistor_width"]
     for name in ("loadpair", "biaspair"):
         resistor = values[name]
-        _multiple(path, f"{name}.segments", resistor["segments"], 2, "ABBA segments")
+        _multiple(path, f"{name}.segments", resistor["segments"], 4,
+                  "ABBA BAAB segments, so that each side ends the row once")
         if resistor["width"] < narrowest:
             raise InputError(path, f"{name}.width",
                              f"{resistor['width']} nm is under the resistor_width rule of {narrowest} nm")

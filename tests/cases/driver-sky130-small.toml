@@ -1,7 +1,9 @@
 # Second input-pair size for the SKY130 drawer
 #
 # Lengths in nm. Each side holds 4 fingers of 2 um, with two dummy gates at
-# each row end.
+# each row end. At tt a load segment of 690 by 6000 nm is 3356.1 Ohm, so each
+# load resistor is 839.0 Ohm, and a bias segment of 2850 by 9255 nm is 1199.0 Ohm,
+# so each bias resistor is 299.8 Ohm.
 
 kit = "sky130"
 
@@ -25,7 +27,7 @@ length = 6000
 dummies = 2
 
 [biaspair]
-segments = 2
+segments = 4
 width = 2850
-length = 4000
+length = 9255
 dummies = 1

@@ -9,15 +9,17 @@ class ResistorPair:
     """Two matched res_high_po resistors from one shared net, as interdigitated segments in a guard ring.
 
     Each resistor is `segments` segments in parallel. The segments stand upright in one
-    row, ABBA repeated, with dummy segments at both row ends whose heads are tied to the
-    ring. As drawn first, the shared net leaves the top edge on the axis, side 1's net
-    the bottom edge left of the axis and side 2's net the bottom edge right of it; a
-    flipped pair has the shared net at the bottom.
+    row, ABBA BAAB repeated, with dummy segments at both row ends whose heads are tied to
+    the ring. Side 1 ends the row on the left and side 2 on the right, so the row is its
+    own mirror image with the sides swapped and each side has one dummy beside it. As
+    drawn first, the shared net leaves the top edge on the axis, side 1's net the bottom
+    edge left of the axis and side 2's net the bottom edge right of it; a flipped pair has
+    the shared net at the bottom.
     """
 
     def __init__(self, name, recipe, shared, sides, ports, directions, title, flipped=False):
-        if recipe.segments % 2:
-            raise ValueError(f"{name}: {recipe.segments} segments is not a multiple of 2")
+        if recipe.segments % 4:
+            raise ValueError(f"{name}: {recipe.segments} segments is not a multiple of 4")
         self.name = name
         self.recipe = recipe
         self.shared = shared
@@ -28,8 +30,8 @@ class ResistorPair:
         self.flipped = flipped
 
     def units(self):
-        """Side of each active segment along the row, 1 or 2, ABBA repeated."""
-        return "1221" * (self.recipe.segments // 2)
+        """Side of each active segment along the row, 1 or 2, ABBA BAAB repeated."""
+        return "12212112" * (self.recipe.segments // 4)
 
     def row(self):
         """Net of each segment's lower head along the row, None for a dummy."""
