@@ -10,10 +10,12 @@ import klayout.db as kdb
 import pytest
 
 from annulet.characterise import figures
+from annulet.checks.gds import Drawing, Nets, ports_of
 from annulet.kits import drawer
 from annulet.primitives import bias_pair, load_pair
 from annulet.recipe import ResistorPairRecipe
 from annulet.views import write_views
+from cases import resistors as cases
 from test_floorplan import port_places
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -111,6 +113,49 @@ def test_bias_pair_is_the_load_pair_flipped(sky130, default_recipe, small_recipe
         assert sorted(bias.rects, key=repr) == sorted(load.rects, key=repr)
         flipped = {(names[label.text], label.layer, label.x, label.y) for label in load.labels}
         assert {(label.text, label.layer, label.x, label.y) for label in bias.labels} == flipped
+
+
+def side_areas(tech, paths, cell):
+    """Area in nm2 of each side's net on every traced layer, from the GDS as the checks read it."""
+    drawing = Drawing(paths[0], tech)
+    nets = Nets(drawing, ports_of(paths[1], drawing.name))
+    texts = {text.text: text for text in drawing.texts()}
+    areas = {}
+    for port in NETS[cell][1:]:
+        text = texts[port]
+        net = nets.l2n.probe_net(nets.layers[tech.labels[text.layer]], kdb.Point(text.x, text.y))
+        areas[port] = {layer: nets.l2n.shapes_of_net(net, region, True).merged().area()
+                       for layer, region in sorted(nets.layers.items())}
+    return areas
+
+
+@pytest.mark.parametrize("cell", ["loadpair", "biaspair"])
+@pytest.mark.parametrize("which", ["default", "small"])
+def test_sides_have_equal_metal_on_every_layer(sky130, default_recipe, small_recipe, tmp_path, cell, which):
+    recipe = recipes(default_recipe, small_recipe, which)
+    first, second = side_areas(sky130, cases.pair(sky130, recipe, tmp_path, cell), cell).values()
+    for layer in first:
+        print(f"{cell}: {which}: {layer}: {first[layer]} and {second[layer]} nm2")
+    assert first == second
+    assert all(first[layer] > 0 for layer in ("poly", "licon", "li", "mcon", "met1", "via", "met2"))
+
+
+def test_one_side_widened_by_a_grid_step_differs(sky130, default_recipe, tmp_path):
+    # Widen outp's stub by one grid step on its outer side, which adds 5 nm times its height on met2
+    heights = []
+
+    def widen(layout):
+        label = next(label for label in layout.labels if label.text == "outp")
+        stub = next(r for r in layout.rects if r.layer == "met2" and r.x0 <= label.x <= r.x1
+                    and r.y0 <= label.y <= r.y1)
+        layout.add("met2", stub.x1, stub.y0, stub.x1 + sky130.grid, stub.y1)
+        heights.append(stub.height)
+
+    outn, outp = side_areas(sky130, cases.pair(sky130, default_recipe, tmp_path, "loadpair", "widened", widen),
+                            "loadpair").values()
+    print(f"loadpair: met2 of outn {outn['met2']} nm2, of outp {outp['met2']} nm2, stub {heights} nm tall")
+    assert {layer for layer in outn if outn[layer] != outp[layer]} == {"met2"}
+    assert outp["met2"] - outn["met2"] == sky130.grid * heights[0]
 
 
 def test_sides_hold_equal_segments(default_recipe, small_recipe):
