@@ -106,7 +106,7 @@ The length sets a trade between the output resistance of the mirror and the head
 
 ### The resistor pairs
 
-`loadpair` and `biaspair` are one class of resistor pair in `sky130_fd_pr__res_high_po`. Each resistor is `segments` upright segments in parallel. The segments of both resistors stand in one row as ABBA units, so their centroids coincide, with dummy segments at both row ends. Both heads of a dummy are tied to the ring on li, and its netlist instance has every terminal on `vss`.
+`loadpair` and `biaspair` are one class of resistor pair in `sky130_fd_pr__res_high_po`. Each resistor is `segments` upright segments in parallel. The segments of both resistors stand in one row in the order ABBA BAAB, repeated, with dummy segments at both row ends. Side 1 (RL1 or RG1) ends the row on the left and side 2 on the right, so the row is its own mirror image with the two sides swapped. The centroids of the two sides coincide, and each side has one dummy beside it. Both heads of a dummy are tied to the ring on li, and its netlist instance has every terminal on `vss`.
 
 A segment is drawn as Magic writes one. Each head is 2.16 um of poly with slotted contacts of 0.19 by 2.0 um, and the poly.res marker covers the body and reaches 80 nm into each head, up to the slots. The marker's length is the model's `L`, which is what Magic extracts. One psdm, npc and rpm rectangle covers the whole row, and the ring keeps 615 nm from the poly, so that the two psdm layers stay 380 nm apart.
 
@@ -122,12 +122,23 @@ In `loadpair` a met1 bar joins the upper heads of every active segment, and a me
 
 | key | meaning | `loadpair` | `biaspair` | second size |
 | --- | --- | --- | --- | --- |
-| `segments` | segments per resistor, in parallel, a multiple of 2 | 2 | 2 | 4 and 2 |
+| `segments` | segments per resistor, in parallel, a multiple of 4 | 4 | 4 | 4 and 4 |
 | `width` | segment width, nm | 1410 | 1410 | 690 and 2850 |
-| `length` | body length between the poly.res ends, nm | 13000 | 7650 | 6000 and 4000 |
+| `length` | body length between the poly.res ends, nm | 27205 | 16505 | 6000 and 9255 |
 | `dummies` | dummy segments at each row end | 1 | 1 | 2 and 1 |
 
-The library gives each side's resistance at the nominal corner from the technology's figures, which come from the kit's combined ngspice model: a head term of 345.8312 Ohm um over (w - 0.001 um + 0.1558 um) for both ends together, and 325 Ohm per square over a body of (l + 0.247 um) by (w - 0.001 um). A default segment is 3276.6 Ohm, so RL is 1638.3 Ohm and RG (7.65 um) is 1021.3 Ohm. The hand sizing of the block sets these values in a later step.
+The library gives each side's resistance at the nominal corner from the technology's figures, which come from the kit's combined ngspice model: a head term of 345.8312 Ohm um over (w - 0.001 um + 0.1558 um) for both ends together, and 325 Ohm per square over a body of (l + 0.247 um) by (w - 0.001 um). A load segment of 27.205 um is 6553.1 Ohm and RL, four such segments in parallel, is 1638.3 Ohm. A bias segment of 16.505 um is 4085.0 Ohm and RG is 1021.3 Ohm. Each length is the one on the 5 nm grid that comes nearest to the resistance of the former two segments a side (13 um and 7.65 um long), and each side is within 0.01 Ohm of it. At the second size a bias segment of 2.85 by 9.255 um is 1199.0 Ohm and each bias resistor is 299.8 Ohm. The hand sizing of the block sets these values in a later step.
+
+Because each side ends the row once, the two sides see nearly the same capacitance to `vss`. The table gives the capacitance between each net and `vss` from `signoff extract signoff/driver-sky130.toml loadpair biaspair diffpair` on the default views of this release, with every capacitor between the net and `vss` summed. `diffpair` is given for comparison. It is extracted with resistance, which splits each of its nets into several nodes, and the capacitors of all of them are summed.
+
+| cell | side 1 | side 2 |
+| --- | --- | --- |
+| `loadpair` | `outn` 2.442 fF | `outp` 2.485 fF |
+| `biaspair` | `inp` 2.442 fF | `inn` 2.485 fF |
+| `diffpair` | `outn` 0.484 fF | `outp` 0.485 fF |
+| `diffpair` | `inp` 2.327 fF | `inn` 2.257 fF |
+
+With the former order ABBA of two segments a side, side 1 stood beside the dummies at both row ends, and the same extraction gave side 1 and side 2 1.966 and 1.181 fF in `loadpair`, and 1.939 and 1.155 fF in `biaspair`. The remaining 0.043 fF comes from the two buses under the lower heads, because side 2's bus lies between side 1's and the ring. A build with the two buses swapped gave the same two figures with the sides exchanged.
 
 ### LEF views
 
@@ -178,8 +189,8 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 | --- | --- | --- | --- |
 | `diffpair` | 18 (16 fingers, 2 dummy gates) | 6 | 74.942 um2 |
 | `tailmirror` | 20 (2 MR fingers, 16 MT fingers, 2 dummy gates) | 3 | 188.45 um2 |
-| `loadpair` | 6 (4 segments, 2 dummy segments) | 4 | 222.38 um2 |
-| `biaspair` | 6 (4 segments, 2 dummy segments) | 4 | 160.48 um2 |
+| `loadpair` | 10 (8 segments, 2 dummy segments) | 4 | 603.32 um2 |
+| `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 410.19 um2 |
 
 Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The `loadpair` and `biaspair` items are extracted with capacitance only, because Magic's resistance extraction can fail on cells with no MOS.
 
