@@ -37,7 +37,7 @@ The six primitives are drawn on SKY130 only. Their netlists and LEF abstracts ar
 | `taprow` | a straight row of contacted p+ taps up to met1 | `vss` |
 | `diffpair` | M1 and M2 of `sky130_fd_pr__nfet_01v8`, interdigitated ABBA in one row, with dummy gates at both row ends, inside its own guard ring | `inp inn outp outn tail vss` |
 | `tailmirror` | MR and MT of `sky130_fd_pr__nfet_01v8` in one row, MT split in two halves about MR, with dummy gates at both row ends, inside its own guard ring | `ibias tail vss` |
-| `loadpair` | RL1 and RL2 of `sky130_fd_pr__res_high_po`, interdigitated ABBA segments in one row, with dummy segments at both row ends, inside its own guard ring | `outp outn vdd vss` |
+| `loadpair` | RL1 and RL2 of `sky130_fd_pr__res_high_po`, interdigitated ABBA BAAB segments in one row, with dummy segments at both row ends, inside its own guard ring | `outp outn vdd vss` |
 | `biaspair` | RG1 and RG2, the `loadpair` drawing with its own sizes, turned upside down | `inp inn vcm vss` |
 
 The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um without a suffix, for example `W=5 L=0.15`.
@@ -150,12 +150,14 @@ With the former order ABBA of two segments a side, side 1 stood beside the dummi
 
 `make check KIT=sky130` reads each built GDS with KLayout's Python module. It never reads the generator's placement lists. Each check prints one line per cell, and the command exits non-zero on any failure, on a missing or unreadable GDS or netlist, on a missing port label and on a layer that the technology file does not name.
 
+Before the checks judge a cell, the runner counts the MOS gates (poly over diffusion) and the resistor bodies in its GDS and the devices of its subcircuit, kind by kind, dummies included. When the counts differ, every check of the cell fails with `the GDS holds ... where <cell>.spice holds ...`, so a lost layer, a missing or extra finger and a drawer that no longer crosses poly over diffusion all fail. The runner reads the subcircuit strictly: every line must be an instance of a kit device with its full set of terminals or of a subcircuit in the same file, with `m` and `nf` as whole-number multipliers, and any other line stops the check. A cell whose netlist holds a kind that the checks cannot find in a GDS (a MIM, today) fails too.
+
 | check | what it holds | failure lines |
 | --- | --- | --- |
-| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The devices of each diffusion row, and of the segments on each piece of rpm, share one centroid exactly, in integer nm. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
+| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The fingers of each diffusion piece, and the segments on each piece of rpm, form one row. Each device's centroid is taken over every row that holds it, and all the devices of one kind (MOS or resistor) in a cell share one centroid exactly, in integer nm, so a pair drawn as two rows of one device each fails and a two-row common-centroid array (AB over BA) passes. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
 | rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
 
-The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. Three cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. The centroid check compares devices within one row, so a pair drawn as two rows passes. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. The centroid check holds every device of one kind in a cell to one centroid, which fits each primitive. A block that holds several matched groups, such as the input pair and the tail mirror, needs its groups named when it is built. Two cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
@@ -194,7 +196,7 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 | `loadpair` | 10 (8 segments, 2 dummy segments) | 4 | 603.32 um2 |
 | `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 410.19 um2 |
 
-Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=13`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 8.14 fF and 136 resistors of wiring for `loadpair` and 8.077 fF and 136 resistors for `biaspair`.
+Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=27.205`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 14.19 fF and 204 resistors of wiring for `loadpair` and 14.19 fF and 190 resistors for `biaspair`.
 
 Signoff's LVS refuses a cell with no device ("the schematic holds no device"). The `lvs` items of `guardring` and `taprow` therefore stay pending with a reason that starts with `tool:`, and the connectivity check stands in for them:
 
