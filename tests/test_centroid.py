@@ -163,7 +163,7 @@ def test_finger_tied_to_itself_is_a_dummy(sky130, tmp_path):
 
 @pytest.mark.parametrize("cell", [GuardRing(), TapRow()], ids=["guardring", "taprow"])
 def test_cell_without_gates_has_nothing_to_judge(sky130, tmp_path, cell):
-    assert judge(sky130, cases.drawn(sky130, tmp_path, cell)) == ([], "no MOS gate or resistor body")
+    assert judge(sky130, cases.drawn(sky130, tmp_path, cell)) == ([], "no MOS gate, resistor body or MIM")
 
 
 UNREADABLE = [

@@ -11,6 +11,7 @@ from cases import centroid as cases
 
 NFET = "sky130_fd_pr__nfet_01v8"
 RES = "sky130_fd_pr__res_high_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 def netlist(folder, text, name="cell.spice"):
@@ -99,7 +100,19 @@ def test_gates_counted_as_resistors_fail(sky130, default_recipe, tmp_path):
                                 f"and 0 resistor bodies where swapped.spice holds 18 {RES}")
 
 
-def test_kind_with_no_drawn_form_fails(sky130, default_recipe, tmp_path):
+def test_mim_in_the_netlist_alone_fails(sky130, default_recipe, tmp_path):
+    gds, spice = cases.diffpair(sky130, default_recipe.diffpair, tmp_path)
+    mim = "XC1 inp outp sky130_fd_pr__cap_mim_m3_1 W=2 L=2"
+    text = spice.read_text().replace(".ends diffpair", f"{mim}\n.ends diffpair")
+    with pytest.raises(CheckError) as error:
+        devices.compare(Drawing(gds, sky130), netlist(tmp_path, text, "withcap.spice"), "diffpair")
+    print(f"devices: {error.value}")
+    assert str(error.value) == f"diffpair: the GDS holds 0 MIM top plates where withcap.spice holds 1 {MIM}"
+
+
+def test_kind_with_no_drawn_form_fails(sky130, default_recipe, tmp_path, monkeypatch):
+    # Take the MIM's drawn form away, as for a kind the checks cannot yet find in a GDS
+    monkeypatch.setattr(devices, "DRAWN", {kind: words for kind, words in devices.DRAWN.items() if kind != "mim"})
     gds, spice = cases.diffpair(sky130, default_recipe.diffpair, tmp_path)
     mim = "XC1 inp outp sky130_fd_pr__cap_mim_m3_1 W=2 L=2"
     text = spice.read_text().replace(".ends diffpair", f"{mim}\n.ends diffpair")

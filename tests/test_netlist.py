@@ -31,7 +31,7 @@ def test_subcircuit_uses_the_kit_form(sky130):
 
 
 @pytest.mark.parametrize("device, reason", [
-    (nfet(kind="mim"), "kind 'mim' has no SKY130 netlist form"),
+    (nfet(kind="varactor"), "kind 'varactor' has no SKY130 netlist form"),
     (Device("M1_0", "nfet", NETS, {"width": 5000}), "sizes must be width and length"),
     (nfet(nets=NETS[:3]), "needs drain, gate, source and body"),
     (nfet(width=5000.0), "not a positive whole number of nm"),
@@ -63,3 +63,22 @@ def test_bad_resistor_is_refused(sky130, device, reason):
 
 def test_micrometres_are_exact():
     assert [micrometres(n) for n in (5, 150, 1000, 123455)] == ["0.005", "0.15", "1", "123.455"]
+
+
+def mim(nets=("inp", "outp"), sizes=None):
+    return Device("Cx1", "mim", nets, sizes or {"width": 3000, "length": 1500})
+
+
+def test_sky130_mim_gives_top_plate_first(sky130):
+    line = drawer(sky130).instance(mim())
+    assert line == "XCx1 inp outp sky130_fd_pr__cap_mim_m3_1 W=3 L=1.5"
+
+
+@pytest.mark.parametrize("device, reason", [
+    (mim(sizes={"width": 3000}), "MIM sizes must be width and length"),
+    (mim(nets=("inp", "outp", "vss")), "needs a top and a bottom plate"),
+    (mim(sizes={"width": 3000, "length": 1500.5}), "not a positive whole number of nm"),
+], ids=["missing length", "three nets", "float length"])
+def test_bad_mim_is_refused(sky130, device, reason):
+    with pytest.raises(ValueError, match=reason):
+        drawer(sky130).instance(device)

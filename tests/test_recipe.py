@@ -141,6 +141,10 @@ def test_helpers_change_only_their_own_table():
     ("tailmirror", "reference_current", 0, "positive integer"),
     ("tailmirror", "reference_current", 1.5, "positive integer"),
     ("loadpair", "dummies", 0, "positive integer"),
+    ("cxpair", "width", 995, "under the capm_width rule of 1000 nm (capm.1)"),
+    ("cxpair", "length", 995, "under the capm_width rule of 1000 nm (capm.1)"),
+    ("cxpair", "width", 2107, "off the 5 nm grid"),
+    ("cxpair", "length", 0, "positive integer"),
 ], ids=lambda value: str(value))
 def test_value_just_past_a_limit_fails(tmp_path, sky130, table, key, value, reason):
     print(f"recipe: {table}.{key} = {value}")
@@ -158,6 +162,8 @@ def test_value_just_past_a_limit_fails(tmp_path, sky130, table, key, value, reas
     ("biaspair", "width", 350),
     ("loadpair", "length", 13005),
     ("tailmirror", "reference_current", 1),
+    ("cxpair", "width", 1000),
+    ("cxpair", "length", 1000),
 ], ids=lambda value: str(value))
 def test_value_at_a_limit_loads(tmp_path, sky130, table, key, value):
     print(f"recipe: {table}.{key} = {value}")
@@ -172,7 +178,7 @@ def test_tail_current_is_n_times_the_reference(default_recipe, small_recipe):
     assert small_recipe.tailmirror.tail_current == 4 * 100 == 400
 
 
-@pytest.mark.parametrize("table", ["tailmirror", "loadpair", "biaspair"])
+@pytest.mark.parametrize("table", ["tailmirror", "loadpair", "biaspair", "cxpair"])
 def test_missing_table_fails(tmp_path, sky130, table):
     print(f"recipe: [{table}] left out")
     expect_error(tmp_path, sky130, without_table(table), table, "missing key")

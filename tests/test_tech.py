@@ -118,8 +118,8 @@ def test_pdk_of_another_kit_fails(tmp_path):
 
 
 def test_routing_on_an_unknown_layer_fails(tmp_path):
-    path = write(tmp_path, SOURCE.replace('metal2 = "met2"', 'metal2 = "met3"'))
-    expect_error(path, "routing.metal2", "layer 'met3' is not in [layers]")
+    path = write(tmp_path, SOURCE.replace('metal2 = "met2"', 'metal2 = "met9"'))
+    expect_error(path, "routing.metal2", "layer 'met9' is not in [layers]")
 
 
 def test_zero_grid_fails(tmp_path):
@@ -236,3 +236,32 @@ def test_body_on_an_unknown_row_layer_fails(tmp_path):
 def test_bodies_other_than_a_table_fail(tmp_path):
     text = body("").replace("[bodies]\n", "").replace("grid = 5\n", "grid = 5\nbodies = 3\n")
     expect_error(write(tmp_path, text), "bodies", "must be a table")
+
+
+PLATE = 'capm = { bottom = "met3" }'
+
+
+def plate(text):
+    """The technology with its one [plates] line replaced."""
+    assert SOURCE.count(PLATE) == 1
+    print(f"tech: [plates] {text or '(empty)'}")
+    return SOURCE.replace(PLATE, text)
+
+
+def test_plates_table_reads(sky130):
+    assert sky130.plates == {"capm": "met3"}
+
+
+@pytest.mark.parametrize("text, key, reason", [
+    ('capn = { bottom = "met3" }', "plates.capn", "layer 'capn' is not in [layers]"),
+    ('rpm = { bottom = "met3" }', "plates.rpm", "'rpm' is joined by no cut in [cuts]"),
+    ('capm = { bottom = "met9" }', "plates.capm.bottom", "layer 'met9' is not in [layers]"),
+    ('capm = { bottom = "rpm" }', "plates.capm.bottom", "'rpm' is no other conductor joined by a cut in [cuts]"),
+    ('capm = { bottom = "capm" }', "plates.capm.bottom", "'capm' is no other conductor joined by a cut in [cuts]"),
+    ('capm = { }', "plates.capm.bottom", "missing key"),
+    ('capm = { bottom = "met3", top = "met4" }', "plates.capm.top", "unknown key"),
+    ('capm = "met3"', "plates.capm", "must be a table"),
+], ids=["unknown top", "top joined by no cut", "unknown bottom", "bottom joined by no cut", "bottom is top",
+        "no bottom", "unknown key", "not a table"])
+def test_bad_plate_fails(tmp_path, text, key, reason):
+    expect_error(write(tmp_path, plate(text)), key, reason)

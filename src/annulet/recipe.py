@@ -38,6 +38,12 @@ class ResistorPairRecipe:
 
 
 @dataclass(frozen=True)
+class CxPairRecipe:
+    width: int          # nm, each MIM's top plate along x
+    length: int         # nm, each MIM's top plate along y
+
+
+@dataclass(frozen=True)
 class Recipe:
     path: Path
     kit: str
@@ -45,10 +51,11 @@ class Recipe:
     tailmirror: TailMirrorRecipe
     loadpair: ResistorPairRecipe
     biaspair: ResistorPairRecipe
+    cxpair: CxPairRecipe
 
 
 TABLES = {"diffpair": DiffPairRecipe, "tailmirror": TailMirrorRecipe,
-          "loadpair": ResistorPairRecipe, "biaspair": ResistorPairRecipe}
+          "loadpair": ResistorPairRecipe, "biaspair": ResistorPairRecipe, "cxpair": CxPairRecipe}
 LENGTHS = {"finger_width", "length", "width"}
 
 
@@ -112,5 +119,12 @@ def load(path, tech):
         if resistor["width"] < narrowest:
             raise InputError(path, f"{name}.width",
                              f"{resistor['width']} nm is under the resistor_width rule of {narrowest} nm")
+
+    # Refuse a MIM narrower than the kit's top plate
+    smallest = tech.rules["capm_width"]
+    for key in ("width", "length"):
+        if values["cxpair"][key] < smallest:
+            raise InputError(path, f"cxpair.{key}",
+                             f"{values['cxpair'][key]} nm is under the capm_width rule of {smallest} nm (capm.1)")
 
     return Recipe(path, kit, *(TABLES[name](**values[name]) for name in TABLES))

@@ -9,18 +9,19 @@ from annulet.inputs import InputError, check_keys, read_toml
 
 KITS = {"sky130": "sky130A", "ihp-sg13g2": "ihp-sg13g2"}
 
-TOP_KEYS = {"kit", "pdk", "grid", "layers", "cuts", "labels", "lef", "rings", "bodies", "routing", "rules", "devices",
-            "figures"}
+TOP_KEYS = {"kit", "pdk", "grid", "layers", "cuts", "labels", "lef", "rings", "bodies", "plates", "routing", "rules",
+            "devices", "figures"}
 CUT_KEYS = {"below", "above"}
 RING_KEYS = {"layers"}
 BODY_KEYS = {"conductor", "overlap", "row"}
-ROUTING_KEYS = {"metal1", "metal2", "via1"}
+PLATE_KEYS = {"bottom"}
+ROUTING_KEYS = {"metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"}
 DEVICE_KEYS = {"nfet", "mim", "resistor"}
 LAYER_KEYS = {
     "sky130": {
         "diff", "tap", "nsdm", "psdm", "poly", "npc", "licon", "li", "li_label",
-        "mcon", "met1", "met1_label", "via", "met2", "met2_label", "boundary",
-        "rpm", "polyres",
+        "mcon", "met1", "met1_label", "via", "met2", "met2_label", "via2", "met3",
+        "met3_label", "via3", "met4", "met4_label", "capm", "boundary", "rpm", "polyres",
     },
 }
 RULE_KEYS = {
@@ -36,6 +37,12 @@ RULE_KEYS = {
         "met1_mcon_enclosure_end", "met1_area", "via_size", "via_space",
         "met1_via_enclosure", "met1_via_enclosure_end", "met2_width", "met2_space",
         "met2_via_enclosure", "met2_via_enclosure_end", "met2_area",
+        "via2_size", "via2_space", "met2_via2_enclosure", "met2_via2_enclosure_end",
+        "met3_via2_enclosure", "met3_width", "met3_space", "met3_area", "via3_size",
+        "via3_space", "met3_via3_enclosure", "met3_via3_enclosure_end", "met4_via3_enclosure",
+        "met4_width", "met4_space", "met4_area", "capm_width", "capm_space", "capm_plate_space",
+        "met3_capm_enclosure", "capm_via3_enclosure", "capm_via3_space", "capm_via2_space",
+        "capm_met3_space",
         "resistor_width", "resistor_space", "resistor_diff_space", "resistor_terminal",
         "resistor_licon_width", "resistor_licon_length", "resistor_licon_space",
         "resistor_licon_enclosure", "rpm_width", "rpm_space",
@@ -63,6 +70,7 @@ class Tech:
     lef: dict        # conductor -> LEF layer name
     rings: tuple     # layers a guard ring is closed on
     bodies: dict     # resistor marker layer -> (the conductor it cuts, its overlap of each head in nm, row layer)
+    plates: dict     # MIM top plate layer -> the conductor of the bottom plate, taken out under the top plate
     routing: dict
     rules: dict
     devices: dict
@@ -180,6 +188,17 @@ def load(path):
         row = named(f"bodies.{marker}.row", body["row"])
         bodies[marker] = (conductor, overlap, row)
 
+    plates = {}
+    table(path, data, "plates")
+    for top, plate in data["plates"].items():
+        if named(f"plates.{top}", top) not in conductors:
+            raise InputError(path, f"plates.{top}", f"{top!r} is joined by no cut in [cuts]")
+        check_keys(path, plate, f"plates.{top}.", PLATE_KEYS)
+        bottom = named(f"plates.{top}.bottom", plate["bottom"])
+        if bottom not in conductors or bottom == top:
+            raise InputError(path, f"plates.{top}.bottom", f"{bottom!r} is no other conductor joined by a cut in [cuts]")
+        plates[top] = bottom
+
     routing = data["routing"]
     check_keys(path, routing, "routing.", ROUTING_KEYS)
     for name, value in routing.items():
@@ -207,5 +226,6 @@ def load(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise InputError(path, f"figures.{name}", f"must be a positive number, got {value!r}")
 
-    return Tech(path, kit, pdk, grid, layers, cuts, labels, lef, rings, bodies, routing, rules, devices, figures)
+    return Tech(path, kit, pdk, grid, layers, cuts, labels, lef, rings, bodies, plates, routing, rules, devices,
+                figures)
 

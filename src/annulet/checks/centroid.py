@@ -62,6 +62,23 @@ class Segment:
 
 
 @dataclass(frozen=True)
+class Mim:
+    """One MIM: the nets of its top and bottom plates and its top plate's box in nm."""
+
+    plates: tuple       # (top net, bottom net)
+    box: object         # kdb.Box of the top plate over the bottom plate's metal
+
+    @property
+    def name(self):
+        return "/".join(self.plates)
+
+    @property
+    def doubled(self):
+        """The top plate's centre with both coordinates doubled, which keeps them whole nm."""
+        return (self.box.left + self.box.right, self.box.bottom + self.box.top)
+
+
+@dataclass(frozen=True)
 class Device:
     """The units of one device over every row that holds it, with their area-weighted centre in nm."""
 
@@ -223,6 +240,46 @@ def devices(drawing, nets):
     return grouped(rows(drawing, nets))
 
 
+def mims(drawing, nets):
+    """Each MIM with the nets of its plates; a top plate that is not a rectangle stops the check."""
+    found = []
+    for top, bottom in sorted(drawing.tech.plates.items()):
+        for piece in pieces_of(drawing.region(top) & drawing.region(bottom)).each():
+            box = piece.bbox()
+            centre = box.center()
+            if not piece.is_box():
+                raise CheckError(f"{drawing.name}: the MIM at {where(centre.x, centre.y)} is not a rectangle")
+
+            # Probe the top plate at its centre and the bottom plate's metal just beyond its left edge
+            plates = (nets.net_at(top, centre.x, centre.y), nets.net_at(bottom, box.left - 1, centre.y))
+            found.append(Mim(tuple("(none)" if net is None else net for net in plates), box))
+    return found
+
+
+def mirrored(drawing, found):
+    """The failures and the words for the MIMs, whose centres must be mirror images about the cell's axis."""
+    if not found:
+        return [], None
+    cell = drawing.top.bbox()
+    axis = cell.left + cell.right
+    at_axis = f"the axis at x = {micrometres(Fraction(axis, 2))} um"
+    centres = sorted(mim.doubled for mim in found)
+    images = sorted((2 * axis - x, y) for x, y in centres)
+    if len(found) == 1:
+        words = f"1 MIM ({found[0].name}), no pair to compare"
+    else:
+        words = f"{len(found)} MIMs, mirror images about {at_axis}"
+    if centres == images:
+        return [], words
+
+    # Name each MIM whose image about the axis holds no MIM
+    lonely = [mim for mim in found if (2 * axis - mim.doubled[0], mim.doubled[1]) not in centres]
+    listed = ", ".join(f"{mim.name} at {at((Fraction(mim.doubled[0], 2), Fraction(mim.doubled[1], 2)))}"
+                       for mim in lonely)
+    return [f"mirror unequal: {drawing.name}: {listed} has no mirror image about {at_axis}"], \
+        f"{len(found)} MIMs, not mirror images"
+
+
 def ends_of(drawing, row):
     """The failures and the words for a row's two ends, each of which must be a dummy."""
     failures, missing = [], []
@@ -239,10 +296,12 @@ def ends_of(drawing, row):
 
 
 def judge(drawing, nets):
-    """Dummies at both ends of every row, and one exact centroid for the devices of each kind over all rows."""
+    """Dummies at both ends of every row, one exact centroid for the devices of each kind over all rows,
+    and the MIMs mirror images about the cell's axis."""
     found = rows(drawing, nets)
+    capacitors, mirror = mirrored(drawing, mims(drawing, nets))
     if not found:
-        return [], "no MOS gate or resistor body"
+        return capacitors, mirror or "no MOS gate, resistor body or MIM"
 
     # Require a dummy at both ends of each row
     failures, ends = [], []
@@ -269,8 +328,10 @@ def judge(drawing, nets):
             failures.append(f"centroid unequal: {drawing.name}: {listed}")
             notes.append(f"{len(chosen)} devices{over}, centroids differ")
 
-    # Give the ends alone for one row, else row by row
+    # Give the ends alone for one row, else row by row, and the MIMs last
+    failures += capacitors
+    extra = [mirror] if mirror else []
     if len(found) == 1:
-        return failures, f"{notes[0]}, {ends[0]}"
+        return failures, "; ".join([f"{notes[0]}, {ends[0]}", *extra])
     rows_text = [f"row at {where(*row.centre)}: {words}" for row, words in zip(found, ends)]
-    return failures, "; ".join(notes + rows_text)
+    return failures, "; ".join(notes + rows_text + extra)

@@ -6,7 +6,8 @@ from pathlib import Path
 from annulet.checks.gds import CheckError
 
 # Name what the GDS shows of each device kind of the technology, one and several
-DRAWN = {"nfet": ("MOS gate", "MOS gates"), "resistor": ("resistor body", "resistor bodies")}
+DRAWN = {"nfet": ("MOS gate", "MOS gates"), "resistor": ("resistor body", "resistor bodies"),
+         "mim": ("MIM top plate", "MIM top plates")}
 
 # Give the terminals of each kit device, the body included
 TERMINALS = {"nfet": 4, "resistor": 3, "mim": 2}
@@ -118,12 +119,12 @@ def netlist_devices(spice_path, cell, tech):
 
 
 def drawn_devices(drawing):
-    """How many devices of each kind the GDS shows: MOS gates and resistor bodies."""
-    return Counter({"nfet": len(drawing.gates()), "resistor": len(drawing.bodies())})
+    """How many devices of each kind the GDS shows: MOS gates, resistor bodies and MIM top plates."""
+    return Counter({"nfet": len(drawing.gates()), "resistor": len(drawing.bodies()), "mim": len(drawing.mims())})
 
 
 def compare(drawing, spice_path, cell):
-    """Refuse a GDS whose MOS gates or resistor bodies differ in number from the netlist's devices."""
+    """Refuse a GDS whose MOS gates, resistor bodies or MIMs differ in number from the netlist's devices."""
     listed = netlist_devices(spice_path, cell, drawing.tech)
     found = drawn_devices(drawing)
     unknown = sorted(kind for kind in listed if kind not in DRAWN)

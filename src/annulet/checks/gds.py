@@ -113,6 +113,13 @@ class Drawing:
         heads = (self.region(conductor) - self.region(marker)).sized(overlap) & self.region(conductor)
         return list(pieces_of(under - heads).each())
 
+    def mims(self):
+        """Each MIM, its top plate over its bottom plate's metal, as its own polygon."""
+        found = []
+        for top, bottom in sorted(self.tech.plates.items()):
+            found += list(pieces_of(self.region(top) & self.region(bottom)).each())
+        return found
+
     def bodies(self):
         """Each resistor body of every marker, as its own polygon."""
         return [body for marker in sorted(self.tech.bodies) for body in self.bodies_under(marker)]
@@ -134,7 +141,9 @@ class Nets:
     """The nets of a drawing, traced from the labels through the conductors and cuts.
 
     Diffusion is cut at every gate and a resistor's conductor at its body, as the kit's LVS deck
-    cuts them, so a channel's two sides and a resistor's two ends are two nets each.
+    cuts them, so a channel's two sides and a resistor's two ends are two nets each. A MIM's
+    bottom metal is taken out under its top plate, as the deck does, so a cut onto the top
+    plate joins the top plate alone.
     """
 
     def __init__(self, drawing, ports):
@@ -155,6 +164,11 @@ class Nets:
                 continue
             self.layers[conductor] = self.layers[conductor] - self.l2n.make_layer(index, marker)
             self.l2n.register(self.layers[conductor], f"{conductor}_cut_at_{marker}")
+        for top, bottom in sorted(tech.plates.items()):
+            if drawing.indexes.get(top) is None:
+                continue
+            self.layers[bottom] = self.layers[bottom] - self.layers[top]
+            self.l2n.register(self.layers[bottom], f"{bottom}_out_under_{top}")
         for name in conductors:
             self.l2n.connect(self.layers[name])
         for cut, (below, above) in tech.cuts.items():

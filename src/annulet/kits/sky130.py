@@ -36,6 +36,10 @@ class Drawer:
         self.metal1 = tech.routing["metal1"]
         self.metal2 = tech.routing["metal2"]
         self.via1 = tech.routing["via1"]
+        self.metal3 = tech.routing["metal3"]
+        self.metal4 = tech.routing["metal4"]
+        self.via2 = tech.routing["via2"]
+        self.via3 = tech.routing["via3"]
 
     # Cut arrays
 
@@ -74,6 +78,56 @@ class Drawer:
         ex, ey = (side, end) if ends == "y" else (end, side)
         layout.add(self.metal1, x0 - ex, y0 - ey, x0 + width + ex, y0 + height + ey)
         return (x0, y0, x0 + width, y0 + height)
+
+    def cut_size(self, cut):
+        """Size and space of one cut layer above metal1, from the rules."""
+        r = self.rule
+        names = {self.via1: "via", self.via2: "via2", self.via3: "via3"}
+        if cut not in names:
+            raise ValueError(f"{cut!r} is no via layer of {self.tech.path.name}")
+        return r[f"{names[cut]}_size"], r[f"{names[cut]}_space"]
+
+    def cut_grid(self, layout, cut, x0, y0, x1, y1):
+        """As many cuts of one via layer as fit in (x0, y0, x1, y1), centred on the grid; returns their bounding box."""
+        size, space = self.cut_size(cut)
+        xs = spread(x0, x1, size, space, self.grid)
+        ys = spread(y0, y1, size, space, self.grid)
+        if not xs or not ys:
+            raise ValueError(f"{layout.name}: {x1 - x0} by {y1 - y0} nm holds no {cut} cut")
+        for x in xs:
+            for y in ys:
+                layout.add(cut, x, y, x + size, y + size)
+        return (xs[0], ys[0], xs[-1] + size, ys[-1] + size)
+
+    # MIM capacitor
+
+    def mim(self, layout, x0, y0, width, length):
+        """A cap_mim_m3_1 whose top plate spans width along x and length along y from (x0, y0).
+
+        Draws the top plate (capm), the met3 bottom plate around it by capm.3, the via3 array
+        onto the top plate by capm.4 and met4 over the array by m4.3. Returns the bottom
+        plate and the met4 as rectangles, for the primitive to route.
+        """
+        r = self.rule
+        if min(width, length) < r["capm_width"]:
+            raise ValueError(f"{layout.name}: MIM of {width} by {length} nm is under {r['capm_width']} nm (capm.1)")
+        for value, name in ((width, "MIM width"), (length, "MIM length")):
+            if value % self.grid:
+                raise ValueError(f"{layout.name}: {name} {value} nm is off the {self.grid} nm grid")
+        top = layout.add("capm", x0, y0, x0 + width, y0 + length)
+        e = r["met3_capm_enclosure"]
+        plate = layout.add(self.metal3, top.x0 - e, top.y0 - e, top.x1 + e, top.y1 + e)
+        inset = r["capm_via3_enclosure"]
+        cuts = self.cut_grid(layout, self.via3, top.x0 + inset, top.y0 + inset, top.x1 - inset, top.y1 - inset)
+        m = r["met4_via3_enclosure"]
+        metal = layout.add(self.metal4, cuts[0] - m, cuts[1] - m, cuts[2] + m, cuts[3] + m)
+        return plate, metal
+
+    def capacitance(self, width, length):
+        """A cap_mim_m3_1's capacitance in fF at the nominal corner, from the technology's figures of the kit's model."""
+        figures = self.tech.figures
+        grow = figures["mim_edge_growth"]
+        return figures["mim_area_cap"] * (width + grow) * (length + grow) / 1e6
 
     # Taps
 
@@ -410,6 +464,8 @@ class Drawer:
         """One SPICE line; SKY130's subcircuits take W and L in um without a unit suffix."""
         if device.kind == "resistor":
             return self.resistor_instance(device)
+        if device.kind == "mim":
+            return self.mim_instance(device)
         if device.kind != "nfet":
             raise ValueError(f"device {device.name}: kind {device.kind!r} has no SKY130 netlist form")
         if set(device.sizes) != {"width", "length"}:
@@ -428,6 +484,15 @@ class Drawer:
             raise ValueError(f"device {device.name}: resistor needs two ends and a body, got {device.nets}")
         sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
         return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['resistor']} {sizes}"
+
+    def mim_instance(self, device):
+        """A cap_mim_m3_1, top plate first; W is the top plate along x and L along y."""
+        if set(device.sizes) != {"width", "length"}:
+            raise ValueError(f"device {device.name}: MIM sizes must be width and length, got {sorted(device.sizes)}")
+        if len(device.nets) != 2:
+            raise ValueError(f"device {device.name}: MIM needs a top and a bottom plate, got {device.nets}")
+        sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
+        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['mim']} {sizes}"
 
 
 def micrometres(nm):

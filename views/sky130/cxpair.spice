@@ -1,0 +1,6 @@
+* cxpair from driver-sky130.toml, written by annulet views; do not edit
+* neutralization capacitors, one MIM of 2105 nm by 2105 nm per side
+.subckt cxpair inp inn outp outn
+XCx1 inp outp sky130_fd_pr__cap_mim_m3_1 W=2.105 L=2.105
+XCx2 inn outn sky130_fd_pr__cap_mim_m3_1 W=2.105 L=2.105
+.ends cxpair
