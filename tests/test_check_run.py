@@ -1,5 +1,6 @@
 """The runner behind make check"""
 
+import re
 from pathlib import Path
 
 import gdstk
@@ -38,6 +39,11 @@ def test_clean_cells_pass(built, capsys):
     for cell in ("diffpair", "tailmirror", "loadpair", "biaspair"):
         assert f"rings pass: {cell}: " in text
         assert f"centroid pass: {cell}: 2 devices, centroids coincide" in text
+    assert re.search(r"crossing pass: diffpair: inp/inn equal on .*; outp/outn equal on ", text)
+    assert "crossing pass: loadpair: outp/outn equal on " in text
+    assert "crossing pass: biaspair: inp/inn equal on " in text
+    for cell in ("guardring", "taprow", "tailmirror"):
+        assert f"crossing pass: {cell}: no mirrored pair" in text
 
 
 def test_missing_gds_fails(built, capsys):
@@ -46,6 +52,7 @@ def test_missing_gds_fails(built, capsys):
     assert status == 1
     assert "centroid error: diffpair: diffpair.gds not found" in lines
     assert "rings error: diffpair: diffpair.gds not found" in lines
+    assert "crossing error: diffpair: diffpair.gds not found" in lines
 
 
 def test_garbled_gds_fails(built, capsys):
@@ -157,4 +164,4 @@ def test_one_resistor_body_too_many_fails(built, capsys, sky130):
 
 
 def test_make_check_names_every_check():
-    assert set(run.CHECKS) == {"centroid", "rings"}
+    assert set(run.CHECKS) == {"centroid", "rings", "crossing"}

@@ -7,11 +7,11 @@ from pathlib import Path
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet import views
-from annulet.checks import centroid, devices, rings
+from annulet.checks import centroid, crossing, devices, rings
 from annulet.checks.gds import CheckError, Drawing, Nets, ports_of
 from annulet.inputs import InputError
 
-CHECKS = {"centroid": centroid.judge, "rings": rings.judge}
+CHECKS = {"centroid": centroid.judge, "rings": rings.judge, "crossing": crossing.judge}
 
 
 def finding(name, cell, error):
