@@ -13,10 +13,13 @@ from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
 from annulet.kits import drawer
-from annulet.primitives import TailMirror
+from annulet.primitives import CxPair, TailMirror
 
 # Figures that the tail mirror's deck must print, in its order
 TAILMIRROR = ("tail_ua", "mt_vdsat_mv", "mt_vth_mv", "mt_vgs_mv", "mt_vds_mv", "mt_gds_us", "mt_rout_kohm")
+
+# Figures that the capacitor pair's deck must print: Cx1, Cx2, and inp to outn, which no capacitor joins
+CXPAIR = ("cx_left_ff", "cx_right_ff", "cross_ff")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|unknown parameter", re.I)
 
@@ -62,51 +65,68 @@ def written(name, recipe):
     return f"* {name} from {recipe.path.name}, written by annulet characterise; do not edit\n"
 
 
-def tailmirror(tech, recipe, deck, folder):
-    """Run the tail mirror's deck in its own folder and return its figures."""
+def run(tech, recipe, cell, corner, deck, folder, names):
+    """Run one cell's deck at a corner in its own folder and return its figures."""
     if tech.kit != "sky130":
-        raise RunError(f"the tail mirror deck is written for sky130, not {tech.kit}")
+        raise RunError(f"the {cell.name} deck is written for sky130, not {tech.kit}")
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(written("header", recipe) + header(tech, recipe))
-    netlist = TailMirror(recipe.tailmirror).netlist(tech)
-    (folder / "tailmirror.spice").write_text(written("tailmirror", recipe) + netlist)
-    shutil.copy(deck, folder / "tailmirror.sp")
+    (folder / "header.spice").write_text(written("header", recipe) + header(tech, recipe, corner))
+    (folder / f"{cell.name}.spice").write_text(written(cell.name, recipe) + cell.netlist(tech))
+    shutil.copy(deck, folder / f"{cell.name}.sp")
     ngspice = shutil.which("ngspice")
     if not ngspice:
         raise RunError("ngspice is not on PATH")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "tailmirror.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run([ngspice, "-b", f"{cell.name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=environment)
     log = result.stdout + result.stderr
-    (folder / "tailmirror.log").write_text(log)
+    (folder / f"{cell.name}.log").write_text(log)
     if result.returncode:
         raise RunError(f"ngspice exited with {result.returncode}")
-    return figures(log, TAILMIRROR)
+    return figures(log, names)
+
+
+def tailmirror(tech, recipe, deck, folder):
+    """Run the tail mirror's deck at ss in its own folder and return its figures."""
+    return run(tech, recipe, TailMirror(recipe.tailmirror), "ss", deck, folder, TAILMIRROR)
+
+
+def cxpair(tech, recipe, deck, folder):
+    """Run the capacitor pair's deck at tt in its own folder and return its figures."""
+    return run(tech, recipe, CxPair(recipe.cxpair), "tt", deck, folder, CXPAIR)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="annulet characterise",
-                                     description="Run the tail mirror's deck at ss, 125 C, 1.62 V.")
+                                     description="Run the tail mirror's deck at ss, 125 C, 1.62 V and the "
+                                                 "capacitor pair's at tt.")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--root", default=".", help="project root holding tech/, recipes/ and characterisation/")
     parser.add_argument("--recipe", help="block recipe (default recipes/driver-<kit>.toml)")
-    parser.add_argument("--out", help="run folder (default build/<kit>/characterise/tailmirror)")
+    parser.add_argument("--out", help="folder of the run folders, one per deck (default build/<kit>/characterise)")
     args = parser.parse_args(argv)
     root = Path(args.root)
+    runs = {"tailmirror": tailmirror, "cxpair": cxpair}
     try:
         tech = techs.load(root / "tech" / f"{args.kit}.toml")
         recipe = recipes.load(args.recipe or root / "recipes" / f"driver-{args.kit}.toml", tech)
-        deck = root / "characterisation" / f"tailmirror-{args.kit}.sp"
-        folder = args.out or root / "build" / args.kit / "characterise" / "tailmirror"
-        found = tailmirror(tech, recipe, deck, folder)
+        out = Path(args.out or root / "build" / args.kit / "characterise")
+        found = {name: run_deck(tech, recipe, root / "characterisation" / f"{name}-{args.kit}.sp", out / name)
+                 for name, run_deck in runs.items()}
     except (InputError, ValueError, RunError, OSError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
+    for name, value in found["tailmirror"].items():
         print(f"characterise: tailmirror: {name} = {value:.4g}")
+
+    # Print each side's Cx beside the figure the library reports from the technology's area and edge terms
+    library = CxPair(recipe.cxpair).capacitance(tech)
+    for name, value in found["cxpair"].items():
+        beside = f" (library {library:.4g})" if name != "cross_ff" else ""
+        print(f"characterise: cxpair: {name} = {value:.4g}{beside}")
     return 0
 
 
