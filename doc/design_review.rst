@@ -11,13 +11,14 @@ the block floorplan and keep the severity that the section gives them.
 
 So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow``,
-``diffpair``, ``tailmirror``, ``loadpair`` and ``biaspair`` with their
-netlists, the sign-off configurations, the pending list, a connectivity
-check of the guard ring and the tap row, the LEF writer, the centroid and
-ring checks with the two SKY130 ring faults, and a characterisation run of
-the tail mirror. The primitives are drawn to the block's floorplan (Annulet
-architecture, section The block). Rows 7 and 10 are tested, and rows 4, 5,
-6, 15 and 17 in part. For
+``diffpair``, ``tailmirror``, ``loadpair``, ``biaspair`` and ``cxpair`` with
+their netlists, the sign-off configurations, the pending list, a
+connectivity check of the guard ring and the tap row, the LEF writer, the
+centroid, ring and crossing checks with the two SKY130 ring faults, and
+characterisation runs of the tail mirror and the capacitor pair. The
+primitives are drawn to the block's floorplan (Annulet architecture, section
+The block). Rows 5, 7, 10 and 15 are tested, and rows 4, 6, 16 and 17 in
+part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -131,8 +132,13 @@ rows from the pending list in the same change.
        like the tail mirror, with MR and MT on one gate net. On the drawn
        ``tailmirror``, ``test_built_tail_mirror_passes`` and
        ``test_tail_mirror_with_one_unit_moved_across_fails`` in
-       ``tests/test_resistor_checks.py`` do the same. The case of
-       ``cxpair`` with one MIM moved by one grid step comes with ``cxpair``.
+       ``tests/test_resistor_checks.py`` do the same. In
+       ``tests/test_cxpair.py``, ``test_built_cxpair_is_mirror_symmetric``
+       passes the drawn ``cxpair`` at both sizes, and
+       ``test_mim_one_grid_step_off_fails`` moves either top plate by one
+       grid step to the left and to the right, each of which fails with
+       ``mirror unequal``. ``test_mim_centres_by_hand`` compares the two MIM
+       centres with a hand calculation from the drawing's dimensions.
    * - 6
      - With the schematics read from the committed views, a recipe patch
        changed only the GDS, so signoff's extraction stopped at the LVS
@@ -295,14 +301,17 @@ rows from the pending list in the same change.
        every gate, the way the kit's LVS deck separates nets, and fails a
        pair whose two labels end up in one net (Annulet architecture, section
        Geometry checks).
-     - A ``loadpair`` with one grid step of extra length on ``outn`` must
-       fail. The shared reader of the geometry checks already cuts poly at
-       every poly.res marker, so the two heads of a segment are two nets
+     - ``test_loadpair_with_one_grid_step_more_on_outn_fails`` in
+       ``tests/test_crossing.py`` fails a ``loadpair`` with 5 nm more of
+       met2 on ``outn``, and ``test_loadpair_passes`` passes the drawn one.
+       ``test_both_labels_of_a_pair_on_one_net_fail`` fails a pair whose two
+       labels share one net. The shared reader cuts poly at every poly.res
+       marker, so the two heads of a segment are two nets
        (``test_resistor_marker_cuts_poly_into_two_heads`` in
        ``tests/test_gds.py``, and without the marker
-       ``test_resistor_without_marker_joins_its_heads``). The crossing
-       check and its ``loadpair`` case belong to the step that adds
-       ``cxpair``.
+       ``test_resistor_without_marker_joins_its_heads``). ``make check
+       KIT=sky130`` runs the crossing check on ``loadpair`` and ``biaspair``
+       at both sizes, and both pass.
    * - 16
      - The two branches of ``cxpair`` overlap where they cross, so they must
        be on different layers there. A reflection about the axis maps the
@@ -319,10 +328,24 @@ rows from the pending list in the same change.
        ``yparams`` bench prints the residual of each side, so that unequal
        coupling at the crossing shows (Annulet architecture, sections The
        block and Geometry checks).
-     - The crossing check on ``cxpair``, and the residual of each side from
-       ``yparams`` at tt. Not built yet. The first belongs to the step that
-       adds ``cxpair`` and the crossing check, and the second to the step
-       that draws ``driver`` and ``driver_nocx`` with their benches.
+     - The crossing check passes the drawn ``cxpair`` at both sizes
+       (``test_built_cxpair_crossing_is_equal`` in ``tests/test_cxpair.py``)
+       and ``make check KIT=sky130`` runs it on ``diffpair``, ``loadpair``,
+       ``biaspair`` and ``cxpair``. In ``tests/test_cxpair.py``,
+       ``test_one_grid_step_of_wire_fails`` and ``test_extra_channel_cut_fails``
+       add 5 nm of met3 or one via3 cut to either branch of the crossing, in
+       both orders. In ``tests/test_crossing.py``,
+       ``test_mirror_image_routes_pass``, ``test_one_grid_step_longer_fails``,
+       ``test_one_extra_cut_fails``, ``test_missing_label_fails``,
+       ``test_missing_gds_fails``, ``test_truncated_gds_fails`` and
+       ``test_layer_the_technology_does_not_name_fails`` hold the check
+       itself, ``test_symmetric_crossing_passes_with_unequal_perimeters``
+       passes a crossing whose perimeters differ, and
+       ``test_area_and_perimeter_of_an_l_route_by_hand`` compares one area
+       with a hand calculation. In the drawn ``cxpair`` the perimeters happen
+       to be equal as well. The residual of each side from ``yparams`` at tt
+       is not built yet and belongs to the step that draws ``driver`` and
+       ``driver_nocx`` with their benches.
    * - 17
      - Sizing centred Cx over ss/cap-high and ff/cap-low only. The review's
        schematic run gave a Cgd of 9.90 fF at ss, 9.79 fF at tt and 9.69 fF

@@ -3,7 +3,7 @@
 # Lengths in nm. Each side holds 4 fingers of 2 um, with two dummy gates at
 # each row end. At tt a load segment of 690 by 6000 nm is 3356.1 Ohm, so each
 # load resistor is 839.0 Ohm, and a bias segment of 2850 by 9255 nm is 1199.0 Ohm,
-# so each bias resistor is 299.8 Ohm. Each MIM is 3000 by 1500 nm, 10.40 fF at tt,
+# so each bias resistor is 299.8 Ohm. Each MIM is 3000 by 1500 nm, 10.395 fF at tt,
 # drawn oblong so that LVS sees its width and length the right way round.
 
 kit = "sky130"

@@ -2,7 +2,7 @@
 
 Annulet is a Python library of layout primitives for differential RF stages. It draws with gdstk, and each primitive gives its layout and its SPICE netlist from the same object. The primitives are meant to build one block, a capacitively neutralized, cross-coupled differential driver stage with resistive loads.
 
-Today the library draws six primitives on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list. The block, its benches and its corner and mismatch runs do not exist yet, so every specification row of the block is pending.
+Today the library draws seven primitives on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list. The block, its benches and its corner and mismatch runs do not exist yet, so every specification row of the block is pending.
 
 ## Set-up
 
@@ -22,14 +22,14 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 | Python 3.11 | the package, with gdstk and klayout from PyPI |
 | `signoff` | the project's sign-off: DRC with Magic's full rules and the kit's KLayout deck, LVS, extraction and the specification |
 | Magic, Netgen, KLayout | called by `signoff` |
-| ngspice | the tail mirror's characterisation in `make characterise` and `make test`, and the block's benches once the block is built |
+| ngspice | the characterisation of the tail mirror and the capacitor pair in `make characterise` and `make test`, and the block's benches once the block is built |
 | GNU make | the flow |
 
 `.ci/run` installs make if it is missing, installs the Python packages into `.venv` and calls `make test`.
 
 ## What is built
 
-The six primitives are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
+The seven primitives are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -39,6 +39,7 @@ The six primitives are drawn on SKY130 only. Their netlists and LEF abstracts ar
 | `tailmirror` | MR and MT of `sky130_fd_pr__nfet_01v8` in one row, MT split in two halves about MR, with dummy gates at both row ends, inside its own guard ring | `ibias tail vss` |
 | `loadpair` | RL1 and RL2 of `sky130_fd_pr__res_high_po`, interdigitated ABBA BAAB segments in one row, with dummy segments at both row ends, inside its own guard ring | `outp outn vdd vss` |
 | `biaspair` | RG1 and RG2, the `loadpair` drawing with its own sizes, turned upside down | `inp inn vcm vss` |
+| `cxpair` | Cx1 and Cx2 of `sky130_fd_pr__cap_mim_m3_1`, mirror images about the axis, with the crossing of their branches between them | `inp inn outp outn` |
 
 The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um without a suffix, for example `W=5 L=0.15`.
 
@@ -142,36 +143,74 @@ Because each side ends the row once, the two sides see nearly the same capacitan
 
 With the former order ABBA of two segments a side, side 1 stood beside the dummies at both row ends, and the same extraction gave side 1 and side 2 1.966 and 1.181 fF in `loadpair`, and 1.939 and 1.155 fF in `biaspair`. The remaining 0.043 fF comes from the two buses under the lower heads, because side 2's bus lies between side 1's and the ring. A build with the two buses swapped gave the same two figures with the sides exchanged.
 
+### The capacitor pair
+
+`cxpair` holds Cx1, with top plate `inp` and bottom plate `outp`, and Cx2, with top plate `inn` and bottom plate `outn`. Each is a `sky130_fd_pr__cap_mim_m3_1`: a met3 bottom plate, the capm top plate, and an array of via3 cuts onto the top plate under met4. Cx1 stands at the left edge and Cx2, its mirror image, at the right edge. Each top plate's met4 runs out to its own edge, where `inp` and `inn` are labelled.
+
+The drain nets pass through the cell on two met2 lines from the bottom edge to the top edge, `outn` left of the axis and `outp` right of it. `annulet views` puts each line as far from the axis as the input pair's drain port on its side, so the drains of `diffpair` continue straight up through the cell. Each bottom plate drops on met3 at its inner edge to a channel below the capacitors. From there it runs across the axis to the other side's drain line, where one via2 lands it. The two branches therefore cross on the axis.
+
+The channel has two tracks, 680 nm apart on centres: a 380 nm wire and the 300 nm space of met3 and met4. Each branch runs along the lower track from its drop to the axis, jogs up to the upper track and runs on to its drain line. The two jogs lie over each other, so the branches must sit on different metals there. `outp` runs on met4 from 880 nm left of the axis on the lower track, over the jog, to 880 nm right of it on the upper track. `outn` stays on met3 through the jog, and runs a met4 stretch of the same length along its lower track, right of the axis. Each branch makes two changes of metal, each through two via3 cuts, and spends the same length on met3 and on met4. Every other shape is mirror-symmetric about the axis with the sides swapped, the via3 arrays on the top plates included. The crossing check finds the same area for `outp` and `outn` on each layer: met2 1.765 um2, met3 3.851 um2 and met4 1.224 um2.
+
+The capacitors stand beyond the ends of the channel, so no part of the crossing lies under either of them. A first drawing placed Cx2 over `outn`'s met4 stretch. `signoff extract signoff/driver-sky130.toml cxpair` of that drawing read 0.533 fF from `inn` to `outn` beside Cx2, and 0.474 fF from `inp` to `outp` beside Cx1. That is a difference between the sides that no Cx can cancel on both at once. The same extraction of this release's drawing reads the following wiring capacitances, equal for both sides:
+
+| between | side 1 | side 2 |
+| --- | --- | --- |
+| each top plate and its own bottom plate, beside Cx | `inp`, `outp` 0.461 fF | `inn`, `outn` 0.461 fF |
+| each top plate and the substrate | `inp` 0.259 fF | `inn` 0.259 fF |
+| each top plate and the other side's bottom plate | `inp`, `outn` 0.005 fF | `inn`, `outp` 0.005 fF |
+| each drain net and the substrate | `outn` 1.381 fF | `outp` 1.409 fF |
+
+The drain nets' 0.028 fF difference comes from the crossing's met3 and met4 over the substrate. It loads the outputs, which carry 100 fF each in the benches, and does not enter the residual Cgd - Cx of either side. The extraction also reads 0.822 fF between `outn` and `outp` and 0.022 fF between `inp` and `inn`.
+
+| port | edge | layer |
+| --- | --- | --- |
+| `inp` | left | met4 |
+| `inn` | right | met4 |
+| `outn` | top and bottom, left of the axis | met2 |
+| `outp` | top and bottom, right of the axis | met2 |
+
+The cell holds no device on the substrate, so it has no ring and no `vss` port.
+
+| key | meaning | default | second size |
+| --- | --- | --- | --- |
+| `width` | each top plate along x, nm | 2105 | 3000 |
+| `length` | each top plate along y, nm | 2105 | 1500 |
+
+The second size's plate is oblong so that LVS sees width and length the right way round. Magic extracts it as `w=3 l=1.5`, which netgen matches to the netlist's `W=3 L=1.5`. The loader refuses a plate side under the 1 um of capm.1. The drawer keeps the MIM rules of the technology file: 140 nm of met3 around the top plate (capm.3), 140 nm of top plate around each via3 (capm.4), and 1.34 um from a top plate to any met3 that is not its own bottom plate (capm.11 as Magic's rules give it; the KLayout deck asks 0.5 um). The drain lines stand at least 1435 nm from the axis, where `outp`'s via2 clears its via3 pad, and at most 3245 nm, where they would reach the drops. At the second size the drain ports of `diffpair` are 670 nm from its axis, closer than the crossing allows. There the drain lines stand at 1435 nm, and the block will need a jog between the two cells.
+
+The library gives each side's Cx at the nominal corner from the technology's figures, which are the kit's model: 2 fF/um2 times (w + 0.15 um)(l + 0.15 um). The default square of 2.105 um is 10.17 fF, the value the plan starts from (Annulet architecture, section Sizing), and the second size's 3 by 1.5 um is 10.395 fF. `make characterise` also runs `characterisation/cxpair-sky130.sp` at tt. The deck drives `inp` and then `inn` with 1 V of AC at 10 MHz and holds every other port at ground. It reads each capacitor from the current in its output's source. On this release's default recipe the run gave 10.17 fF for both sides and 0 fF from `inp` to `outn`, and on the second size 10.39 fF for both sides, as the printed four figures round 10.395 fF. `test_capacitance_against_ngspice` runs the same deck on the second size and holds both sides within 2 % of the library's figure.
+
 ### LEF views
 
-`annulet views` writes one LEF abstract per cell, `CLASS BLOCK`, with its origin at the lower left of everything drawn. Each port's pin holds the merged metal under that port's labels, on the labelled layer only, so every pin sits on its own net's metal. All other metal on li1, met1 and met2 goes under `OBS`. The writer refuses a port with no label, a label on no metal, a label that is no port and two ports' labels on one piece of metal.
+`annulet views` writes one LEF abstract per cell, `CLASS BLOCK`, with its origin at the lower left of everything drawn. Each port's pin holds the merged metal under that port's labels, on the labelled layer only, so every pin sits on its own net's metal. All other metal on li1 and met1 to met4 goes under `OBS`. The writer refuses a port with no label, a label on no metal, a label that is no port and two ports' labels on one piece of metal.
 
 ## Geometry checks
 
 `make check KIT=sky130` reads each built GDS with KLayout's Python module. It never reads the generator's placement lists. Each check prints one line per cell, and the command exits non-zero on any failure, on a missing or unreadable GDS or netlist, on a missing port label and on a layer that the technology file does not name.
 
-Before the checks judge a cell, the runner counts the MOS gates (poly over diffusion) and the resistor bodies in its GDS and the devices of its subcircuit, kind by kind, dummies included. When the counts differ, every check of the cell fails with `the GDS holds ... where <cell>.spice holds ...`, so a lost layer, a missing or extra finger and a drawer that no longer crosses poly over diffusion all fail. The runner reads the subcircuit strictly: every line must be an instance of a kit device with its full set of terminals or of a subcircuit in the same file, with `m` and `nf` as whole-number multipliers, and any other line stops the check. A cell whose netlist holds a kind that the checks cannot find in a GDS (a MIM, today) fails too.
+Before the checks judge a cell, the runner counts the MOS gates (poly over diffusion), the resistor bodies and the MIM top plates (capm over met3) in its GDS and the devices of its subcircuit, kind by kind, dummies included. When the counts differ, every check of the cell fails with `the GDS holds ... where <cell>.spice holds ...`, so a lost layer, a missing or extra finger and a drawer that no longer crosses poly over diffusion all fail. The runner reads the subcircuit strictly: every line must be an instance of a kit device with its full set of terminals or of a subcircuit in the same file, with `m` and `nf` as whole-number multipliers, and any other line stops the check. A cell whose netlist holds a kind that the checks cannot find in a GDS fails too; every kind of the technology file has its drawn form today.
 
 | check | what it holds | failure lines |
 | --- | --- | --- |
-| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The fingers of each diffusion piece, and the segments on each piece of rpm, form one row. Each device's centroid is taken over every row that holds it, and all the devices of one kind (MOS or resistor) in a cell share one centroid exactly, in integer nm, so a pair drawn as two rows of one device each fails and a two-row common-centroid array (AB over BA) passes. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...` |
+| centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The fingers of each diffusion piece, and the segments on each piece of rpm, form one row. Each device's centroid is taken over every row that holds it, and all the devices of one kind (MOS or resistor) in a cell share one centroid exactly, in integer nm, so a pair drawn as two rows of one device each fails and a two-row common-centroid array (AB over BA) passes. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. The MIMs of a cell, named by their top and bottom plates' nets, are mirror images about the cell's vertical axis (the middle of its bounding box): the image of each top plate's centre is another top plate's centre, exactly, in integer nm. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...`, `mirror unequal: <cell>: ...` |
 | rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
+| crossing | For each mirrored pair of ports that a cell holds, `inp` and `inn` and `outp` and `outn`, both nets are traced from their labels. On every conductor that the technology's cuts join, the two nets' merged shapes have equal area, and on every cut layer equal cut counts, exactly. The perimeters are printed beside the areas but not compared, because a symmetric crossing may split one branch's wire into two pieces where the other's stays whole. Two labels of a pair on one net fail. A top cell with subcells is refused, because the tracer names a net only within one cell. | `crossing unequal: <cell> <pair> <layer> area <a>/<b>` or `... <layer> cuts <a>/<b>`, `crossing error: <cell>: ...` |
 
-The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. The centroid check holds every device of one kind in a cell to one centroid, which fits each primitive. A block that holds several matched groups, such as the input pair and the tail mirror, needs its groups named when it is built. Two cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. Met3 is taken out under capm, as the deck's `met3_ncap` does, so a via3 onto a top plate joins the top plate alone. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. The centroid check holds every device of one kind in a cell to one centroid, which fits each primitive. A block that holds several matched groups, such as the input pair and the tail mirror, needs its groups named when it is built. Two cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
 ## Inputs
 
-The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the cuts that join each conductor to the next as the kit's LVS deck joins them, the layer each label names, the LEF name of each metal, the layers a guard ring is closed on, the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
+The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the cuts that join each conductor to the next as the kit's LVS deck joins them, the layer each label names, the LEF name of each metal, the layers a guard ring is closed on, the top plate of each MIM with its bottom plate's metal, the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
 
 ## Commands
 
 | target | result |
 | --- | --- |
 | `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
-| `make check KIT=sky130` | the centroid and ring checks on every drawn cell, one line per cell and check |
-| `make characterise` | the tail mirror's deck at the slow corner on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` |
+| `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check |
+| `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
 | `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and the run time |
 
@@ -195,6 +234,7 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 | `tailmirror` | 20 (2 MR fingers, 16 MT fingers, 2 dummy gates) | 3 | 188.45 um2 |
 | `loadpair` | 10 (8 segments, 2 dummy segments) | 4 | 603.32 um2 |
 | `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 410.19 um2 |
+| `cxpair` | 2 MIMs | 4 | 56.623 um2 |
 
 Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=27.205`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 14.19 fF and 204 resistors of wiring for `loadpair` and 14.19 fF and 190 resistors for `biaspair`.
 
