@@ -132,12 +132,21 @@ def test_layer_the_technology_does_not_name_fails(sky130, tmp_path):
     assert line == "crossing error: routes: routes.gds: layer 99/7 is not in sky130.toml"
 
 
-def test_cell_with_subcells_fails(sky130, tmp_path):
+def test_cell_with_subcells_is_judged_flat(sky130, tmp_path):
     gds = cases.routes(sky130, tmp_path)
     cases.in_subcell(gds)
     line, failed = judge(sky130, gds)
-    assert failed
-    assert line == "crossing error: routes: the top cell holds subcells, and the crossing check reads flat cells only"
+    assert not failed
+    assert line == f"crossing pass: routes: {ROUTES}"
+
+
+def test_one_subcell_placed_on_both_sides_gives_two_nets(sky130, tmp_path):
+    # The tracer names a net within one cell, so the two placements would read as one net unflattened
+    gds = cases.routes(sky130, tmp_path)
+    cases.placed_twice(gds)
+    line, failed = judge(sky130, gds)
+    assert not failed
+    assert line == f"crossing pass: routes: {ROUTES}"
 
 
 LOADPAIR = ("outp/outn equal on 4 layers and 3 cut layers (poly area 11731200, perimeter 27920/27920; "

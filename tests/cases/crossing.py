@@ -143,3 +143,19 @@ def in_subcell(path):
     top.add(gdstk.Reference(inner))
     library.add(inner)
     library.write_gds(str(path))
+
+
+def placed_twice(path):
+    """Move the left route of inp into a subcell and place it twice, once mirrored onto inn's route."""
+    library = gdstk.read_gds(str(path))
+    top = library.top_level()[0]
+    inner = gdstk.Cell(f"{top.name}_route")
+    left = [polygon for polygon in top.polygons if max(x for x, _ in polygon.points) <= 0
+            and max(y for _, y in polygon.points) <= 4.0]
+    right = [polygon for polygon in top.polygons if min(x for x, _ in polygon.points) >= 0
+             and max(y for _, y in polygon.points) <= 4.0]
+    inner.add(*[polygon.copy() for polygon in left])
+    top.remove(*left, *right)
+    top.add(gdstk.Reference(inner), gdstk.Reference(inner, x_reflection=True, rotation=3.141592653589793))
+    library.add(inner)
+    library.write_gds(str(path))

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from annulet.checks.gds import CheckError, pieces_of
+from annulet.checks.gds import pieces_of
 
 PAIRS = (("inp", "inn"), ("outp", "outn"))
 
@@ -76,10 +76,6 @@ def judge(drawing, nets):
     Perimeters are printed but not compared, because a symmetric crossing splits one branch's
     wire into two pieces where the other's stays whole, which adds two wire ends to one side.
     """
-    # Refuse subcells, because a port's net is known by a cluster id that is unique only within one cell
-    if drawing.top.child_cells():
-        raise CheckError(f"{drawing.name}: the top cell holds subcells, and the crossing check reads flat cells only")
-
     found = nets_by_port(nets)
     conductors, cuts = layers_of(drawing.tech)
     differences, summaries = [], []

@@ -66,6 +66,9 @@ class Drawing:
         self.top = tops[0]
         self.name = self.top.name
 
+        # Flatten the top cell, because the net tracer names a net only within one cell
+        self.top.flatten(-1, True)
+
         # Refuse layers the technology does not name
         names = {tuple(value): key for key, value in tech.layers.items()}
         self.indexes = {}

@@ -186,7 +186,7 @@ The library gives each side's Cx at the nominal corner from the technology's fig
 
 ## Geometry checks
 
-`make check KIT=sky130` reads each built GDS with KLayout's Python module. It never reads the generator's placement lists. Each check prints one line per cell, and the command exits non-zero on any failure, on a missing or unreadable GDS or netlist, on a missing port label and on a layer that the technology file does not name.
+`make check KIT=sky130` reads each built GDS with KLayout's Python module and flattens its top cell, because KLayout's net tracer names a net only within one cell. It never reads the generator's placement lists. Each check prints one line per cell, and the command exits non-zero on any failure, on a missing or unreadable GDS or netlist, on a missing port label and on a layer that the technology file does not name.
 
 Before the checks judge a cell, the runner counts the MOS gates (poly over diffusion), the resistor bodies and the MIM top plates (capm over met3) in its GDS and the devices of its subcircuit, kind by kind, dummies included. When the counts differ, every check of the cell fails with `the GDS holds ... where <cell>.spice holds ...`, so a lost layer, a missing or extra finger and a drawer that no longer crosses poly over diffusion all fail. The runner reads the subcircuit strictly: every line must be an instance of a kit device with its full set of terminals or of a subcircuit in the same file, with `m` and `nf` as whole-number multipliers, and any other line stops the check. A cell whose netlist holds a kind that the checks cannot find in a GDS fails too; every kind of the technology file has its drawn form today.
 
@@ -194,7 +194,7 @@ Before the checks judge a cell, the runner counts the MOS gates (poly over diffu
 | --- | --- | --- |
 | centroid | Each MOS finger is found from poly over diffusion and named by its gate net and the nets on both sides of its channel, traced from the port labels. Each resistor segment is found from poly under the poly.res marker and named by the nets of its two heads. The fingers of each diffusion piece, and the segments on each piece of rpm, form one row. Each device's centroid is taken over every row that holds it, and all the devices of one kind (MOS or resistor) in a cell share one centroid exactly, in integer nm, so a pair drawn as two rows of one device each fails and a two-row common-centroid array (AB over BA) passes. Each row ends in a dummy at both ends: a gate on `vss`, a gate with both sides on its own net, or a segment with both heads on one net. The MIMs of a cell, named by their top and bottom plates' nets, are mirror images about the cell's vertical axis (the middle of its bounding box): the image of each top plate's centre is another top plate's centre, exactly, in integer nm. | `centroid unequal: <cell>: ...`, `dummy missing: <cell>: ...`, `mirror unequal: <cell>: ...` |
 | rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
-| crossing | For each mirrored pair of ports that a cell holds, `inp` and `inn` and `outp` and `outn`, both nets are traced from their labels. On every conductor that the technology's cuts join, the two nets' merged shapes have equal area, and on every cut layer equal cut counts, exactly. The perimeters are printed beside the areas but not compared, because a symmetric crossing may split one branch's wire into two pieces where the other's stays whole. Two labels of a pair on one net fail. A top cell with subcells is refused, because the tracer names a net only within one cell. | `crossing unequal: <cell> <pair> <layer> area <a>/<b>` or `... <layer> cuts <a>/<b>`, `crossing error: <cell>: ...` |
+| crossing | For each mirrored pair of ports that a cell holds, `inp` and `inn` and `outp` and `outn`, both nets are traced from their labels. On every conductor that the technology's cuts join, the two nets' merged shapes have equal area, and on every cut layer equal cut counts, exactly. The perimeters are printed beside the areas but not compared, because a symmetric crossing may split one branch's wire into two pieces where the other's stays whole. Two labels of a pair on one net fail. | `crossing unequal: <cell> <pair> <layer> area <a>/<b>` or `... <layer> cuts <a>/<b>`, `crossing error: <cell>: ...` |
 
 The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. Met3 is taken out under capm, as the deck's `met3_ncap` does, so a via3 onto a top plate joins the top plate alone. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. The centroid check holds every device of one kind in a cell to one centroid, which fits each primitive. A block that holds several matched groups, such as the input pair and the tail mirror, needs its groups named when it is built. Two cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
