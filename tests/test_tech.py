@@ -170,11 +170,16 @@ def test_tables_the_checks_read(sky130):
 BODY = 'polyres = { conductor = "poly", overlap = 80, row = "rpm" }'
 
 
+def replaced(line, text, table):
+    """The technology with one line of a table replaced."""
+    assert SOURCE.count(line) == 1
+    print(f"tech: [{table}] {text or '(empty)'}")
+    return SOURCE.replace(line, text)
+
+
 def body(text):
     """The technology with its one [bodies] line replaced."""
-    assert SOURCE.count(BODY) == 1
-    print(f"tech: [bodies] {text or '(empty)'}")
-    return SOURCE.replace(BODY, text)
+    return replaced(BODY, text, "bodies")
 
 
 def test_bodies_table_reads(sky130):
@@ -243,9 +248,7 @@ PLATE = 'capm = { bottom = "met3" }'
 
 def plate(text):
     """The technology with its one [plates] line replaced."""
-    assert SOURCE.count(PLATE) == 1
-    print(f"tech: [plates] {text or '(empty)'}")
-    return SOURCE.replace(PLATE, text)
+    return replaced(PLATE, text, "plates")
 
 
 def test_plates_table_reads(sky130):

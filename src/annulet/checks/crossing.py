@@ -49,21 +49,18 @@ def compared(nets, pair, found, conductors, cuts):
     differences, conductor_notes, cut_notes = [], [], []
     label = "/".join(pair)
 
-    # Compare merged areas on every conductor
-    for layer in conductors:
+    # Compare merged areas on every conductor and cut counts on every cut layer
+    for layer in conductors + cuts:
         first, second = (figures_of(nets, found[name], layer) for name in pair)
-        if first.area != second.area:
+        if layer in cuts:
+            if first.cuts != second.cuts:
+                differences.append(f"{label} {layer} cuts {first.cuts}/{second.cuts}")
+            elif first.cuts:
+                cut_notes.append(f"{layer} {first.cuts}")
+        elif first.area != second.area:
             differences.append(f"{label} {layer} area {first.area}/{second.area}")
         elif first.area:
             conductor_notes.append(f"{layer} area {first.area}, perimeter {first.perimeter}/{second.perimeter}")
-
-    # Compare cut counts on every cut layer
-    for layer in cuts:
-        first, second = (figures_of(nets, found[name], layer) for name in pair)
-        if first.cuts != second.cuts:
-            differences.append(f"{label} {layer} cuts {first.cuts}/{second.cuts}")
-        elif first.cuts:
-            cut_notes.append(f"{layer} {first.cuts}")
     notes = conductor_notes + ([f"cuts {', '.join(cut_notes)}"] if cut_notes else [])
     summary = (f"{label} equal on {counted(len(conductor_notes), 'layer')} and "
                f"{counted(len(cut_notes), 'cut layer')} ({'; '.join(notes)})")

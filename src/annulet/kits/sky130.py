@@ -461,38 +461,22 @@ class Drawer:
     # Netlist lines
 
     def instance(self, device):
-        """One SPICE line; SKY130's subcircuits take W and L in um without a unit suffix."""
-        if device.kind == "resistor":
-            return self.resistor_instance(device)
-        if device.kind == "mim":
-            return self.mim_instance(device)
-        if device.kind != "nfet":
+        """One SPICE line: the terminals in the kit's order (a resistor's body last, a MIM's top plate first),
+        then W and L in um without a unit suffix, as SKY130's subcircuits take them; W of a MIM is along x."""
+        if device.kind not in FORMS:
             raise ValueError(f"device {device.name}: kind {device.kind!r} has no SKY130 netlist form")
+        word, count, terminals = FORMS[device.kind]
         if set(device.sizes) != {"width", "length"}:
-            raise ValueError(f"device {device.name}: nfet sizes must be width and length, got {sorted(device.sizes)}")
-        if len(device.nets) != 4:
-            raise ValueError(f"device {device.name}: nfet needs drain, gate, source and body, got {device.nets}")
+            raise ValueError(f"device {device.name}: {word} sizes must be width and length, got {sorted(device.sizes)}")
+        if len(device.nets) != count:
+            raise ValueError(f"device {device.name}: {word} needs {terminals}, got {device.nets}")
         sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
-        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['nfet']} {sizes}"
+        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices[device.kind]} {sizes}"
 
-    def resistor_instance(self, device):
-        """A res_high_po, ends first and then its body on the substrate."""
-        if set(device.sizes) != {"width", "length"}:
-            raise ValueError(f"device {device.name}: resistor sizes must be width and length, "
-                             f"got {sorted(device.sizes)}")
-        if len(device.nets) != 3:
-            raise ValueError(f"device {device.name}: resistor needs two ends and a body, got {device.nets}")
-        sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
-        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['resistor']} {sizes}"
 
-    def mim_instance(self, device):
-        """A cap_mim_m3_1, top plate first; W is the top plate along x and L along y."""
-        if set(device.sizes) != {"width", "length"}:
-            raise ValueError(f"device {device.name}: MIM sizes must be width and length, got {sorted(device.sizes)}")
-        if len(device.nets) != 2:
-            raise ValueError(f"device {device.name}: MIM needs a top and a bottom plate, got {device.nets}")
-        sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
-        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices['mim']} {sizes}"
+# Name each device kind and give its terminal count and the terminals a netlist line lists
+FORMS = {"nfet": ("nfet", 4, "drain, gate, source and body"), "resistor": ("resistor", 3, "two ends and a body"),
+         "mim": ("MIM", 2, "a top and a bottom plate")}
 
 
 def micrometres(nm):
