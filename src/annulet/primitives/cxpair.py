@@ -5,17 +5,15 @@ from annulet.layout import Layout
 from annulet.netlist import Device, subcircuit
 
 
-CLEAR = 600
-
-
 class CxPair:
     """Cx1 from inp to outp and Cx2 from inn to outn, as one cell with the crossing inside it.
 
     Cx1 stands on the left, its top plate running out to inp on the left edge, and Cx2 is
     its mirror image on the right, running out to inn. The drain nets pass through on two
     metal2 lines from the bottom edge to the top edge, outn left of the axis and outp right
-    of it. Each bottom plate drops to a channel under the capacitors and runs across the
-    axis to the other side's drain line, so the two branches cross there.
+    of it. Each bottom plate drops to a channel below the capacitors and runs across the
+    axis to the other side's drain line, so the two branches cross there. The capacitors
+    stand beyond the channel's ends, so no part of the crossing lies under either.
 
     At the crossing the branches must sit on different metals. The channel has two tracks,
     and each branch jogs from the lower track to the upper one on the axis. outp spends a
@@ -98,7 +96,7 @@ class CxPair:
         if end + r["met3_space"] > drop:
             raise ValueError(f"{self.name}: drain lines {through} nm from the axis reach the bottom plates' drops; "
                              f"they may stand at most {drop - r['met3_space'] - size // 2 - r['met3_via2_enclosure']} nm "
-                             f"from it")
+                             f"from the axis")
 
         # Start each bottom plate at its drop, so the crossing lies under neither capacitor. With
         # outn's metal4 stretch under Cx2, an extraction read 0.06 fF more from inn to outn than
