@@ -44,6 +44,11 @@ class CxPairRecipe:
 
 
 @dataclass(frozen=True)
+class BiasRecipe:
+    vcm: int            # mV, the input common mode that the benches set through RG1 and RG2
+
+
+@dataclass(frozen=True)
 class Recipe:
     path: Path
     kit: str
@@ -52,10 +57,12 @@ class Recipe:
     loadpair: ResistorPairRecipe
     biaspair: ResistorPairRecipe
     cxpair: CxPairRecipe
+    bias: BiasRecipe
 
 
 TABLES = {"diffpair": DiffPairRecipe, "tailmirror": TailMirrorRecipe,
-          "loadpair": ResistorPairRecipe, "biaspair": ResistorPairRecipe, "cxpair": CxPairRecipe}
+          "loadpair": ResistorPairRecipe, "biaspair": ResistorPairRecipe, "cxpair": CxPairRecipe,
+          "bias": BiasRecipe}
 LENGTHS = {"finger_width", "length", "width"}
 
 

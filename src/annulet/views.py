@@ -34,6 +34,19 @@ def cells(tech, recipe):
             load_pair(recipe.loadpair), bias_pair(recipe.biaspair), cx]
 
 
+def volts(mv):
+    """Write a whole number of mV as V, exactly and without trailing zeros."""
+    whole, part = divmod(mv, 1000)
+    return f"{whole}.{part:03d}".rstrip("0") if part else str(whole)
+
+
+def bench_bias(recipe):
+    """The recipe's bias for the benches: vcm in V and the reference current in A, as ngspice parameters."""
+    return ("* vcm sets the input common mode through RG1 and RG2, and iref feeds ibias from vdd\n"
+            f".param vcm = {volts(recipe.bias.vcm)}\n"
+            f".param iref = {recipe.tailmirror.reference_current}u\n")
+
+
 def write_views(kit, root, out, recipe_path=None):
     tech = techs.load(Path(root) / "tech" / f"{kit}.toml")
     recipe_path = Path(recipe_path or Path(root) / "recipes" / f"driver-{kit}.toml")
@@ -58,6 +71,9 @@ def write_views(kit, root, out, recipe_path=None):
                     + lef.abstract(layout, tech, cell.ports, cell.directions))
         (lef_dir / f"{cell.name}.lef").write_text(abstract)
         print(f"views: {kit} {cell.name}: gds, spice and lef written")
+    (spice_dir / "bias.spice").write_text(f"* bench bias from {recipe_path.name}, written by annulet views; "
+                                          f"do not edit\n" + bench_bias(recipe))
+    print(f"views: {kit} bias.spice written")
 
 
 def main(argv=None):

@@ -36,3 +36,6 @@ dummies = 1
 [cxpair]
 width = 3000
 length = 1500
+
+[bias]
+vcm = 1200
