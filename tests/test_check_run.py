@@ -33,7 +33,7 @@ def rewrite(path, change):
 def test_clean_cells_pass(built, capsys):
     status, lines = judge(built, capsys)
     assert status == 0
-    assert len(lines) == 7 * len(CHECKS)
+    assert len(lines) == 9 * len(CHECKS)
     assert all(" pass: " in line for line in lines)
     text = "\n".join(lines)
     for cell in ("diffpair", "tailmirror", "loadpair", "biaspair"):

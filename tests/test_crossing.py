@@ -197,4 +197,4 @@ def test_run_with_a_changed_cell_exits_non_zero(sky130, tmp_path, capsys):
         print(line)
     assert status == 1
     assert f"crossing unequal: diffpair outp/outn met2 area 7978500/{7978500 + 5 * width}" in lines
-    assert sum(line.startswith("crossing pass: ") for line in lines) == 6
+    assert sum(line.startswith("crossing pass: ") for line in lines) == 8

@@ -8,7 +8,7 @@ from annulet import lef
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
-from annulet.primitives import CxPair, DiffPair, GuardRing, TailMirror, TapRow, bias_pair, load_pair
+from annulet.primitives import CxPair, DiffPair, Driver, GuardRing, TailMirror, TapRow, bias_pair, load_pair
 
 
 def drains(tech, pair):
@@ -31,7 +31,8 @@ def cells(tech, recipe):
     cx = CxPair(recipe.cxpair)
     cx.through = max(drains(tech, pair), cx.least_through(tech))
     return [GuardRing(), TapRow(), pair, TailMirror(recipe.tailmirror),
-            load_pair(recipe.loadpair), bias_pair(recipe.biaspair), cx]
+            load_pair(recipe.loadpair), bias_pair(recipe.biaspair), cx,
+            Driver(recipe, True, cx.through), Driver(recipe, False, cx.through)]
 
 
 def volts(mv):

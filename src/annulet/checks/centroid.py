@@ -3,6 +3,9 @@
 from dataclasses import dataclass
 from fractions import Fraction
 
+import klayout.db as kdb
+
+from annulet.checks import rings as ring_check
 from annulet.checks.gds import CheckError, pieces_of, where
 
 # Take a gate on vss as off, because every row drawn so far is NMOS
@@ -87,6 +90,7 @@ class Device:
     fingers: int        # units, MOS fingers or resistor segments
     rows: int           # rows that hold a unit of it
     centroid: tuple     # (x, y) as exact fractions of a nm
+    ring: object = None  # the index of the guard ring's hole that holds it, None outside every ring
 
 
 @dataclass(frozen=True)
@@ -223,21 +227,35 @@ def rows(drawing, nets):
     return mos_rows(drawing, nets) + resistor_rows(drawing, nets)
 
 
-def grouped(found):
-    """Every device that is not a dummy, its units gathered over all rows, in order of its first unit."""
+def rings_of(drawing, found):
+    """The hole of the first ring layer that holds each row, or None where its units lie in no one hole."""
+    layer = drawing.tech.rings[0]
+    holes = ring_check.holes_on(drawing, layer)
+    held = []
+    for row in found:
+        placed = ring_check.place(drawing, layer, [kdb.Polygon(unit.box) for unit in row.units])
+        chosen = set(placed)
+        held.append(placed[0] if len(chosen) == 1 and isinstance(placed[0], int) else None)
+    return held, holes
+
+
+def grouped(found, held=None):
+    """Every device that is not a dummy, its units gathered over all rows in one ring, in order of its first unit."""
+    held = held or [None] * len(found)
     groups = {}
     for index, row in enumerate(found):
         for unit in row.units:
             if not unit.dummy:
-                groups.setdefault((unit.kind, unit.name), []).append((index, unit))
+                groups.setdefault((unit.kind, held[index], unit.name), []).append((index, unit))
     return [Device(kind, name, len(members), len({index for index, _ in members}),
-                   centroid_of([unit for _, unit in members]))
-            for (kind, name), members in groups.items()]
+                   centroid_of([unit for _, unit in members]), ring)
+            for (kind, ring, name), members in groups.items()]
 
 
 def devices(drawing, nets):
-    """Each device of the drawing, over every row that holds it."""
-    return grouped(rows(drawing, nets))
+    """Each device of the drawing over every row that holds it, and in a composed cell over its own ring's rows."""
+    found = rows(drawing, nets)
+    return grouped(found, rings_of(drawing, found)[0] if nets.composed else None)
 
 
 def mims(drawing, nets):
@@ -310,23 +328,34 @@ def judge(drawing, nets):
         failures += missing
         ends.append(words)
 
-    # Hold the devices of each kind to one centroid, wherever their units stand
-    parts = grouped(found)
+    # Hold the devices of each kind to one centroid, wherever their units stand. A cell composed of
+    # other cells holds one matched group in each of their rings, so there each ring is held apart.
+    held, holes = rings_of(drawing, found) if nets.composed else ([None] * len(found), [])
+    parts = grouped(found, held)
+    groups = list(dict.fromkeys((row.kind, ring) for row, ring in zip(found, held)))
     notes = []
-    for kind in dict.fromkeys(row.kind for row in found):
-        chosen = [device for device in parts if device.kind == kind]
-        count = sum(row.kind == kind for row in found)
+    for kind, ring in groups:
+        chosen = [device for device in parts if device.kind == kind and device.ring == ring]
+        count = sum(row.kind == kind and place == ring for row, place in zip(found, held))
         over = "" if count == 1 else f" over {count} rows"
+
+        # Name the ring only where the cell holds several groups
+        within = ""
+        if len(groups) > 1 and ring is not None:
+            centre = holes[ring].bbox().center()
+            within = f"{kind} in the ring round {where(centre.x, centre.y)}: "
+        elif len(groups) > 1:
+            within = f"{kind} outside every ring: "
         if not chosen:
-            notes.append(f"no device but dummies{over}")
+            notes.append(f"{within}no device but dummies{over}")
         elif len(chosen) == 1:
-            notes.append(f"1 device ({chosen[0].name}){over}, no pair to compare")
+            notes.append(f"{within}1 device ({chosen[0].name}){over}, no pair to compare")
         elif len({device.centroid for device in chosen}) == 1:
-            notes.append(f"{len(chosen)} devices{over}, centroids coincide at {at(chosen[0].centroid)}")
+            notes.append(f"{within}{len(chosen)} devices{over}, centroids coincide at {at(chosen[0].centroid)}")
         else:
             listed = ", ".join(f"{device.name} at {at(device.centroid)}" for device in chosen)
-            failures.append(f"centroid unequal: {drawing.name}: {listed}")
-            notes.append(f"{len(chosen)} devices{over}, centroids differ")
+            failures.append(f"centroid unequal: {drawing.name}: {within}{listed}")
+            notes.append(f"{within}{len(chosen)} devices{over}, centroids differ")
 
     # Give the ends alone for one row, else row by row, and the MIMs last
     failures += capacitors

@@ -140,3 +140,19 @@ def compare(drawing, spice_path, cell):
     if differences:
         raise CheckError(f"{cell}: the GDS holds {' and '.join(differences)}")
     return listed
+
+
+def composed(spice_path, cell):
+    """Whether the cell's subcircuit instantiates another subcircuit of its file."""
+    path = Path(spice_path)
+    if not path.is_file():
+        raise CheckError(f"{path.name} not found")
+    blocks = subcircuits(path)
+    if cell not in blocks:
+        raise CheckError(f"{path.name} holds no .subckt {cell}")
+    for _, line in blocks[cell][1]:
+        words = line.split()
+        positional = words[:next((i for i, word in enumerate(words) if "=" in word), len(words))]
+        if positional[-1] in blocks:
+            return True
+    return False

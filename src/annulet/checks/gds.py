@@ -149,8 +149,10 @@ class Nets:
     plate joins the top plate alone.
     """
 
-    def __init__(self, drawing, ports):
+    def __init__(self, drawing, ports, composed=False):
+        """composed: the cell's subcircuit instantiates other cells, each of which holds its own matched group."""
         self.drawing = drawing
+        self.composed = composed
         tech = drawing.tech
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(drawing.layout, drawing.top, []))
         self.layers = {}

@@ -52,6 +52,11 @@ def surrounds(piece, device):
     return sum(1 for strip in strips if not (shape & kdb.Region(strip)).is_empty()) >= 3
 
 
+def holes_on(drawing, layer):
+    """Every hole of every merged piece of one layer, in a fixed order."""
+    return [hole for piece in pieces_of(drawing.region(layer)).each() for hole in holes_of(piece)]
+
+
 def place(drawing, layer, devices):
     """The hole each device lies in on one layer, or the reason it lies in none or in several.
 
@@ -61,7 +66,7 @@ def place(drawing, layer, devices):
     when no piece does.
     """
     pieces = list(pieces_of(drawing.region(layer)).each())
-    holes = [hole for piece in pieces for hole in holes_of(piece)]
+    holes = holes_on(drawing, layer)
     found = []
     for device in devices:
         inside = [index for index, hole in enumerate(holes) if holds(hole, device)]

@@ -28,7 +28,7 @@ def judge_cell(tech, folder, cell, names):
 
         # Count the devices first, so a lost layer cannot leave the checks nothing to judge
         devices.compare(drawing, spice, cell)
-        nets = Nets(drawing, ports_of(spice, cell))
+        nets = Nets(drawing, ports_of(spice, cell), devices.composed(spice, cell))
     except CheckError as error:
         return [finding(name, cell, error) for name in names], True
     lines, failed = [], False
