@@ -118,3 +118,30 @@ def test_kind_with_no_drawn_form_fails(sky130, default_recipe, tmp_path, monkeyp
     text = spice.read_text().replace(".ends diffpair", f"{mim}\n.ends diffpair")
     with pytest.raises(CheckError, match="holds mim devices, which the geometry checks cannot find in a GDS"):
         devices.compare(Drawing(gds, sky130), netlist(tmp_path, text, "withcap.spice"), "diffpair")
+
+
+COMPOSED = f"""* a block of one unit
+.subckt unit a b vss
+XR1 a b vss {RES} W=1.41 L=13
+.ends unit
+.subckt block a b vss
+XU1 a b vss unit m=2
+.ends block
+.subckt flat a b vss
+XR1 a b vss {RES} W=1.41 L=13
+.ends flat
+"""
+
+
+def test_composed_cells_are_told_from_flat_ones(tmp_path):
+    path = netlist(tmp_path, COMPOSED)
+    assert devices.composed(path, "block")
+    assert not devices.composed(path, "flat")
+    assert not devices.composed(path, "unit")
+
+
+def test_composed_of_a_missing_file_or_subcircuit_fails(tmp_path):
+    with pytest.raises(CheckError, match="none.spice not found"):
+        devices.composed(tmp_path / "none.spice", "block")
+    with pytest.raises(CheckError, match="cell.spice holds no .subckt other"):
+        devices.composed(netlist(tmp_path, COMPOSED), "other")
