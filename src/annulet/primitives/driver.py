@@ -138,10 +138,11 @@ class Driver:
         high = (cx.box[3] + load.box[1]) // 2
         low = (pair.box[3] + cx.box[1]) // 2
         left.add(kit.metal1, strap[0], low - half, strap[1], high + half)
-        for ring, y, end in ((top_ring, high, top_ring.y1), (bottom_ring, low, bottom_ring.y0)):
-            reach = max(strap[0], ring.x0)
-            left.add(kit.metal1, strap[0], y - half, max(strap[1], reach + wire), y + half)
-            left.add(kit.metal1, reach, min(y - half, end), reach + wire, max(y + half, end))
+        if top_ring and bottom_ring:
+            for ring, y, end in ((top_ring, high, top_ring.y1), (bottom_ring, low, bottom_ring.y0)):
+                reach = max(strap[0], ring.x0)
+                left.add(kit.metal1, strap[0], y - half, max(strap[1], reach + wire), y + half)
+                left.add(kit.metal1, reach, min(y - half, end), reach + wire, max(y + half, end))
 
         for rect in left.rects:
             block.add(rect.layer, rect.x0, rect.y0, rect.x1, rect.y1)
@@ -161,8 +162,9 @@ class Driver:
         # Tie each ring to the next one down across its gap on metal1, over the narrower ring's side
         for upper_cell, lower_cell in ((pair, mirror), (mirror, bias)):
             above, below = upper_cell.ring("bottom", inset), lower_cell.ring("top", inset)
-            x0, x1 = max(above.x0, below.x0), min(above.x1, below.x1)
-            block.add(kit.metal1, x0, below.y0, x1, above.y1)
+            if above and below:
+                x0, x1 = max(above.x0, below.x0), min(above.x1, below.x1)
+                block.add(kit.metal1, x0, below.y0, x1, above.y1)
 
         # Label the block's ports on its edges
         bottom, top = bias.box[1], load.box[3]
@@ -173,7 +175,7 @@ class Driver:
         for sign, net, out in ((-1, "inp", "outn"), (1, "inn", "outp")):
             block.label(m3 + "_label", net, sign * (edge - half), jog + wire)
             block.label(m2 + "_label", out, sign * (edge - half), outn)
-        ring = bias.ring("bottom", inset)
+        ring = bias.ring("bottom", inset) or load.ring("top", inset)
         block.label(kit.metal1 + "_label", "vss", ring.x0 + ring.height // 2, (ring.y0 + ring.y1) // 2)
 
         # Leave the MIMs out of the reference: their top plates and the cuts onto them
@@ -234,13 +236,15 @@ class Placed:
         raise ValueError(f"{self.name}: no {net} port on its {edge} edge")
 
     def ring(self, side, inset):
-        """The metal1 of the guard ring's top or bottom side: the widest metal1 that lies inset from that edge."""
+        """The metal1 of the guard ring's top or bottom side: the widest metal1 that lies inset from that edge.
+
+        None where the cell draws no ring side there, so the block has nothing to tie; the ring
+        check then finds the ring open or missing.
+        """
         x0, y0, x1, y1 = self.box
         found = [rect for rect in self.layout.rects if rect.layer == "met1" and rect.width > rect.height
                  and (rect.y1 == y1 - inset if side == "top" else rect.y0 == y0 + inset)]
-        if not found:
-            raise ValueError(f"{self.name}: no ring side along its {side} edge")
-        return max(found, key=lambda rect: rect.width)
+        return max(found, key=lambda rect: rect.width) if found else None
 
 
 def inside(rect, outer):
