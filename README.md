@@ -2,7 +2,7 @@
 
 Annulet is a Python library of layout primitives for differential RF stages. It draws with gdstk, and each primitive gives its layout and its SPICE netlist from the same object. The primitives are meant to build one block, a capacitively neutralized, cross-coupled differential driver stage with resistive loads.
 
-Today the library draws seven primitives on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list. The block, its benches and its corner and mismatch runs do not exist yet, so every specification row of the block is pending.
+Today the library draws seven primitives and the block on SKY130. IHP SG13G2 is planned. Its sign-off configuration exists, and every item of it is on the pending list.
 
 ## Set-up
 
@@ -29,7 +29,7 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 ## What is built
 
-The seven primitives are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
+The seven primitives and the two forms of the block are drawn on SKY130 only. Their netlists and LEF abstracts are committed under `views/sky130/`, and two `[[rebuilt]]` entries in the sign-off configuration hold them equal to the ones that `make views` builds. Signoff's `lef` check judges the built LEFs.
 
 | cell | contents | ports |
 | --- | --- | --- |
@@ -40,6 +40,8 @@ The seven primitives are drawn on SKY130 only. Their netlists and LEF abstracts 
 | `loadpair` | RL1 and RL2 of `sky130_fd_pr__res_high_po`, interdigitated ABBA BAAB segments in one row, with dummy segments at both row ends, inside its own guard ring | `outp outn vdd vss` |
 | `biaspair` | RG1 and RG2, the `loadpair` drawing with its own sizes, turned upside down | `inp inn vcm vss` |
 | `cxpair` | Cx1 and Cx2 of `sky130_fd_pr__cap_mim_m3_1`, mirror images about the axis, with the crossing of their branches between them | `inp inn outp outn` |
+| `driver` | the block: `loadpair`, `cxpair`, `diffpair`, `tailmirror` and `biaspair` stacked on the axis, with the routes between them | `inp inn outp outn vcm ibias vdd vss` |
+| `driver_nocx` | `driver` with the two MIMs' top plates and the cuts onto them left out, the reference of the isolation row | `inp inn outp outn vcm ibias vdd vss` |
 
 The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um without a suffix, for example `W=5 L=0.15`.
 
@@ -180,6 +182,32 @@ The second size's plate is oblong so that LVS sees width and length the right wa
 
 The library gives each side's Cx at the nominal corner from the technology's figures, which are the kit's model: 2 fF/um2 times (w + 0.15 um)(l + 0.15 um). The default square of 2.105 um is 10.17 fF, the value the plan starts from (Annulet architecture, section Sizing), and the second size's 3 by 1.5 um is 10.395 fF. `make characterise` also runs `characterisation/cxpair-sky130.sp` at tt. The deck drives `inp` and then `inn` with 1 V of AC at 10 MHz and holds every other port at ground. It reads each capacitor from the current in its output's source. On this release's default recipe the run gave 10.17 fF for both sides and 0 fF from `inp` to `outn`, and on the second size 10.39 fF for both sides, as the printed four figures round 10.395 fF. `test_capacitance_against_ngspice` runs the same deck on the second size and holds both sides within 2 % of the library's figure.
 
+### The block
+
+`driver` is drawn from the five cells alone, each centred on the block's vertical axis. From top to bottom they are `loadpair`, `cxpair`, `diffpair`, `tailmirror` and `biaspair` (Annulet architecture, section The block). Its netlist holds the five cells' subcircuits and one instance of each, in the port order `inp inn outp outn vcm ibias vdd vss`. The internal net `tail` joins `diffpair` to `tailmirror`. Each route of side 1 (`inp`, `outn`) is drawn once and mirrored onto side 2 (`inn`, `outp`), and the routes on the axis are symmetric in themselves.
+
+Where a route must jog between two cells, they stand 700 nm apart, room for a 380 nm metal2 jog with metal2 space on both sides. `diffpair` and `tailmirror` face each other with their rings 400 nm apart, which keeps their psdm at least 380 nm (psd.2) apart.
+
+| net | route |
+| --- | --- |
+| `outn`, `outp` | metal2 from `loadpair`'s bottom ports to `cxpair`'s drain lines, jogging inward between them, and on out to the block's left and right edges. From `cxpair` straight down to `diffpair`'s drain ports, with a jog wherever the two lie apart. |
+| `inp`, `inn` | a metal3 line down each side edge, from the height of `cxpair`'s top plate to the gap above `biaspair`. `cxpair`'s met4 runs out onto it through two via3 cuts. `diffpair`'s metal2 gate port runs out and up onto it through two via2 cuts, and so does `biaspair`'s port, which jogs out above the cell. |
+| `tail` | metal2 straight down from `diffpair` to `tailmirror`, at the narrower port's width |
+| `ibias` | metal2 down from `tailmirror`, up through two via2 cuts, and metal3 down the axis over `biaspair` to the bottom edge |
+| `vss` | metal1 from each ring to the next one down across their gap. The ring of `loadpair` is tied to that of `diffpair` beside `cxpair`, on both sides. |
+
+| port | edge | layer |
+| --- | --- | --- |
+| `inp`, `outn` | left | met3, met2 |
+| `inn`, `outp` | right | met3, met2 |
+| `vdd` | top, on the axis | met2 |
+| `vcm`, `ibias` | bottom, on the axis | met2, met3 |
+| `vss` | the rings | met1 |
+
+`driver_nocx` is the same drawing less the two MIM top plates and the 50 via3 cuts onto them, and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 83.575 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. The full sign-off of `make test` gives 1508.5 um2.
+
+A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
+
 ### LEF views
 
 `annulet views` writes one LEF abstract per cell, `CLASS BLOCK`, with its origin at the lower left of everything drawn. Each port's pin holds the merged metal under that port's labels, on the labelled layer only, so every pin sits on its own net's metal. All other metal on li1 and met1 to met4 goes under `OBS`. The writer refuses a port with no label, a label on no metal, a label that is no port and two ports' labels on one piece of metal.
@@ -196,7 +224,7 @@ Before the checks judge a cell, the runner counts the MOS gates (poly over diffu
 | rings | Every MOS gate and every resistor body lies in the hole of exactly one ring on each of tap, li and met1, merged so that shapes touching only at a corner do not close a ring. A device is in an open ring where one piece still lies on three of its four sides, and has no ring where none does. | `ring open: <cell>: ...`, `ring missing: <cell>: ...`, `ring nested: <cell>: ...` |
 | crossing | For each mirrored pair of ports that a cell holds, `inp` and `inn` and `outp` and `outn`, both nets are traced from their labels. On every conductor that the technology's cuts join, the two nets' merged shapes have equal area, and on every cut layer equal cut counts, exactly. The perimeters are printed beside the areas but not compared, because a symmetric crossing may split one branch's wire into two pieces where the other's stays whole. Two labels of a pair on one net fail. | `crossing unequal: <cell> <pair> <layer> area <a>/<b>` or `... <layer> cuts <a>/<b>`, `crossing error: <cell>: ...` |
 
-The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. Met3 is taken out under capm, as the deck's `met3_ncap` does, so a via3 onto a top plate joins the top plate alone. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. The centroid check holds every device of one kind in a cell to one centroid, which fits each primitive. A block that holds several matched groups, such as the input pair and the tail mirror, needs its groups named when it is built. Two cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
+The nets are traced with diffusion cut at every gate and poly cut at every poly.res marker, as the kit's LVS deck cuts them. Met3 is taken out under capm, as the deck's `met3_ncap` does, so a via3 onto a top plate joins the top plate alone. A resistor body is the poly under the marker less 80 nm at each head. This trim is the checks' own choice, because Magic extracts the whole marker as the body. The trimmed body ends where the li over a head's slots ends, so the li that ties a dummy head to the ring stays off the body. A probe of the ring check with no trim, on this release's default views, found the dummy segments of `loadpair` and `biaspair` in no closed ring on li. The centroid check reads each head's net 81 nm beyond the trimmed body, which is 1 nm beyond the marker, on the head's own poly. The centroid check holds every device of one kind in a cell to one centroid, which fits each primitive. A cell whose subcircuit instantiates other cells, such as `driver`, holds one matched group in each of their rings, so there the devices of one kind are held to one centroid ring by ring, each ring found as a hole of the tap. A primitive's netlist instantiates kit devices alone, so a pair split over two rings in one primitive still fails. Two cases fail today and stay in the tests as listed misses, each a row of `signoff/pending`. A ring removed from among three neighbouring rings reads as open, not missing. Metal of the ring's net crossing a gate splits the met1 hole and makes a closed ring read as open.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
@@ -235,6 +263,10 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 | `loadpair` | 10 (8 segments, 2 dummy segments) | 4 | 603.32 um2 |
 | `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 410.19 um2 |
 | `cxpair` | 2 MIMs | 4 | 56.623 um2 |
+| `driver` | 60 (38 MOS fingers and 20 resistor segments, dummies included, and 2 MIMs) | 8 | 1508.5 um2 |
+| `driver_nocx` | 58, the same less the 2 MIMs | 8 | 1508.5 um2 |
+
+Signoff extracts both blocks with resistance. `signoff run signoff/driver-sky130.toml --only lvs,pex -v` on this release's default views gave 105.4 fF and 3934 resistors of wiring for `driver`, and 105.4 fF and 3935 resistors for `driver_nocx`.
 
 Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=27.205`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 14.19 fF and 204 resistors of wiring for `loadpair` and 14.19 fF and 190 resistors for `biaspair`.
 
