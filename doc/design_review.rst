@@ -12,13 +12,13 @@ the block floorplan and keep the severity that the section gives them.
 So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow``,
 ``diffpair``, ``tailmirror``, ``loadpair``, ``biaspair`` and ``cxpair`` with
-their netlists, the sign-off configurations, the pending list, a
+their netlists, the block ``driver`` and its reference ``driver_nocx``, the sign-off configurations, the pending list, a
 connectivity check of the guard ring and the tap row, the LEF writer, the
 centroid, ring and crossing checks with the two SKY130 ring faults, and
 characterisation runs of the tail mirror and the capacitor pair. The
 primitives are drawn to the block's floorplan (Annulet architecture, section
-The block). Rows 5, 7, 10 and 15 are tested, and rows 4, 6, 16 and 17 in
-part. For
+The block). Rows 5, 7, 10 and 15 are tested, and rows 4, 6, 13, 16 and 17
+in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -103,8 +103,10 @@ rows from the pending list in the same change.
        ``test_gap_of_one_grid_step_fails_open``,
        ``test_corner_only_contact_fails_open``,
        ``test_shared_side_passes``, ``test_no_ring_fails_missing`` and
-       ``test_ring_removed_between_neighbours_fails_missing``, which stands
-       in for a ring removed from ``driver`` until the block is drawn. The
+       ``test_ring_removed_between_neighbours_fails_missing``. On the drawn
+       block, ``test_ring_removed_from_the_block_fails_missing`` in
+       ``tests/test_driver.py`` removes the ring of ``diffpair`` from
+       ``driver`` and the check calls it missing. The
        resistor bodies of ``loadpair`` and ``biaspair`` are held by
        ``test_built_pair_guards_every_body``,
        ``test_pair_with_a_deleted_ring_side_fails_open`` and
@@ -267,11 +269,12 @@ rows from the pending list in the same change.
        plates and the cuts onto them. Every route of ``cxpair`` stays, so the
        drains keep their loads and the reference carries the same routing
        coupling as the block (Annulet architecture, section The block).
-     - LVS of ``driver_nocx`` must pass with each drain on its load, and the
-       ``supply`` bench must give ``driver_nocx`` the same current as
-       ``driver``. Not built yet. Both belong to the step that draws
-       ``driver`` and ``driver_nocx`` and adds the ``ac``, ``yparams`` and
-       ``supply`` benches on them.
+     - Signoff's LVS matches ``driver_nocx`` (58 devices, 8 ports), with
+       each drain on its load, and
+       ``test_reference_differs_only_by_the_mims`` in ``tests/test_driver.py``
+       holds its drawing to ``driver``'s less the two top plates and the 50
+       via3 cuts onto them. The ``supply`` bench's current of
+       ``driver_nocx`` against ``driver``'s is not compared yet.
    * - 14
      - The plan bounded RG with the reference's Eq. (6). With the residual of
        2.32 fF at ss/cap-high and a gm of 5.5 mS, that equation gives
