@@ -1,0 +1,315 @@
+"""Driver stage benches: ideal blocks and second calculations at tt"""
+
+import math
+
+import pytest
+
+from annulet.kits import drawer
+from annulet.primitives import bias_pair
+from cases import benches
+from cases.benches import BENCHES, RunError
+
+LOAD = 100e-15
+IREF = 130e-6
+
+# The yparams sweep, 40 points a decade from 10 MHz to 10 GHz
+GRID = [10 ** (7 + i / 40) for i in range(121)]
+
+# An ideal half circuit near the SKY130 block
+NEAR = {"gm": 6.6e-3, "rl": 1600, "ro": 2500, "rg": 1000, "cgs": 30e-15, "cdb": 5e-15}
+
+
+def ideal_y(f, gm, rl, ro, rg, cgd, cx, cgs, cdb):
+    """Mixed-mode Y11, Y12, Y21, Y22 of a symmetric ideal block at f, the 100 fF loads in Y22."""
+    w = 2 * math.pi * f
+    return ((1 / rg + 1j * w * (cgs + cgd + cx)) / 2,
+            1j * w * (cgd - cx) / 2,
+            -(gm - 1j * w * (cgd - cx)) / 2,
+            (1 / rl + 1 / ro + 1j * w * (cdb + LOAD + cgd + cx)) / 2)
+
+
+def rollett(y11, y12, y21, y22):
+    return (2 * y11.real * y22.real - (y12 * y21).real) / abs(y12 * y21)
+
+
+def closed_form(f, residual, rg, rd, gm):
+    """The reference's Eq. (6): k of its equivalent circuit with Cgd - Cx = residual."""
+    w = 2 * math.pi * f
+    return ((2 + (w * residual) ** 2 * rg * rd)
+            / (w * abs(residual) * rg * rd * math.sqrt((w * residual) ** 2 + gm ** 2)))
+
+
+def parallel(a, b):
+    return a * b / (a + b)
+
+
+def ideal_run(tmp_path, bench, driver, nocx=None, names=()):
+    """Run one bench on ideal blocks in place of driver and driver_nocx."""
+    blocks = [benches.ideal_block("driver", **driver)]
+    if nocx:
+        blocks.append(benches.ideal_block("driver_nocx", **nocx))
+    found = benches.run(tmp_path / bench, f"{bench} on ideal blocks", benches.ideal_header(blocks),
+                        BENCHES / f"{bench}.sp", names)
+    print(f"benches: {bench} on ideal blocks: {found}")
+    return found
+
+
+# Log reading
+
+LOG = "gain_db             =  1.633476e+01\nbw_mhz = 1.188754e+03\n"
+
+
+def test_log_is_read():
+    found = benches.figures("Circuit: ac\n" + LOG)
+    print(f"benches: read {found}")
+    assert found == {"gain_db": 16.33476, "bw_mhz": 1188.754}
+
+
+@pytest.mark.parametrize("change, reason", [
+    (lambda log: log.replace("1.188754e+03", "1.l88754e+03"), "is not a number"),
+    (lambda log: log.replace("1.188754e+03", "nan"), "is not finite"),
+    (lambda log: log + "bw_mhz = 1.188754e+03\n", "printed twice"),
+    (lambda log: "Error: measure  bw_hz  when(WHEN) : out of interval\n" + log, "ngspice reported"),
+    (lambda log: log + "Warning from checkvalid: vector k_min is not available or has zero length.\n",
+     "ngspice reported"),
+    (lambda log: "", "no figure"),
+], ids=["garbled", "not_finite", "twice", "failed_measure", "missing_vector", "empty"])
+def test_bad_log_fails(change, reason):
+    with pytest.raises(RunError) as caught:
+        benches.figures(change(LOG))
+    print(f"benches: {caught.value}")
+    assert reason in str(caught.value)
+
+
+def test_missing_figure_fails(tmp_path):
+    with pytest.raises(RunError, match="no k_min in the log"):
+        ideal_run(tmp_path, "supply", NEAR, names=("idd_ma", "k_min"))
+
+
+def test_missing_kit_section_fails(sky130):
+    with pytest.raises(RunError, match="no whole section nokit"):
+        benches.section(drawer(sky130).model_library(), "nokit")
+
+
+# The benches on ideal blocks
+
+def test_ac_on_an_ideal_block(tmp_path):
+    block = dict(NEAR, cgd=(10e-15, 10e-15), cx=(9e-15, 9e-15))
+    found = ideal_run(tmp_path, "ac", block, names=("gain_db", "bw_mhz"))
+
+    # Take the differential transfer (gm - jw (Cgd - Cx)) / (G + jw C) and its edge 3 dB under 10 MHz,
+    # exactly 3 dB as the row reads, not half the power
+    residual = 1e-15
+    conductance = 1 / NEAR["rl"] + 1 / NEAR["ro"]
+    capacitance = LOAD + NEAR["cdb"] + 10e-15 + 9e-15
+    w = 2 * math.pi * 10e6
+    squared = (NEAR["gm"] ** 2 + (w * residual) ** 2) / (conductance ** 2 + (w * capacitance) ** 2)
+    target = squared * 10 ** -0.3
+    edge = math.sqrt((target * conductance ** 2 - NEAR["gm"] ** 2) / (residual ** 2 - target * capacitance ** 2))
+    gain_db = 10 * math.log10(squared)
+    bw_mhz = edge / (2 * math.pi) / 1e6
+    print(f"benches: ac: gain {found['gain_db']:.4f} dB against {gain_db:.4f} dB, "
+          f"bandwidth {found['bw_mhz']:.2f} MHz against {bw_mhz:.2f} MHz")
+
+    # Allow for the bench's linear interpolation between points 6 % apart, under 0.05 % here; a full AC on
+    # each input would read 6 dB more, and an edge taken 6 dB down about 1.7 times the bandwidth
+    assert found["gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert found["bw_mhz"] == pytest.approx(bw_mhz, rel=0.001)
+
+
+def test_ac_edge_beyond_the_sweep_fails(tmp_path):
+    # Put the output pole near 32 GHz, above the sweep, so the bandwidth's measure finds nothing
+    with pytest.raises(RunError, match="ngspice reported"):
+        ideal_run(tmp_path, "ac", {"gm": 1.0, "rl": 50, "rg": 1000}, names=("bw_mhz",))
+
+
+@pytest.mark.parametrize("cx", [(9e-15, 11.5e-15), (11.5e-15, 9e-15)], ids=["side2_larger", "side1_larger"])
+def test_yparams_reads_each_side(tmp_path, cx):
+    cgd = 10e-15
+    found = ideal_run(tmp_path, "yparams", dict(NEAR, cgd=(cgd, cgd), cx=cx), dict(NEAR, cgd=(cgd, cgd)),
+                      ("y12_rejection_db", "dc_ff", "cgd_ff", "dc_side1_ff", "dc_side2_ff", "hold_ua"))
+    sides = [(cgd - c) * 1e15 for c in cx]
+    residual = sum(sides) / 2
+    rejection = 20 * math.log10(cgd * 1e15 / abs(residual))
+    print(f"benches: yparams: sides {found['dc_side1_ff']:.4f} and {found['dc_side2_ff']:.4f} fF against "
+          f"{sides[0]:.4f} and {sides[1]:.4f} fF, rejection {found['y12_rejection_db']:.4f} dB against "
+          f"{rejection:.4f} dB")
+
+    # Hold the ideal blocks to their own elements closely; a side swapped or a sign turned is 2.5 fF off
+    assert found["dc_side1_ff"] == pytest.approx(sides[0], abs=1e-4)
+    assert found["dc_side2_ff"] == pytest.approx(sides[1], abs=1e-4)
+    assert found["dc_ff"] == pytest.approx(residual, abs=1e-4)
+    assert found["cgd_ff"] == pytest.approx(cgd * 1e15, abs=1e-4)
+    assert found["y12_rejection_db"] == pytest.approx(rejection, abs=1e-3)
+    assert found["hold_ua"] < 1e-6
+
+
+# Least k at the top of the sweep, inside it, and at its foot; Cx above Cgd inside it
+@pytest.mark.parametrize("cgd, cx, index", [
+    (10e-15, 9e-15, 120),
+    (10e-15, 1.01e-12, 55),
+    (200.01e-12, 10e-15, 0),
+], ids=["last", "inside", "first"])
+def test_k_min_is_the_least_point(tmp_path, cgd, cx, index):
+    block = dict(NEAR, cgd=(cgd, cgd), cx=(cx, cx))
+    names = ("k_min", "k_min_mhz", "y11_re_ms", "y11_im_ms", "y12_re_ms", "y12_im_ms", "y21_re_ms",
+             "y21_im_ms", "y22_re_ms", "y22_im_ms")
+    found = ideal_run(tmp_path, "yparams", block, dict(NEAR, cgd=(cgd, cgd)), names)
+
+    # Take the least of Eq. (6) over the same points, which is Rollett's k of this circuit exactly
+    rd = parallel(NEAR["rl"], NEAR["ro"])
+    ks = [closed_form(f, cgd - cx, NEAR["rg"], rd, NEAR["gm"]) for f in GRID]
+    least = min(range(len(GRID)), key=ks.__getitem__)
+    print(f"benches: k_min {found['k_min']:.6g} at {found['k_min_mhz']:.6g} MHz, Eq. (6) {ks[least]:.6g} "
+          f"at {GRID[least] / 1e6:.6g} MHz")
+    assert least == index
+    assert found["k_min"] == pytest.approx(ks[least], rel=1e-4)
+    assert found["k_min_mhz"] == pytest.approx(GRID[least] / 1e6, rel=1e-6)
+
+    # Hold each printed Y entry to the circuit's own, so a sign or a halving in one of them shows
+    expected = ideal_y(GRID[least], cgd=cgd, cx=cx, **NEAR)
+    for name, value in zip(("y11", "y12", "y21", "y22"), expected):
+        printed = complex(found[f"{name}_re_ms"], found[f"{name}_im_ms"]) * 1e-3
+        print(f"benches: {name} {printed:.6g} S against {value:.6g} S")
+        assert abs(printed - value) <= 1e-5 * abs(value)
+
+
+def test_yparams_without_forward_coupling_fails(tmp_path):
+    # Couple the outputs back to the inputs and nothing forward, so Y21 and Y12 Y21 are zero and k is
+    # undefined at every point, while Y12 keeps the isolation row's ratio defined
+    block = (".subckt {} inp inn outp outn vcm ibias vdd vss\nRG1 inp vcm 1k\nRG2 inn vcm 1k\n"
+             "RL1 vdd outn 1k\nRL2 vdd outp 1k\nRreference ibias vss 5k\n"
+             "Greverse1 inp vss outn vss 1m\nGreverse2 inn vss outp vss 1m\n.ends\n")
+    header = benches.ideal_header([block.format("driver"), block.format("driver_nocx")])
+    with pytest.raises(RunError, match="k_min is not available"):
+        benches.run(tmp_path, "yparams on uncoupled blocks", header, BENCHES / "yparams.sp", ("k_min",))
+
+
+@pytest.mark.parametrize("ratio", [8, 4])
+def test_supply_on_an_ideal_block(tmp_path, ratio):
+    found = ideal_run(tmp_path, "supply", dict(NEAR, ratio=ratio), names=("idd_ma",))
+    expected = (ratio + 1) * IREF * 1e3
+    print(f"benches: supply {found['idd_ma']:.6g} mA against (N + 1) iref = {expected:.6g} mA")
+    assert found["idd_ma"] == pytest.approx(expected, rel=1e-6)
+
+
+# Second calculations on the schematic at tt, one run of each bench and one of the operating point
+
+@pytest.fixture(scope="module")
+def typical(sky130, default_recipe, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("typical")
+    header = benches.kit_header(sky130, default_recipe, folder)
+    found = {}
+    for name, deck in (("ac", BENCHES / "ac.sp"), ("yparams", BENCHES / "yparams.sp"),
+                       ("supply", BENCHES / "supply.sp"), ("op", benches.OPERATING_POINT)):
+        found[name] = benches.run(folder / name, f"{name} at tt", header, deck, ())
+        print(f"benches: {name} at tt: {found[name]}")
+    print("benches: 4 ngspice runs at tt")
+    return found
+
+
+@pytest.fixture(scope="module")
+def side(typical, default_recipe):
+    """M1 summed over its fingers, and the load RL || ro of one side."""
+    op = typical["op"]
+    fingers = default_recipe.diffpair.fingers
+    gm = fingers * op["m1_gm_ms"] * 1e-3
+    ro = 1 / (fingers * op["m1_gds_us"] * 1e-6)
+    rl = (benches.TYPICAL["vdd"] - op["outn_mv"] * 1e-3) / (fingers * op["m1_id_ua"] * 1e-6)
+    return {"gm": gm, "ro": ro, "rl": rl, "rd": parallel(rl, ro)}
+
+
+def test_gain_against_gm_times_the_load(typical, side):
+    # Take gm of M1's fingers and RL || ro, with RL as its voltage over its current from the op
+    found = typical["ac"]["gain_db"]
+    expected = 20 * math.log10(side["gm"] * side["rd"])
+    print(f"benches: gain {found:.3f} dB at 10 MHz, gm (RL || ro) = {side['gm'] * 1e3:.3f} mS x "
+          f"{side['rd']:.1f} Ohm = {expected:.3f} dB")
+
+    # Allow 0.5 dB: the op's gm leaves out the source and drain series resistance, about 0.1 dB here,
+    # while a factor of 2 is 6 dB
+    assert found == pytest.approx(expected, abs=0.5)
+
+
+def test_bandwidth_against_the_output_pole(typical, side, default_recipe):
+    # Sum what loads outn: the 100 fF, each finger's drain junction, gate overlap and BSIM gate-drain term,
+    # the outn end of each RL1 segment, and Cx2 to inn; an AC-driven input holds the far end of the last two
+    op = typical["op"]
+    fingers = default_recipe.diffpair.fingers
+    segments = default_recipe.loadpair.segments
+    device = fingers * (op["m1_capbd_ff"] + op["m1_cgdo_ff"] + op["m1_cgd_ff"])
+    capacitance = (LOAD * 1e15 + device + segments * op["rl_end_ff"] + op["cx2_ff"]) * 1e-15
+    expected = 1 / (2 * math.pi * side["rd"] * capacitance) / 1e6
+    found = typical["ac"]["bw_mhz"]
+    print(f"benches: bandwidth {found:.1f} MHz, 1 / (2 pi R C) with R = {side['rd']:.1f} Ohm and "
+          f"C = {capacitance * 1e15:.2f} fF ({device:.2f} fF of M1) = {expected:.1f} MHz")
+
+    # Allow 10 %: Cgd and Cx also couple outn to the inputs, whose drive moves against it, and the zero at
+    # gm / (Cgd - Cx) lies far above; a factor of 2 in R or C is 50 % or 100 %
+    assert found == pytest.approx(expected, rel=0.1)
+
+
+def test_k_min_against_rollett_from_the_printed_y_matrix(typical):
+    found = typical["yparams"]
+    y = {name: complex(found[f"{name}_re_ms"], found[f"{name}_im_ms"]) for name in ("y11", "y12", "y21", "y22")}
+    expected = rollett(y["y11"], y["y12"], y["y21"], y["y22"])
+    print(f"benches: k_min {found['k_min']:.5f} at {found['k_min_mhz']:.0f} MHz, Rollett's k from the "
+          f"printed Y entries {expected:.5f}")
+
+    # Allow for the Y entries' printed digits; a lost factor of 2 in 2 Re Y11 Re Y22 would halve k
+    assert found["k_min"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_k_min_against_eq6(typical, side, sky130, default_recipe):
+    # Take gm and RD = RL || ro from the op, RG from the library and Cgd - Cx from Y12 at 1 GHz
+    found = typical["yparams"]
+    rg = bias_pair(default_recipe.biaspair).resistance(sky130)
+    residual = found["dc_ff"] * 1e-15
+    expected = closed_form(found["k_min_mhz"] * 1e6, residual, rg, side["rd"], side["gm"])
+    print(f"benches: k_min {found['k_min']:.4f} at {found['k_min_mhz']:.0f} MHz, Eq. (6) {expected:.4f} with "
+          f"gm {side['gm'] * 1e3:.3f} mS, RG {rg:.1f} Ohm, RD {side['rd']:.1f} Ohm, Cgd - Cx {found['dc_ff']:.4f} fF")
+
+    # Allow 10 %: Eq. (6) leaves out Re Y12 and takes Cdg for Cgd, each near 1 % of k here, and the op's gm
+    # leaves out the series resistance; k goes as 1 / (gm RG RD), so a factor of 2 in any is 50 % or 100 %
+    assert found["k_min"] == pytest.approx(expected, rel=0.1)
+
+
+def test_rejection_against_the_two_y12_reads(typical, default_recipe):
+    found = typical["yparams"]
+    expected = 20 * math.log10(found["cgd_ff"] / abs(found["dc_ff"]))
+    print(f"benches: rejection {found['y12_rejection_db']:.3f} dB, Cgd / |Cgd - Cx| = {found['cgd_ff']:.4f} / "
+          f"{abs(found['dc_ff']):.4f} fF = {expected:.3f} dB")
+
+    # Allow 0.5 dB for the real part of Y12, which the two capacitances leave out; a factor of 2 is 6 dB
+    assert found["y12_rejection_db"] == pytest.approx(expected, abs=0.5)
+
+    # Hold Cgd to M1's gate overlap and BSIM's own cgd from the op, positive as +2 Im(Y12,dd)/w gives it;
+    # a turned sign reads negative and a lost factor of 2 reads half
+    op = typical["op"]
+    overlap = default_recipe.diffpair.fingers * (op["m1_cgdo_ff"] + op["m1_cgd_ff"])
+    print(f"benches: Cgd {found['cgd_ff']:.4f} fF from driver_nocx's Y12, {overlap:.4f} fF from the op")
+    assert found["cgd_ff"] == pytest.approx(overlap, rel=0.1)
+
+    # Hold the residual to Cgd less the MIM's own capacitance, and each side to it on the symmetric schematic
+    print(f"benches: Cgd - Cx {found['dc_ff']:.4f} fF, Cgd less Cx2 {found['cgd_ff'] - op['cx2_ff']:.4f} fF, "
+          f"sides {found['dc_side1_ff']:.4f} and {found['dc_side2_ff']:.4f} fF")
+    assert found["dc_ff"] == pytest.approx(found["cgd_ff"] - op["cx2_ff"], abs=0.05)
+    assert found["dc_side1_ff"] == pytest.approx(found["dc_ff"], abs=0.01)
+    assert found["dc_side2_ff"] == pytest.approx(found["dc_ff"], abs=0.01)
+
+
+def test_outputs_held_at_their_operating_point(typical):
+    # Hold the four output sources of the yparams bench to no DC current, 1 nA in all
+    found = typical["yparams"]["hold_ua"]
+    print(f"benches: DC current in the output sources {found:.3g} uA")
+    assert found < 1e-3
+
+
+def test_supply_against_the_mirror(typical, default_recipe):
+    found = typical["supply"]["idd_ma"]
+    expected = (default_recipe.tailmirror.ratio + 1) * default_recipe.tailmirror.reference_current * 1e-3
+    print(f"benches: supply {found:.4f} mA, (N + 1) iref = {expected:.4f} mA")
+
+    # Allow 10 % under: MT sits at the tail's lower vds than MR's, so the tail runs a few per cent under
+    # N iref; leaving the reference out would read 11 % under, and a factor of 2 far more
+    assert 0.9 * expected < found <= expected
