@@ -1,11 +1,13 @@
 """Driver stage benches: ideal blocks and second calculations at tt"""
 
 import math
+import re
 
 import pytest
 
 from annulet.kits import drawer
 from annulet.primitives import bias_pair
+from annulet.primitives.driver import Driver
 from cases import benches
 from cases.benches import BENCHES, RunError
 
@@ -89,6 +91,21 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_kit_section_fails(sky130):
     with pytest.raises(RunError, match="no whole section nokit"):
         benches.section(drawer(sky130).model_library(), "nokit")
+
+
+# Cells shared by driver and driver_nocx
+
+def test_shared_cells_are_alike(sky130, default_recipe):
+    # ngspice keeps the first of two definitions of a subcircuit and only warns, so the yparams bench,
+    # which reads both blocks' netlists in one deck, needs each shared cell written alike in both
+    pattern = re.compile(r"^\.subckt (\S+).*?^\.ends\b.*?$", re.M | re.S)
+    cells = [{match[1]: match[0] for match in pattern.finditer(Driver(default_recipe, with_cx).netlist(sky130))}
+             for with_cx in (True, False)]
+    shared = sorted(set(cells[0]) & set(cells[1]))
+    print(f"benches: cells in both netlists: {', '.join(shared)}")
+    assert shared == ["biaspair", "diffpair", "loadpair", "tailmirror"]
+    for name in shared:
+        assert cells[0][name] == cells[1][name]
 
 
 # The benches on ideal blocks
