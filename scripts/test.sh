@@ -39,10 +39,14 @@ for kit in $KITS; do
     signoff run "signoff/driver-$kit.toml" || status=1
 done
 
+# Count the bench runs of the SKY130 sign-off, one folder per bench and corner
+runs=$(find build/signoff/driver-sky130/spec -mindepth 2 -maxdepth 2 -type d 2>/dev/null | wc -l)
+
 echo "test: pending rows"
 cat signoff/pending
 
 end=$(date +%s)
+echo "test: $runs bench runs in the SKY130 sign-off"
 echo "test: make test took $((end - start)) s"
 if [ "$status" -ne 0 ]; then
     echo "test: FAILED"
