@@ -22,7 +22,7 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 | Python 3.11 | the package, with gdstk and klayout from PyPI |
 | `signoff` | the project's sign-off: DRC with Magic's full rules and the kit's KLayout deck, LVS, extraction and the specification |
 | Magic, Netgen, KLayout | called by `signoff` |
-| ngspice | the characterisation of the tail mirror and the capacitor pair in `make characterise` and `make test`, and the block's benches once the block is built |
+| ngspice | the characterisation of the tail mirror and the capacitor pair in `make characterise`, and the block's benches in `make test` and in signoff's runs |
 | GNU make | the flow |
 
 `.ci/run` installs make if it is missing, installs the Python packages into `.venv` and calls `make test`.
@@ -228,6 +228,47 @@ The nets are traced with diffusion cut at every gate and poly cut at every poly.
 
 The sign-off configuration plants two faults in a copy of the project, each a patch in `tests/faults/sky130/`. After `make views KIT=sky130`, `make check KIT=sky130` must fail with `ring open` when one side of the guard ring is left out, and with `ring missing` when the guard ring of `diffpair` is left out.
 
+## Benches
+
+The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sign-off configuration. Signoff runs them at the six corners of the specification on the extracted `driver` and `driver_nocx`. Every bench puts 100 fF on each output, feeds `ibias` from `vdd` through an ideal source of `{iref}` and holds `vcm` at `{vcm}`. Both parameters come from the recipe through `build/<kit>/spice/bias.spice`, which `annulet views` writes and the configuration's `[spice]` table includes. Sources, loads and terminations live only in the benches.
+
+| bench | what it does | figures |
+| --- | --- | --- |
+| `ac` | drives the inputs around `vcm`, half the AC on each in opposite phase, 40 points a decade from 1 MHz to 20 GHz | `gain_db` at 10 MHz, and `bw_mhz` where the gain falls 3 dB below it; a sweep that never reaches that edge fails the run |
+| `yparams` | `driver` and `driver_nocx` in one deck. After op it drives each mixed-mode port in turn, 40 points a decade from 10 MHz to 10 GHz, while a copy of each block with no AC holds the other port at its operating point through unity-gain sources | `y12_rejection_db` at 1 GHz, `k_min` at the sweep's least point with the frequency there and the four Y entries, each block's +2 Im(Y12,dd)/w at 1 GHz (`cgd_ff`, `dc_ff`), and each side's residual Cgd - Cx from single-ended drives (`dc_side1_ff`, `dc_side2_ff`) |
+| `supply` | the block at its operating point | `idd_ma`, the current from `vdd`, the reference's included |
+
+The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
+
+These are the figures of the full SKY130 sign-off in `make test` on this release (default recipe, extracted netlists):
+
+| corner | gain_db | bw_mhz | y12_rejection_db | k_min | supply_ma |
+| --- | --- | --- | --- | --- | --- |
+| tt | 16.23 | 888.7 | 24.84 | 4.88 | 1.103 |
+| tt_low | 15.73 | 928.3 | 25.18 | 5.10 | 1.101 |
+| ss_hot_rlow | 15.69 | 830.0 | 17.93 | 6.43 | 1.100 |
+| ss_hot_rhigh | 16.28 | 725.3 | 11.27 | 3.30 | 1.097 |
+| ff_cold_rlow | 16.77 | 1098.9 | 14.26 | 5.66 | 1.112 |
+| ff_cold_rhigh | 16.64 | 1004.6 | 13.75 | 3.36 | 1.110 |
+
+Every row holds at every corner. The thinnest is isolation, 11.27 dB at ss, 125 C with resistors and capacitors high, where Cx sits at its high corner and each side's residual is -2.60 and -2.63 fF. At tt the residuals are -0.353 and -0.362 fF. Their difference, about 0.01 fF, is the coupling left unequal between the two sides. Sizing in code centres Cx across the corners in a later step.
+
+The hand sizing is written in `recipes/driver-sky130.toml`. It expects about 16.5 dB of gain, 1.2 GHz of bandwidth before wiring and 1.17 mA. At tt the schematic gives 16.34 dB, 1189 MHz and 1.104 mA, and the extracted block 16.23 dB, 889 MHz and 1.103 mA. The supply falls about 6 % short of (N + 1) iref, because MT's drain sits lower than MR's. At the same load resistance, the fall of the bandwidth from 1189 to 889 MHz means about 45 fF more on each output after extraction. The extracted netlist holds the wiring and the drawn junction areas, where the schematic netlists carry no junction geometry yet. At ss, 125 C and 1.62 V the tail node sits at 346 to 355 mV, 144 mV or more above MT's saturation voltage of 202 mV, in a schematic operating-point run.
+
+A schematic probe at ff, 125 C and 1.62 V, a crossing outside the six corners, read a gain of 11.18 dB with passives high and 11.78 dB with them low. M1's output resistance at L = 0.15 um falls to about 1.1 kOhm there. With L = 0.25 um the same probe read 15.64 dB, at a cost of 870 MHz of bandwidth at tt. That crossing belongs to sizing in code (Annulet architecture, section Corner crossings).
+
+Each kind of figure is held at tt, on the schematic, to a second calculation in `tests/test_benches.py`:
+
+| figure | bench | second calculation | tolerance |
+| --- | --- | --- | --- |
+| `gain_db` | 16.335 dB | gm (RL \|\| ro) from the operating point: 6.670 mS times 991.1 Ohm, 16.405 dB | 0.5 dB |
+| `bw_mhz` | 1188.8 MHz | 1 / (2 pi R C), with R the same 991.1 Ohm and C = 134.27 fF (100 fF, M1's drain junction and gate overlap 15.36 fF, four load segment ends 8.75 fF, Cx2 10.17 fF), 1195.9 MHz | 10 % |
+| `k_min` | 10.8423 | Rollett's k in Python from the Y entries the deck prints at 10 GHz, 10.8423, and the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 10.749 | 0.1 % and 10 % |
+| `y12_rejection_db` | 26.918 dB | Cgd / \|Cgd - Cx\| from the two +2 Im(Y12,dd)/w reads: 9.7313 / 0.4388 fF, 26.918 dB | 0.5 dB |
+| `idd_ma` | 1.1041 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
+
+The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
+
 ## Inputs
 
 The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the cuts that join each conductor to the next as the kit's LVS deck joins them, the layer each label names, the LEF name of each metal, the layers a guard ring is closed on, the top plate of each MIM with its bottom plate's metal, the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
@@ -253,6 +294,8 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | `signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex` | `SIGNOFF PARTIAL` | DRC, LVS and extraction of the second size. It is partial because `--only` leaves the other checks out. The drc, lvs and pex items of the drawn cells pass, except the two `tool:` rows for the `lvs` of `guardring` and `taprow`. |
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
+
+At its end `make test` prints the number of bench runs in the SKY130 sign-off (18 in this release, three benches at six corners) and its own run time (104 s on this machine).
 
 Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
 
