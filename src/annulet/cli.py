@@ -4,15 +4,34 @@ import importlib
 import sys
 
 # Import a command's module only when it runs, so one command's failure cannot stop another
-COMMANDS = {"views": "annulet.views", "check": "annulet.checks.run", "characterise": "annulet.characterise"}
+COMMANDS = {
+    "views": ("annulet.views", "write GDS, SPICE and LEF of every cell, and the benches' bias, from a recipe"),
+    "check": ("annulet.checks.run", "run the centroid, ring and crossing checks on every built cell"),
+    "characterise": ("annulet.characterise",
+                     "run the tail mirror's deck at ss, 125 C, 1.62 V and the capacitor pair's at tt"),
+}
+
+
+def usage():
+    """The commands, one line each."""
+    width = max(len(name) for name in COMMANDS)
+    lines = ["usage: annulet COMMAND [options]", "", "commands:"]
+    lines += [f"  {name:<{width}}  {summary}" for name, (_, summary) in COMMANDS.items()]
+    lines += ["", "annulet COMMAND --help lists the options of one command."]
+    return "\n".join(lines)
 
 
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
-    if not argv or argv[0] not in COMMANDS:
-        print(f"usage: annulet {{{','.join(COMMANDS)}}} [options]", file=sys.stderr)
+    if not argv or argv[0] in ("-h", "--help"):
+        print(usage())
+        return 0
+    if argv[0] not in COMMANDS:
+        names = list(COMMANDS)
+        print(f"annulet: unknown command '{argv[0]}'. The commands are {', '.join(names[:-1])} and {names[-1]}.",
+              file=sys.stderr)
         return 2
-    return importlib.import_module(COMMANDS[argv[0]]).main(argv[1:])
+    return importlib.import_module(COMMANDS[argv[0]][0]).main(argv[1:])
 
 
 if __name__ == "__main__":

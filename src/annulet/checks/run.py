@@ -48,6 +48,17 @@ def judge_cell(tech, folder, cell, names):
 def run(kit, root, folder, names, recipe_path=None):
     """Judge every cell that `annulet views` draws for the kit; return the exit status."""
     root = Path(root)
+
+    # Name a missing views folder once, ahead of a line per cell and check
+    folder = Path(folder)
+    if not folder.is_dir():
+        print(f"check: views folder {folder} not found (annulet views writes it)", file=sys.stderr)
+        return 2
+    missing = [name for name in ("gds", "spice") if not (folder / name).is_dir()]
+    if missing:
+        print(f"check: views folder {folder} holds no {' and no '.join(missing)} folder", file=sys.stderr)
+        return 2
+
     tech = techs.load(root / "tech" / f"{kit}.toml")
     recipe = recipes.load(recipe_path or root / "recipes" / f"driver-{kit}.toml", tech)
     failed = False
