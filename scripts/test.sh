@@ -4,8 +4,14 @@ set -u
 start=$(date +%s)
 status=0
 
+# Keep each run's output beside the build, for the summary at the end
+logs=build/test
+rm -rf "$logs"
+mkdir -p "$logs"
+
 echo "test: unit tests"
-$PYTHON -m pytest -q || status=1
+{ $PYTHON -m pytest -q -rx; echo $? > "$logs/pytest.status"; } 2>&1 | tee "$logs/pytest.log"
+[ "$(cat "$logs/pytest.status")" -eq 0 ] || status=1
 
 for kit in $DRAWN_KITS; do
     echo "test: views of $kit"
@@ -32,11 +38,15 @@ $PYTHON -m annulet.cli check --kit sky130 --recipe tests/cases/driver-sky130-sma
 
 # Run the second size first: every sign-off run empties its own report folder
 echo "test: sign-off of the second input-pair size (drc, lvs, pex)"
-signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex || status=1
+{ signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex; \
+  echo $? > "$logs/signoff-sky130-small.status"; } 2>&1 | tee "$logs/signoff-sky130-small.log"
+[ "$(cat "$logs/signoff-sky130-small.status")" -eq 0 ] || status=1
 
 for kit in $KITS; do
     echo "test: sign-off of $kit"
-    signoff run "signoff/driver-$kit.toml" || status=1
+    { signoff run "signoff/driver-$kit.toml"; echo $? > "$logs/signoff-$kit.status"; } 2>&1 \
+        | tee "$logs/signoff-$kit.log"
+    [ "$(cat "$logs/signoff-$kit.status")" -eq 0 ] || status=1
 done
 
 # Count the bench runs of the SKY130 sign-off, one folder per bench and corner
@@ -44,6 +54,28 @@ runs=$(find build/signoff/driver-sky130/spec -mindepth 2 -maxdepth 2 -type d 2>/
 
 echo "test: pending rows"
 cat signoff/pending
+
+# Summarise from the logs, and fail where a log holds no result line
+echo "test: summary"
+result=$(grep -E '^(no tests ran|[0-9]+ [a-z]+.* in [0-9.]+s)' "$logs/pytest.log" | tail -n 1)
+if [ -z "$result" ]; then
+    result="no result line from pytest"
+    status=1
+fi
+echo "test: unit tests: $result"
+misses=$(grep -c '^XFAIL ' "$logs/pytest.log")
+echo "test: listed misses: $misses xfailed"
+grep '^XFAIL ' "$logs/pytest.log" | sed -e 's/^XFAIL \([^ ]*\).*/test:   \1/'
+for run in sky130-small $KITS; do
+    last=$(tail -n 1 "$logs/signoff-$run.log")
+    case "$last" in
+        SIGNOFF*) ;;
+        *) last="no SIGNOFF line"; status=1 ;;
+    esac
+    echo "test: sign-off $run: $last"
+done
+rows=$(grep -c '^[^#[:space:]]' signoff/pending)
+echo "test: $rows pending rows"
 
 end=$(date +%s)
 echo "test: $runs bench runs in the SKY130 sign-off"

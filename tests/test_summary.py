@@ -1,0 +1,149 @@
+"""Summary at the end of make test"""
+
+import os
+import shutil
+import stat
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+PYTEST_PASSED = """\
+........................................................................ [ 50%]
+..........xx............................................................ [100%]
+=========================== short test summary info ============================
+XFAIL tests/test_rings.py::test_one_miss - a reason that names the miss
+XFAIL tests/test_rings.py::test_other_miss - another reason
+142 passed, 2 xfailed in 3.21s
+"""
+
+PYTEST_FAILED = """\
+.......F..x [100%]
+=========================== short test summary info ============================
+XFAIL tests/test_rings.py::test_one_miss - a reason that names the miss
+FAILED tests/test_views.py::test_broken - AssertionError
+1 failed, 9 passed, 1 xfailed in 1.05s
+"""
+
+PYTEST_CRASHED = """\
+.......
+Fatal Python error: Segmentation fault
+"""
+
+# Print each run's last line as signoff does, and make two bench folders for the count
+SIGNOFF = """\
+#!/bin/sh
+echo "signoff stub: $*"
+case "$*" in
+    *views=sky130-small*) echo "SIGNOFF PARTIAL driver-sky130 (not signed off): 3 passed" ;;
+    *ihp-sg13g2*) echo "SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" ;;
+    *) mkdir -p build/signoff/driver-sky130/spec/ac/tt build/signoff/driver-sky130/spec/ac/ss
+       [ -e "$STUB/signoff.broken" ] && { echo "Traceback (most recent call last):"; exit 1; }
+       echo "SIGNOFF OPEN driver-sky130 (not signed off): 6 passed; open: lvs, spec" ;;
+esac
+"""
+
+PYTHON = """\
+#!/bin/sh
+case "$*" in
+    "-m pytest"*) cat "$STUB/pytest.out"; exit "$(cat "$STUB/pytest.status")" ;;
+    *) echo "python stub: $*" ;;
+esac
+"""
+
+
+def executable(path, text):
+    path.write_text(text)
+    path.chmod(path.stat().st_mode | stat.S_IXUSR)
+
+
+def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False):
+    """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines."""
+    project = tmp_path / "project"
+    stub = tmp_path / "stub"
+    (project / "scripts").mkdir(parents=True)
+    (project / "signoff").mkdir()
+    stub.mkdir()
+    shutil.copy(ROOT / "scripts" / "test.sh", project / "scripts" / "test.sh")
+    shutil.copy(ROOT / "signoff" / "pending", project / "signoff" / "pending")
+    (stub / "pytest.out").write_text(pytest_out)
+    (stub / "pytest.status").write_text(f"{pytest_status}\n")
+    if signoff_broken:
+        (stub / "signoff.broken").write_text("")
+    executable(stub / "signoff", SIGNOFF)
+    executable(stub / "python", PYTHON)
+    env = dict(os.environ, PATH=f"{stub}{os.pathsep}{os.environ['PATH']}", STUB=str(stub),
+               PYTHON=str(stub / "python"), DRAWN_KITS="sky130", KITS="sky130 ihp-sg13g2")
+    done = subprocess.run(["sh", "scripts/test.sh"], cwd=project, env=env, capture_output=True, text=True,
+                          timeout=60)
+    return done.returncode, done.stdout.splitlines()
+
+
+def summary(lines):
+    """The lines after the summary's heading, which must come after the pending list."""
+    assert lines.index("test: summary") > lines.index("test: pending rows")
+    return lines[lines.index("test: summary") + 1:]
+
+
+def pending_rows():
+    text = (ROOT / "signoff" / "pending").read_text()
+    return len([line for line in text.splitlines() if line.strip() and not line.startswith("#")])
+
+
+def test_summary_of_a_clean_run(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED)
+    assert status == 0
+    tail = summary(lines)
+    assert tail[:4] == ["test: unit tests: 142 passed, 2 xfailed in 3.21s",
+                        "test: listed misses: 2 xfailed",
+                        "test:   tests/test_rings.py::test_one_miss",
+                        "test:   tests/test_rings.py::test_other_miss"]
+    assert tail[4:7] == ["test: sign-off sky130-small: SIGNOFF PARTIAL driver-sky130 (not signed off): 3 passed",
+                         "test: sign-off sky130: SIGNOFF OPEN driver-sky130 (not signed off): 6 passed; open: lvs, spec",
+                         "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; "
+                         "open: drc"]
+    assert tail[7] == f"test: {pending_rows()} pending rows"
+    assert tail[8] == "test: 2 bench runs in the SKY130 sign-off"
+    assert tail[9].startswith("test: make test took ") and tail[9].endswith(" s")
+    assert len(tail) == 10
+
+
+def test_every_earlier_line_stays(tmp_path):
+    _, lines = run_script(tmp_path, PYTEST_PASSED)
+    for line in ("test: unit tests", "test: views of sky130", "test: views of the second input-pair size",
+                 "test: connectivity of the rings that hold no device", "test: geometry checks",
+                 "test: sign-off of the second input-pair size (drc, lvs, pex)", "test: sign-off of sky130",
+                 "test: sign-off of ihp-sg13g2", "test: pending rows"):
+        assert line in lines
+    assert "142 passed, 2 xfailed in 3.21s" in lines
+    assert "signoff stub: run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex" in lines
+    assert (ROOT / "signoff" / "pending").read_text().splitlines()[0] in lines
+
+
+def test_failed_unit_test_fails_the_run(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_FAILED, pytest_status=1)
+    assert status == 1
+    tail = summary(lines)
+    assert tail[0] == "test: unit tests: 1 failed, 9 passed, 1 xfailed in 1.05s"
+    assert tail[1:3] == ["test: listed misses: 1 xfailed", "test:   tests/test_rings.py::test_one_miss"]
+    assert tail[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("pytest_status", [0, 1])
+def test_pytest_with_no_result_line_fails(tmp_path, pytest_status):
+    status, lines = run_script(tmp_path, PYTEST_CRASHED, pytest_status)
+    assert status == 1
+    tail = summary(lines)
+    assert tail[:2] == ["test: unit tests: no result line from pytest", "test: listed misses: 0 xfailed"]
+    assert tail[-1] == "test: FAILED"
+
+
+def test_sign_off_with_no_last_line_fails(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, signoff_broken=True)
+    assert status == 1
+    tail = summary(lines)
+    assert "test: sign-off sky130: no SIGNOFF line" in tail
+    assert "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" in tail
+    assert tail[-1] == "test: FAILED"
