@@ -281,7 +281,75 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check |
 | `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
-| `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and the run time |
+| `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
+
+`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check` and `make characterise` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its three commands, `views`, `check` and `characterise`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
+
+`make test` prints the output of every step as it runs and ends with a summary, read from the logs that it keeps in `build/test/`:
+
+| line | contents |
+| --- | --- |
+| `test: unit tests: ...` | pytest's own result line, with the counts of passed, failed and xfailed tests and the time |
+| `test: listed misses: N xfailed` | the count of listed misses, followed by the name of each on a line of its own |
+| `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
+| `test: N pending rows` | the rows of `signoff/pending` |
+| `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
+| `test: make test took N s` | the run time |
+| `test: FAILED` | printed when any step failed, including a pytest log with no result line and a sign-off log that does not end in a `SIGNOFF` line |
+
+A test runs a copy of the script with pytest and signoff replaced by stubs, and holds the summary to these lines.
+
+## Your own size
+
+A size of your own is a copy of a recipe with your values, drawn, checked and signed off under a name you choose. Run the commands from the project's root after `make`, which puts `annulet` in `.venv/bin`:
+
+    cp recipes/driver-sky130.toml mine.toml
+    .venv/bin/annulet views --kit sky130 --recipe mine.toml --out build/mine
+    .venv/bin/annulet check --kit sky130 --recipe mine.toml --views build/mine
+    signoff run signoff/driver-sky130.toml -D views=mine
+
+The keys of each table are described with their cells above. `annulet views` writes the GDS, SPICE and LEF of every cell and the benches' bias into `build/mine/`, and `annulet check` judges that folder with the same recipe. The sign-off configuration reads its views from `build/$views/`, so the output folder must lie in `build/` and `-D views` is given its name. An absolute folder is put after `build/` as it stands, so every check that reads a view fails with a line such as `layout of driver: there is no file build//<folder>/gds/driver.gds`, and the run ends in `SIGNOFF FAIL`.
+
+`--root` names the project's root, the folder that holds `tech/` and `recipes/`, and defaults to the current folder. Both commands read `tech/<kit>.toml` under it, and `recipes/driver-<kit>.toml` when no `--recipe` is given. Their default views folder is `build/<kit>/` under it too. Give `--root` when you run `annulet` from another folder. The paths given to `--recipe`, `--out` and `--views` are taken from the current folder, not from the root.
+
+A full sign-off of your own size fails `rebuilt`, and this is expected. The two `[[rebuilt]]` entries hold the built netlists and LEFs to those committed in `views/sky130/`, which are the default recipe's, so every view differs. The netlists of `guardring` and `taprow` differ only in their first line, which names the recipe. Every other check judges your size, and the benches take `vcm` and `iref` from its bias view. The run reports into `build/signoff/driver-sky130/`, as the default run does, and empties that folder first.
+
+On this release, `signoff run signoff/driver-sky130.toml -D views=sky130-small` on the second size (`tests/cases/driver-sky130-small.toml`, built into `build/sky130-small/` as `make test` builds it) gave these results:
+
+| check | result |
+| --- | --- |
+| `lock`, `lef`, `pex`, `drc`, `faults` | pass |
+| `rebuilt` | fails, 0 of 19 items, because every committed netlist and LEF differs from the second size's |
+| `lvs` | open, 12 of 14 items, with the two `tool:` rows of `guardring` and `taprow` |
+| `spec` | fails, 4 of 9 items. `gain_db` reads 0.68 to 6.02 dB (at least 12) and `y12_rejection_db` -16.39 to -11.36 dB (at least 10) over the six corners. The other three are the pending rows of the mismatch and Verilog-A benches. |
+| `goals` | not applicable |
+
+Its last line was `SIGNOFF FAIL driver-sky130 (not signed off): 5 passed; failed: spec, rebuilt; open: lvs; not applicable: goals`. The second size exists to test the drawers and was never sized to the specification, so its gain and isolation fail as well.
+
+## Python interface
+
+Each cell is drawn by an object from `annulet.primitives`. `DiffPair`, `TailMirror` and `CxPair` take their table of a recipe, and the functions `load_pair` and `bias_pair` take theirs and return the two resistor pairs. `GuardRing` and `TapRow` take sizes that exist only here, a ring's inner width and height (`GuardRing(inner_width, inner_height)`, 5000 by 5000 nm when not given) and a tap row's length (`TapRow(length)`, 10000 nm when not given). Every object draws its layout with `draw(tech)` and gives its subcircuit with `netlist(tech)`. The example below runs from the project's root:
+
+```python
+from annulet import recipe, tech
+from annulet.primitives import DiffPair, GuardRing, load_pair
+
+sky130 = tech.load("tech/sky130.toml")
+driver = recipe.load("recipes/driver-sky130.toml", sky130)
+
+pair = DiffPair(driver.diffpair)
+pair.draw(sky130).write_gds(sky130, "diffpair.gds")
+print(pair.netlist(sky130))
+
+ring = GuardRing(8000, 6000).draw(sky130)
+ring.write_gds(sky130, "ring.gds")
+print("ring", ring.bbox(["tap"]), "nm")
+print("RL", round(load_pair(driver.loadpair).resistance(sky130), 1), "Ohm")
+```
+
+It writes `diffpair.gds` and `ring.gds`, prints the input pair's subcircuit, and ends with `ring (-290, -290, 8290, 6290) nm` and `RL 1638.3 Ohm`. Lengths are integers in nm. The loaders check their files as the commands do. `draw` returns the cell's rectangles and labels, `bbox` gives their extent on the layers named (or on every layer), and `write_gds` writes them as one top cell. `netlist` returns the subcircuit as `annulet views` writes it, without the first line that names the recipe. `resistance` is each side's resistance at the nominal corner with its segments in parallel. `make test` copies this block out of the README and runs it in a temporary folder that holds copies of `tech/` and `recipes/`, so the example stays in step with the library.
+
+The five cells of the block and the block itself are drawn with their lower left corner at (0, 0). A ring is drawn around its hole, whose lower left corner is the origin. `GuardRing(5000, 5000)` spans -290 to 5290 nm on tap, li and met1, and its psdm -415 to 5415 nm. A tap row starts at (0, 0) on tap, li and met1, and its psdm reaches 125 nm beyond that on every side. `annulet views` moves the lower left corner of each cell, psdm included, to (0, 0), so the GDS of `guardring` spans 0 to 5.83 um.
 
 ## Sign-off
 
@@ -295,7 +363,7 @@ The technology file `tech/sky130.toml` holds the manufacturing grid, the layers 
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-At its end `make test` prints the number of bench runs in the SKY130 sign-off (18 in this release, three benches at six corners) and its own run time (104 s on this machine).
+The summary at the end of `make test` gives the last line of each run. In this release's run it also counted 18 bench runs in the SKY130 sign-off (three benches at six corners) and 34 pending rows, and gave a run time of 85 s on this machine.
 
 Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
 
@@ -320,3 +388,36 @@ Signoff's LVS refuses a cell with no device ("the schematic holds no device"). T
 The option `--holes` is required. It gives the number of holes that each of tap, li and met1 must have (1 for a ring, 0 for a tap row). The check compares each of the three layers with it, and requires every hole of one layer to lie over a hole of the other two, so a ring that is cut in one place and slotted in another still fails. Each layer must also be one piece, joined to the next by contacts, with the `vss` label on the metal.
 
 The project's table of design-review findings is in `doc/design_review.rst`.
+
+## Extracted netlists
+
+The netlists in `views/sky130/` are the schematic views, which hold no wiring. For figures at layout level, simulate the netlists that signoff extracts, as the benches do. Every sign-off run that includes `pex` writes one netlist per cell into `build/signoff/<run>/netlists/<cell>.spice`, where `<run>` is the configuration's name (`driver-sky130`). `signoff extract signoff/driver-sky130.toml CELL...` writes the same netlists into `build/extracted/` in a few seconds, without the other checks, from the views that `-D views=NAME` names (`build/sky130/` when not given). On this release's default views both gave the same text for `diffpair`, `loadpair`, `cxpair` and `driver`.
+
+Each netlist is one flat subcircuit that Magic extracted from the GDS, with the schematic's port order. In `driver` the five cells appear as their devices and wiring, with no subcircuit of their own. A netlist holds these lines:
+
+| lines | contents |
+| --- | --- |
+| `X` | every finger, segment and MIM, dummies included. A MOS finger is a `sky130_fd_pr__nfet_01v8` with `w` and `l` and the junction geometry of its drawn diffusion (`ad`, `as`, `pd`, `ps`), in um and um2, as the kit's subcircuits take them. A resistor segment is a `sky130_fd_pr__res_high_po_1p41` with its `l` alone and the substrate's net as third terminal. A MIM is a `sky130_fd_pr__cap_mim_m3_1` with its top plate first. |
+| `Cw` | the wiring's capacitance in F between two nodes. The substrate is the `vss` net, except in `cxpair`. |
+| `Rw` | the wiring's resistance in Ohm, present only in the cells extracted with resistance |
+
+`signoff/driver-sky130.toml` extracts `diffpair`, `tailmirror`, `driver` and `driver_nocx` with `parasitics = "rc"`. `guardring`, `taprow`, `loadpair`, `biaspair` and `cxpair` take the library's `"c"`. In a `"c"` cell each net is one node, named after its port. In an `"rc"` cell each net is split into nodes that the `Rw` resistors join. One node keeps the net's own name (`outp`, or `tail` inside `driver`), and the others carry a suffix that Magic adds (`outp__label2xt1`). The devices sit on those inner nodes, so the wiring's resistance lies between a port and each finger. Probe a net at the node that carries its own name.
+
+`cxpair` has no `vss` port. Its capacitances to the substrate go to a node `untied_substrate`, which the netlist ties to SPICE ground through 1 mOhm (`Rsubstrate`). The netlists of `guardring` and `taprow` hold nothing between `.subckt` and `.ends`.
+
+The full SKY130 sign-off of this release's `make test` wrote these netlists:
+
+| cell | parasitics | `X` lines | `Cw` lines | `Rw` lines |
+| --- | --- | --- | --- | --- |
+| `guardring`, `taprow` | `"c"` | 0 | 0 | 0 |
+| `diffpair` | `"rc"` | 18 | 60 | 198 |
+| `tailmirror` | `"rc"` | 20 | 12 | 816 |
+| `loadpair` | `"c"` | 10 | 4 | 0 |
+| `biaspair` | `"c"` | 10 | 4 | 0 |
+| `cxpair` | `"c"` | 2 | 10 | 0 |
+| `driver` | `"rc"` | 60 | 96 | 3934 |
+| `driver_nocx` | `"rc"` | 58 | 96 | 3935 |
+
+An inner finger of `diffpair` reads `ad=0.7 pd=5.28` there. It shares a drain strip of 280 nm (a 170 nm contact with licon.11's 55 nm to the gate on each side) by 5 um with the next finger, and takes half of its area, 1.4 um2, and half of its perimeter, 10.56 um.
+
+To simulate a netlist in a bench of your own, include the kit's models for a corner and the netlist, and place the subcircuit by its ports. Each bench run of a sign-off keeps its deck and the netlists it read in `build/signoff/driver-sky130/spec/<bench>/<corner>/`, as `run.sp` and `cells.spice`.
