@@ -122,7 +122,7 @@ def test_diffpair_is_common_centroid(sky130, default_recipe, small_recipe):
 
 def test_diffpair_netlist(sky130, default_recipe):
     pair = DiffPair(default_recipe.diffpair)
-    devices = pair.devices()
+    devices = pair.devices(sky130)
     by_name = {}
     for device in devices:
         by_name.setdefault(device.name.split("_")[0], []).append(device)
@@ -134,7 +134,7 @@ def test_diffpair_netlist(sky130, default_recipe):
     assert {d.nets for d in by_name["MD"]} == {("tail", "vss", "tail", "vss")}
     text = pair.netlist(sky130)
     assert ".subckt diffpair inp inn outp outn tail vss" in text
-    assert "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15\n" in text
+    assert "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28\n" in text
     assert " m=" not in text.lower()
 
 

@@ -3,14 +3,15 @@
 import pytest
 
 from annulet.kits import drawer
-from annulet.kits.sky130 import micrometres
+from annulet.kits.sky130 import micrometres, square_micrometres
 from annulet.netlist import Device, subcircuit
 
 NETS = ("outn", "inp", "tail", "vss")
+JUNCTIONS = {"drain_area": 700000, "drain_perimeter": 5280, "source_area": 1325000, "source_perimeter": 10530}
 
 
-def nfet(width=5000, length=150, kind="nfet", nets=NETS):
-    return Device("M1_0", kind, nets, {"width": width, "length": length})
+def nfet(width=5000, length=150, kind="nfet", nets=NETS, **junctions):
+    return Device("M1_0", kind, nets, {"width": width, "length": length, **JUNCTIONS, **junctions})
 
 
 @pytest.mark.parametrize("width, length, text", [
@@ -21,22 +22,47 @@ def nfet(width=5000, length=150, kind="nfet", nets=NETS):
 ])
 def test_sky130_nfet_takes_um_without_a_suffix(sky130, width, length, text):
     line = drawer(sky130).instance(nfet(width, length))
-    assert line == f"XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 {text}"
+    assert line == f"XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 {text} AD=0.7 PD=5.28 AS=1.325 PS=10.53"
+
+
+@pytest.mark.parametrize("junctions, text", [
+    ({"drain_area": 1, "drain_perimeter": 1}, "AD=0.000001 PD=0.001"),
+    ({"source_area": 280700, "source_perimeter": 2285}, "AS=0.2807 PS=2.285"),
+    ({"drain_area": 12000000, "drain_perimeter": 16000}, "AD=12 PD=16"),
+], ids=["least", "odd width", "whole"])
+def test_sky130_junctions_take_um2_and_um(sky130, junctions, text):
+    line = drawer(sky130).instance(nfet(**junctions))
+    print(f"netlist: {junctions} -> {line}")
+    assert text in line
 
 
 def test_subcircuit_uses_the_kit_form(sky130):
     text = subcircuit("pair", ("inp", "outn", "tail", "vss"), [nfet()], "one finger", sky130)
     assert text.splitlines() == ["* one finger", ".subckt pair inp outn tail vss",
-                                 "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15", ".ends pair"]
+                                 "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 "
+                                 "AD=0.7 PD=5.28 AS=1.325 PS=10.53", ".ends pair"]
+
+
+NFET_SIZES = "sizes must be width, length, drain_area, drain_perimeter, source_area and source_perimeter"
 
 
 @pytest.mark.parametrize("device, reason", [
     (nfet(kind="varactor"), "kind 'varactor' has no SKY130 netlist form"),
-    (Device("M1_0", "nfet", NETS, {"width": 5000}), "sizes must be width and length"),
+    (Device("M1_0", "nfet", NETS, {"width": 5000, **JUNCTIONS}), NFET_SIZES),
+    (Device("M1_0", "nfet", NETS, {"width": 5000, "length": 150}), NFET_SIZES),
+    (Device("M1_0", "nfet", NETS, {**nfet().sizes, "drain_size": 1}), NFET_SIZES),
     (nfet(nets=NETS[:3]), "needs drain, gate, source and body"),
     (nfet(width=5000.0), "not a positive whole number of nm"),
     (nfet(length=0), "not a positive whole number of nm"),
-], ids=["other kind", "missing length", "three nets", "float width", "zero length"])
+    (nfet(drain_area=0), "size 0 is not a positive whole number of nm2"),
+    (nfet(source_area=-700000), "size -700000 is not a positive whole number of nm2"),
+    (nfet(source_area=0.7), "size 0.7 is not a positive whole number of nm2"),
+    (nfet(drain_perimeter=None), "size None is not a positive whole number of nm"),
+    (nfet(source_perimeter="5280"), "size '5280' is not a positive whole number of nm"),
+    (nfet(drain_perimeter=True), "size True is not a positive whole number of nm"),
+], ids=["other kind", "missing length", "no junctions", "unknown size", "three nets", "float width",
+        "zero length", "zero drain area", "negative source area", "source area in um2", "no drain perimeter",
+        "text source perimeter", "boolean drain perimeter"])
 def test_bad_device_is_refused(sky130, device, reason):
     with pytest.raises(ValueError, match=reason):
         drawer(sky130).instance(device)
@@ -63,6 +89,11 @@ def test_bad_resistor_is_refused(sky130, device, reason):
 
 def test_micrometres_are_exact():
     assert [micrometres(n) for n in (5, 150, 1000, 123455)] == ["0.005", "0.15", "1", "123.455"]
+
+
+def test_square_micrometres_are_exact():
+    assert ([square_micrometres(n) for n in (25, 700000, 1000000, 1325000, 123456789)]
+            == ["0.000025", "0.7", "1", "1.325", "123.456789"])
 
 
 def mim(nets=("inp", "outp"), sizes=None):

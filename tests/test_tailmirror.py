@@ -47,18 +47,20 @@ def test_netlist_holds_every_finger(sky130, default_recipe, small_recipe, which)
     sizes = f"W={recipe.finger_width / 1000:g} L={recipe.length / 1000:g}"
     for name, nets, model, given in lines:
         assert nets == terminals[name.split("_")[0]], name
-        assert (model, given) == ("sky130_fd_pr__nfet_01v8", sizes), name
+        assert (model, given.split(" AD=")[0]) == ("sky130_fd_pr__nfet_01v8", sizes), name
     assert ".subckt tailmirror ibias tail vss\n" in text
     assert " m=" not in text.lower()
 
 
 def test_default_netlist_in_full(sky130, default_recipe):
-    # N = 8 fingers of 8 um by 0.5 um, written out for one finger of each device
+    # N = 8 fingers of 8 um by 0.5 um, written out for one finger of each device. A region between two
+    # gates is 280 nm wide and each finger takes half of it, 1.12 um2 and 8.28 um; the region at the
+    # row's right end is 265 nm wide and goes whole to the dummy, 2.12 um2 and 16.53 um.
     text = TailMirror(default_recipe.tailmirror).netlist(sky130)
     print(f"tailmirror: {len(text.splitlines())} lines")
-    for line in ("XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5",
-                 "XMT_15 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5",
-                 "XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5"):
+    for line in ("XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28",
+                 "XMT_15 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28",
+                 "XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.12 PD=16.53 AS=1.12 PS=8.28"):
         assert line + "\n" in text
     assert "XMT_16 " not in text and "XMD_2 " not in text
 

@@ -7,7 +7,7 @@ from annulet.kits import drawer
 
 @dataclass(frozen=True)
 class Device:
-    """One kit device: instance name, kind from the technology's [devices], terminal nets, sizes in nm."""
+    """One kit device: instance name, kind from the technology's [devices], terminal nets, sizes in nm and nm2."""
 
     name: str
     kind: str
@@ -15,13 +15,20 @@ class Device:
     sizes: dict = field(default_factory=dict)
 
 
-def numbered(groups, kind, sizes, body):
-    """One device per tuple of terminal nets, named <group>_<index> group by group, with the body net last."""
+def numbered(groups, kind, body):
+    """One device per (terminal nets, sizes) pair, named <group>_<index> group by group, with the body net last."""
     devices = []
-    for name, terminals in groups.items():
-        for index, nets in enumerate(terminals):
+    for name, members in groups.items():
+        for index, (nets, sizes) in enumerate(members):
             devices.append(Device(f"{name}_{index}", kind, (*nets, body), sizes))
     return devices
+
+
+def finger(width, length, drain, source):
+    """Sizes of one MOS finger: width and length in nm, and the (area in nm2, perimeter in nm) of its drain
+    and of its source."""
+    return {"width": width, "length": length, "drain_area": drain[0], "drain_perimeter": drain[1],
+            "source_area": source[0], "source_perimeter": source[1]}
 
 
 def subcircuit(name, ports, devices, title, tech):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from annulet.kits import drawer
 from annulet.layout import Layout, Rect, snap
-from annulet.netlist import Device, subcircuit
+from annulet.netlist import Device, finger, subcircuit
 from annulet.primitives import DiffPair
 from cases import rings
 
@@ -92,10 +92,10 @@ def mirror_row(units):
     return gates + ["vss"], regions + ["vss"]
 
 
-def devices_of(gates, regions, prefix):
-    """One nfet instance per finger, drain on the left of its gate."""
-    sizes = {"width": 2000, "length": 150}
-    return [Device(f"{prefix}{i}", "nfet", (regions[i], gate, regions[i + 1], "vss"), sizes)
+def devices_of(tech, gates, regions, prefix):
+    """One nfet instance per finger, drain on the left of its gate, with its drawn junctions."""
+    sides = drawer(tech).junctions(regions, 2000)
+    return [Device(f"{prefix}{i}", "nfet", (regions[i], gate, regions[i + 1], "vss"), finger(2000, 150, *sides[i]))
             for i, gate in enumerate(gates)]
 
 
@@ -173,7 +173,7 @@ def tail_mirror(tech, folder, units="TTRTT", tied=True):
     name = f"tailmirror_{units}" + ("" if tied else "_untied")
     layout, _ = mos_cell(tech, "tailmirror", gates, regions, {"ibias": "top", "vss": "pad"},
                          ("ibias", "tail", "vss"), tied=tied)
-    netlist = subcircuit("tailmirror", ("ibias", "tail", "vss"), devices_of(gates, regions, "M"),
+    netlist = subcircuit("tailmirror", ("ibias", "tail", "vss"), devices_of(tech, gates, regions, "M"),
                          f"tail mirror, units {units}", tech)
     return write(layout, netlist, tech, folder, name)
 
@@ -183,7 +183,7 @@ def half_pair(tech, gate, drain, outward=None):
     gates, regions = ["vss", gate, gate, "vss"], ["tail", "tail", drain, "tail", "tail"]
     layout, outer = mos_cell(tech, "halfpair", gates, regions, {gate: "top", "vss": "pad"}, (drain, "tail"),
                              outward=outward)
-    return layout, outer, devices_of(gates, regions, f"M{gate}")
+    return layout, outer, devices_of(tech, gates, regions, f"M{gate}")
 
 
 def one_side(tech, folder):
@@ -253,7 +253,7 @@ def two_rows(tech, folder, lower="AB", upper="BA", name="tworows", change=None):
         moved = {net: Rect(bar.layer, bar.x0, bar.y0 + dy, bar.x1, bar.y1 + dy) for net, bar in row.bars.items()}
         pads = [Rect(pad.layer, pad.x0, pad.y0 + dy, pad.x1, pad.y1 + dy) for _, pad in row.pads]
         drawn.append((dy, strips, moved, pads))
-        netlists += devices_of(gates, regions, "ML" if index == 0 else "MU")
+        netlists += devices_of(tech, gates, regions, "ML" if index == 0 else "MU")
 
     # Land each strip on its net's bus, outn at the top of the lower row and at the bottom of the upper
     band = width // 3

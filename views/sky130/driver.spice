@@ -19,47 +19,47 @@ XCx2 inn outn sky130_fd_pr__cap_mim_m3_1 W=2.105 L=2.105
 .ends cxpair
 * input pair, 8 fingers of 5000 nm by 150 nm per side
 .subckt diffpair inp inn outp outn tail vss
-XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_1 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_2 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_3 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_4 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_5 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_6 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM1_7 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_0 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_1 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_2 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_3 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_4 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_5 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_6 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XM2_7 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XMD_0 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
-XMD_1 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15
+XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_1 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_2 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_3 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_4 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_5 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_6 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_7 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_0 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_1 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_2 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_3 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_4 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_5 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_6 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_7 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XMD_0 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=1.325 PS=10.53
+XMD_1 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.325 PD=10.53 AS=0.7 PS=5.28
 .ends diffpair
 * tail mirror, N = 8, units of two fingers of 8000 nm by 500 nm, 130 uA into MR
 .subckt tailmirror ibias tail vss
-XMR_0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_1 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_2 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_3 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_4 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_6 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_7 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_8 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_9 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_10 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_11 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_12 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_13 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_14 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMT_15 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMD_0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
+XMR_0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMR_1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_0 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_1 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_2 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_3 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_4 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_5 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_6 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_7 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_8 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_9 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_10 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_11 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_12 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_13 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_14 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMT_15 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1.12 PS=8.28
+XMD_0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=2.12 PS=16.53
+XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.12 PD=16.53 AS=1.12 PS=8.28
 .ends tailmirror
 * gate bias resistors, 4 segments of 1410 nm by 16505 nm in parallel per side
 .subckt biaspair inp inn vcm vss

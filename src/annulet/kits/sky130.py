@@ -222,6 +222,26 @@ class Drawer:
         return max(r["diff_gate_extension"],
                    r["licon_gate_space"] + r["licon_size"] + r["diff_licon_enclosure"])
 
+    def junctions(self, regions, width):
+        """Area in nm2 and perimeter in nm of the diffusion on each side of each finger of a row that
+        mos_row draws with these regions, as (left, right) pairs of (area, perimeter).
+
+        A region between two gates is shared: each finger takes half its area and half its whole
+        perimeter, gate edges included, as Magic's extraction writes them. An end region goes whole
+        to its one finger. Magic gives a finger whose two sides are one net, such as a dummy, only
+        one of its two regions and nothing for the other; here every finger gets both, as drawn.
+        """
+        inner, end = self.inner_region(), self.end_region()
+        last = len(regions) - 1
+        shares = []
+        for index in range(len(regions)):
+            extent, count = (end, 1) if index in (0, last) else (inner, 2)
+            area, rest = divmod(extent * width, count)
+            if rest:
+                raise ValueError(f"a shared region of {extent} by {width} nm does not halve into whole nm2")
+            shares.append((area, 2 * (extent + width) // count))
+        return [(shares[i], shares[i + 1]) for i in range(last)]
+
     def bar_offset(self):
         """Distance from the diffusion edge to a gate bar: endcap of the other gates plus poly space."""
         r = self.rule
@@ -462,26 +482,50 @@ class Drawer:
 
     def instance(self, device):
         """One SPICE line: the terminals in the kit's order (a resistor's body last, a MIM's top plate first),
-        then W and L in um without a unit suffix, as SKY130's subcircuits take them; W of a MIM is along x."""
+        then the sizes in um and um2 without a unit suffix, as SKY130's subcircuits take them; W of a MIM is
+        along x, and a MOS finger gives the area and perimeter of its drain and source."""
         if device.kind not in FORMS:
             raise ValueError(f"device {device.name}: kind {device.kind!r} has no SKY130 netlist form")
-        word, count, terminals = FORMS[device.kind]
-        if set(device.sizes) != {"width", "length"}:
-            raise ValueError(f"device {device.name}: {word} sizes must be width and length, got {sorted(device.sizes)}")
+        word, count, terminals, sizes = FORMS[device.kind]
+        if set(device.sizes) != set(sizes):
+            raise ValueError(f"device {device.name}: {word} sizes must be {listed(list(sizes))}, "
+                             f"got {sorted(device.sizes)}")
         if len(device.nets) != count:
             raise ValueError(f"device {device.name}: {word} needs {terminals}, got {device.nets}")
-        sizes = f"W={micrometres(device.sizes['width'])} L={micrometres(device.sizes['length'])}"
-        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices[device.kind]} {sizes}"
-
-
-# Name each device kind and give its terminal count and the terminals a netlist line lists
-FORMS = {"nfet": ("nfet", 4, "drain, gate, source and body"), "resistor": ("resistor", 3, "two ends and a body"),
-         "mim": ("MIM", 2, "a top and a bottom plate")}
+        written = " ".join(f"{name}={unit(device.sizes[key])}" for key, (name, unit) in sizes.items())
+        return f"X{device.name} {' '.join(device.nets)} {self.tech.devices[device.kind]} {written}"
 
 
 def micrometres(nm):
     """Write a whole number of nm as um, exactly and without trailing zeros."""
-    if isinstance(nm, bool) or not isinstance(nm, int) or nm <= 0:
-        raise ValueError(f"size {nm!r} is not a positive whole number of nm")
-    whole, part = divmod(nm, 1000)
-    return f"{whole}.{part:03d}".rstrip("0") if part else str(whole)
+    return scaled(nm, 1000, "nm")
+
+
+def square_micrometres(nm2):
+    """Write a whole number of nm2 as um2, exactly and without trailing zeros."""
+    return scaled(nm2, 1000000, "nm2")
+
+
+def scaled(value, scale, unit):
+    """Write a positive whole number divided by a power of ten, exactly."""
+    if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+        raise ValueError(f"size {value!r} is not a positive whole number of {unit}")
+    whole, part = divmod(value, scale)
+    digits = len(str(scale)) - 1
+    return f"{whole}.{part:0{digits}d}".rstrip("0") if part else str(whole)
+
+
+def listed(names):
+    """Names joined as a sentence lists them."""
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+# Name each size of a device kind as the kit's subcircuit takes it, with its writer
+PLANAR = {"width": ("W", micrometres), "length": ("L", micrometres)}
+JUNCTIONS = {"drain_area": ("AD", square_micrometres), "drain_perimeter": ("PD", micrometres),
+             "source_area": ("AS", square_micrometres), "source_perimeter": ("PS", micrometres)}
+
+# Name each device kind and give its terminal count, the terminals a netlist line lists and its sizes
+FORMS = {"nfet": ("nfet", 4, "drain, gate, source and body", PLANAR | JUNCTIONS),
+         "resistor": ("resistor", 3, "two ends and a body", PLANAR),
+         "mim": ("MIM", 2, "a top and a bottom plate", PLANAR)}

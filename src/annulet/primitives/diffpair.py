@@ -2,7 +2,7 @@
 
 from annulet.kits import drawer
 from annulet.layout import Layout, snap
-from annulet.netlist import numbered, subcircuit
+from annulet.netlist import finger, numbered, subcircuit
 
 
 class DiffPair:
@@ -42,20 +42,25 @@ class DiffPair:
         regions += ["tail"] * dummies
         return gates, regions
 
-    def devices(self):
-        """One instance per finger, M1 and M2 first, then the dummies (gate vss, shorted to tail)."""
-        sizes = {"width": self.recipe.finger_width, "length": self.recipe.length}
+    def devices(self, tech):
+        """One instance per finger, M1 and M2 first, then the dummies (gate vss, shorted to tail), each with
+        the junctions of its drawn drain and source."""
+        recipe = self.recipe
         fingers = {"M1": [], "M2": [], "MD": []}
         gates, regions = self.row()
+        sides = drawer(tech).junctions(regions, recipe.finger_width)
         for i, gate in enumerate(gates):
-            left, right = regions[i], regions[i + 1]
             name = {"inp": "M1", "inn": "M2", "vss": "MD"}[gate]
-            drain, source = (left, right) if left != "tail" else (right, left)
-            fingers[name].append((drain, gate, source))
-        return numbered(fingers, "nfet", sizes, "vss")
+
+            # Take the drain on the side that is not tail, a dummy's on its right
+            drain, source = (0, 1) if regions[i] != "tail" else (1, 0)
+            nets = (regions[i + drain], gate, regions[i + source])
+            sizes = finger(recipe.finger_width, recipe.length, sides[i][drain], sides[i][source])
+            fingers[name].append((nets, sizes))
+        return numbered(fingers, "nfet", "vss")
 
     def netlist(self, tech):
-        return subcircuit(self.name, self.ports, self.devices(),
+        return subcircuit(self.name, self.ports, self.devices(tech),
                           f"input pair, {self.recipe.fingers} fingers of "
                           f"{self.recipe.finger_width} nm by {self.recipe.length} nm per side", tech)
 

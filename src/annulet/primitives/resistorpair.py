@@ -44,8 +44,8 @@ class ResistorPair:
         prefix = {self.sides[0]: "R1", self.sides[1]: "R2", None: "RD"}
         groups = {"R1": [], "R2": [], "RD": []}
         for net in self.row():
-            groups[prefix[net]].append((self.shared, net) if net else ("vss", "vss"))
-        return numbered(groups, "resistor", sizes, "vss")
+            groups[prefix[net]].append(((self.shared, net) if net else ("vss", "vss"), sizes))
+        return numbered(groups, "resistor", "vss")
 
     def netlist(self, tech):
         recipe = self.recipe

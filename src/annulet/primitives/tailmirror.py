@@ -2,7 +2,7 @@
 
 from annulet.kits import drawer
 from annulet.layout import Layout, snap
-from annulet.netlist import numbered, subcircuit
+from annulet.netlist import finger, numbered, subcircuit
 
 
 class TailMirror:
@@ -41,20 +41,25 @@ class TailMirror:
         regions += ["vss"] * dummies
         return gates, regions
 
-    def devices(self):
-        """One instance per finger, MR and MT first, then the dummies (every terminal on vss)."""
-        sizes = {"width": self.recipe.finger_width, "length": self.recipe.length}
+    def devices(self, tech):
+        """One instance per finger, MR and MT first, then the dummies (every terminal on vss), each with the
+        junctions of its drawn drain and source."""
+        recipe = self.recipe
         fingers = {"MR": [], "MT": [], "MD": []}
         gates, regions = self.row()
+        sides = drawer(tech).junctions(regions, recipe.finger_width)
         for i, gate in enumerate(gates):
-            drain = regions[i] if regions[i] != "vss" else regions[i + 1]
-            name = {"ibias": "MR", "tail": "MT", "vss": "MD"}[drain]
-            fingers[name].append((drain, gate, "vss"))
-        return numbered(fingers, "nfet", sizes, "vss")
+            # Take the drain on the side that is not vss, a dummy's on its right
+            drain, source = (0, 1) if regions[i] != "vss" else (1, 0)
+            nets = (regions[i + drain], gate, "vss")
+            name = {"ibias": "MR", "tail": "MT", "vss": "MD"}[nets[0]]
+            sizes = finger(recipe.finger_width, recipe.length, sides[i][drain], sides[i][source])
+            fingers[name].append((nets, sizes))
+        return numbered(fingers, "nfet", "vss")
 
     def netlist(self, tech):
         recipe = self.recipe
-        return subcircuit(self.name, self.ports, self.devices(),
+        return subcircuit(self.name, self.ports, self.devices(tech),
                           f"tail mirror, N = {recipe.ratio}, units of two fingers of "
                           f"{recipe.finger_width} nm by {recipe.length} nm, "
                           f"{recipe.reference_current} uA into MR", tech)
