@@ -43,7 +43,9 @@ The seven primitives and the two forms of the block are drawn on SKY130 only. Th
 | `driver` | the block: `loadpair`, `cxpair`, `diffpair`, `tailmirror` and `biaspair` stacked on the axis, with the routes between them | `inp inn outp outn vcm ibias vdd vss` |
 | `driver_nocx` | `driver` with the two MIMs' top plates and the cuts onto them left out, the reference of the isolation row | `inp inn outp outn vcm ibias vdd vss` |
 
-The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um without a suffix, for example `W=5 L=0.15`.
+The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um and areas in um2 without a suffix, for example `W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28`. Each MOS finger carries the area and perimeter of its drawn drain and source, from the same region widths that the drawer uses: 280 nm between two gates (two licon.11 spaces and a licon) and 265 nm at a row end. The two fingers beside a shared region each take half of its area and half of its whole perimeter, gate edges included, as Magic's extraction writes them, and an end region goes whole to its one finger.
+
+Magic gives a finger whose drain and source are one net only one of its two regions, and writes 0 for the other. The dummies therefore carry more junction in the schematic than in the extraction: 2.025 um2 more on `tail` in `diffpair` and 3.24 um2 more on `vss` in `tailmirror` at the default size. Every active finger matches `signoff extract signoff/driver-sky130.toml diffpair tailmirror` exactly at both sizes.
 
 ### The input pair
 
@@ -253,7 +255,7 @@ These are the figures of the full SKY130 sign-off in `make test` on this release
 
 Every row holds at every corner. The thinnest is isolation, 11.27 dB at ss, 125 C with resistors and capacitors high, where Cx sits at its high corner and each side's residual is -2.60 and -2.63 fF. At tt the residuals are -0.353 and -0.362 fF. Their difference, about 0.01 fF, is the coupling left unequal between the two sides. Sizing in code centres Cx across the corners in a later step.
 
-The hand sizing is written in `recipes/driver-sky130.toml`. It expects about 16.5 dB of gain, 1.2 GHz of bandwidth before wiring and 1.17 mA. At tt the schematic gives 16.34 dB, 1189 MHz and 1.104 mA, and the extracted block 16.23 dB, 889 MHz and 1.103 mA. The supply falls about 6 % short of (N + 1) iref, because MT's drain sits lower than MR's. At the same load resistance, the fall of the bandwidth from 1189 to 889 MHz means about 45 fF more on each output after extraction. The extracted netlist holds the wiring and the drawn junction areas, where the schematic netlists carry no junction geometry yet. At ss, 125 C and 1.62 V the tail node sits at 346 to 355 mV, 144 mV or more above MT's saturation voltage of 202 mV, in a schematic operating-point run.
+The hand sizing is written in `recipes/driver-sky130.toml`. It expects about 16.5 dB of gain, 1.2 GHz of bandwidth before wiring and 1.17 mA. At tt the schematic gives 16.34 dB, 1144 MHz and 1.104 mA, and the extracted block 16.23 dB, 889 MHz and 1.103 mA. The supply falls about 6 % short of (N + 1) iref, because MT's drain sits lower than MR's. At the same load resistance, the fall of the bandwidth from 1144 to 889 MHz means about 40 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions. Before the schematic netlists carried junction geometry, the same run gave 1189 MHz. At ss, 125 C and 1.62 V the tail node sits at 346 to 355 mV, 144 mV or more above MT's saturation voltage of 202 mV, in a schematic operating-point run.
 
 A schematic probe at ff, 125 C and 1.62 V, a crossing outside the six corners, read a gain of 11.18 dB with passives high and 11.78 dB with them low. M1's output resistance at L = 0.15 um falls to about 1.1 kOhm there. With L = 0.25 um the same probe read 15.64 dB, at a cost of 870 MHz of bandwidth at tt. That crossing belongs to sizing in code (Annulet architecture, section Corner crossings).
 
@@ -262,8 +264,8 @@ Each kind of figure is held at tt, on the schematic, to a second calculation in 
 | figure | bench | second calculation | tolerance |
 | --- | --- | --- | --- |
 | `gain_db` | 16.335 dB | gm (RL \|\| ro) from the operating point: 6.670 mS times 991.1 Ohm, 16.405 dB | 0.5 dB |
-| `bw_mhz` | 1188.8 MHz | 1 / (2 pi R C), with R the same 991.1 Ohm and C = 134.27 fF (100 fF, M1's drain junction and gate overlap 15.36 fF, four load segment ends 8.75 fF, Cx2 10.17 fF), 1195.9 MHz | 10 % |
-| `k_min` | 10.8423 | Rollett's k in Python from the Y entries the deck prints at 10 GHz, 10.8423, and the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 10.749 | 0.1 % and 10 % |
+| `bw_mhz` | 1144.0 MHz | 1 / (2 pi R C), with R the same 991.1 Ohm and C = 139.52 fF (100 fF, M1's drain junction and gate overlap 20.60 fF, four load segment ends 8.75 fF, Cx2 10.17 fF), 1151.0 MHz | 10 % |
+| `k_min` | 10.8707 | Rollett's k in Python from the Y entries the deck prints at 10 GHz, 10.8707, and the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 10.749 | 0.1 % and 10 % |
 | `y12_rejection_db` | 26.918 dB | Cgd / \|Cgd - Cx\| from the two +2 Im(Y12,dd)/w reads: 9.7313 / 0.4388 fF, 26.918 dB | 0.5 dB |
 | `idd_ma` | 1.1041 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
 
