@@ -48,15 +48,9 @@ def bench_bias(recipe):
             f".param iref = {recipe.tailmirror.reference_current}u\n")
 
 
-def write_views(kit, root, out, recipe_path=None):
-    tech = techs.load(Path(root) / "tech" / f"{kit}.toml")
-    recipe_path = Path(recipe_path or Path(root) / "recipes" / f"driver-{kit}.toml")
-    recipe = recipes.load(recipe_path, tech)
-    gds_dir = Path(out) / "gds"
-    spice_dir = Path(out) / "spice"
-    lef_dir = Path(out) / "lef"
-    for folder in (gds_dir, spice_dir, lef_dir):
-        folder.mkdir(parents=True, exist_ok=True)
+def draw_views(kit, tech, recipe, recipe_name):
+    """Every view of every cell in memory: (layout, netlist, LEF) by cell name, and the bench bias."""
+    drawn = {}
     for cell in cells(tech, recipe):
         layout = cell.draw(tech)
 
@@ -64,17 +58,34 @@ def write_views(kit, root, out, recipe_path=None):
         x0, y0, _, _ = layout.bbox()
         layout.move(-x0, -y0)
 
-        layout.write_gds(tech, gds_dir / f"{cell.name}.gds")
-        netlist = (f"* {cell.name} from {recipe_path.name}, written by annulet views; do not edit\n"
+        netlist = (f"* {cell.name} from {recipe_name}, written by annulet views; do not edit\n"
                    + cell.netlist(tech))
-        (spice_dir / f"{cell.name}.spice").write_text(netlist)
-        abstract = (f"# {cell.name} from {recipe_path.name}, written by annulet views; do not edit\n"
+        abstract = (f"# {cell.name} from {recipe_name}, written by annulet views; do not edit\n"
                     + lef.abstract(layout, tech, cell.ports, cell.directions))
-        (lef_dir / f"{cell.name}.lef").write_text(abstract)
-        print(f"views: {kit} {cell.name}: gds, spice and lef written")
-    (spice_dir / "bias.spice").write_text(f"* bench bias from {recipe_path.name}, written by annulet views; "
-                                          f"do not edit\n" + bench_bias(recipe))
-    print(f"views: {kit} bias.spice written")
+        drawn[cell.name] = (layout, netlist, abstract)
+        print(f"views: {kit} {cell.name}: gds, spice and lef drawn")
+    bias = f"* bench bias from {recipe_name}, written by annulet views; do not edit\n" + bench_bias(recipe)
+    return drawn, bias
+
+
+def write_views(kit, root, out, recipe_path=None):
+    """Write every view into out once all have drawn, so that a failed run leaves out untouched."""
+    tech = techs.load(Path(root) / "tech" / f"{kit}.toml")
+    recipe_path = Path(recipe_path or Path(root) / "recipes" / f"driver-{kit}.toml")
+    recipe = recipes.load(recipe_path, tech)
+    drawn, bias = draw_views(kit, tech, recipe, recipe_path.name)
+
+    gds_dir = Path(out) / "gds"
+    spice_dir = Path(out) / "spice"
+    lef_dir = Path(out) / "lef"
+    for folder in (gds_dir, spice_dir, lef_dir):
+        folder.mkdir(parents=True, exist_ok=True)
+    for name, (layout, netlist, abstract) in drawn.items():
+        layout.write_gds(tech, gds_dir / f"{name}.gds")
+        (spice_dir / f"{name}.spice").write_text(netlist)
+        (lef_dir / f"{name}.lef").write_text(abstract)
+    (spice_dir / "bias.spice").write_text(bias)
+    print(f"views: {kit} {len(drawn)} cells and bias.spice written to {out}")
 
 
 def main(argv=None):
