@@ -1,9 +1,11 @@
 """Block recipe loader"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from annulet.inputs import InputError, check_keys, read_toml
+from annulet.kits import drawer
+from annulet.primitives import CxPair, DiffPair, TailMirror, bias_pair, load_pair
 from annulet.tech import KITS
 
 
@@ -134,4 +136,152 @@ def load(path, tech):
             raise InputError(path, f"cxpair.{key}",
                              f"{values['cxpair'][key]} nm is under the capm_width rule of {smallest} nm (capm.1)")
 
-    return Recipe(path, kit, *(TABLES[name](**values[name]) for name in TABLES))
+    recipe = Recipe(path, kit, *(TABLES[name](**values[name]) for name in TABLES))
+    _check_limits(path, recipe, tech)
+    return recipe
+
+
+def _round_up(value, step):
+    return -(-value // step) * step
+
+
+def _largest(limits):
+    """The largest of several (value, reason) limits, the first of equal ones."""
+    return max(limits, key=lambda limit: limit[0])
+
+
+def _contacted_finger(tech):
+    """The least finger that holds a source or drain contact with its end enclosures (licon.5c)."""
+    r = tech.rules
+    return (r["licon_size"] + 2 * r["diff_licon_enclosure_end"],
+            "the least finger that holds a contact with its end enclosures (licon.1, licon.5c)")
+
+
+def pair_finger_least(tech):
+    """The least input pair finger, whose thirds each hold a metal2 bus of one via1 row and its space."""
+    r = tech.rules
+    bus = drawer(tech).via_span(1) + 2 * r["met2_via_enclosure"] + r["met2_space"]
+    value, why = _largest([(3 * bus, "the least finger that holds three metal2 buses of one via1 row with their "
+                                     "spacing (via.1a, m2.4, m2.2)"),
+                           _contacted_finger(tech)])
+    return _round_up(value, 2 * tech.grid), why
+
+
+def drain_distance(pair, tech):
+    """Distance in nm from the input pair's axis to each of its drain ports, from its bus centres."""
+    centres = DiffPair(pair).buses(drawer(tech))[2]
+    return (centres["outn"] - centres["outp"]) // 2
+
+
+def farthest_drain_line(tech):
+    """The farthest cxpair's drain lines may stand from the axis, their via2 pads met3.2 clear of the drops."""
+    r = tech.rules
+    _, pad, pitch, reach = CxPair(None).channel(tech)
+    drop = 3 * reach + pitch + pad // 2
+    return drop - r["met3_space"] - r["via2_size"] // 2 - r["met3_via2_enclosure"]
+
+
+def pair_finger_widest(pair, tech):
+    """The widest input pair finger whose drain ports cxpair's drain lines can continue."""
+    farthest = farthest_drain_line(tech)
+    step = 2 * tech.grid
+
+    # Search down from where a third of the finger alone lies beyond the farthest line
+    widest = (3 * (farthest + 1) - 1) // step * step
+    while drain_distance(replace(pair, finger_width=widest), tech) > farthest:
+        widest -= step
+    return widest, (f"the widest finger whose drain ports lie within {farthest} nm of the axis, where "
+                    f"cxpair's drain lines keep their via2 pads met3.2 clear of the bottom plates' drops")
+
+
+def mirror_finger_least(tech):
+    """The least tail mirror finger: its upper half holds the tail bus of two via1 rows, as TailMirror draws it."""
+    r = tech.rules
+    bus = drawer(tech).via_span(2) + 2 * r["met2_via_enclosure"] + 2 * r["met2_via_enclosure_end"]
+    value, why = _largest([(2 * bus, "the least finger whose upper half holds the tail bus of two via1 rows "
+                                     "(via.1a, via.2, m2.4, m2.5)"),
+                           _contacted_finger(tech)])
+    return _round_up(value, tech.grid), why
+
+
+def resistor_length_least(tech):
+    """The least resistor body, from the gap it leaves between a segment's two heads' li.
+
+    Each head's li ends where Magic's contact region of the head ends, resistor_overlap
+    into poly.res, so the resistor that Magic reads lies between the two heads' li.
+    """
+    r = tech.rules
+    gaps = [(r["resistor_width"], f"{r['resistor_width']} nm of resistor between the two heads' li, "
+                                  f"where Magic reads the body (P+ poly.1a)"),
+            (r["li_space"], f"the two heads' li {r['li_space']} nm apart (li.3)")]
+    gap, why = _largest(gaps)
+    return gap + 2 * drawer(tech).resistor_overlap(), f"the least body that leaves {why}"
+
+
+def block_edge(recipe, tech):
+    """The block's half width without cxpair, and the cell that sets it."""
+    halves = {}
+    for cell in (load_pair(recipe.loadpair), bias_pair(recipe.biaspair), DiffPair(recipe.diffpair),
+                 TailMirror(recipe.tailmirror)):
+        x0, _, x1, _ = cell.draw(tech).bbox()
+        halves[cell.name] = (x1 - x0) // 2
+    widest = max(halves, key=halves.get)
+    return halves[widest], widest
+
+
+def plate_widest(recipe, tech):
+    """The widest MIM top plate that keeps its distance from the inp and inn lines at the block's edges.
+
+    The block runs inp and inn down its side edges on metal3, one channel wire wide, at the half
+    width of its widest other cell. Each top plate must keep capm.11 from them, and each bottom
+    plate capm.2b.
+    """
+    r = tech.rules
+    edge, widest = block_edge(recipe, tech)
+
+    # Measure the top plates' outer edges from cxpair's own axis
+    cx = CxPair(recipe.cxpair)
+    layout = cx.draw(tech)
+    x0, _, x1, _ = layout.bbox()
+    outer = (x0 + x1) // 2 - layout.bbox(["capm"])[0]
+
+    space, rule = _largest([(r["capm_met3_space"], "capm.11"),
+                            (r["capm_plate_space"] + r["met3_capm_enclosure"], "capm.2b with capm.3")])
+    plate = recipe.cxpair.width + edge - cx.channel(tech)[0] - space - outer
+    return plate, (f"keeps {space} nm ({rule}) from the inp and inn lines at the block's edges, "
+                   f"{edge} nm from the axis beside {widest}")
+
+
+def _check_limits(path, recipe, tech):
+    """Refuse every value that the drawer cannot draw, or would draw against a rule, naming its limit."""
+    def least(key, value, limit):
+        if value < limit[0]:
+            raise InputError(path, key, f"{value} nm is under {limit[0]} nm, {limit[1]}")
+
+    def greatest(key, value, limit):
+        if value > limit[0]:
+            raise InputError(path, key, f"{value} nm is over {limit[0]} nm, {limit[1]}")
+
+    pair = recipe.diffpair
+    least("diffpair.finger_width", pair.finger_width, pair_finger_least(tech))
+
+    # Keep the turned input pair an even number of grid steps wide, so that the block can centre it
+    step = 2 * tech.grid
+    if pair.finger_width % step:
+        raise InputError(path, "diffpair.finger_width",
+                         f"{pair.finger_width} nm is not a multiple of {step} nm, so diffpair would have no axis "
+                         f"on the {tech.grid} nm grid where the block centres it")
+    greatest("diffpair.finger_width", pair.finger_width, pair_finger_widest(pair, tech))
+
+    least("tailmirror.finger_width", recipe.tailmirror.finger_width, mirror_finger_least(tech))
+    for name in ("loadpair", "biaspair"):
+        least(f"{name}.length", getattr(recipe, name).length, resistor_length_least(tech))
+
+    # Refuse any plate where the other cells leave no room for the least one (capm.1)
+    plate, why = plate_widest(recipe, tech)
+    width = recipe.cxpair.width
+    if plate < tech.rules["capm_width"]:
+        raise InputError(path, "cxpair.width",
+                         f"{width} nm does not fit: no top plate of {tech.rules['capm_width']} nm (capm.1) or more "
+                         f"{why}; widen loadpair, biaspair or tailmirror")
+    greatest("cxpair.width", width, (plate, f"the widest top plate that {why}"))
