@@ -275,6 +275,21 @@ The same tests run the benches on ideal blocks (transconductors, resistors and c
 
 The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the cuts that join each conductor to the next as the kit's LVS deck joins them, the layer each label names, the LEF name of each metal, the layers a guard ring is closed on, the top plate of each MIM with its bottom plate's metal, the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
 
+The recipe loader refuses every value that the drawer could not draw or would draw against a rule, before anything is drawn, with the file, the key, the value and the limit with its rules. Each limit comes from the technology's rules in code:
+
+| key | limit at the default recipe | what sets it |
+| --- | --- | --- |
+| `diffpair.finger_width` | at least 1200 nm, a multiple of 10 nm | three metal2 buses of one via1 row with their spacing (via.1a, m2.4, m2.2); an even number of grid steps keeps the turned cell's axis on the grid |
+| `diffpair.finger_width` | at most 9730 nm | the drain ports within 3245 nm of the axis, where `cxpair`'s drain lines can continue them |
+| `tailmirror.finger_width` | at least 1500 nm | the tail bus of two via1 rows in the upper half of the finger (via.1a, via.2, m2.4, m2.5) |
+| `loadpair.length`, `biaspair.length` | at least 510 nm | 350 nm of resistor between the two heads' li, where Magic reads the body (poly.1a of P+ poly) |
+| `cxpair.width` | at most 3455 nm | 1340 nm (capm.11) from the `inp` and `inn` lines at the block's edges, which stand beside the widest other cell |
+| `cxpair.width`, `cxpair.length` | at least 1000 nm | capm.1 |
+
+Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through the heads before, now fail when the recipe loads. Tests hold each limit just past its edge and at it, and the recipes `tests/cases/driver-sky130-least.toml` and `driver-sky130-widest.toml` sit at the limits. `annulet views` and `annulet check` on both passed, and so did `signoff run signoff/driver-sky130.toml -D views=NAME --only drc,lvs,pex` (drc and pex 9 of 9, lvs open only on the two `tool:` rows) in this release.
+
+`annulet views` draws every cell, with its netlist and LEF, before it writes any file, so a run that fails leaves its output folder as it was. A test fails a run at the third cell into a folder built before and finds every file unchanged.
+
 ## Commands
 
 | target | result |
