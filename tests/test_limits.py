@@ -149,6 +149,15 @@ def test_pair_finger_of_an_odd_grid_step_has_no_axis(sky130, default_recipe):
         Driver(odd).draw(sky130)
 
 
+def drawn_drains(tech, cell):
+    """Distance in nm from a drawn input pair's axis to its drain ports' labels, which must be mirror images."""
+    layout = cell.draw(tech)
+    x0, _, x1, _ = layout.bbox()
+    found = {label.text: label.x for label in layout.labels if label.text in ("outn", "outp")}
+    assert found["outp"] + found["outn"] == x0 + x1
+    return (found["outp"] - found["outn"]) // 2
+
+
 def test_pair_finger_widest_is_where_cxpair_continues_the_drains(sky130, default_recipe):
     farthest = recipe.farthest_drain_line(sky130)
     widest, why = recipe.pair_finger_widest(default_recipe.diffpair, sky130)
@@ -159,14 +168,14 @@ def test_pair_finger_widest_is_where_cxpair_continues_the_drains(sky130, default
     with pytest.raises(ValueError, match="reach the bottom plates' drops"):
         CxPair(default_recipe.cxpair, farthest + sky130.grid).draw(sky130)
 
-    # Hold the loader's drain distance to the drawn ports, and draw cxpair there
+    # Hold the drain distance from the buses to the drawn ports' labels, and draw cxpair there
     for width in (widest, widest + 2 * sky130.grid):
-        drawn = views.drains(sky130, pair(width))
-        assert drawn == recipe.drain_distance(pair(width).recipe, sky130)
+        drawn = drawn_drains(sky130, pair(width))
+        assert drawn == pair(width).drain_offset(sky130)
         print(f"limits: fingers of {width} nm put the drain ports {drawn} nm from the axis")
-    CxPair(default_recipe.cxpair, views.drains(sky130, pair(widest))).draw(sky130)
+    CxPair(default_recipe.cxpair, drawn_drains(sky130, pair(widest))).draw(sky130)
     with pytest.raises(ValueError, match="reach the bottom plates' drops"):
-        CxPair(default_recipe.cxpair, views.drains(sky130, pair(widest + 2 * sky130.grid))).draw(sky130)
+        CxPair(default_recipe.cxpair, drawn_drains(sky130, pair(widest + 2 * sky130.grid))).draw(sky130)
 
 
 def test_mirror_finger_least_is_where_the_tail_bus_fits(sky130, default_recipe):

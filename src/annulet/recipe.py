@@ -167,12 +167,6 @@ def pair_finger_least(tech):
     return _round_up(value, 2 * tech.grid), why
 
 
-def drain_distance(pair, tech):
-    """Distance in nm from the input pair's axis to each of its drain ports, from its bus centres."""
-    centres = DiffPair(pair).buses(drawer(tech))[2]
-    return (centres["outn"] - centres["outp"]) // 2
-
-
 def farthest_drain_line(tech):
     """The farthest cxpair's drain lines may stand from the axis, their via2 pads met3.2 clear of the drops."""
     r = tech.rules
@@ -188,7 +182,7 @@ def pair_finger_widest(pair, tech):
 
     # Search down from where a third of the finger alone lies beyond the farthest line
     widest = (3 * (farthest + 1) - 1) // step * step
-    while drain_distance(replace(pair, finger_width=widest), tech) > farthest:
+    while DiffPair(replace(pair, finger_width=widest)).drain_offset(tech) > farthest:
         widest -= step
     return widest, (f"the widest finger whose drain ports lie within {farthest} nm of the axis, where "
                     f"cxpair's drain lines keep their via2 pads met3.2 clear of the bottom plates' drops")

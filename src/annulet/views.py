@@ -11,16 +11,6 @@ from annulet.inputs import InputError
 from annulet.primitives import CxPair, DiffPair, Driver, GuardRing, TailMirror, TapRow, bias_pair, load_pair
 
 
-def drains(tech, pair):
-    """Distance in nm from the input pair's axis to each of its drain ports on the top edge."""
-    layout = pair.draw(tech)
-    x0, _, x1, _ = layout.bbox()
-    found = {label.text: label.x for label in layout.labels if label.text in ("outn", "outp")}
-    if set(found) != {"outn", "outp"} or found["outp"] + found["outn"] != x0 + x1:
-        raise ValueError(f"{pair.name}: its drain ports are not mirror images about its axis")
-    return (found["outp"] - found["outn"]) // 2
-
-
 def cells(tech, recipe):
     """Every drawn cell of the kit, in the plan's order.
 
@@ -29,7 +19,7 @@ def cells(tech, recipe):
     """
     pair = DiffPair(recipe.diffpair)
     cx = CxPair(recipe.cxpair)
-    cx.through = max(drains(tech, pair), cx.least_through(tech))
+    cx.through = max(pair.drain_offset(tech), cx.least_through(tech))
     return [GuardRing(), TapRow(), pair, TailMirror(recipe.tailmirror),
             load_pair(recipe.loadpair), bias_pair(recipe.biaspair), cx,
             Driver(recipe, True, cx.through), Driver(recipe, False, cx.through)]

@@ -80,6 +80,11 @@ class DiffPair:
         centres = {"outn": width - edge, "tail": snap(width // 2, kit.grid), "outp": edge}
         return count, height, centres
 
+    def drain_offset(self, tech):
+        """Distance in nm from the axis to each drain port on the top edge, from the drain buses' centres."""
+        centres = self.buses(drawer(tech))[2]
+        return (centres["outn"] - centres["outp"]) // 2
+
     def draw(self, tech):
         """Draw the row along x with M1's bar on top, then turn it so M1's bar lies on the left edge."""
         kit = drawer(tech)
