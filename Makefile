@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views check characterise signoff test
+.PHONY: all install views check characterise size signoff test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -28,6 +28,9 @@ check: install
 
 characterise: install
 	$(BIN)/annulet characterise --kit $(KIT)
+
+size: install
+	$(BIN)/annulet size --kit $(KIT) --report doc/sizing-$(KIT).md
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml

@@ -13,6 +13,19 @@ echo "test: unit tests"
 { $PYTHON -m pytest -q -rx; echo $? > "$logs/pytest.status"; } 2>&1 | tee "$logs/pytest.log"
 [ "$(cat "$logs/pytest.status")" -eq 0 ] || status=1
 
+# Sizing writes the recipe again from its hand-set parts, which must give the committed one
+for kit in $DRAWN_KITS; do
+    echo "test: sizing of $kit"
+    { $PYTHON -m annulet.cli size --kit "$kit" --write "build/size/driver-$kit.toml"; \
+      echo $? > "$logs/size-$kit.status"; } 2>&1 | tee "$logs/size-$kit.log"
+    if [ "$(cat "$logs/size-$kit.status")" -ne 0 ]; then
+        status=1
+    elif ! diff -u "recipes/driver-$kit.toml" "build/size/driver-$kit.toml"; then
+        echo "test: sizing of $kit wrote another recipe than recipes/driver-$kit.toml"
+        status=1
+    fi
+done
+
 for kit in $DRAWN_KITS; do
     echo "test: views of $kit"
     $PYTHON -m annulet.cli views --kit "$kit" || status=1
@@ -73,6 +86,9 @@ for run in sky130-small $KITS; do
         *) last="no SIGNOFF line"; status=1 ;;
     esac
     echo "test: sign-off $run: $last"
+done
+for kit in $DRAWN_KITS; do
+    echo "test: sizing of $kit: $(grep -E '^size: [0-9]+ simulations' "$logs/size-$kit.log" || echo 'no count')"
 done
 rows=$(grep -c '^[^#[:space:]]' signoff/pending)
 echo "test: $rows pending rows"

@@ -25,7 +25,7 @@ def test_log_is_read():
     (lambda log: log.replace("202.2", "nan"), "is not finite"),
     (lambda log: log + "\nmt_vdsat_mv = 202.2", "printed twice"),
     (lambda log: "Error: no such vector @m.xdut.xmt_0.msky130_fd_pr__nfet_01v8[vdsat]\n" + log, "ngspice reported"),
-    (lambda log: "", "no tail_ua"),
+    (lambda log: "", "no figure in the log"),
 ], ids=["missing", "garbled", "not_finite", "twice", "error_line", "empty"])
 def test_bad_log_fails(change, reason):
     with pytest.raises(RunError) as caught:

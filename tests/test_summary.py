@@ -45,13 +45,22 @@ case "$*" in
 esac
 """
 
+# Sizing writes the recipe that the stub holds, and prints its count as annulet size does
 PYTHON = """\
 #!/bin/sh
 case "$*" in
     "-m pytest"*) cat "$STUB/pytest.out"; exit "$(cat "$STUB/pytest.status")" ;;
+    "-m annulet.cli size"*)
+        echo "size: 141 simulations and 5 extractions in 206 s"
+        mkdir -p build/size
+        [ -e "$STUB/sized.toml" ] || exit 1
+        cp "$STUB/sized.toml" build/size/driver-sky130.toml ;;
     *) echo "python stub: $*" ;;
 esac
 """
+
+RECIPE = 'kit = "sky130"\n[bias]\nvcm = 1200               # written by annulet size\n'
+
 
 
 def executable(path, text):
@@ -59,13 +68,17 @@ def executable(path, text):
     path.chmod(path.stat().st_mode | stat.S_IXUSR)
 
 
-def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False):
+def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, sized=RECIPE):
     """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines."""
     project = tmp_path / "project"
     stub = tmp_path / "stub"
     (project / "scripts").mkdir(parents=True)
     (project / "signoff").mkdir()
+    (project / "recipes").mkdir()
+    (project / "recipes" / "driver-sky130.toml").write_text(RECIPE)
     stub.mkdir()
+    if sized is not None:
+        (stub / "sized.toml").write_text(sized)
     shutil.copy(ROOT / "scripts" / "test.sh", project / "scripts" / "test.sh")
     shutil.copy(ROOT / "signoff" / "pending", project / "signoff" / "pending")
     (stub / "pytest.out").write_text(pytest_out)
@@ -104,15 +117,16 @@ def test_summary_of_a_clean_run(tmp_path):
                          "test: sign-off sky130: SIGNOFF OPEN driver-sky130 (not signed off): 6 passed; open: lvs, spec",
                          "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; "
                          "open: drc"]
-    assert tail[7] == f"test: {pending_rows()} pending rows"
-    assert tail[8] == "test: 2 bench runs in the SKY130 sign-off"
-    assert tail[9].startswith("test: make test took ") and tail[9].endswith(" s")
-    assert len(tail) == 10
+    assert tail[7] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
+    assert tail[8] == f"test: {pending_rows()} pending rows"
+    assert tail[9] == "test: 2 bench runs in the SKY130 sign-off"
+    assert tail[10].startswith("test: make test took ") and tail[10].endswith(" s")
+    assert len(tail) == 11
 
 
 def test_every_earlier_line_stays(tmp_path):
     _, lines = run_script(tmp_path, PYTEST_PASSED)
-    for line in ("test: unit tests", "test: views of sky130", "test: views of the second input-pair size",
+    for line in ("test: unit tests", "test: sizing of sky130", "test: views of sky130", "test: views of the second input-pair size",
                  "test: connectivity of the rings that hold no device", "test: geometry checks",
                  "test: sign-off of the second input-pair size (drc, lvs, pex)", "test: sign-off of sky130",
                  "test: sign-off of ihp-sg13g2", "test: pending rows"):
@@ -147,3 +161,18 @@ def test_sign_off_with_no_last_line_fails(tmp_path):
     assert "test: sign-off sky130: no SIGNOFF line" in tail
     assert "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" in tail
     assert tail[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("sized", [RECIPE.replace("1200", "1190"), RECIPE + "\n"], ids=["other_value", "extra_line"])
+def test_sizing_that_writes_another_recipe_fails(tmp_path, sized):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, sized=sized)
+    assert status == 1
+    assert "test: sizing of sky130 wrote another recipe than recipes/driver-sky130.toml" in lines
+    assert summary(lines)[-1] == "test: FAILED"
+
+
+def test_sizing_that_fails_fails_the_run(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, sized=None)
+    assert status == 1
+    assert "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s" in lines
+    assert summary(lines)[-1] == "test: FAILED"

@@ -1,9 +1,7 @@
 """Characterisation runs of single cells"""
 
 import argparse
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +11,8 @@ from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
 from annulet.kits import drawer
+from annulet.ngspice import RunError
+from annulet.ngspice import read as figures
 from annulet.primitives import CxPair, TailMirror
 
 # Figures that the tail mirror's deck must print, in its order
@@ -20,37 +20,6 @@ TAILMIRROR = ("tail_ua", "mt_vdsat_mv", "mt_vth_mv", "mt_vgs_mv", "mt_vds_mv", "
 
 # Figures that the capacitor pair's deck must print: Cx1, Cx2, and inp to outn, which no capacitor joins
 CXPAIR = ("cx_left_ff", "cx_right_ff", "cross_ff")
-FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|unknown parameter", re.I)
-
-
-class RunError(Exception):
-    """A run whose figures cannot be used."""
-
-
-def figures(log, names):
-    """The named figures of an ngspice log; any error line, missing, doubled or unreadable figure fails."""
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if errors:
-        raise RunError(f"ngspice reported: {errors[0]}")
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match[1] not in names:
-            continue
-        if match[1] in found:
-            raise RunError(f"{match[1]} is printed twice")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise RunError(f"{match[1]} = {match[2]} is not a number") from None
-        if not math.isfinite(value):
-            raise RunError(f"{match[1]} = {match[2]} is not finite")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError(f"no {', '.join(missing)} in the log")
-    return found
 
 
 def header(tech, recipe, corner="ss"):

@@ -9,6 +9,8 @@ COMMANDS = {
     "check": ("annulet.checks.run", "run the centroid, ring and crossing checks on every built cell"),
     "characterise": ("annulet.characterise",
                      "run the tail mirror's deck at ss, 125 C, 1.62 V and the capacitor pair's at tt"),
+    "size": ("annulet.sizing", "choose the pair's length, vcm, the MIM and RG from ngspice runs, confirm them on "
+                               "the extracted block and write them into the recipe"),
 }
 
 

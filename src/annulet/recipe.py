@@ -137,7 +137,7 @@ def load(path, tech):
                              f"{values['cxpair'][key]} nm is under the capm_width rule of {smallest} nm (capm.1)")
 
     recipe = Recipe(path, kit, *(TABLES[name](**values[name]) for name in TABLES))
-    _check_limits(path, recipe, tech)
+    check_limits(path, recipe, tech)
     return recipe
 
 
@@ -246,7 +246,7 @@ def plate_widest(recipe, tech):
                    f"{edge} nm from the axis beside {widest}")
 
 
-def _check_limits(path, recipe, tech):
+def check_limits(path, recipe, tech):
     """Refuse every value that the drawer cannot draw, or would draw against a rule, naming its limit."""
     def least(key, value, limit):
         if value < limit[0]:

@@ -38,7 +38,7 @@ def bench_bias(recipe):
             f".param iref = {recipe.tailmirror.reference_current}u\n")
 
 
-def draw_views(kit, tech, recipe, recipe_name):
+def draw_views(kit, tech, recipe, recipe_name, quiet=False):
     """Every view of every cell in memory: (layout, netlist, LEF) by cell name, and the bench bias."""
     drawn = {}
     for cell in cells(tech, recipe):
@@ -53,7 +53,8 @@ def draw_views(kit, tech, recipe, recipe_name):
         abstract = (f"# {cell.name} from {recipe_name}, written by annulet views; do not edit\n"
                     + lef.abstract(layout, tech, cell.ports, cell.directions))
         drawn[cell.name] = (layout, netlist, abstract)
-        print(f"views: {kit} {cell.name}: gds, spice and lef drawn")
+        if not quiet:
+            print(f"views: {kit} {cell.name}: gds, spice and lef drawn")
     bias = f"* bench bias from {recipe_name}, written by annulet views; do not edit\n" + bench_bias(recipe)
     return drawn, bias
 
@@ -64,7 +65,12 @@ def write_views(kit, root, out, recipe_path=None):
     recipe_path = Path(recipe_path or Path(root) / "recipes" / f"driver-{kit}.toml")
     recipe = recipes.load(recipe_path, tech)
     drawn, bias = draw_views(kit, tech, recipe, recipe_path.name)
+    write(tech, drawn, bias, out)
+    print(f"views: {kit} {len(drawn)} cells and bias.spice written to {out}")
 
+
+def write(tech, drawn, bias, out):
+    """Write views that draw_views drew, each cell's GDS, SPICE and LEF and the bench bias, into out."""
     gds_dir = Path(out) / "gds"
     spice_dir = Path(out) / "spice"
     lef_dir = Path(out) / "lef"
@@ -75,7 +81,6 @@ def write_views(kit, root, out, recipe_path=None):
         (spice_dir / f"{name}.spice").write_text(netlist)
         (lef_dir / f"{name}.lef").write_text(abstract)
     (spice_dir / "bias.spice").write_text(bias)
-    print(f"views: {kit} {len(drawn)} cells and bias.spice written to {out}")
 
 
 def main(argv=None):

@@ -1,13 +1,12 @@
 """Bench runs for the tests"""
 
-import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 from annulet.kits import drawer
+from annulet.ngspice import RunError, figures
 from annulet.primitives.driver import Driver
 from annulet.views import bench_bias
 
@@ -15,42 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 OPERATING_POINT = Path(__file__).resolve().parent / "driver-op-sky130.sp"
 
-# Figures as ngspice's print and meas write them, with any spacing around the sign
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|no such vector|not available|unknown parameter"
-                   r"|failed!", re.I)
-
 # Typical corner of the sign-off table
 TYPICAL = {"section": "tt", "vdd": 1.8, "temp": 27}
-
-
-class RunError(Exception):
-    """A run whose figures cannot be used."""
-
-
-def figures(log):
-    """Every figure of an ngspice log; an error line, a doubled or unreadable figure, or none at all fails."""
-    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if errors:
-        raise RunError(f"ngspice reported: {errors[0]}")
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match[1], match[2]
-        if name in found:
-            raise RunError(f"{name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise RunError(f"{name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise RunError(f"{name} = {text} is not finite")
-        found[name] = value
-    if not found:
-        raise RunError("no figure in the log")
-    return found
 
 
 def body(deck):

@@ -6,13 +6,13 @@ MACRO diffpair
   CLASS BLOCK ;
   FOREIGN diffpair ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.750 BY 9.670 ;
+  SIZE 7.750 BY 10.210 ;
   PIN inp
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.000 4.385 1.060 5.285 ;
+        RECT 0.000 4.655 1.060 5.555 ;
     END
   END inp
   PIN inn
@@ -20,7 +20,7 @@ MACRO diffpair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 6.690 4.385 7.750 5.285 ;
+        RECT 6.690 4.655 7.750 5.555 ;
     END
   END inn
   PIN outp
@@ -28,7 +28,7 @@ MACRO diffpair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 5.095 0.805 5.995 9.670 ;
+        RECT 5.095 0.805 5.995 10.210 ;
     END
   END outp
   PIN outn
@@ -36,7 +36,7 @@ MACRO diffpair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 1.755 0.805 2.655 9.670 ;
+        RECT 1.755 0.805 2.655 10.210 ;
     END
   END outn
   PIN tail
@@ -44,7 +44,7 @@ MACRO diffpair
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 3.425 0.000 4.325 8.865 ;
+        RECT 3.425 0.000 4.325 9.405 ;
     END
   END tail
   PIN vss
@@ -53,64 +53,64 @@ MACRO diffpair
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 7.625 0.415 ;
-        RECT 0.125 0.415 0.415 9.255 ;
-        RECT 0.125 9.255 7.625 9.545 ;
-        RECT 7.335 0.415 7.625 9.255 ;
+        RECT 0.125 0.415 0.415 9.795 ;
+        RECT 0.125 9.795 7.625 10.085 ;
+        RECT 7.335 0.415 7.625 9.795 ;
     END
   END vss
   OBS
     LAYER li1 ;
       RECT 0.125 0.125 7.625 0.415 ;
-      RECT 0.125 0.415 0.415 9.255 ;
-      RECT 0.125 9.255 7.625 9.545 ;
-      RECT 0.815 0.415 0.985 1.255 ;
-      RECT 0.815 1.610 0.985 8.060 ;
-      RECT 0.815 8.415 0.985 9.255 ;
+      RECT 0.125 0.415 0.415 9.795 ;
+      RECT 0.125 9.795 7.625 10.085 ;
+      RECT 0.815 0.415 0.985 1.285 ;
+      RECT 0.815 1.710 0.985 8.500 ;
+      RECT 0.815 8.925 0.985 9.795 ;
       RECT 1.500 0.880 6.250 1.050 ;
-      RECT 1.500 1.310 6.250 1.480 ;
-      RECT 1.500 1.740 6.250 1.910 ;
-      RECT 1.500 2.170 6.250 2.340 ;
-      RECT 1.500 2.600 6.250 2.770 ;
-      RECT 1.500 3.030 6.250 3.200 ;
-      RECT 1.500 3.460 6.250 3.630 ;
-      RECT 1.500 3.890 6.250 4.060 ;
-      RECT 1.500 4.320 6.250 4.490 ;
-      RECT 1.500 4.750 6.250 4.920 ;
-      RECT 1.500 5.180 6.250 5.350 ;
-      RECT 1.500 5.610 6.250 5.780 ;
-      RECT 1.500 6.040 6.250 6.210 ;
-      RECT 1.500 6.470 6.250 6.640 ;
-      RECT 1.500 6.900 6.250 7.070 ;
-      RECT 1.500 7.330 6.250 7.500 ;
-      RECT 1.500 7.760 6.250 7.930 ;
-      RECT 1.500 8.190 6.250 8.360 ;
-      RECT 1.500 8.620 6.250 8.790 ;
-      RECT 6.765 0.415 6.935 1.255 ;
-      RECT 6.765 1.610 6.935 8.060 ;
-      RECT 6.765 8.415 6.935 9.255 ;
-      RECT 7.335 0.415 7.625 9.255 ;
+      RECT 1.500 1.340 6.250 1.510 ;
+      RECT 1.500 1.800 6.250 1.970 ;
+      RECT 1.500 2.260 6.250 2.430 ;
+      RECT 1.500 2.720 6.250 2.890 ;
+      RECT 1.500 3.180 6.250 3.350 ;
+      RECT 1.500 3.640 6.250 3.810 ;
+      RECT 1.500 4.100 6.250 4.270 ;
+      RECT 1.500 4.560 6.250 4.730 ;
+      RECT 1.500 5.020 6.250 5.190 ;
+      RECT 1.500 5.480 6.250 5.650 ;
+      RECT 1.500 5.940 6.250 6.110 ;
+      RECT 1.500 6.400 6.250 6.570 ;
+      RECT 1.500 6.860 6.250 7.030 ;
+      RECT 1.500 7.320 6.250 7.490 ;
+      RECT 1.500 7.780 6.250 7.950 ;
+      RECT 1.500 8.240 6.250 8.410 ;
+      RECT 1.500 8.700 6.250 8.870 ;
+      RECT 1.500 9.160 6.250 9.330 ;
+      RECT 6.765 0.415 6.935 1.285 ;
+      RECT 6.765 1.710 6.935 8.500 ;
+      RECT 6.765 8.925 6.935 9.795 ;
+      RECT 7.335 0.415 7.625 9.795 ;
     LAYER met1 ;
       RECT 1.500 0.835 6.250 1.095 ;
-      RECT 1.500 1.265 6.250 1.525 ;
-      RECT 1.500 1.695 6.250 1.955 ;
-      RECT 1.500 2.125 6.250 2.385 ;
-      RECT 1.500 2.555 6.250 2.815 ;
-      RECT 1.500 2.985 6.250 3.245 ;
-      RECT 1.500 3.415 6.250 3.675 ;
-      RECT 1.500 3.845 6.250 4.105 ;
-      RECT 1.500 4.275 6.250 4.535 ;
-      RECT 1.500 4.705 6.250 4.965 ;
-      RECT 1.500 5.135 6.250 5.395 ;
-      RECT 1.500 5.565 6.250 5.825 ;
-      RECT 1.500 5.995 6.250 6.255 ;
-      RECT 1.500 6.425 6.250 6.685 ;
-      RECT 1.500 6.855 6.250 7.115 ;
-      RECT 1.500 7.285 6.250 7.545 ;
-      RECT 1.500 7.715 6.250 7.975 ;
-      RECT 1.500 8.145 6.250 8.405 ;
-      RECT 1.500 8.575 6.250 8.835 ;
-      POLYGON 0.785 1.630 0.785 4.355 0.770 4.355 0.770 5.315 0.785 5.315 0.785 8.040 1.015 8.040 1.015 5.315 1.030 5.315 1.030 4.355 1.015 4.355 1.015 1.630 ;
-      POLYGON 6.735 1.630 6.735 4.355 6.720 4.355 6.720 5.315 6.735 5.315 6.735 8.040 6.965 8.040 6.965 5.315 6.980 5.315 6.980 4.355 6.965 4.355 6.965 1.630 ;
+      RECT 1.500 1.295 6.250 1.555 ;
+      RECT 1.500 1.755 6.250 2.015 ;
+      RECT 1.500 2.215 6.250 2.475 ;
+      RECT 1.500 2.675 6.250 2.935 ;
+      RECT 1.500 3.135 6.250 3.395 ;
+      RECT 1.500 3.595 6.250 3.855 ;
+      RECT 1.500 4.055 6.250 4.315 ;
+      RECT 1.500 4.515 6.250 4.775 ;
+      RECT 1.500 4.975 6.250 5.235 ;
+      RECT 1.500 5.435 6.250 5.695 ;
+      RECT 1.500 5.895 6.250 6.155 ;
+      RECT 1.500 6.355 6.250 6.615 ;
+      RECT 1.500 6.815 6.250 7.075 ;
+      RECT 1.500 7.275 6.250 7.535 ;
+      RECT 1.500 7.735 6.250 7.995 ;
+      RECT 1.500 8.195 6.250 8.455 ;
+      RECT 1.500 8.655 6.250 8.915 ;
+      RECT 1.500 9.115 6.250 9.375 ;
+      POLYGON 0.785 1.720 0.785 4.625 0.770 4.625 0.770 5.585 0.785 5.585 0.785 8.490 1.015 8.490 1.015 5.585 1.030 5.585 1.030 4.625 1.015 4.625 1.015 1.720 ;
+      POLYGON 6.735 1.720 6.735 4.625 6.720 4.625 6.720 5.585 6.735 5.585 6.735 8.490 6.965 8.490 6.965 5.585 6.980 5.585 6.980 4.625 6.965 4.625 6.965 1.720 ;
   END
 END diffpair
 

@@ -6,13 +6,13 @@ MACRO driver_nocx
   CLASS BLOCK ;
   FOREIGN driver_nocx ;
   ORIGIN 0.000 0.000 ;
-  SIZE 18.050 BY 83.575 ;
+  SIZE 18.050 BY 147.875 ;
   PIN inp
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 0.000 22.665 0.380 48.685 ;
+        RECT 0.000 86.460 0.380 113.005 ;
     END
   END inp
   PIN inn
@@ -20,7 +20,7 @@ MACRO driver_nocx
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 17.670 22.665 18.050 48.685 ;
+        RECT 17.670 86.460 18.050 113.005 ;
     END
   END inn
   PIN outp
@@ -28,7 +28,7 @@ MACRO driver_nocx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        POLYGON 10.245 35.320 10.245 44.705 10.505 44.705 10.505 50.010 15.365 50.010 15.365 51.610 2.825 51.610 2.825 52.190 15.365 52.190 15.365 52.910 15.945 52.910 15.945 50.010 18.050 50.010 18.050 49.630 10.885 49.630 10.885 44.705 11.145 44.705 11.145 35.320 ;
+        POLYGON 10.245 99.115 10.245 109.040 10.505 109.040 10.505 114.310 15.365 114.310 15.365 115.910 2.825 115.910 2.825 116.490 15.365 116.490 15.365 117.210 15.945 117.210 15.945 114.310 18.050 114.310 18.050 113.930 10.885 113.930 10.885 109.040 11.145 109.040 11.145 99.115 ;
     END
   END outp
   PIN outn
@@ -36,7 +36,7 @@ MACRO driver_nocx
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        POLYGON 6.905 35.320 6.905 44.705 7.165 44.705 7.165 49.630 0.000 49.630 0.000 50.010 2.105 50.010 2.105 52.910 15.225 52.910 15.225 52.330 2.685 52.330 2.685 50.010 7.545 50.010 7.545 44.705 7.805 44.705 7.805 35.320 ;
+        POLYGON 6.905 99.115 6.905 109.040 7.165 109.040 7.165 113.930 0.000 113.930 0.000 114.310 2.105 114.310 2.105 117.210 15.225 117.210 15.225 116.630 2.685 116.630 2.685 114.310 7.545 114.310 7.545 109.040 7.805 109.040 7.805 99.115 ;
     END
   END outn
   PIN vcm
@@ -52,7 +52,7 @@ MACRO driver_nocx
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 8.835 0.000 9.215 23.445 ;
+        RECT 8.835 0.000 9.215 87.240 ;
     END
   END ibias
   PIN vdd
@@ -60,7 +60,7 @@ MACRO driver_nocx
     USE POWER ;
     PORT
       LAYER met2 ;
-        RECT 8.735 81.145 9.315 83.575 ;
+        RECT 8.735 145.445 9.315 147.875 ;
     END
   END vdd
   PIN vss
@@ -69,40 +69,40 @@ MACRO driver_nocx
     PORT
       LAYER met1 ;
         RECT 0.125 0.125 17.925 0.415 ;
-        RECT 0.125 0.415 0.415 22.310 ;
-        RECT 0.125 22.310 17.925 22.600 ;
-        RECT 0.125 50.275 17.925 50.565 ;
-        RECT 0.125 50.565 0.415 83.160 ;
-        RECT 0.125 83.160 17.925 83.450 ;
-        RECT 0.385 22.600 17.665 23.800 ;
-        RECT 0.385 23.800 0.675 33.720 ;
-        RECT 0.385 33.720 17.665 34.010 ;
-        RECT 1.095 24.855 1.355 33.720 ;
-        RECT 1.875 24.855 2.135 33.720 ;
-        RECT 2.410 44.325 5.945 44.705 ;
-        RECT 2.410 44.705 2.790 50.275 ;
-        RECT 3.435 24.855 3.695 33.720 ;
-        RECT 4.995 24.855 5.255 33.720 ;
-        RECT 5.275 34.640 12.775 34.930 ;
-        RECT 5.275 34.930 5.565 43.770 ;
-        RECT 5.275 43.770 12.775 44.060 ;
-        RECT 5.565 34.010 12.485 34.640 ;
-        RECT 5.565 44.060 5.945 44.325 ;
-        RECT 6.555 24.855 6.815 33.720 ;
-        RECT 8.115 24.855 8.375 33.720 ;
-        RECT 9.675 24.855 9.935 33.720 ;
-        RECT 11.235 24.855 11.495 33.720 ;
-        RECT 12.105 44.060 12.485 44.325 ;
-        RECT 12.105 44.325 15.640 44.705 ;
-        RECT 12.485 34.930 12.775 43.770 ;
-        RECT 12.795 24.855 13.055 33.720 ;
-        RECT 14.355 24.855 14.615 33.720 ;
-        RECT 15.260 44.705 15.640 50.275 ;
-        RECT 15.915 24.855 16.175 33.720 ;
-        RECT 16.695 24.855 16.955 33.720 ;
-        RECT 17.375 23.800 17.665 33.720 ;
-        RECT 17.635 0.415 17.925 22.310 ;
-        RECT 17.635 50.565 17.925 83.160 ;
+        RECT 0.125 0.415 0.415 86.105 ;
+        RECT 0.125 86.105 17.925 86.395 ;
+        RECT 0.125 114.575 17.925 114.865 ;
+        RECT 0.125 114.865 0.415 147.460 ;
+        RECT 0.125 147.460 17.925 147.750 ;
+        RECT 0.385 86.395 17.665 87.595 ;
+        RECT 0.385 87.595 0.675 97.515 ;
+        RECT 0.385 97.515 17.665 97.805 ;
+        RECT 1.095 88.650 1.355 97.515 ;
+        RECT 1.875 88.650 2.135 97.515 ;
+        RECT 2.445 108.660 5.945 109.040 ;
+        RECT 2.445 109.040 2.825 114.575 ;
+        RECT 3.435 88.650 3.695 97.515 ;
+        RECT 4.995 88.650 5.255 97.515 ;
+        RECT 5.275 98.435 12.775 98.725 ;
+        RECT 5.275 98.725 5.565 108.105 ;
+        RECT 5.275 108.105 12.775 108.395 ;
+        RECT 5.565 97.805 12.485 98.435 ;
+        RECT 5.565 108.395 5.945 108.660 ;
+        RECT 6.555 88.650 6.815 97.515 ;
+        RECT 8.115 88.650 8.375 97.515 ;
+        RECT 9.675 88.650 9.935 97.515 ;
+        RECT 11.235 88.650 11.495 97.515 ;
+        RECT 12.105 108.395 12.485 108.660 ;
+        RECT 12.105 108.660 15.605 109.040 ;
+        RECT 12.485 98.725 12.775 108.105 ;
+        RECT 12.795 88.650 13.055 97.515 ;
+        RECT 14.355 88.650 14.615 97.515 ;
+        RECT 15.225 109.040 15.605 114.575 ;
+        RECT 15.915 88.650 16.175 97.515 ;
+        RECT 16.695 88.650 16.955 97.515 ;
+        RECT 17.375 87.595 17.665 97.515 ;
+        RECT 17.635 0.415 17.925 86.105 ;
+        RECT 17.635 114.865 17.925 147.460 ;
     END
   END vss
   OBS
@@ -110,188 +110,188 @@ MACRO driver_nocx
       RECT 0.125 0.125 17.925 0.415 ;
       RECT 0.125 0.415 0.415 1.030 ;
       RECT 0.125 1.030 2.265 3.190 ;
-      RECT 0.125 3.190 0.415 19.535 ;
-      RECT 0.125 19.535 2.265 21.695 ;
-      RECT 0.125 21.695 0.415 22.310 ;
-      RECT 0.125 22.310 17.925 22.600 ;
-      RECT 0.125 50.275 17.925 50.565 ;
-      RECT 0.125 50.565 0.415 51.180 ;
-      RECT 0.125 51.180 2.265 53.340 ;
-      RECT 0.125 53.340 0.415 80.385 ;
-      RECT 0.125 80.385 2.265 82.545 ;
-      RECT 0.125 82.545 0.415 83.160 ;
-      RECT 0.125 83.160 17.925 83.450 ;
-      RECT 0.385 23.510 17.665 23.800 ;
-      RECT 0.385 23.800 0.675 24.200 ;
-      RECT 0.385 24.200 1.780 24.370 ;
-      RECT 0.385 24.370 0.675 33.150 ;
-      RECT 0.385 33.150 1.780 33.320 ;
-      RECT 0.385 33.320 0.675 33.720 ;
-      RECT 0.385 33.720 17.665 34.010 ;
-      RECT 1.140 24.855 1.310 32.665 ;
-      RECT 1.920 24.855 2.090 32.665 ;
-      RECT 2.230 24.200 15.820 24.370 ;
-      RECT 2.700 24.855 2.870 32.665 ;
+      RECT 0.125 3.190 0.415 83.330 ;
+      RECT 0.125 83.330 2.265 85.490 ;
+      RECT 0.125 85.490 0.415 86.105 ;
+      RECT 0.125 86.105 17.925 86.395 ;
+      RECT 0.125 114.575 17.925 114.865 ;
+      RECT 0.125 114.865 0.415 115.480 ;
+      RECT 0.125 115.480 2.265 117.640 ;
+      RECT 0.125 117.640 0.415 144.685 ;
+      RECT 0.125 144.685 2.265 146.845 ;
+      RECT 0.125 146.845 0.415 147.460 ;
+      RECT 0.125 147.460 17.925 147.750 ;
+      RECT 0.385 87.305 17.665 87.595 ;
+      RECT 0.385 87.595 0.675 87.995 ;
+      RECT 0.385 87.995 1.780 88.165 ;
+      RECT 0.385 88.165 0.675 96.945 ;
+      RECT 0.385 96.945 1.780 97.115 ;
+      RECT 0.385 97.115 0.675 97.515 ;
+      RECT 0.385 97.515 17.665 97.805 ;
+      RECT 1.140 88.650 1.310 96.460 ;
+      RECT 1.920 88.650 2.090 96.460 ;
+      RECT 2.230 87.995 15.820 88.165 ;
+      RECT 2.700 88.650 2.870 96.460 ;
       RECT 2.825 1.030 3.885 3.190 ;
-      RECT 2.825 19.535 3.885 21.695 ;
-      RECT 2.825 51.180 3.885 53.340 ;
-      RECT 2.825 80.385 3.885 82.545 ;
-      RECT 3.480 24.855 3.650 32.665 ;
-      RECT 4.260 24.855 4.430 32.665 ;
+      RECT 2.825 83.330 3.885 85.490 ;
+      RECT 2.825 115.480 3.885 117.640 ;
+      RECT 2.825 144.685 3.885 146.845 ;
+      RECT 3.480 88.650 3.650 96.460 ;
+      RECT 4.260 88.650 4.430 96.460 ;
       RECT 4.445 1.030 5.505 3.190 ;
-      RECT 4.445 19.535 5.505 21.695 ;
-      RECT 4.445 51.180 5.505 53.340 ;
-      RECT 4.445 80.385 5.505 82.545 ;
-      RECT 5.040 24.855 5.210 32.665 ;
-      RECT 5.275 34.640 12.775 34.930 ;
-      RECT 5.275 34.930 5.565 43.770 ;
-      RECT 5.275 43.770 12.775 44.060 ;
-      RECT 5.820 24.855 5.990 32.665 ;
-      RECT 5.965 34.930 6.135 35.770 ;
-      RECT 5.965 36.125 6.135 42.575 ;
-      RECT 5.965 42.930 6.135 43.770 ;
+      RECT 4.445 83.330 5.505 85.490 ;
+      RECT 4.445 115.480 5.505 117.640 ;
+      RECT 4.445 144.685 5.505 146.845 ;
+      RECT 5.040 88.650 5.210 96.460 ;
+      RECT 5.275 98.435 12.775 98.725 ;
+      RECT 5.275 98.725 5.565 108.105 ;
+      RECT 5.275 108.105 12.775 108.395 ;
+      RECT 5.820 88.650 5.990 96.460 ;
+      RECT 5.965 98.725 6.135 99.595 ;
+      RECT 5.965 100.020 6.135 106.810 ;
+      RECT 5.965 107.235 6.135 108.105 ;
       RECT 6.065 1.030 7.125 3.190 ;
-      RECT 6.065 19.535 7.125 21.695 ;
-      RECT 6.065 51.180 7.125 53.340 ;
-      RECT 6.065 80.385 7.125 82.545 ;
-      RECT 6.600 24.855 6.770 32.665 ;
-      RECT 6.650 35.395 11.400 35.565 ;
-      RECT 6.650 35.825 11.400 35.995 ;
-      RECT 6.650 36.255 11.400 36.425 ;
-      RECT 6.650 36.685 11.400 36.855 ;
-      RECT 6.650 37.115 11.400 37.285 ;
-      RECT 6.650 37.545 11.400 37.715 ;
-      RECT 6.650 37.975 11.400 38.145 ;
-      RECT 6.650 38.405 11.400 38.575 ;
-      RECT 6.650 38.835 11.400 39.005 ;
-      RECT 6.650 39.265 11.400 39.435 ;
-      RECT 6.650 39.695 11.400 39.865 ;
-      RECT 6.650 40.125 11.400 40.295 ;
-      RECT 6.650 40.555 11.400 40.725 ;
-      RECT 6.650 40.985 11.400 41.155 ;
-      RECT 6.650 41.415 11.400 41.585 ;
-      RECT 6.650 41.845 11.400 42.015 ;
-      RECT 6.650 42.275 11.400 42.445 ;
-      RECT 6.650 42.705 11.400 42.875 ;
-      RECT 6.650 43.135 11.400 43.305 ;
-      RECT 7.380 24.855 7.550 32.665 ;
+      RECT 6.065 83.330 7.125 85.490 ;
+      RECT 6.065 115.480 7.125 117.640 ;
+      RECT 6.065 144.685 7.125 146.845 ;
+      RECT 6.600 88.650 6.770 96.460 ;
+      RECT 6.650 99.190 11.400 99.360 ;
+      RECT 6.650 99.650 11.400 99.820 ;
+      RECT 6.650 100.110 11.400 100.280 ;
+      RECT 6.650 100.570 11.400 100.740 ;
+      RECT 6.650 101.030 11.400 101.200 ;
+      RECT 6.650 101.490 11.400 101.660 ;
+      RECT 6.650 101.950 11.400 102.120 ;
+      RECT 6.650 102.410 11.400 102.580 ;
+      RECT 6.650 102.870 11.400 103.040 ;
+      RECT 6.650 103.330 11.400 103.500 ;
+      RECT 6.650 103.790 11.400 103.960 ;
+      RECT 6.650 104.250 11.400 104.420 ;
+      RECT 6.650 104.710 11.400 104.880 ;
+      RECT 6.650 105.170 11.400 105.340 ;
+      RECT 6.650 105.630 11.400 105.800 ;
+      RECT 6.650 106.090 11.400 106.260 ;
+      RECT 6.650 106.550 11.400 106.720 ;
+      RECT 6.650 107.010 11.400 107.180 ;
+      RECT 6.650 107.470 11.400 107.640 ;
+      RECT 7.380 88.650 7.550 96.460 ;
       RECT 7.685 1.030 8.745 3.190 ;
-      RECT 7.685 19.535 8.745 21.695 ;
-      RECT 7.685 51.180 8.745 53.340 ;
-      RECT 7.685 80.385 8.745 82.545 ;
-      RECT 8.160 24.855 8.330 32.665 ;
-      RECT 8.940 24.855 9.110 32.665 ;
+      RECT 7.685 83.330 8.745 85.490 ;
+      RECT 7.685 115.480 8.745 117.640 ;
+      RECT 7.685 144.685 8.745 146.845 ;
+      RECT 8.160 88.650 8.330 96.460 ;
+      RECT 8.940 88.650 9.110 96.460 ;
       RECT 9.305 1.030 10.365 3.190 ;
-      RECT 9.305 19.535 10.365 21.695 ;
-      RECT 9.305 51.180 10.365 53.340 ;
-      RECT 9.305 80.385 10.365 82.545 ;
-      RECT 9.720 24.855 9.890 32.665 ;
-      RECT 10.500 24.855 10.670 32.665 ;
+      RECT 9.305 83.330 10.365 85.490 ;
+      RECT 9.305 115.480 10.365 117.640 ;
+      RECT 9.305 144.685 10.365 146.845 ;
+      RECT 9.720 88.650 9.890 96.460 ;
+      RECT 10.500 88.650 10.670 96.460 ;
       RECT 10.925 1.030 11.985 3.190 ;
-      RECT 10.925 19.535 11.985 21.695 ;
-      RECT 10.925 51.180 11.985 53.340 ;
-      RECT 10.925 80.385 11.985 82.545 ;
-      RECT 11.280 24.855 11.450 32.665 ;
-      RECT 11.915 34.930 12.085 35.770 ;
-      RECT 11.915 36.125 12.085 42.575 ;
-      RECT 11.915 42.930 12.085 43.770 ;
-      RECT 12.060 24.855 12.230 32.665 ;
-      RECT 12.485 34.930 12.775 43.770 ;
+      RECT 10.925 83.330 11.985 85.490 ;
+      RECT 10.925 115.480 11.985 117.640 ;
+      RECT 10.925 144.685 11.985 146.845 ;
+      RECT 11.280 88.650 11.450 96.460 ;
+      RECT 11.915 98.725 12.085 99.595 ;
+      RECT 11.915 100.020 12.085 106.810 ;
+      RECT 11.915 107.235 12.085 108.105 ;
+      RECT 12.060 88.650 12.230 96.460 ;
+      RECT 12.485 98.725 12.775 108.105 ;
       RECT 12.545 1.030 13.605 3.190 ;
-      RECT 12.545 19.535 13.605 21.695 ;
-      RECT 12.545 51.180 13.605 53.340 ;
-      RECT 12.545 80.385 13.605 82.545 ;
-      RECT 12.840 24.855 13.010 32.665 ;
-      RECT 13.620 24.855 13.790 32.665 ;
+      RECT 12.545 83.330 13.605 85.490 ;
+      RECT 12.545 115.480 13.605 117.640 ;
+      RECT 12.545 144.685 13.605 146.845 ;
+      RECT 12.840 88.650 13.010 96.460 ;
+      RECT 13.620 88.650 13.790 96.460 ;
       RECT 14.165 1.030 15.225 3.190 ;
-      RECT 14.165 19.535 15.225 21.695 ;
-      RECT 14.165 51.180 15.225 53.340 ;
-      RECT 14.165 80.385 15.225 82.545 ;
-      RECT 14.400 24.855 14.570 32.665 ;
-      RECT 15.180 24.855 15.350 32.665 ;
+      RECT 14.165 83.330 15.225 85.490 ;
+      RECT 14.165 115.480 15.225 117.640 ;
+      RECT 14.165 144.685 15.225 146.845 ;
+      RECT 14.400 88.650 14.570 96.460 ;
+      RECT 15.180 88.650 15.350 96.460 ;
       RECT 15.785 1.030 17.925 3.190 ;
-      RECT 15.785 19.535 17.925 21.695 ;
-      RECT 15.785 51.180 17.925 53.340 ;
-      RECT 15.785 80.385 17.925 82.545 ;
-      RECT 15.960 24.855 16.130 32.665 ;
-      RECT 16.270 24.200 17.665 24.370 ;
-      RECT 16.270 33.150 17.665 33.320 ;
-      RECT 16.740 24.855 16.910 32.665 ;
-      RECT 17.375 23.800 17.665 24.200 ;
-      RECT 17.375 24.370 17.665 33.150 ;
-      RECT 17.375 33.320 17.665 33.720 ;
+      RECT 15.785 83.330 17.925 85.490 ;
+      RECT 15.785 115.480 17.925 117.640 ;
+      RECT 15.785 144.685 17.925 146.845 ;
+      RECT 15.960 88.650 16.130 96.460 ;
+      RECT 16.270 87.995 17.665 88.165 ;
+      RECT 16.270 96.945 17.665 97.115 ;
+      RECT 16.740 88.650 16.910 96.460 ;
+      RECT 17.375 87.595 17.665 87.995 ;
+      RECT 17.375 88.165 17.665 96.945 ;
+      RECT 17.375 97.115 17.665 97.515 ;
       RECT 17.635 0.415 17.925 1.030 ;
-      RECT 17.635 3.190 17.925 19.535 ;
-      RECT 17.635 21.695 17.925 22.310 ;
-      RECT 17.635 50.565 17.925 51.180 ;
-      RECT 17.635 53.340 17.925 80.385 ;
-      RECT 17.635 82.545 17.925 83.160 ;
+      RECT 17.635 3.190 17.925 83.330 ;
+      RECT 17.635 85.490 17.925 86.105 ;
+      RECT 17.635 114.865 17.925 115.480 ;
+      RECT 17.635 117.640 17.925 144.685 ;
+      RECT 17.635 146.845 17.925 147.460 ;
     LAYER met1 ;
-      RECT 2.655 24.855 2.915 32.665 ;
-      RECT 2.850 19.570 3.860 21.660 ;
-      RECT 2.850 51.215 3.860 53.305 ;
-      RECT 4.215 24.855 4.475 32.665 ;
-      RECT 4.470 19.570 5.480 21.660 ;
-      RECT 4.470 51.215 5.480 53.305 ;
-      RECT 5.775 24.855 6.035 32.665 ;
-      RECT 6.090 19.570 7.100 21.660 ;
-      RECT 6.090 51.215 7.100 53.305 ;
-      RECT 6.650 35.350 11.400 35.610 ;
-      RECT 6.650 35.780 11.400 36.040 ;
-      RECT 6.650 36.210 11.400 36.470 ;
-      RECT 6.650 36.640 11.400 36.900 ;
-      RECT 6.650 37.070 11.400 37.330 ;
-      RECT 6.650 37.500 11.400 37.760 ;
-      RECT 6.650 37.930 11.400 38.190 ;
-      RECT 6.650 38.360 11.400 38.620 ;
-      RECT 6.650 38.790 11.400 39.050 ;
-      RECT 6.650 39.220 11.400 39.480 ;
-      RECT 6.650 39.650 11.400 39.910 ;
-      RECT 6.650 40.080 11.400 40.340 ;
-      RECT 6.650 40.510 11.400 40.770 ;
-      RECT 6.650 40.940 11.400 41.200 ;
-      RECT 6.650 41.370 11.400 41.630 ;
-      RECT 6.650 41.800 11.400 42.060 ;
-      RECT 6.650 42.230 11.400 42.490 ;
-      RECT 6.650 42.660 11.400 42.920 ;
-      RECT 6.650 43.090 11.400 43.350 ;
-      RECT 7.335 24.855 7.595 32.665 ;
-      RECT 7.710 19.570 8.720 21.660 ;
-      RECT 7.710 51.215 8.720 53.305 ;
-      RECT 9.330 19.570 10.340 21.660 ;
-      RECT 9.330 51.215 10.340 53.305 ;
-      RECT 10.455 24.855 10.715 32.665 ;
-      RECT 10.950 19.570 11.960 21.660 ;
-      RECT 10.950 51.215 11.960 53.305 ;
-      RECT 12.015 24.855 12.275 32.665 ;
-      RECT 12.570 19.570 13.580 21.660 ;
-      RECT 12.570 51.215 13.580 53.305 ;
-      RECT 13.575 24.855 13.835 32.665 ;
-      RECT 14.190 19.570 15.200 21.660 ;
-      RECT 14.190 51.215 15.200 53.305 ;
-      RECT 15.135 24.855 15.395 32.665 ;
+      RECT 2.655 88.650 2.915 96.460 ;
+      RECT 2.850 83.365 3.860 85.455 ;
+      RECT 2.850 115.515 3.860 117.605 ;
+      RECT 4.215 88.650 4.475 96.460 ;
+      RECT 4.470 83.365 5.480 85.455 ;
+      RECT 4.470 115.515 5.480 117.605 ;
+      RECT 5.775 88.650 6.035 96.460 ;
+      RECT 6.090 83.365 7.100 85.455 ;
+      RECT 6.090 115.515 7.100 117.605 ;
+      RECT 6.650 99.145 11.400 99.405 ;
+      RECT 6.650 99.605 11.400 99.865 ;
+      RECT 6.650 100.065 11.400 100.325 ;
+      RECT 6.650 100.525 11.400 100.785 ;
+      RECT 6.650 100.985 11.400 101.245 ;
+      RECT 6.650 101.445 11.400 101.705 ;
+      RECT 6.650 101.905 11.400 102.165 ;
+      RECT 6.650 102.365 11.400 102.625 ;
+      RECT 6.650 102.825 11.400 103.085 ;
+      RECT 6.650 103.285 11.400 103.545 ;
+      RECT 6.650 103.745 11.400 104.005 ;
+      RECT 6.650 104.205 11.400 104.465 ;
+      RECT 6.650 104.665 11.400 104.925 ;
+      RECT 6.650 105.125 11.400 105.385 ;
+      RECT 6.650 105.585 11.400 105.845 ;
+      RECT 6.650 106.045 11.400 106.305 ;
+      RECT 6.650 106.505 11.400 106.765 ;
+      RECT 6.650 106.965 11.400 107.225 ;
+      RECT 6.650 107.425 11.400 107.685 ;
+      RECT 7.335 88.650 7.595 96.460 ;
+      RECT 7.710 83.365 8.720 85.455 ;
+      RECT 7.710 115.515 8.720 117.605 ;
+      RECT 9.330 83.365 10.340 85.455 ;
+      RECT 9.330 115.515 10.340 117.605 ;
+      RECT 10.455 88.650 10.715 96.460 ;
+      RECT 10.950 83.365 11.960 85.455 ;
+      RECT 10.950 115.515 11.960 117.605 ;
+      RECT 12.015 88.650 12.275 96.460 ;
+      RECT 12.570 83.365 13.580 85.455 ;
+      RECT 12.570 115.515 13.580 117.605 ;
+      RECT 13.575 88.650 13.835 96.460 ;
+      RECT 14.190 83.365 15.200 85.455 ;
+      RECT 14.190 115.515 15.200 117.605 ;
+      RECT 15.135 88.650 15.395 96.460 ;
       POLYGON 2.850 1.065 2.850 1.090 2.825 1.090 2.825 3.130 2.850 3.130 2.850 3.155 3.860 3.155 3.860 3.130 4.470 3.130 4.470 3.155 5.480 3.155 5.480 3.130 6.090 3.130 6.090 3.155 7.100 3.155 7.100 3.130 7.710 3.130 7.710 3.155 8.720 3.155 8.720 3.130 9.330 3.130 9.330 3.155 10.340 3.155 10.340 3.130 10.950 3.130 10.950 3.155 11.960 3.155 11.960 3.130 12.570 3.130 12.570 3.155 13.580 3.155 13.580 3.130 14.190 3.130 14.190 3.155 15.200 3.155 15.200 3.130 15.225 3.130 15.225 1.090 15.200 1.090 15.200 1.065 14.190 1.065 14.190 1.090 13.580 1.090 13.580 1.065 12.570 1.065 12.570 1.090 11.960 1.090 11.960 1.065 10.950 1.065 10.950 1.090 10.340 1.090 10.340 1.065 9.330 1.065 9.330 1.090 8.720 1.090 8.720 1.065 7.710 1.065 7.710 1.090 7.100 1.090 7.100 1.065 6.090 1.065 6.090 1.090 5.480 1.090 5.480 1.065 4.470 1.065 4.470 1.090 3.860 1.090 3.860 1.065 ;
-      POLYGON 2.850 80.420 2.850 80.445 2.825 80.445 2.825 82.485 2.850 82.485 2.850 82.510 3.860 82.510 3.860 82.485 4.470 82.485 4.470 82.510 5.480 82.510 5.480 82.485 6.090 82.485 6.090 82.510 7.100 82.510 7.100 82.485 7.710 82.485 7.710 82.510 8.720 82.510 8.720 82.485 9.330 82.485 9.330 82.510 10.340 82.510 10.340 82.485 10.950 82.485 10.950 82.510 11.960 82.510 11.960 82.485 12.570 82.485 12.570 82.510 13.580 82.510 13.580 82.485 14.190 82.485 14.190 82.510 15.200 82.510 15.200 82.485 15.225 82.485 15.225 80.445 15.200 80.445 15.200 80.420 14.190 80.420 14.190 80.445 13.580 80.445 13.580 80.420 12.570 80.420 12.570 80.445 11.960 80.445 11.960 80.420 10.950 80.420 10.950 80.445 10.340 80.445 10.340 80.420 9.330 80.420 9.330 80.445 8.720 80.445 8.720 80.420 7.710 80.420 7.710 80.445 7.100 80.445 7.100 80.420 6.090 80.420 6.090 80.445 5.480 80.445 5.480 80.420 4.470 80.420 4.470 80.445 3.860 80.445 3.860 80.420 ;
-      POLYGON 5.935 36.145 5.935 38.870 5.920 38.870 5.920 39.830 5.935 39.830 5.935 42.555 6.165 42.555 6.165 39.830 6.180 39.830 6.180 38.870 6.165 38.870 6.165 36.145 ;
-      POLYGON 8.705 24.155 8.705 24.170 2.220 24.170 2.220 24.400 8.705 24.400 8.705 24.415 8.895 24.415 8.895 32.665 9.155 32.665 9.155 24.415 9.345 24.415 9.345 24.400 15.830 24.400 15.830 24.170 9.345 24.170 9.345 24.155 ;
-      POLYGON 11.885 36.145 11.885 38.870 11.870 38.870 11.870 39.830 11.885 39.830 11.885 42.555 12.115 42.555 12.115 39.830 12.130 39.830 12.130 38.870 12.115 38.870 12.115 36.145 ;
+      POLYGON 2.850 144.720 2.850 144.745 2.825 144.745 2.825 146.785 2.850 146.785 2.850 146.810 3.860 146.810 3.860 146.785 4.470 146.785 4.470 146.810 5.480 146.810 5.480 146.785 6.090 146.785 6.090 146.810 7.100 146.810 7.100 146.785 7.710 146.785 7.710 146.810 8.720 146.810 8.720 146.785 9.330 146.785 9.330 146.810 10.340 146.810 10.340 146.785 10.950 146.785 10.950 146.810 11.960 146.810 11.960 146.785 12.570 146.785 12.570 146.810 13.580 146.810 13.580 146.785 14.190 146.785 14.190 146.810 15.200 146.810 15.200 146.785 15.225 146.785 15.225 144.745 15.200 144.745 15.200 144.720 14.190 144.720 14.190 144.745 13.580 144.745 13.580 144.720 12.570 144.720 12.570 144.745 11.960 144.745 11.960 144.720 10.950 144.720 10.950 144.745 10.340 144.745 10.340 144.720 9.330 144.720 9.330 144.745 8.720 144.745 8.720 144.720 7.710 144.720 7.710 144.745 7.100 144.745 7.100 144.720 6.090 144.720 6.090 144.745 5.480 144.745 5.480 144.720 4.470 144.720 4.470 144.745 3.860 144.745 3.860 144.720 ;
+      POLYGON 5.935 100.030 5.935 102.935 5.920 102.935 5.920 103.895 5.935 103.895 5.935 106.800 6.165 106.800 6.165 103.895 6.180 103.895 6.180 102.935 6.165 102.935 6.165 100.030 ;
+      POLYGON 8.705 87.950 8.705 87.965 2.220 87.965 2.220 88.195 8.705 88.195 8.705 88.210 8.895 88.210 8.895 96.460 9.155 96.460 9.155 88.210 9.345 88.210 9.345 88.195 15.830 88.195 15.830 87.965 9.345 87.965 9.345 87.950 ;
+      POLYGON 11.885 100.030 11.885 102.935 11.870 102.935 11.870 103.895 11.885 103.895 11.885 106.800 12.115 106.800 12.115 103.895 12.130 103.895 12.130 102.935 12.115 102.935 12.115 100.030 ;
     LAYER met2 ;
-      POLYGON 2.105 19.965 2.105 22.865 0.380 22.865 0.380 22.665 0.000 22.665 0.000 23.445 0.380 23.445 0.380 23.245 2.685 23.245 2.685 20.545 15.225 20.545 15.225 19.965 ;
-      POLYGON 2.625 30.470 2.625 31.050 8.735 31.050 8.735 34.515 8.575 34.515 8.575 43.380 9.475 43.380 9.475 34.515 9.315 34.515 9.315 31.050 15.425 31.050 15.425 30.470 ;
-      POLYGON 5.150 38.900 5.150 39.160 0.380 39.160 0.380 38.960 0.000 38.960 0.000 39.740 0.380 39.740 0.380 39.540 5.150 39.540 5.150 39.800 6.210 39.800 6.210 38.900 ;
-      POLYGON 8.835 22.665 8.835 22.865 8.735 22.865 8.735 24.445 9.315 24.445 9.315 22.865 9.215 22.865 9.215 22.665 ;
-      POLYGON 11.840 38.900 11.840 39.800 12.900 39.800 12.900 39.540 17.670 39.540 17.670 39.740 18.050 39.740 18.050 38.960 17.670 38.960 17.670 39.160 12.900 39.160 12.900 38.900 ;
-      POLYGON 15.365 19.965 15.365 20.685 2.825 20.685 2.825 21.265 15.365 21.265 15.365 23.245 17.670 23.245 17.670 23.445 18.050 23.445 18.050 22.665 17.670 22.665 17.670 22.865 15.945 22.865 15.945 19.965 ;
+      POLYGON 2.105 83.760 2.105 86.660 0.380 86.660 0.380 86.460 0.000 86.460 0.000 87.240 0.380 87.240 0.380 87.040 2.685 87.040 2.685 84.340 15.225 84.340 15.225 83.760 ;
+      POLYGON 2.625 94.265 2.625 94.845 8.735 94.845 8.735 98.310 8.575 98.310 8.575 107.715 9.475 107.715 9.475 98.310 9.315 98.310 9.315 94.845 15.425 94.845 15.425 94.265 ;
+      POLYGON 5.150 102.965 5.150 103.225 0.380 103.225 0.380 103.025 0.000 103.025 0.000 103.805 0.380 103.805 0.380 103.605 5.150 103.605 5.150 103.865 6.210 103.865 6.210 102.965 ;
+      POLYGON 8.835 86.460 8.835 86.660 8.735 86.660 8.735 88.240 9.315 88.240 9.315 86.660 9.215 86.660 9.215 86.460 ;
+      POLYGON 11.840 102.965 11.840 103.865 12.900 103.865 12.900 103.605 17.670 103.605 17.670 103.805 18.050 103.805 18.050 103.025 17.670 103.025 17.670 103.225 12.900 103.225 12.900 102.965 ;
+      POLYGON 15.365 83.760 15.365 84.480 2.825 84.480 2.825 85.060 15.365 85.060 15.365 87.040 17.670 87.040 17.670 87.240 18.050 87.240 18.050 86.460 17.670 86.460 17.670 86.660 15.945 86.660 15.945 83.760 ;
     LAYER met3 ;
-      RECT 9.515 45.525 10.860 45.905 ;
-      POLYGON 4.935 44.845 4.935 47.105 2.930 47.105 2.930 49.490 5.315 49.490 5.315 45.225 8.535 45.225 8.535 44.845 ;
-      POLYGON 8.835 44.845 8.835 45.525 7.190 45.525 7.190 45.905 9.215 45.905 9.215 45.225 10.295 45.225 10.295 44.845 ;
-      POLYGON 11.955 44.845 11.955 45.225 12.735 45.225 12.735 49.490 15.120 49.490 15.120 47.105 13.115 47.105 13.115 44.845 ;
+      RECT 9.515 109.860 10.860 110.240 ;
+      POLYGON 4.935 109.180 4.935 111.440 2.965 111.440 2.965 113.790 5.315 113.790 5.315 109.560 8.535 109.560 8.535 109.180 ;
+      POLYGON 8.835 109.180 8.835 109.860 7.190 109.860 7.190 110.240 9.215 110.240 9.215 109.560 10.295 109.560 10.295 109.180 ;
+      POLYGON 11.955 109.180 11.955 109.560 12.735 109.560 12.735 113.790 15.085 113.790 15.085 111.440 13.115 111.440 13.115 109.180 ;
     LAYER met4 ;
-      RECT 9.515 44.845 12.735 45.225 ;
-      POLYGON 2.930 47.330 2.930 48.105 0.380 48.105 0.380 47.905 0.000 47.905 0.000 48.685 0.380 48.685 0.380 48.485 2.930 48.485 2.930 49.260 5.090 49.260 5.090 47.330 ;
-      POLYGON 7.755 44.845 7.755 45.225 8.835 45.225 8.835 45.905 10.295 45.905 10.295 45.525 9.215 45.525 9.215 44.845 ;
-      POLYGON 12.960 47.330 12.960 49.260 15.120 49.260 15.120 48.485 17.670 48.485 17.670 48.685 18.050 48.685 18.050 47.905 17.670 47.905 17.670 48.105 15.120 48.105 15.120 47.330 ;
+      RECT 9.515 109.180 12.735 109.560 ;
+      POLYGON 2.965 111.850 2.965 112.425 0.380 112.425 0.380 112.225 0.000 112.225 0.000 113.005 0.380 113.005 0.380 112.805 2.965 112.805 2.965 113.380 4.905 113.380 4.905 111.850 ;
+      POLYGON 7.755 109.180 7.755 109.560 8.835 109.560 8.835 110.240 10.295 110.240 10.295 109.860 9.215 109.860 9.215 109.180 ;
+      POLYGON 13.145 111.850 13.145 113.380 15.085 113.380 15.085 112.805 17.670 112.805 17.670 113.005 18.050 113.005 18.050 112.225 17.670 112.225 17.670 112.425 15.085 112.425 15.085 111.850 ;
   END
 END driver_nocx
 

@@ -12,26 +12,26 @@ XR2_3 vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=27.205
 XRD_0 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=27.205
 XRD_1 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=27.205
 .ends loadpair
-* input pair, 8 fingers of 5000 nm by 150 nm per side
+* input pair, 8 fingers of 5000 nm by 180 nm per side
 .subckt diffpair inp inn outp outn tail vss
-XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_1 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_2 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_3 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_4 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_5 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_6 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM1_7 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_0 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_1 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_2 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_3 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_4 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_5 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_6 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XM2_7 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28
-XMD_0 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=1.325 PS=10.53
-XMD_1 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=1.325 PD=10.53 AS=0.7 PS=5.28
+XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_1 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_2 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_3 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_4 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_5 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_6 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM1_7 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_0 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_1 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_2 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_3 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_4 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_5 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_6 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XM2_7 outp inn tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28
+XMD_0 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=1.325 PS=10.53
+XMD_1 tail vss tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=1.325 PD=10.53 AS=0.7 PS=5.28
 .ends diffpair
 * tail mirror, N = 8, units of two fingers of 8000 nm by 500 nm, 130 uA into MR
 .subckt tailmirror ibias tail vss
@@ -56,18 +56,18 @@ XMT_15 tail ibias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=1
 XMD_0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=1.12 PD=8.28 AS=2.12 PS=16.53
 XMD_1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.12 PD=16.53 AS=1.12 PS=8.28
 .ends tailmirror
-* gate bias resistors, 4 segments of 1410 nm by 16505 nm in parallel per side
+* gate bias resistors, 4 segments of 1410 nm by 80300 nm in parallel per side
 .subckt biaspair inp inn vcm vss
-XR1_0 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR1_1 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR1_2 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR1_3 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR2_0 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR2_1 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR2_2 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XR2_3 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XRD_0 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=16.505
-XRD_1 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=16.505
+XR1_0 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR1_1 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR1_2 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR1_3 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR2_0 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR2_1 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR2_2 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XR2_3 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XRD_0 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=80.3
+XRD_1 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=80.3
 .ends biaspair
 * driver stage without its two MIMs, the reference of the isolation row
 .subckt driver_nocx inp inn outp outn vcm ibias vdd vss
