@@ -7,18 +7,20 @@ plan and the test or run that shows the change holds. Rows 1 to 10 follow the
 first ten findings of Design review of the plan. Rows 11 and 12 come from its
 section Second review, which gives no severity, so they are rated on the same
 scale (blocker, serious, minor). Rows 13 to 17 come from its section Review of
-the block floorplan and keep the severity that the section gives them.
+the block floorplan and rows 18 to 22 from its section Review of the sizing,
+model and mismatch steps, each keeping the severity that its section gives it.
 
 So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow``,
 ``diffpair``, ``tailmirror``, ``loadpair``, ``biaspair`` and ``cxpair`` with
 their netlists, the block ``driver`` and its reference ``driver_nocx``, the sign-off configurations, the pending list, a
 connectivity check of the guard ring and the tap row, the LEF writer, the
-centroid, ring and crossing checks with the two SKY130 ring faults, and
-characterisation runs of the tail mirror and the capacitor pair. The
-primitives are drawn to the block's floorplan (Annulet architecture, section
-The block). Rows 5, 7, 10 and 15 are tested, and rows 4, 6, 13, 16 and 17
-in part. For
+centroid, ring and crossing checks with the two SKY130 ring faults,
+characterisation runs of the tail mirror and the capacitor pair, sizing in
+code (``annulet size``) and the circuit faults ``cx_to_own_drain`` and
+``cx_doubled``. The primitives are drawn to the block's floorplan (Annulet
+architecture, section The block). Rows 1, 2, 5, 7, 10, 14, 15, 16, 17, 18 and
+22 are tested, and rows 3, 4, 6 and 13 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -49,7 +51,10 @@ rows from the pending list in the same change.
      - Unit tests on an ideal pair of 4 mS transconductors with 4 fF from
        each gate to its own drain expect +4.00 fF with no Cx, 0 with
        Cx = Cgd and -4.00 fF with Cx = 2 Cgd. The 16 um device must read
-       3.9 fF ± 5 %. Not built yet. These tests belong to the sizing step.
+       3.9 fF ± 5 %. Both are built: ``test_per_side_residual_on_an_ideal_pair``
+       in ``tests/test_sizing.py`` reads +4.00, 0 and -4.00 fF from sizing's
+       own read-out, and ``test_single_16_um_device_by_drain_drive`` reads
+       3.95 fF from the device at tt.
    * - 2
      - The SKY130 MIM moves with its area capacitance (± 11.5 %) and its edge
        growth (dw 0.15 ± 0.095 um), so a 1.25 um MIM swings +27 % and -23 %
@@ -65,9 +70,11 @@ rows from the pending list in the same change.
        widens the two corner pairings to all four.
      - The ``yparams`` bench at ss_hot_rhigh and ff_cold_rlow on the
        extracted block, printed by sizing with its margin, and
-       ``y12_rejection_db`` at every sign-off corner. Not built yet. The
-       test belongs to the sizing step, on the ``yparams`` bench that the
-       block step adds.
+       ``y12_rejection_db`` at every sign-off corner. Built: ``annulet size``
+       takes the MIM over all sixteen corner crossings on the extracted
+       ``driver_nocx`` and prints every row with its margin at the six
+       sign-off corners and the crossings on the drawn block (Sizing of the
+       driver stage, SKY130). The sign-off row holds at every corner.
    * - 3
      - No step of the plan set RG, although k at 10 GHz falls as RG rises
        (k_min of 2.2, 0.95 and 0.51 for RG of 2, 5 and 10 kOhm at ff,
@@ -83,9 +90,14 @@ rows from the pending list in the same change.
        Row 14 replaces the bound from Eq. (6).
      - ``yparams`` at tt with Cx at 0.7 and 1.3 Cgd must keep k_min above 1
        at the sized RG, and the study at the sized RG must keep every
-       well-conditioned point within 1.2. Not built yet. The first test
-       belongs to the sizing step and the second to the Y-parameter model
-       and the study.
+       well-conditioned point within 1.2. The first is built:
+       ``test_k_min_with_cx_off_cgd_at_the_sized_rg`` in
+       ``tests/test_sizing.py`` adds the two MIMs to the extracted
+       ``driver_nocx``'s Y matrix at tt and reads 2.09 and 1.58. On the
+       schematic, which has no gate resistance, the same sums give 0.44 and
+       0.22 at the sized 4.7 kOhm, so the margin rests on the gate wiring's
+       resistance that the extraction finds. The second belongs to the
+       Y-parameter model and the study.
    * - 4
      - A ring with one segment deleted merges into one polygon with no hole,
        which is what a ``taprow`` is. Two rings that share a side merge into
@@ -158,8 +170,11 @@ rows from the pending list in the same change.
        every sign-off. A tail ratio that is no multiple of 4 is refused by
        the recipe loader (``test_value_just_past_a_limit_fails`` in
        ``tests/test_recipe.py``, with a ratio of 6) and by ``tailmirror``
-       itself (``test_ratio_not_a_multiple_of_four_is_refused``). The three circuit faults come with the sizing step,
-       and the SG13G2 faults with the SG13G2 block step.
+       itself (``test_ratio_not_a_multiple_of_four_is_refused``). On SKY130
+       ``cx_to_own_drain`` and ``cx_doubled`` run in every sign-off and are
+       caught by ``y12_rejection_db``, and ``tail_ratio_halved`` runs too and
+       is not caught (row 22). The SG13G2 faults come with the SG13G2 block
+       step.
    * - 7
      - The lock held no ``signoff/pending``, which signoff reads as an empty
        list. Nothing could be pending, so every run would fail until the
@@ -289,10 +304,13 @@ rows from the pending list in the same change.
        extracted Cdg (Annulet architecture, sections Sizing and The
        Y-parameter model).
      - ``k_min`` at every sign-off corner and at the four pairings of device
-       and passive corners, printed by sizing with its margin. Not built yet.
-       The test belongs to the sizing step and runs on the ``yparams`` bench
-       that the step drawing ``driver`` and ``driver_nocx`` adds. No test is
-       named yet for the gate resistance in the model.
+       and passive corners, printed by sizing with its margin. Built:
+       ``annulet size`` reads k_min for every RG it tries on the extracted
+       ``driver_nocx`` with the resistors high and Cgd - Cx of both signs,
+       and prints k_min at every sign-off corner and crossing of the drawn
+       block. ``choose_rg`` is held to k just above and just below the aim and
+       1 at one pairing in ``tests/test_sizing.py``. The gate resistance in
+       the model belongs to the Y-parameter model (row 21).
    * - 15
      - In ``loadpair``, a trace that starts at ``outn`` runs through the poly
        body of RL1, across the ``vdd`` strap and through RL2 to ``outp``. The
@@ -346,9 +364,10 @@ rows from the pending list in the same change.
        passes a crossing whose perimeters differ, and
        ``test_area_and_perimeter_of_an_l_route_by_hand`` compares one area
        with a hand calculation. In the drawn ``cxpair`` the perimeters happen
-       to be equal as well. The residual of each side from ``yparams`` at tt
-       is not built yet and belongs to the step that draws ``driver`` and
-       ``driver_nocx`` with their benches.
+       to be equal as well. The residual of each side from ``yparams`` is
+       printed by ``annulet size`` at every sign-off corner and crossing of
+       the drawn block: +0.03 and +0.02 fF at tt, and the two sides within
+       0.05 fF of each other everywhere (Sizing of the driver stage, SKY130).
    * - 17
      - Sizing centred Cx over ss/cap-high and ff/cap-low only. The review's
        schematic run gave a Cgd of 9.90 fF at ss, 9.79 fF at tt and 9.69 fF
@@ -365,12 +384,90 @@ rows from the pending list in the same change.
        Sizing).
      - Sizing's printed table must list all four pairings, and the
        ``supply`` bench at ss, 125 C must show the tail current within 5 % of
-       its tt value. Not built yet. The tail mirror's own headroom is
-       measured. ``make characterise`` gives MT's saturation voltage at the
-       slow corner, with the run's conditions and figures in Annulet,
-       section The tail mirror, and
-       ``test_saturation_voltage_against_the_overdrive`` in
-       ``tests/test_characterise.py`` holds it to 0.7 to 1.0 times the
-       overdrive. Both belong to the sizing step, which
-       runs the ``supply`` bench that the step drawing ``driver`` and
-       ``driver_nocx`` adds.
+       its tt value. Built: ``annulet size`` takes the MIM over all sixteen
+       crossings, which hold the four pairings with the resistors crossed
+       too, and prints the tail current (supply less the reference) at both
+       slow, hot corners against tt, within 0.3 % of it (Sizing of the driver
+       stage, SKY130). ``make characterise`` gives MT's saturation voltage
+       at the slow corner, and ``test_saturation_voltage_against_the_overdrive``
+       in ``tests/test_characterise.py`` holds it to 0.7 to 1.0 times the
+       overdrive.
+   * - 18
+     - Sizing set ``vcm`` from M1's headroom at ff, -40 C, 1.98 V, the fast
+       corner with 0.36 V more supply than the fast, hot, low-supply
+       crossing. A probe of the drawn cells read 11.1 dB of gain at ff,
+       125 C, 1.62 V, below the 12 dB row, because M1 nears triode there and
+       its output resistance at L = 0.15 um falls to about RL.
+     - serious
+     - M1's headroom is bounded at ff, 125 C, 1.62 V with the resistors high,
+       and ``vcm`` and the pair's length are sizing's knobs for that crossing
+       (Annulet architecture, section Sizing).
+     - ``annulet size`` chooses ``vcm`` for the greatest headroom of the
+       worse of MT and M1 at ss, 125 C, 1.62 V with the resistors low and
+       high and at ff, 125 C, 1.62 V with them high, and prints MT's and M1's
+       vds - vdsat at each. It then takes the shortest pair length that keeps
+       13 dB at the fast, hot, low-supply crossing at all four passive
+       pairings: 150 nm gives 11.36 dB there and 180 nm 16.20 dB on the
+       schematic. The drawn block keeps 15.98 dB there (Sizing of the driver
+       stage, SKY130). ``test_vcm_with_the_tail_device_just_in_and_just_out_of_saturation``
+       and ``test_length_just_under_the_aim_is_passed_over`` hold the two
+       choices.
+   * - 19
+     - The corner crossings gave the fast, hot, low-supply case one passive
+       corner and crossed the passives only at the sign-off extremes. The
+       worst case for isolation, ff, 125 C, 1.62 V with the resistors high and
+       the capacitors low, where Cgd is highest and Cx lowest, never ran.
+     - serious
+     - Each of the four device cases (slow and cold, fast and hot at low
+       supply, and the two sign-off extremes) runs at all four resistor and
+       capacitor pairings (Annulet architecture, section Corner crossings).
+     - The test is ``make crossings KIT=<kit>``, printing 16 cases into
+       ``doc/crossings-<kit>.md``, which belongs to the mismatch and
+       crossings step. Sizing already runs the 16 cases with the ``ac``,
+       ``yparams`` and ``supply`` benches on the drawn, extracted block:
+       isolation is thinnest exactly there, 10.81 dB against the 10 dB row
+       (Sizing of the driver stage, SKY130).
+   * - 20
+     - The check of the mismatch bench's gain spread was to be a Pelgrom
+       estimate from the input pair's area. A gm mismatch between M1 and M2
+       moves the differential gain only to second order, so that estimate
+       disagrees with a correct bench, and the test would fail a good design
+       or be loosened until it meant nothing.
+     - serious
+     - The second calculation takes the mirror's mismatch (MR against MT)
+       through the gain's dependence on the tail current, and adds the
+       mismatch of the mean load resistance (Annulet architecture, section
+       Sign-off).
+     - Not built yet. The comparison of the bench's gain sigma with that
+       estimate belongs to the mismatch and crossings step.
+   * - 21
+     - The gate resistance behind the extracted pair adds gm Rg Cg to
+       +2 Im(Y21,dd)/w, the same term that Cdg gives. The extracted 62 fF is
+       mostly that sum (sizing reads 65.6 fF on the extracted
+       ``driver_nocx`` against 21.5 fF on the schematic), so a model that
+       takes it as Cdg and adds the gate resistance as well counts the delay
+       twice.
+     - serious
+     - Cdg and the gate resistance are fitted together over frequency, from
+       Re Y11 and the phase of Y21 between 1 and 10 GHz (Annulet
+       architecture, section The Y-parameter model).
+     - Not built yet. The fit's test, which recovers a known gate resistor
+       added to a schematic pair, belongs to the Y-parameter model and study
+       step.
+   * - 22
+     - The sizing step let a row stay failing after three recorded attempts,
+       yet dropped all three circuit-fault rows from the pending list. A
+       fault is only judged where its row passes, so with isolation failing
+       at one corner ``cx_to_own_drain`` and ``cx_doubled`` could be caught
+       by nothing and had no row.
+     - serious
+     - A fault leaves the pending list only when signoff reports it caught;
+       until then it keeps its own row with its reason (Annulet
+       architecture, section Pending list).
+     - ``signoff run signoff/driver-sky130.toml`` reports ``cx_to_own_drain``
+       and ``cx_doubled`` caught by ``y12_rejection_db``, and their rows
+       have left ``signoff/pending``. ``tail_ratio_halved`` runs in every
+       sign-off and is not caught, because with N halved the sized block
+       still keeps the gain row (12.50 dB at ss, 125 C with the passives
+       low), so its row ``driver-sky130:faults:tail_ratio_halved`` stays with
+       that figure.

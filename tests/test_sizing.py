@@ -376,3 +376,47 @@ def test_agreement_skips_a_case_without_an_estimate():
     estimates = {"k_min": {sizing.conditions(HOT): 2.0}}
     other = Case("tt", "tt", 1.8, 27)
     assert sizing.agreement(estimates, {"tt": {"k_min": 9.0}}, [other]) == []
+
+
+def test_single_16_um_device_by_drain_drive(sky130, tmp_path):
+    # Design review of the plan, finding 1: a drain drive of one 16 um nfet_01v8 at 100 MHz, gate and drain at
+    # 0.9 V, gives Cgd = -Im(Ig / Vd) / w of 3.9 fF, which the pair's +2 Im(Y12,dd)/w must match per device
+    header = ngspice.header(sizing.TYPICAL, drawer(sky130).model_library().parent)
+    deck = (f"* one 16 um nfet_01v8, drain drive\n{header}"
+            "Vg g 0 dc 0.9 ac 0\nVd d 0 dc 0.9 ac 1\nXM d g 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.15\n"
+            ".control\nac lin 1 100meg 100meg\nlet cgd_ff = -imag(-i(vg)) / (2 * pi * 100e6) * 1e15\n"
+            "print cgd_ff\n.endc\n.end\n")
+    found = ngspice.run(tmp_path / "device", deck, ["cgd_ff"])["cgd_ff"]
+    print(f"sizing: 16 um device Cgd {found:.3f} fF by drain drive")
+    assert found == pytest.approx(3.9, rel=0.05)
+
+
+def test_k_min_with_cx_off_cgd_at_the_sized_rg(sky130, default_recipe):
+    # Design review of the plan, finding 3: with Cx at 0.7 and 1.3 times Cgd, the extracted block at tt keeps
+    # k_min above 1 at the sized RG. The MIMs are added to the extracted driver_nocx's Y matrix as sizing adds them.
+    out = ROOT / "build" / "test-sizing"
+    run = sizing.Run(ROOT, "sky130", sky130, out, cores=1)
+    folder = run.draw(default_recipe, "k-off-cgd")
+    extracted = run.extract(folder, ["driver_nocx"])
+    ys = sizing.ymatrices(run, "k-off-cgd", extracted / "driver_nocx.spice", [sizing.TYPICAL],
+                          default_recipe.bias.vcm, default_recipe.tailmirror.reference_current, [])
+    frequencies, matrices, _ = ys["tt"]
+    cgd = sizing.per_side_ff(matrices[sizing.at(frequencies, sizing.CGD_AT)], sizing.CGD_AT)[0] * 1e-15
+    for ratio in (0.7, 1.3):
+        k, frequency = sizing.k_min_of(frequencies, matrices, ratio * cgd)
+        print(f"sizing: Cx = {ratio} Cgd ({ratio * cgd * 1e15:.2f} fF): k_min {k:.3f} at {frequency / 1e6:.0f} MHz")
+        assert k > 1
+
+
+@pytest.mark.parametrize("where", ["outside", "build"])
+def test_run_folder_outside_build_fails_and_is_left_alone(tmp_path, capsys, where):
+    out = tmp_path / "runs" if where == "outside" else ROOT / "build"
+    if where == "outside":
+        out.mkdir()
+        (out / "keep.txt").write_text("mine")
+    assert sizing.main(["--root", str(ROOT), "--out", str(out), "--write", str(tmp_path / "r.toml")]) == 1
+    assert "must lie inside build/" in capsys.readouterr().err
+    assert out.is_dir()
+    if where == "outside":
+        assert (out / "keep.txt").read_text() == "mine"
+    assert not (tmp_path / "r.toml").exists()

@@ -22,7 +22,7 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 | Python 3.11 | the package, with gdstk and klayout from PyPI |
 | `signoff` | the project's sign-off: DRC with Magic's full rules and the kit's KLayout deck, LVS, extraction and the specification |
 | Magic, Netgen, KLayout | called by `signoff` |
-| ngspice | the characterisation of the tail mirror and the capacitor pair in `make characterise`, and the block's benches in `make test` and in signoff's runs |
+| ngspice | sizing in `make size`, the characterisation of the tail mirror and the capacitor pair in `make characterise`, and the block's benches in `make test` and in signoff's runs |
 | GNU make | the flow |
 
 `.ci/run` installs make if it is missing, installs the Python packages into `.venv` and calls `make test`.
@@ -74,7 +74,7 @@ The pair's size comes from `recipes/driver-sky130.toml`. `make test` also draws 
 | --- | --- | --- | --- |
 | `fingers` | fingers per device, a multiple of 4 | 8 | 4 |
 | `finger_width` | nm | 5000 | 2000 |
-| `length` | gate length, nm | 150 | 150 |
+| `length` | gate length, nm, written by `annulet size` | 180 | 150 |
 | `dummies` | dummy gates at each row end | 1 | 2 |
 
 The default gives 40 um of gate per side, which the isolation row needs on SKY130.
@@ -131,10 +131,10 @@ In `loadpair` a met1 bar joins the upper heads of every active segment, and a me
 | --- | --- | --- | --- | --- |
 | `segments` | segments per resistor, in parallel, a multiple of 4 | 4 | 4 | 4 and 4 |
 | `width` | segment width, nm | 1410 | 1410 | 690 and 2850 |
-| `length` | body length between the poly.res ends, nm | 27205 | 16505 | 6000 and 9255 |
+| `length` | body length between the poly.res ends, nm; `biaspair`'s is written by `annulet size` | 27205 | 80300 | 6000 and 9255 |
 | `dummies` | dummy segments at each row end | 1 | 1 | 2 and 1 |
 
-The library gives each side's resistance at the nominal corner from the technology's figures, which come from the kit's combined ngspice model: a head term of 345.8312 Ohm um over (w - 0.001 um + 0.1558 um) for both ends together, and 325 Ohm per square over a body of (l + 0.247 um) by (w - 0.001 um). A load segment of 27.205 um is 6553.1 Ohm and RL, four such segments in parallel, is 1638.3 Ohm. A bias segment of 16.505 um is 4085.0 Ohm and RG is 1021.3 Ohm. Each length is the one on the 5 nm grid that comes nearest to the resistance of the former two segments a side (13 um and 7.65 um long), and each side is within 0.01 Ohm of it. At the second size a bias segment of 2.85 by 9.255 um is 1199.0 Ohm and each bias resistor is 299.8 Ohm. The hand sizing of the block sets these values in a later step.
+The library gives each side's resistance at the nominal corner from the technology's figures, which come from the kit's combined ngspice model: a head term of 345.8312 Ohm um over (w - 0.001 um + 0.1558 um) for both ends together, and 325 Ohm per square over a body of (l + 0.247 um) by (w - 0.001 um). A load segment of 27.205 um is 6553.1 Ohm and RL, four such segments in parallel, is 1638.3 Ohm. The load's length is the one on the 5 nm grid that comes nearest to the resistance of the former two segments a side (13 um long), within 0.01 Ohm. A bias segment of 80.3 um is 18800.0 Ohm and RG is 4700.0 Ohm, the length on the grid that sizing takes for 4.7 kOhm (section Sizing). At the second size a bias segment of 2.85 by 9.255 um is 1199.0 Ohm and each bias resistor is 299.8 Ohm.
 
 Because each side ends the row once, the two sides see nearly the same capacitance to `vss`. The table gives the capacitance between each net and `vss` from `signoff extract signoff/driver-sky130.toml loadpair biaspair diffpair` on the default views of this release, with every capacitor between the net and `vss` summed. `diffpair` is given for comparison. It is extracted with resistance, which splits each of its nets into several nodes, and the capacitors of all of them are summed.
 
@@ -142,8 +142,8 @@ Because each side ends the row once, the two sides see nearly the same capacitan
 | --- | --- | --- |
 | `loadpair` | `outn` 2.442 fF | `outp` 2.485 fF |
 | `biaspair` | `inp` 2.442 fF | `inn` 2.485 fF |
-| `diffpair` | `outn` 0.484 fF | `outp` 0.485 fF |
-| `diffpair` | `inp` 2.327 fF | `inn` 2.257 fF |
+| `diffpair` | `outn` 0.501 fF | `outp` 0.501 fF |
+| `diffpair` | `inp` 2.446 fF | `inn` 2.364 fF |
 
 With the former order ABBA of two segments a side, side 1 stood beside the dummies at both row ends, and the same extraction gave side 1 and side 2 1.966 and 1.181 fF in `loadpair`, and 1.939 and 1.155 fF in `biaspair`. The remaining 0.043 fF comes from the two buses under the lower heads, because side 2's bus lies between side 1's and the ring. A build with the two buses swapped gave the same two figures with the sides exchanged.
 
@@ -177,12 +177,12 @@ The cell holds no device on the substrate, so it has no ring and no `vss` port.
 
 | key | meaning | default | second size |
 | --- | --- | --- | --- |
-| `width` | each top plate along x, nm | 2105 | 3000 |
-| `length` | each top plate along y, nm | 2105 | 1500 |
+| `width` | each top plate along x, nm, written by `annulet size` | 2070 | 3000 |
+| `length` | each top plate along y, nm, written by `annulet size` | 2070 | 1500 |
 
 The second size's plate is oblong so that LVS sees width and length the right way round. Magic extracts it as `w=3 l=1.5`, which netgen matches to the netlist's `W=3 L=1.5`. The loader refuses a plate side under the 1 um of capm.1. The drawer keeps the MIM rules of the technology file: 140 nm of met3 around the top plate (capm.3), 140 nm of top plate around each via3 (capm.4), and 1.34 um from a top plate to any met3 that is not its own bottom plate (capm.11 as Magic's rules give it; the KLayout deck asks 0.5 um). The drain lines stand at least 1435 nm from the axis, where `outp`'s via2 clears its via3 pad, and at most 3245 nm, where they would reach the drops. At the second size the drain ports of `diffpair` are 670 nm from its axis, closer than the crossing allows. There the drain lines stand at 1435 nm, and the block will need a jog between the two cells.
 
-The library gives each side's Cx at the nominal corner from the technology's figures, which are the kit's model: 2 fF/um2 times (w + 0.15 um)(l + 0.15 um). The default square of 2.105 um is 10.17 fF, the value the plan starts from (Annulet architecture, section Sizing), and the second size's 3 by 1.5 um is 10.395 fF. `make characterise` also runs `characterisation/cxpair-sky130.sp` at tt. The deck drives `inp` and then `inn` with 1 V of AC at 10 MHz and holds every other port at ground. It reads each capacitor from the current in its output's source. On this release's default recipe the run gave 10.17 fF for both sides and 0 fF from `inp` to `outn`, and on the second size 10.39 fF for both sides, as the printed four figures round 10.395 fF. `test_capacitance_against_ngspice` runs the same deck on the second size and holds both sides within 2 % of the library's figure.
+The library gives each side's Cx at the nominal corner from the technology's figures, which are the kit's model: 2 fF/um2 times (w + 0.15 um)(l + 0.15 um). The default square of 2.07 um, which sizing chose (section Sizing), is 9.857 fF, and the second size's 3 by 1.5 um is 10.395 fF. `make characterise` also runs `characterisation/cxpair-sky130.sp` at tt. The deck drives `inp` and then `inn` with 1 V of AC at 10 MHz and holds every other port at ground. It reads each capacitor from the current in its output's source. On this release's default recipe the run gave 9.857 fF for both sides and 0 fF from `inp` to `outn`, and on the second size 10.39 fF for both sides, as the printed four figures round 10.395 fF. `test_capacitance_against_ngspice` runs the same deck on the second size and holds both sides within 2 % of the library's figure.
 
 ### The block
 
@@ -206,7 +206,7 @@ Where a route must jog between two cells, they stand 700 nm apart, room for a 38
 | `vcm`, `ibias` | bottom, on the axis | met2, met3 |
 | `vss` | the rings | met1 |
 
-`driver_nocx` is the same drawing less the two MIM top plates and the 50 via3 cuts onto them, and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 83.575 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. The full sign-off of `make test` gives 1508.5 um2.
+`driver_nocx` is the same drawing less the two MIM top plates and the 50 via3 cuts onto them, and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.5 um of that height. The full sign-off of `make test` gives 2669.1 um2.
 
 A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
 
@@ -242,34 +242,69 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
-These are the figures of the full SKY130 sign-off in `make test` on this release (default recipe, extracted netlists):
+These are the figures of the full SKY130 sign-off in `make test` on this release (sized recipe, extracted netlists):
 
 | corner | gain_db | bw_mhz | y12_rejection_db | k_min | supply_ma |
 | --- | --- | --- | --- | --- | --- |
-| tt | 16.23 | 888.7 | 24.84 | 4.88 | 1.103 |
-| tt_low | 15.73 | 928.3 | 25.18 | 5.10 | 1.101 |
-| ss_hot_rlow | 15.69 | 830.0 | 17.93 | 6.43 | 1.100 |
-| ss_hot_rhigh | 16.28 | 725.3 | 11.27 | 3.30 | 1.097 |
-| ff_cold_rlow | 16.77 | 1098.9 | 14.26 | 5.66 | 1.112 |
-| ff_cold_rhigh | 16.64 | 1004.6 | 13.75 | 3.36 | 1.110 |
+| tt | 18.15 | 723.2 | 27.90 | 3.34 | 1.095 |
+| tt_low | 17.71 | 749.2 | 27.76 | 3.47 | 1.093 |
+| ss_hot_rlow | 15.51 | 819.9 | 16.73 | 4.63 | 1.096 |
+| ss_hot_rhigh | 15.90 | 720.6 | 12.56 | 2.38 | 1.093 |
+| ff_cold_rlow | 18.68 | 828.4 | 12.65 | 2.70 | 1.093 |
+| ff_cold_rhigh | 20.37 | 649.9 | 16.47 | 2.06 | 1.092 |
 
-Every row holds at every corner. The thinnest is isolation, 11.27 dB at ss, 125 C with resistors and capacitors high, where Cx sits at its high corner and each side's residual is -2.60 and -2.63 fF. At tt the residuals are -0.353 and -0.362 fF. Their difference, about 0.01 fF, is the coupling left unequal between the two sides. Sizing in code centres Cx across the corners in a later step.
+Every row holds at every corner, with the plan's margins at the worst one: 3.51 dB of gain (aim 1 dB), 149.9 MHz of bandwidth, 2.56 dB of isolation (aim 1.5 dB), k_min 2.06 (aim 1.2) and 1.90 mA of supply. The thinnest is isolation at ss, 125 C with resistors and capacitors high, where Cx sits at its high corner and each side's residual Cgd - Cx is -2.24 and -2.27 fF. At tt the residuals are +0.03 and +0.02 fF. Their difference, about 0.01 fF, is the coupling left unequal between the two sides. The sizing section below gives the same rows at the corner crossings.
 
-The hand sizing is written in `recipes/driver-sky130.toml`. It expects about 16.5 dB of gain, 1.2 GHz of bandwidth before wiring and 1.17 mA. At tt the schematic gives 16.34 dB, 1144 MHz and 1.104 mA, and the extracted block 16.23 dB, 889 MHz and 1.103 mA. The supply falls about 6 % short of (N + 1) iref, because MT's drain sits lower than MR's. At the same load resistance, the fall of the bandwidth from 1144 to 889 MHz means about 40 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions. Before the schematic netlists carried junction geometry, the same run gave 1189 MHz. At ss, 125 C and 1.62 V the tail node sits at 346 to 355 mV, 144 mV or more above MT's saturation voltage of 202 mV, in a schematic operating-point run.
-
-A schematic probe at ff, 125 C and 1.62 V, a crossing outside the six corners, read a gain of 11.18 dB with passives high and 11.78 dB with them low. M1's output resistance at L = 0.15 um falls to about 1.1 kOhm there. With L = 0.25 um the same probe read 15.64 dB, at a cost of 870 MHz of bandwidth at tt. That crossing belongs to sizing in code (Annulet architecture, section Corner crossings).
+The supply falls about 6 % short of (N + 1) iref, 1.17 mA, because MT's drain sits lower than MR's. At tt the schematic gives 18.27 dB, 920 MHz and 1.097 mA, and the extracted block 18.15 dB, 723 MHz and 1.095 mA. At the same load resistance, the fall of the bandwidth means about 38 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions.
 
 Each kind of figure is held at tt, on the schematic, to a second calculation in `tests/test_benches.py`:
 
 | figure | bench | second calculation | tolerance |
 | --- | --- | --- | --- |
-| `gain_db` | 16.335 dB | gm (RL \|\| ro) from the operating point: 6.670 mS times 991.1 Ohm, 16.405 dB | 0.5 dB |
-| `bw_mhz` | 1144.0 MHz | 1 / (2 pi R C), with R the same 991.1 Ohm and C = 139.52 fF (100 fF, M1's drain junction and gate overlap 20.60 fF, four load segment ends 8.75 fF, Cx2 10.17 fF), 1151.0 MHz | 10 % |
-| `k_min` | 10.8707 | Rollett's k in Python from the Y entries the deck prints at 10 GHz, 10.8707, and the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 10.749 | 0.1 % and 10 % |
-| `y12_rejection_db` | 26.918 dB | Cgd / \|Cgd - Cx\| from the two +2 Im(Y12,dd)/w reads: 9.7313 / 0.4388 fF, 26.918 dB | 0.5 dB |
-| `idd_ma` | 1.1041 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
+| `gain_db` | 18.272 dB | gm (RL \|\| ro) from the operating point: 6.686 mS times 1238.1 Ohm, 18.359 dB | 0.5 dB |
+| `bw_mhz` | 920.1 MHz | 1 / (2 pi R C), with R the same 1238.1 Ohm and C = 139.27 fF (100 fF, M1's drain junction and gate overlap 20.67 fF, four load segment ends 8.75 fF, Cx2 9.86 fF), 923.0 MHz | 10 % |
+| `k_min` | 3.8613 | Rollett's k in Python from the Y entries the deck prints at 10 GHz, 3.8613, and the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 3.7381 | 0.1 % and 10 % |
+| `y12_rejection_db` | 32.872 dB | Cgd / \|Cgd - Cx\| from the two +2 Im(Y12,dd)/w reads: 9.6378 / 0.2190 fF, 32.872 dB | 0.5 dB |
+| `idd_ma` | 1.0968 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
 
 The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
+
+## Sizing
+
+`make size KIT=sky130` runs `annulet size --kit sky130`, which chooses four values of `recipes/driver-sky130.toml` from ngspice runs and writes them back, each line marked `# written by annulet size`: the input pair's gate length, `vcm`, the MIM side and RG's segment length. The rest of the recipe, the pair's fingers, the tail mirror and the loads, is set by hand and read as it stands. It also writes the whole table of the run into `doc/sizing-sky130.md`. `make test` runs the same command into `build/size/driver-sky130.toml` and fails unless that file equals the committed recipe, so the recipe in the repository is always the one the code chose. Sizing follows Annulet architecture, section Sizing:
+
+| step | netlist | choice |
+| --- | --- | --- |
+| 1, 2 | schematic | For each gate length of 150, 180, 200 and 250 nm, `vcm` on a 10 mV grid from 0.9 to 1.5 V, for the most headroom (vds - vdsat) of the worse of MT and M1 at ss, 125 C, 1.62 V with the resistors low and high and at ff, 125 C, 1.62 V with them high. Then the shortest length whose gain keeps 13 dB (the row and the plan's 1 dB) at the fast, hot, low-supply crossing at all four resistor and capacitor pairings. |
+| 3 | schematic and extracted | gm and the output resistance of M1 at tt from the operating point, and Cgd as +2 Im(Y12,dd)/w and Cdg as +2 Im(Y21,dd)/w at 100 MHz on `driver_nocx`, for the table |
+| 4 | extracted `driver_nocx` | the square MIM side on the 5 nm grid, from 2 um to the widest top plate the block leaves room for, with the best worst-case `y12_rejection_db` over the sixteen corner crossings: ss and ff, hot and cold, each with the resistors and capacitors low and high. Each side's two MIMs are added to the extracted Y matrix as the kit's model gives them at that corner, so one run per corner judges every side. |
+| 5 | extracted `driver_nocx`, drawn for each value | the largest RG of the E12 series from 680 Ohm to 4.7 kOhm whose least Rollett k from 10 MHz to 10 GHz keeps 1.2 with the resistors high, the capacitors high and low (Cgd - Cx of both signs) at all four device cases |
+
+Steps 4 and 5 repeat until the MIM and RG they choose are those their extraction was drawn with. The sized recipe is then drawn, `driver` and `driver_nocx` are extracted, and the `ac`, `yparams` and `supply` benches run at the six sign-off corners and at the twelve crossings that the sign-off corners do not hold. Sizing fails if the drawn block lies more than 0.5 dB of rejection or 15 % of k_min from the estimates of steps 4 and 5 at any case that both cover. Every run is kept in `build/size/sky130/`, one folder per deck with its log.
+
+These are the results of `make size KIT=sky130` on this release, 141 simulations and 5 extractions in 197 s:
+
+- Length: 180 nm. At the fast, hot, low-supply crossing 150 nm gives 11.36 dB with the resistors high, below the 12 dB row, because M1's output resistance falls to about RL there, and 180 nm gives 16.20 dB. Against 150 nm the longer gate costs 60 MHz of the least bandwidth at the sign-off corners on the schematic.
+- `vcm`: 1200 mV, which leaves MT 134 mV above its saturation voltage at ss, 125 C with the resistors high, and M1 142 mV above its own at ff, 125 C, 1.62 V with them high.
+- Readings at tt: M1 carries 483 uA with gm 6.686 mS (gm / Id 13.8 per V) and ro 5.09 kOhm, so RD = RL || ro is 1238 Ohm. Cgd is 9.64 fF per side on the schematic and 9.89 fF extracted; Cdg is 21.45 and 65.60 fF. The extracted Cdg is three times the schematic's because the gate wiring's resistance delays gm (Annulet architecture, section The Y-parameter model).
+- MIM: 2070 nm, 9.86 fF at tt, 11.95 fF with the capacitors high and 8.04 fF with them low. Cgd runs from 9.31 fF (ss, -40 C) to 11.23 fF (ff, 125 C, 1.62 V, resistors high), so the best worst case is 10.83 dB, at ff, 125 C, 1.62 V with the resistors high and the capacitors low. The plan's aim of 11.5 dB is met at the six sign-off corners (12.56 dB) but not at the crossings.
+- RG: 4.7 kOhm. k keeps its aim over the whole list, 1.70 at the list's top (ss, -40 C, resistors and capacitors high). The list stops at 4.7 kOhm, where RG loads a 50 Ohm source by about 1 %, because more buys little for a longer `biaspair`. The margin rests on the gate wiring's resistance that the extraction finds: on the schematic, which has none, the same sums at tt give k_min of 0.44 and 0.22 with Cx at 0.7 and 1.3 Cgd.
+
+The drawn, extracted block at every case (worst of each row and its margin):
+
+| row | six sign-off corners | twelve crossings |
+| --- | --- | --- |
+| `gain_db` | 15.51 dB at ss_hot_rlow, +3.51 | 15.51 dB at ss, 125 C, resistors low, capacitors high, +3.51 |
+| `bw_mhz` | 649.9 MHz at ff_cold_rhigh, +149.9 | 676.8 MHz at ff, -40 C, resistors high, capacitors low, +176.8 |
+| `y12_rejection_db` | 12.56 dB at ss_hot_rhigh, +2.56 | 10.81 dB at ff, 125 C, 1.62 V, resistors high, capacitors low, +0.81 |
+| `k_min` | 2.06 at ff_cold_rhigh, +1.06 | 1.79 at ss, -40 C, resistors and capacitors high, +0.79 |
+| `supply_ma` | 1.096 mA at ss_hot_rlow, +1.90 | 1.105 mA at ff, 125 C, 1.62 V, passives low, +1.90 |
+
+Every binding row holds at every sign-off corner and every crossing. The tail current at both slow, hot corners lies within 0.2 % of its tt value, and the estimates of steps 4 and 5 lie within 0.22 dB of rejection and 11 % of k_min of the drawn block, the estimates of k below the drawn figures. The figures at the sign-off corners are those of the full sign-off above, to the printed digit.
+
+Tests in `tests/test_sizing.py` hold each choice on fixed tables, with every worst case in several orders and each aim just met and just missed, and hold sizing's reading of ngspice's output to fail on a missing, truncated, garbled or erroneous log. Three second calculations run at tt on the schematic: gm from the operating point against the `ac` bench's gain over RD (6.686 against 6.620 mS, within 5 %), Cgd from Y12 against BSIM's overlap capacitance of the pair's 40 um (9.64 against 9.85 fF, within 10 %), and the MIM's capacitance from the kit's model against the technology file's area and edge figures (within 2 %).
+
+The sign-off configuration plants three circuit faults, each a patch in `tests/faults/sky130/` that changes the code, so layout and schematic change together and the patches still apply after sizing. `cx_to_own_drain` wires each MIM to its own side's drain line in the netlist and the drawing, and `y12_rejection_db` reads -6.52 to -4.63 dB over the six corners. `cx_doubled` doubles each MIM's length, and so its area, and the row reads -3.21 to 4.58 dB. Both are caught in the full sign-off of this release. `tail_ratio_halved` halves N, and is not caught: the sized block still reads 12.50 dB of gain at ss_hot_rlow with N halved, over the 12 dB row, and its row `driver-sky130:faults:tail_ratio_halved` stays on the pending list. The design is not made weaker to catch it.
 
 ## Inputs
 
@@ -297,10 +332,11 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
 | `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check |
 | `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
+| `make size KIT=sky130` | sizing (section Sizing): writes the sized lines of `recipes/driver-sky130.toml` and the table into `doc/sizing-sky130.md`, with every run in `build/size/sky130/` |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
-| `make test` | the unit tests, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
+| `make test` | the unit tests, sizing against the committed recipe, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
 
-`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check` and `make characterise` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its three commands, `views`, `check` and `characterise`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
+`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise` and `make size` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its four commands, `views`, `check`, `characterise` and `size`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
 
 `make test` prints the output of every step as it runs and ends with a summary, read from the logs that it keeps in `build/test/`:
 
@@ -309,10 +345,11 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `test: unit tests: ...` | pytest's own result line, with the counts of passed, failed and xfailed tests and the time |
 | `test: listed misses: N xfailed` | the count of listed misses, followed by the name of each on a line of its own |
 | `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
+| `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
 | `test: N pending rows` | the rows of `signoff/pending` |
 | `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
 | `test: make test took N s` | the run time |
-| `test: FAILED` | printed when any step failed, including a pytest log with no result line and a sign-off log that does not end in a `SIGNOFF` line |
+| `test: FAILED` | printed when any step failed, including a pytest log with no result line, a sign-off log that does not end in a `SIGNOFF` line, and sizing that fails or writes another recipe than the committed one |
 
 A test runs a copy of the script with pytest and signoff replaced by stubs, and holds the summary to these lines.
 
@@ -325,7 +362,7 @@ A size of your own is a copy of a recipe with your values, drawn, checked and si
     .venv/bin/annulet check --kit sky130 --recipe mine.toml --views build/mine
     signoff run signoff/driver-sky130.toml -D views=mine
 
-The keys of each table are described with their cells above. `annulet views` writes the GDS, SPICE and LEF of every cell and the benches' bias into `build/mine/`, and `annulet check` judges that folder with the same recipe. The sign-off configuration reads its views from `build/$views/`, so the output folder must lie in `build/` and `-D views` is given its name. An absolute folder is put after `build/` as it stands, so every check that reads a view fails with a line such as `layout of driver: there is no file build//<folder>/gds/driver.gds`, and the run ends in `SIGNOFF FAIL`.
+`.venv/bin/annulet size --kit sky130 --recipe mine.toml --out build/size/mine` sizes it from its hand-set parts and writes the four sized lines back into `mine.toml` (`--write` names another file). A recipe whose hand-set parts cannot meet an aim fails with the step and the best figure it found, and leaves the file as it was. The keys of each table are described with their cells above. `annulet views` writes the GDS, SPICE and LEF of every cell and the benches' bias into `build/mine/`, and `annulet check` judges that folder with the same recipe. The sign-off configuration reads its views from `build/$views/`, so the output folder must lie in `build/` and `-D views` is given its name. An absolute folder is put after `build/` as it stands, so every check that reads a view fails with a line such as `layout of driver: there is no file build//<folder>/gds/driver.gds`, and the run ends in `SIGNOFF FAIL`.
 
 `--root` names the project's root, the folder that holds `tech/` and `recipes/`, and defaults to the current folder. Both commands read `tech/<kit>.toml` under it, and `recipes/driver-<kit>.toml` when no `--recipe` is given. Their default views folder is `build/<kit>/` under it too. Give `--root` when you run `annulet` from another folder. The paths given to `--recipe`, `--out` and `--views` are taken from the current folder, not from the root.
 
@@ -386,15 +423,15 @@ Signoff's LVS matches every finger and segment, dummies included. At the default
 
 | cell | devices matched | ports | area |
 | --- | --- | --- | --- |
-| `diffpair` | 18 (16 fingers, 2 dummy gates) | 6 | 74.942 um2 |
+| `diffpair` | 18 (16 fingers, 2 dummy gates) | 6 | 79.127 um2 |
 | `tailmirror` | 20 (2 MR fingers, 16 MT fingers, 2 dummy gates) | 3 | 188.45 um2 |
 | `loadpair` | 10 (8 segments, 2 dummy segments) | 4 | 603.32 um2 |
-| `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 410.19 um2 |
-| `cxpair` | 2 MIMs | 4 | 56.623 um2 |
-| `driver` | 60 (38 MOS fingers and 20 resistor segments, dummies included, and 2 MIMs) | 8 | 1508.5 um2 |
-| `driver_nocx` | 58, the same less the 2 MIMs | 8 | 1508.5 um2 |
+| `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 1561.7 um2 |
+| `cxpair` | 2 MIMs | 4 | 55.873 um2 |
+| `driver` | 60 (38 MOS fingers and 20 resistor segments, dummies included, and 2 MIMs) | 8 | 2669.1 um2 |
+| `driver_nocx` | 58, the same less the 2 MIMs | 8 | 2669.1 um2 |
 
-Signoff extracts both blocks with resistance. `signoff run signoff/driver-sky130.toml --only lvs,pex -v` on this release's default views gave 105.4 fF and 3934 resistors of wiring for `driver`, and 105.4 fF and 3935 resistors for `driver_nocx`.
+Signoff extracts both blocks with resistance. `signoff run signoff/driver-sky130.toml --only lvs,pex -v` on this release's default views gave 110.8 fF and 3735 resistors of wiring for `driver`, and 110.8 fF and 3737 resistors for `driver_nocx` (full sign-off of this release).
 
 Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=27.205`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 14.19 fF and 204 resistors of wiring for `loadpair` and 14.19 fF and 190 resistors for `biaspair`.
 
