@@ -270,9 +270,14 @@ rows from the pending list in the same change.
        tt, 27 C, Vd 1.2 V, 10.28 fF at ff, 125 C, Vd 0.6 V and 10.29 fF at
        ff, -40 C, Vd 1.3 V. The hot case is 0.05 % below the cold one. The device stayed in saturation at
        all three points (vdsat at most 0.21 V), so the probe shows no rise
-       at these biases and neither confirms nor rules out the case. The
-       ``yparams`` and ``supply`` benches at the crossings were not run,
-       because the block is not drawn yet.
+       at these biases and neither confirms nor rules out the case. Sizing
+       now runs ``ac``, ``yparams`` and ``supply`` at all sixteen crossings
+       on the drawn, extracted block. At ff, 125 C, 1.62 V with the resistors
+       high and the capacitors low Cgd rises to 11.23 fF, against 9.31 fF at
+       ss, -40 C (both read at 1 GHz), and isolation reads 10.81 dB, the block's thinnest figure, with
+       the MIM centred over all sixteen (Sizing of the driver stage, SKY130).
+       ``make crossings`` and its document belong to the mismatch and
+       crossings step.
    * - 13
      - The floorplan routes ``outn`` and ``outp`` through ``cxpair`` on their
        way up to ``loadpair``. The plan built ``driver_nocx`` by leaving the

@@ -1,9 +1,7 @@
 """Sizing: its choices on fixed tables, its reading of ngspice's output, and second calculations at tt"""
 
-import cmath
 import math
 from pathlib import Path
-from dataclasses import replace
 
 import pytest
 

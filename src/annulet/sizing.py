@@ -3,29 +3,29 @@
 annulet size takes the recipe's hand-set parts (the pair's fingers, the tail mirror, the loads and
 the resistors' segments) and chooses the rest in this order:
 
-1. The pair's length: the shortest candidate whose gain at the fast, hot, low-supply crossing (ff,
-   125 C, 1.62 V, all four pairings of the resistor and capacitor corners) keeps the gain aim, on
-   the schematic, each length with its own vcm.
-2. vcm: the common mode, on a 10 mV grid, that gives the most headroom to the worse of the tail
-   device MT (tail node less its vdsat) and M1 (drain to source less its vdsat), at ss, 125 C,
-   1.62 V with the resistors low and high and at ff, 125 C, 1.62 V with the resistors high.
-3. gm and the output resistance of M1 from the operating point of the schematic at tt, and Cgd and
-   Cdg of the input pair as +2 Im(Y12,dd)/w and +2 Im(Y21,dd)/w at 100 MHz on driver_nocx, on the
-   schematic and on the extracted netlist, for the table.
+1. vcm, for each candidate length of the pair: the common mode on a 10 mV grid that gives the most
+   headroom (vds - vdsat) to the worse of the tail device MT and M1, at ss, 125 C, 1.62 V with the
+   resistors low and high and at ff, 125 C, 1.62 V with them high, on the schematic.
+2. The pair's length: the shortest candidate whose gain, with its own vcm, keeps the gain aim at the
+   fast, hot, low-supply crossing (ff, 125 C, 1.62 V) at all four pairings of the resistor and
+   capacitor corners, on the schematic.
+3. For the table: gm and the output resistance of M1 from the operating point of the schematic at tt,
+   and Cgd and Cdg of the pair as +2 Im(Y12,dd)/w and +2 Im(Y21,dd)/w at 100 MHz on driver_nocx, on
+   the schematic and on the extracted netlist.
 4. The MIM: the square side on the kit's grid, at least 2 um, with the best worst-case
-   y12_rejection_db over ss and ff with the capacitors high and low, on the extracted driver_nocx
-   with each side's two MIMs added to its Y matrix as the kit's model gives them at that corner.
-5. RG: the largest value of a list whose least Rollett k from 10 MHz to 10 GHz, with the resistors
-   high, the capacitors high and low (Cgd - Cx of both signs) at ss and ff, keeps the k aim, each
-   candidate drawn and extracted.
+   y12_rejection_db over the sixteen corner crossings, on the extracted driver_nocx with each side's
+   two MIMs added to its Y matrix as the kit's model gives them at that corner.
+5. RG: the largest value of a list whose least Rollett k from 10 MHz to 10 GHz keeps the k aim with
+   the resistors high and the capacitors high and low (Cgd - Cx of both signs) at every device case,
+   each candidate drawn and extracted.
 
-Steps 4 and 5 repeat until neither choice moves. The recipe is then drawn, extracted and confirmed
-with the ac, yparams and supply benches at the six sign-off corners, the four crossed device and
-passive pairings and the fast, hot, low-supply crossing.
+Steps 4 and 5 repeat until the MIM and RG they choose are the ones their extraction was drawn with.
+The recipe is then drawn, extracted and confirmed with the ac, yparams and supply benches at the six
+sign-off corners and at the crossings that those do not hold, and the drawn block is held to the
+estimates of steps 4 and 5.
 """
 
 import argparse
-import cmath
 import math
 import re
 import shutil
@@ -457,19 +457,17 @@ class Run:
 
 
 def rg_length(tech, recipe, rg):
-    """The biaspair segment length in nm, on the grid, that gives RG Ohm at the nominal corner."""
-    figures = tech.figures
-    width = recipe.biaspair.width
+    """The biaspair segment length in nm, on the grid, that gives RG Ohm at the nominal corner.
+
+    The drawer's segment resistance is a head term plus a body term in proportion to the length, so two
+    of its figures give the length for any resistance.
+    """
     kit = drawer(tech)
-    segment = rg * recipe.biaspair.segments
-    narrowing = figures["resistor_narrow_reduction"] * max(figures["resistor_narrow_width"] - width, 0)
-    effective = (width - figures["resistor_width_reduction"] - narrowing) / 1000
-    head = figures["resistor_head"] / (effective + figures["resistor_head_width_extension"] / 1000)
-    length = (segment - head) * effective / figures["resistor_sheet"] * 1000 - figures["resistor_length_extension"]
-    grid = tech.grid
-    length = round(length / grid) * grid
-    # Check the inverse against the drawer's own resistance
-    if abs(kit.resistance(width, length) / recipe.biaspair.segments - rg) > 0.01 * rg:
+    width, segments = recipe.biaspair.width, recipe.biaspair.segments
+    start = kit.resistance(width, 0)
+    per_nm = (kit.resistance(width, 1000) - start) / 1000
+    length = round((rg * segments - start) / per_nm / tech.grid) * tech.grid
+    if abs(kit.resistance(width, length) / segments - rg) > 0.01 * rg:
         raise SizingError(f"RG of {rg} Ohm gives a length of {length} nm that the drawer reads otherwise")
     return length
 

@@ -287,7 +287,7 @@ These are the results of `make size KIT=sky130` on this release, 141 simulations
 - Length: 180 nm. At the fast, hot, low-supply crossing 150 nm gives 11.36 dB with the resistors high, below the 12 dB row, because M1's output resistance falls to about RL there, and 180 nm gives 16.20 dB. Against 150 nm the longer gate costs 60 MHz of the least bandwidth at the sign-off corners on the schematic.
 - `vcm`: 1200 mV, which leaves MT 134 mV above its saturation voltage at ss, 125 C with the resistors high, and M1 142 mV above its own at ff, 125 C, 1.62 V with them high.
 - Readings at tt: M1 carries 483 uA with gm 6.686 mS (gm / Id 13.8 per V) and ro 5.09 kOhm, so RD = RL || ro is 1238 Ohm. Cgd is 9.64 fF per side on the schematic and 9.89 fF extracted; Cdg is 21.45 and 65.60 fF. The extracted Cdg is three times the schematic's because the gate wiring's resistance delays gm (Annulet architecture, section The Y-parameter model).
-- MIM: 2070 nm, 9.86 fF at tt, 11.95 fF with the capacitors high and 8.04 fF with them low. Cgd runs from 9.31 fF (ss, -40 C) to 11.23 fF (ff, 125 C, 1.62 V, resistors high), so the best worst case is 10.83 dB, at ff, 125 C, 1.62 V with the resistors high and the capacitors low. The plan's aim of 11.5 dB is met at the six sign-off corners (12.56 dB) but not at the crossings.
+- MIM: 2070 nm, 9.86 fF at tt, 11.95 fF with the capacitors high and 8.04 fF with them low. Read at 1 GHz, Cgd runs from 9.31 fF (ss, -40 C) to 11.23 fF (ff, 125 C, 1.62 V, resistors high), so the best worst case is 10.83 dB, at ff, 125 C, 1.62 V with the resistors high and the capacitors low. The plan's aim of 11.5 dB is met at the six sign-off corners (12.56 dB) but not at the crossings.
 - RG: 4.7 kOhm. k keeps its aim over the whole list, 1.70 at the list's top (ss, -40 C, resistors and capacitors high). The list stops at 4.7 kOhm, where RG loads a 50 Ohm source by about 1 %, because more buys little for a longer `biaspair`. The margin rests on the gate wiring's resistance that the extraction finds: on the schematic, which has none, the same sums at tt give k_min of 0.44 and 0.22 with Cx at 0.7 and 1.3 Cgd.
 
 The drawn, extracted block at every case (worst of each row and its margin):
