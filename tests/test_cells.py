@@ -98,14 +98,14 @@ def test_label_moved_off_its_metal_is_found(sky130, default_recipe, dx, dy):
 
 
 def test_diffpair_row_length_matches_hand_calculation(sky130, default_recipe):
-    # 8 fingers a side and one dummy at each end make 18 gates of 150 nm.
+    # 8 fingers a side and one dummy at each end make 18 gates of 180 nm.
     # Inner regions: 55 + 170 + 55 = 280 nm (licon.11, licon.1), 17 of them.
     # Outer regions: 55 + 170 + 40 = 265 nm (licon.5a), above the 250 nm of poly.7.
-    # Row: 2 * 265 + 18 * 150 + 17 * 280 = 7990 nm.
+    # Row: 2 * 265 + 18 * 180 + 17 * 280 = 8530 nm.
     # The row runs bottom to top once the cell is turned.
     layout = DiffPair(default_recipe.diffpair).draw(sky130)
     x0, y0, x1, y1 = layout.bbox(["diff"])
-    assert (x1 - x0, y1 - y0) == (5000, 7990)
+    assert (x1 - x0, y1 - y0) == (5000, 8530)
 
 
 def test_diffpair_is_common_centroid(sky130, default_recipe, small_recipe):
@@ -134,7 +134,7 @@ def test_diffpair_netlist(sky130, default_recipe):
     assert {d.nets for d in by_name["MD"]} == {("tail", "vss", "tail", "vss")}
     text = pair.netlist(sky130)
     assert ".subckt diffpair inp inn outp outn tail vss" in text
-    assert "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28\n" in text
+    assert "XM1_0 outn inp tail vss sky130_fd_pr__nfet_01v8 W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28\n" in text
     assert " m=" not in text.lower()
 
 

@@ -32,9 +32,11 @@ def devices(tech, paths):
 
 
 def test_built_diffpair_passes(sky130, default_recipe, tmp_path):
+    # Expect the centre of the diffusion row, which starts at (1375, 840) nm and is 5000 by 8530 nm with
+    # 180 nm gates: (1375 + 5000 / 2, 840 + 8530 / 2) = (3875, 5105) nm
     failures, summary = judge(sky130, cases.diffpair(sky130, default_recipe.diffpair, tmp_path))
     assert failures == []
-    assert summary == "2 devices, centroids coincide at (3.8750, 4.8350) um, dummies at both ends"
+    assert summary == "2 devices, centroids coincide at (3.8750, 5.1050) um, dummies at both ends"
 
 
 def test_small_diffpair_passes(sky130, small_recipe, tmp_path):
@@ -86,7 +88,7 @@ def test_missing_dummy_fails(sky130, default_recipe, tmp_path, end):
     paths = cases.diffpair(sky130, default_recipe.diffpair, tmp_path, f"no_{end}_dummy",
                            partial(cases.drop_end_dummy, end=end))
     failures, summary = judge(sky130, paths)
-    assert failures == [f"dummy missing: diffpair: the row at (3.875, 4.835) um ends in inp/outn/tail at its {end} end"]
+    assert failures == [f"dummy missing: diffpair: the row at (3.875, 5.105) um ends in inp/outn/tail at its {end} end"]
     assert summary.endswith(f"no dummy at the {end} end")
 
 

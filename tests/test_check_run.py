@@ -42,8 +42,11 @@ def test_clean_cells_pass(built, capsys):
     assert re.search(r"crossing pass: diffpair: inp/inn equal on .*; outp/outn equal on ", text)
     assert "crossing pass: loadpair: outp/outn equal on " in text
     assert "crossing pass: biaspair: inp/inn equal on " in text
-    assert re.search(r"crossing pass: cxpair: inp/inn equal on .*capm area 4431025.*; outp/outn equal on .*met4", text)
-    assert "centroid pass: cxpair: 2 MIMs, mirror images about the axis at x = 6.0950 um" in text
+
+    # The top plates are 2070 nm squares, 2070 x 2070 = 4284900 nm2, and the axis stands
+    # 140 + 2070 + 140 + 3710 = 6060 nm from the cell's left edge
+    assert re.search(r"crossing pass: cxpair: inp/inn equal on .*capm area 4284900.*; outp/outn equal on .*met4", text)
+    assert "centroid pass: cxpair: 2 MIMs, mirror images about the axis at x = 6.0600 um" in text
     for cell in ("guardring", "taprow", "tailmirror"):
         assert f"crossing pass: {cell}: no mirrored pair" in text
 

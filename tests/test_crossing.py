@@ -195,6 +195,8 @@ def test_run_with_a_changed_cell_exits_non_zero(sky130, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     for line in lines:
         print(line)
+    # Expect 900 x 9405 = 8464500 nm2 of each drain bus, which runs from 35 nm before the row's 8530 nm
+    # of diffusion to the cell's top edge 840 nm past it
     assert status == 1
-    assert f"crossing unequal: diffpair outp/outn met2 area 7978500/{7978500 + 5 * width}" in lines
+    assert f"crossing unequal: diffpair outp/outn met2 area 8464500/{8464500 + 5 * width}" in lines
     assert sum(line.startswith("crossing pass: ") for line in lines) == 8

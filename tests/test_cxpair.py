@@ -33,17 +33,18 @@ def test_netlist_gives_top_plates_first(sky130, default_recipe):
     lines = CxPair(default_recipe.cxpair).netlist(sky130).splitlines()
     print("\n".join(lines))
     assert lines[1:] == [".subckt cxpair inp inn outp outn",
-                         f"XCx1 inp outp {MIM} W=2.105 L=2.105",
-                         f"XCx2 inn outn {MIM} W=2.105 L=2.105",
+                         f"XCx1 inp outp {MIM} W=2.07 L=2.07",
+                         f"XCx2 inn outn {MIM} W=2.07 L=2.07",
                          ".ends cxpair"]
 
 
 def test_capacitance_by_hand(sky130, default_recipe, small_recipe):
-    # The kit's model: 2 fF/um2 times (w + 0.15 um) (l + 0.15 um)
+    # The kit's model: 2 fF/um2 times (w + 0.15 um) (l + 0.15 um), so 2 x 2.22 x 2.22 = 9.8568 fF
+    # for the 2.07 um square
     square = CxPair(default_recipe.cxpair).capacitance(sky130)
     oblong = CxPair(small_recipe.cxpair).capacitance(sky130)
-    print(f"cxpair: {square:.4f} fF for 2.105 um square, {oblong:.4f} fF for 3 um by 1.5 um")
-    assert square == pytest.approx(2.0 * 2.255 * 2.255, abs=1e-9)
+    print(f"cxpair: {square:.4f} fF for 2.07 um square, {oblong:.4f} fF for 3 um by 1.5 um")
+    assert square == pytest.approx(2.0 * 2.22 * 2.22, abs=1e-9)
     assert oblong == pytest.approx(2.0 * 3.15 * 1.65, abs=1e-9)
 
 
@@ -73,7 +74,8 @@ def test_lost_top_plate_fails_the_count(sky130, default_recipe, tmp_path, side):
 
 
 def test_built_cxpair_is_mirror_symmetric(sky130, default_recipe, small_recipe, tmp_path):
-    for recipe, axis in ((default_recipe, "6.0950"), (small_recipe, "6.9900")):
+    # The default's axis stands 140 + 2070 + 140 + 3710 = 6060 nm from the left edge
+    for recipe, axis in ((default_recipe, "6.0600"), (small_recipe, "6.9900")):
         failures, summary = judged(sky130, cases.cxpair(sky130, recipe.cxpair, tmp_path), centroid)
         assert failures == []
         assert summary == f"2 MIMs, mirror images about the axis at x = {axis} um"
@@ -91,14 +93,16 @@ def test_mim_one_grid_step_off_fails(sky130, default_recipe, tmp_path, side, dx)
 
 
 def test_mim_centres_by_hand(sky130, default_recipe, tmp_path):
-    # The right top plate starts 3710 nm (the drop) plus 140 nm (capm.3) from the axis, 6095 nm from the left edge
+    # The right top plate starts 3710 nm (the drop) plus 140 nm (capm.3) from the axis. The left bottom plate
+    # reaches 140 nm (capm.3) beyond its 2070 nm top plate, so the axis stands 140 + 2070 + 140 + 3710 = 6060 nm
+    # from the left edge
     gds, spice = cases.cxpair(sky130, default_recipe.cxpair, tmp_path)
     drawing = Drawing(gds, sky130)
     found = sorted(centroid.mims(drawing, Nets(drawing, ports_of(spice, "cxpair"))), key=lambda mim: mim.box.left)
     print(f"cxpair: {[(mim.name, mim.doubled) for mim in found]}")
     assert [mim.name for mim in found] == ["inp/outp", "inn/outn"]
-    assert found[1].doubled[0] == 2 * (6095 + 3710 + 140) + 2105
-    assert found[0].doubled[0] + found[1].doubled[0] == 2 * 6095 * 2
+    assert found[1].doubled[0] == 2 * (6060 + 3710 + 140) + 2070
+    assert found[0].doubled[0] + found[1].doubled[0] == 2 * 6060 * 2
 
 
 def test_built_cxpair_crossing_is_equal(sky130, default_recipe, small_recipe, tmp_path):
@@ -120,7 +124,11 @@ def test_extra_channel_cut_fails(sky130, default_recipe, tmp_path, net, expected
 def test_one_grid_step_of_wire_fails(sky130, default_recipe, tmp_path, net, order):
     change = partial(cases.longer_wire, net=net, step=sky130.grid)
     failures, _ = judged(sky130, cases.cxpair(sky130, default_recipe.cxpair, tmp_path, change=change), crossing)
-    area = 3761400  # with the drain lines at the least distance from the axis
+    # Add up outp's metal3 with the drain lines at the least distance from the axis. The bottom plate is
+    # taken out under the top plate, which leaves a ring of 4 x 140 x 2070 + 4 x 140 x 140 = 1237600 nm2.
+    # The drop is 380 by 2260 nm (858800), track B 3600 by 380 nm (1368000) less the 380 by 380 nm it
+    # shares with the drop (144400), and track A 1110 by 380 nm (421800): 3741800 nm2 in all.
+    area = 1237600 + 858800 + 1368000 - 144400 + 421800
     grown = [area + 5 * 380 * step for step in order]
     assert failures == [f"crossing unequal: cxpair outp/outn met3 area {grown[0]}/{grown[1]}"]
 
@@ -149,7 +157,9 @@ def test_drain_lines_at_the_farthest_draw(sky130, default_recipe):
 
 
 def test_mim_under_the_kit_width_fails(sky130, default_recipe):
-    with pytest.raises(ValueError, match=r"MIM of 995 by 2105 nm is under 1000 nm \(capm.1\)"):
+    # Read the MIM's length from the recipe, because only the width is under test
+    length = default_recipe.cxpair.length
+    with pytest.raises(ValueError, match=rf"MIM of 995 by {length} nm is under 1000 nm \(capm.1\)"):
         CxPair(replace(default_recipe.cxpair, width=995)).draw(sky130)
 
 

@@ -41,7 +41,9 @@ def test_netlists_wire_the_cells(sky130, default_recipe):
 
 
 def test_reference_differs_only_by_the_mims(sky130, default_recipe):
-    # driver_nocx drops the two top plates and the 2 x 25 via3 cuts onto them, and nothing else
+    # driver_nocx drops the two top plates and the via3 cuts onto them, and nothing else. A 2070 nm plate
+    # less 140 nm (capm.4) at each side leaves 1790 nm, which holds 4 cuts of 200 nm at 200 nm space
+    # (via3.1, via3.2), so 2 x 4 x 4 = 32 cuts
     block = Driver(default_recipe, True, 1670).draw(sky130)
     reference = Driver(default_recipe, False, 1670).draw(sky130)
     assert block.bbox() == reference.bbox()
@@ -49,7 +51,7 @@ def test_reference_differs_only_by_the_mims(sky130, default_recipe):
     assert set(reference.rects) <= set(block.rects)
     counts = {layer: sum(r.layer == layer for r in left) for layer in {r.layer for r in left}}
     print(f"driver: shapes only in driver: {counts}")
-    assert counts == {"capm": 2, "via3": 50}
+    assert counts == {"capm": 2, "via3": 32}
     assert block.labels == reference.labels
 
 

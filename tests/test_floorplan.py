@@ -77,12 +77,13 @@ def gate_combs(layout, cell, tech):
     return sorted((polygon.bbox() for polygon in pieces[:2]), key=lambda box: box.left)
 
 
-@pytest.mark.parametrize("recipe, length", [("recipes/driver-sky130.toml", 6600),
+@pytest.mark.parametrize("recipe, length", [("recipes/driver-sky130.toml", 7080),
                                             ("tests/cases/driver-sky130-small.toml", 3160)],
                          ids=["default", "small"])
 def test_gate_bars_are_equal_and_mirrored(sky130, tmp_path, recipe, length):
-    # Both bars span every active finger: (2 x fingers - 1) x (150 + 280) + 150 nm,
-    # 15 pitches for 8 fingers a side and 7 for 4 (licon.11, licon.1, poly.1a).
+    # Both bars span every active finger: (2 x fingers - 1) x (L + 280) + L nm (licon.11, licon.1,
+    # poly.1a). 8 fingers a side of 180 nm give 15 x 460 + 180 = 7080 nm, 4 of 150 nm give
+    # 7 x 430 + 150 = 3160 nm.
     layout, cell = build(tmp_path, recipe)
     left, right = gate_combs(layout, cell, sky130)
     cell_box = cell.bbox()

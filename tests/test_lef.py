@@ -84,7 +84,7 @@ def test_diffpair_size_is_its_extent(sky130, default_recipe):
     # Across the fingers the outermost shape is the npc of a gate bar. Beyond the diffusion:
     # bar offset 130 + 210 (poly.8, poly.2), poly enclosure 50 (licon.8), licon 170 (licon.1)
     # and npc enclosure 100 (licon.15), 660 nm in all.
-    # Along the row the outermost shape is the nsdm, 125 nm beyond the 7990 nm row (nsd.5a).
+    # Along the row the outermost shape is the nsdm, 125 nm beyond the 8530 nm row of 180 nm gates (nsd.5a).
     # Then the drawer's 300 nm ring clearance, the ring of 170 + 2 x 60 = 290 nm (licon.1, m1.5)
     # and its psdm of 125 nm (psd.5a), each on both sides.
     r = sky130.rules
@@ -93,8 +93,8 @@ def test_diffpair_size_is_its_extent(sky130, default_recipe):
               + r["npc_licon_enclosure"])
     ring = 300 + r["licon_size"] + 2 * r["met1_mcon_enclosure_end"] + r["implant_enclosure"]
     width = pair.finger_width + 2 * (beyond + ring)
-    height = 7990 + 2 * (r["implant_enclosure"] + ring)
-    assert (width, height) == (7750, 9670)
+    height = 8530 + 2 * (r["implant_enclosure"] + ring)
+    assert (width, height) == (7750, 10210)
 
     layout = DiffPair(pair).draw(sky130)
     size, _ = read_lef(abstract(layout, sky130, DiffPair.ports, DiffPair.directions))

@@ -51,8 +51,8 @@ def devices(tech, paths):
 BUILT = [
     pytest.param("default_recipe", "loadpair", (4, 1410, 27205, 1), Fraction(9, 2), ("outn/vdd", "outp/vdd"),
                  "(9.0250, 16.7125)", id="loadpair"),
-    pytest.param("default_recipe", "biaspair", (4, 1410, 16505, 1), Fraction(9, 2), ("inp/vcm", "inn/vcm"),
-                 "(9.0250, 11.3625)", id="biaspair"),
+    pytest.param("default_recipe", "biaspair", (4, 1410, 80300, 1), Fraction(9, 2), ("inp/vcm", "inn/vcm"),
+                 "(9.0250, 43.2600)", id="biaspair"),
     pytest.param("small_recipe", "loadpair", (4, 690, 6000, 2), Fraction(11, 2), ("outn/vdd", "outp/vdd"),
                  "(6.3250, 6.1100)", id="small loadpair"),
     pytest.param("small_recipe", "biaspair", (4, 2850, 9255, 1), Fraction(9, 2), ("inp/vcm", "inn/vcm"),
@@ -85,7 +85,8 @@ def test_pair_with_room_to_move_passes(sky130, default_recipe, tmp_path):
 
 
 # Move one active segment of four a side by one grid step, which moves its side's centroid by a quarter
-# of a step from 9070 nm; index 8 is RL2's segment at the right row end
+# of a step from 9070 nm; index 8 is RL2's segment at the right row end. The rows' centres along y are
+# 1030 + (27205 + 4160) / 2 = 16712.5 nm for RL and 1030 + (80300 + 4160) / 2 = 43260 nm for RG
 MOVED = [
     pytest.param("loadpair", 2, -5, "outp/vdd", id="RL2 segment left one step"),
     pytest.param("loadpair", 2, 5, "outp/vdd", id="RL2 segment right one step"),
@@ -94,7 +95,7 @@ MOVED = [
     pytest.param("loadpair", 8, -5, "outp/vdd", id="RL2 end segment left one step"),
     pytest.param("biaspair", 3, 5, "inn/vcm", id="RG2 segment right one step"),
 ]
-NAMES = {"loadpair": ("outn/vdd", "outp/vdd", "16.7125"), "biaspair": ("inp/vcm", "inn/vcm", "11.3625")}
+NAMES = {"loadpair": ("outn/vdd", "outp/vdd", "16.7125"), "biaspair": ("inp/vcm", "inn/vcm", "43.2600")}
 
 
 @pytest.mark.parametrize("cell, index, dx, side", MOVED)
@@ -149,8 +150,8 @@ def test_segment_one_grid_step_narrower_fails(sky130, default_recipe, tmp_path, 
 DROPPED = [
     pytest.param("loadpair", "left", "(9.025, 16.712) um ends in outn/vdd", id="loadpair left"),
     pytest.param("loadpair", "right", "(9.025, 16.712) um ends in outp/vdd", id="loadpair right"),
-    pytest.param("biaspair", "left", "(9.025, 11.362) um ends in inp/vcm", id="biaspair left"),
-    pytest.param("biaspair", "right", "(9.025, 11.362) um ends in inn/vcm", id="biaspair right"),
+    pytest.param("biaspair", "left", "(9.025, 43.260) um ends in inp/vcm", id="biaspair left"),
+    pytest.param("biaspair", "right", "(9.025, 43.260) um ends in inn/vcm", id="biaspair right"),
 ]
 
 

@@ -80,8 +80,8 @@ def test_default_netlists_in_full(sky130, default_recipe):
                  "XR2_3 vdd outp vss sky130_fd_pr__res_high_po W=1.41 L=27.205",
                  "XRD_1 vss vss vss sky130_fd_pr__res_high_po W=1.41 L=27.205"):
         assert line + "\n" in load
-    for line in ("XR1_3 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=16.505",
-                 "XR2_0 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=16.505"):
+    for line in ("XR1_3 vcm inp vss sky130_fd_pr__res_high_po W=1.41 L=80.3",
+                 "XR2_0 vcm inn vss sky130_fd_pr__res_high_po W=1.41 L=80.3"):
         assert line + "\n" in bias
     assert "XR1_4 " not in load + bias and "XRD_2 " not in load + bias
 
@@ -217,21 +217,21 @@ def test_size_at_a_limit_is_drawn(sky130, width, length):
 # A missed head is 3.4 % off and a missed parallel a factor of 2 or more, both far outside 0.1 %.
 LOAD_OHM = 1638.272
 
-# Each side of the default biaspair likewise, l = 16.505 um:
-#   (345.8312 / 1.5648 + 325 x 16.752 / 1.409) / 4 = (221.007 + 3864.017) / 4 = 1021.256 Ohm
-BIAS_OHM = 1021.256
+# Each side of the default biaspair likewise, l = 80.3 um, where a missed head is 1.2 % off:
+#   (345.8312 / 1.5648 + 325 x 80.547 / 1.409) / 4 = (221.007 + 18578.974) / 4 = 4699.995 Ohm
+BIAS_OHM = 4699.995
 
-# The same sides as drawn before with two segments of 13 and 7.65 um, and the second size's
-# biaspair with two segments of w = 2.85 um and l = 4 um against four of l = 9.255 um:
+# The resistance each length aims at. RL and the second size's RG keep what they had as two
+# segments, of w = 1.41 um and l = 13 um, and of w = 2.85 um and l = 4 um against four of l = 9.255 um:
 #   (221.007 + 325 x 13.247 / 1.409) / 2 = (221.007 + 3055.554) / 2 = 1638.280 Ohm
-#   (221.007 + 325 x 7.897 / 1.409) / 2 = (221.007 + 1821.522) / 2 = 1021.265 Ohm
 #   (345.8312 / (2.849 + 0.1558) + 325 x 4.247 / 2.849) / 2 = (115.093 + 484.477) / 2 = 299.785 Ohm
 #   (115.093 + 325 x 9.502 / 2.849) / 4 = (115.093 + 1083.942) / 4 = 299.759 Ohm
+# The default RG's length is sizing's and aims at 4700 Ohm, the top of its list.
 # One grid step of 5 nm on the length moves a side of four by 325 x 0.005 / 1.409 / 4 = 0.288 Ohm
 # at w = 1.41 um and by 325 x 0.005 / 2.849 / 4 = 0.143 Ohm at w = 2.85 um.
-KEPT = [
+AIMS = [
     pytest.param("default_recipe", "loadpair", 1638.280, 1638.272, 0.288, id="RL"),
-    pytest.param("default_recipe", "biaspair", 1021.265, 1021.256, 0.288, id="RG"),
+    pytest.param("default_recipe", "biaspair", 4700, 4699.995, 0.288, id="RG"),
     pytest.param("small_recipe", "biaspair", 299.785, 299.759, 0.143, id="small RG"),
 ]
 
@@ -248,21 +248,21 @@ def test_bias_pair_resistance_matches_hand_calculation(sky130, default_recipe):
     assert found == pytest.approx(BIAS_OHM, rel=1e-3)
 
 
-@pytest.mark.parametrize("recipe, cell, old, hand, step", KEPT)
-def test_four_segments_keep_the_resistance_of_two(sky130, request, recipe, cell, old, hand, step):
+@pytest.mark.parametrize("recipe, cell, aim, hand, step", AIMS)
+def test_four_segments_land_nearest_their_aim(sky130, request, recipe, cell, aim, hand, step):
     chosen = getattr(request.getfixturevalue(recipe), cell)
     found = BUILDERS[cell](chosen).resistance(sky130)
     print(f"{cell}: {chosen.segments} of {chosen.length} nm: {found:.3f} Ohm a side, "
-          f"{hand} by hand, {old} with two segments, {step} Ohm a grid step")
+          f"{hand} by hand, {aim} aimed at, {step} Ohm a grid step")
     assert chosen.segments == 4
     assert found == pytest.approx(hand, abs=1e-3)
-    assert abs(found - old) < step / 2
+    assert abs(found - aim) < step / 2
 
-    # Check that one grid step either way lands further from the old value
+    # Check that one grid step either way lands further from the aim
     kit = drawer(sky130)
     for length in (chosen.length - sky130.grid, chosen.length + sky130.grid):
         other = kit.resistance(chosen.width, length) / chosen.segments
-        assert abs(other - old) > abs(found - old)
+        assert abs(other - aim) > abs(found - aim)
         assert abs(other - found) == pytest.approx(step, abs=1e-3)
 
 
