@@ -292,7 +292,7 @@ rows from the pending list in the same change.
      - Signoff's LVS matches ``driver_nocx`` (58 devices, 8 ports), with
        each drain on its load, and
        ``test_reference_differs_only_by_the_mims`` in ``tests/test_driver.py``
-       holds its drawing to ``driver``'s less the two top plates and the 50
+       holds its drawing to ``driver``'s less the two top plates and the 32
        via3 cuts onto them. The ``supply`` bench's current of
        ``driver_nocx`` against ``driver``'s is not compared yet.
    * - 14

@@ -55,7 +55,7 @@ The gate bar of M1 (contacted poly, up to met1) lies along the left side of the 
 
 The recipe key `dummies` sets the number of dummy gates at each row end. Their diffusion is shorted to `tail`. Each dummy gate is contacted at both of its ends by poly pads, which are tied to the guard ring on li.
 
-The cell is its own mirror image about its vertical axis on every layer except poly and via1, and the mirror maps `inp` onto `inn`, `outn` onto `outp` and `tail` onto itself. Because the row runs along the axis, the mirror maps each unit onto itself, not onto the other device, so two parts of the drawing are not mirrored. Each active finger runs from its own gate bar and stops 210 nm short of the other bar, so both ends of every active finger differ from the mirror image. Each drain strip has its via1 cuts only over its own device's bus, M1's left of the axis and M2's right. An XOR of the default size's built GDS with its mirror image, layer by layer in KLayout, found 32 pieces of 210 by 150 nm on poly (1.008 um2) and 24 of the 63 via1 cuts with no image (48 pieces, 1.08 um2), and nothing on any other layer. The dummy gates, the metal and every other cut are mirrored exactly.
+The cell is its own mirror image about its vertical axis on every layer except poly and via1, and the mirror maps `inp` onto `inn`, `outn` onto `outp` and `tail` onto itself. Because the row runs along the axis, the mirror maps each unit onto itself, not onto the other device, so two parts of the drawing are not mirrored. Each active finger runs from its own gate bar and stops 210 nm short of the other bar, so both ends of every active finger differ from the mirror image. Each drain strip has its via1 cuts only over its own device's bus, M1's left of the axis and M2's right. An XOR of the default size's built GDS with its mirror image, layer by layer in KLayout, found 32 pieces of 210 by 180 nm on poly (1.2096 um2) and 24 of the 63 via1 cuts with no image (48 pieces, 1.08 um2), and nothing on any other layer. The dummy gates, the metal and every other cut are mirrored exactly.
 
 Every port is labelled on metal in the top cell. `inp` is a met2 stub that runs from the middle of M1's bar across the ring to the left edge, and `inn` is its mirror image on the right.
 
@@ -206,7 +206,7 @@ Where a route must jog between two cells, they stand 700 nm apart, room for a 38
 | `vcm`, `ibias` | bottom, on the axis | met2, met3 |
 | `vss` | the rings | met1 |
 
-`driver_nocx` is the same drawing less the two MIM top plates and the 50 via3 cuts onto them, and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.5 um of that height. The full sign-off of `make test` gives 2669.1 um2.
+`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.5 um of that height. The full sign-off of `make test` gives 2669.1 um2.
 
 A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
 
