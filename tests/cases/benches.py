@@ -1,12 +1,10 @@
 """Bench runs for the tests"""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
+from annulet import ngspice
 from annulet.kits import drawer
-from annulet.ngspice import RunError, figures
+from annulet.ngspice import RunError, figures  # the tests take both from here
 from annulet.primitives.driver import Driver
 from annulet.views import bench_bias
 
@@ -28,23 +26,7 @@ def run(folder, title, header, deck, names):
 
     The header stands where signoff puts its own, between the title line and the deck.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(f"* {title}\n{header}{body(deck)}")
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise RunError("ngspice is not on PATH")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=environment)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode:
-        raise RunError(f"ngspice exited with {result.returncode}")
-    found = figures(log)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RunError(f"no {', '.join(missing)} in the log")
-    return found
+    return ngspice.run(folder, f"* {title}\n{header}{body(deck)}", names)
 
 
 def section(library, name):
