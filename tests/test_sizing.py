@@ -418,3 +418,17 @@ def test_run_folder_outside_build_fails_and_is_left_alone(tmp_path, capsys, wher
     if where == "outside":
         assert (out / "keep.txt").read_text() == "mine"
     assert not (tmp_path / "r.toml").exists()
+
+
+def test_ymatrix_run_without_its_log_fails(tmp_path):
+    (tmp_path / "ymatrix.txt").write_text("frequency y11_re\n")
+    with pytest.raises(OSError):
+        sizing.read_ymatrix(tmp_path, [2070])
+
+
+def test_ymatrix_run_with_a_truncated_table_fails(tmp_path):
+    (tmp_path / "run.log").write_text("cmim_2070 = 9.857\npoints = 121\n")
+    columns = " ".join(["frequency", "y11_re", "y11_im", "y12_re", "y12_im", "y21_re", "y21_im", "y22_re", "y22_im"])
+    (tmp_path / "ymatrix.txt").write_text(columns + "\n" + "1e7 " + " ".join(["1e-3"] * 8) + "\n")
+    with pytest.raises(RunError, match="has 1 points, not 121"):
+        sizing.read_ymatrix(tmp_path, [2070])

@@ -372,13 +372,14 @@ On this release, `signoff run signoff/driver-sky130.toml -D views=sky130-small` 
 
 | check | result |
 | --- | --- |
-| `lock`, `lef`, `pex`, `drc`, `faults` | pass |
+| `lock`, `lef`, `pex`, `drc` | pass |
 | `rebuilt` | fails, 0 of 19 items, because every committed netlist and LEF differs from the second size's |
 | `lvs` | open, 12 of 14 items, with the two `tool:` rows of `guardring` and `taprow` |
 | `spec` | fails, 4 of 9 items. `gain_db` reads 0.68 to 6.02 dB (at least 12) and `y12_rejection_db` -16.39 to -11.36 dB (at least 10) over the six corners. The other three are the pending rows of the mismatch and Verilog-A benches. |
+| `faults` | fails, 2 of 5 items. The two ring faults are caught. The three circuit faults cannot be, because their rows fail without them, and signoff says so for each. |
 | `goals` | not applicable |
 
-Its last line was `SIGNOFF FAIL driver-sky130 (not signed off): 5 passed; failed: spec, rebuilt; open: lvs; not applicable: goals`. The second size exists to test the drawers and was never sized to the specification, so its gain and isolation fail as well.
+Its last line was `SIGNOFF FAIL driver-sky130 (not signed off): 4 passed; failed: spec, rebuilt, faults; open: lvs; not applicable: goals`. The second size exists to test the drawers and was never sized to the specification, so its gain and isolation fail as well. `make test` runs it with `--only drc,lvs,pex` for that reason.
 
 ## Python interface
 
@@ -417,7 +418,7 @@ The five cells of the block and the block itself are drawn with their lower left
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-The summary at the end of `make test` gives the last line of each run. In this release's run it also counted 18 bench runs in the SKY130 sign-off (three benches at six corners) and 34 pending rows, and gave a run time of 85 s on this machine.
+The summary at the end of `make test` gives the last line of each run. In this release's run, `.ci/run` on a clean clone, it also counted 18 bench runs in the SKY130 sign-off (three benches at six corners), 141 simulations and 5 extractions in sizing (190 s of the whole), and 31 pending rows, and gave a run time of 364 s on this machine.
 
 Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
 
