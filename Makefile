@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views check characterise size signoff test
+.PHONY: all install views check characterise size study signoff test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -31,6 +31,9 @@ characterise: install
 
 size: install
 	$(BIN)/annulet size --kit $(KIT) --report doc/sizing-$(KIT).md
+
+study: install
+	$(BIN)/annulet study --kit $(KIT)
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml

@@ -26,6 +26,12 @@ for kit in $DRAWN_KITS; do
     fi
 done
 
+# The study's agreement test on its own ngspice runs; its document and plots go into the logs' folder
+echo "test: neutralization study of sky130"
+{ $PYTHON -m annulet.cli study --kit sky130 --check --doc "$logs/study-neutralization-sky130.md"; \
+  echo $? > "$logs/study-sky130.status"; } 2>&1 | tee "$logs/study-sky130.log"
+[ "$(cat "$logs/study-sky130.status")" -eq 0 ] || status=1
+
 for kit in $DRAWN_KITS; do
     echo "test: views of $kit"
     $PYTHON -m annulet.cli views --kit "$kit" || status=1
@@ -90,6 +96,13 @@ done
 for kit in $DRAWN_KITS; do
     echo "test: sizing of $kit: $(grep -E '^size: [0-9]+ simulations' "$logs/size-$kit.log" || echo 'no count')"
 done
+study=$(grep -E '^study: [0-9]+ of [0-9]+ judged points' "$logs/study-sky130.log")
+if [ -z "$study" ]; then
+    study="no count of judged points"
+    status=1
+fi
+echo "test: neutralization study of sky130: $study"
+grep '^study: OUTSIDE ' "$logs/study-sky130.log" | sed -e 's/^study: /test:   /'
 rows=$(grep -c '^[^#[:space:]]' signoff/pending)
 echo "test: $rows pending rows"
 

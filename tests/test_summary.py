@@ -55,11 +55,21 @@ case "$*" in
         mkdir -p build/size
         [ -e "$STUB/sized.toml" ] || exit 1
         cp "$STUB/sized.toml" build/size/driver-sky130.toml ;;
+    "-m annulet.cli study"*) cat "$STUB/study.out"; exit "$(cat "$STUB/study.status")" ;;
     *) echo "python stub: $*" ;;
 esac
 """
 
 RECIPE = 'kit = "sky130"\n[bias]\nvcm = 1200               # written by annulet size\n'
+
+STUDY_PASSED = "study: 48 of 48 judged points within 1.2; 42 simulations and 1 extraction in 155 s\n"
+
+STUDY_MISSED = """\
+study: OUTSIDE k ratio 1.250, extracted at Cx = 2 Cgd, 5.01 GHz
+study: 47 of 48 judged points within 1.2; 42 simulations and 1 extraction in 155 s
+"""
+
+STUDY_CRASHED = "Traceback (most recent call last):\n"
 
 
 
@@ -68,7 +78,8 @@ def executable(path, text):
     path.chmod(path.stat().st_mode | stat.S_IXUSR)
 
 
-def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, sized=RECIPE):
+def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, sized=RECIPE, study=STUDY_PASSED,
+               study_status=0):
     """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines."""
     project = tmp_path / "project"
     stub = tmp_path / "stub"
@@ -83,6 +94,8 @@ def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, size
     shutil.copy(ROOT / "signoff" / "pending", project / "signoff" / "pending")
     (stub / "pytest.out").write_text(pytest_out)
     (stub / "pytest.status").write_text(f"{pytest_status}\n")
+    (stub / "study.out").write_text(study)
+    (stub / "study.status").write_text(f"{study_status}\n")
     if signoff_broken:
         (stub / "signoff.broken").write_text("")
     executable(stub / "signoff", SIGNOFF)
@@ -118,15 +131,18 @@ def test_summary_of_a_clean_run(tmp_path):
                          "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; "
                          "open: drc"]
     assert tail[7] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
-    assert tail[8] == f"test: {pending_rows()} pending rows"
-    assert tail[9] == "test: 2 bench runs in the SKY130 sign-off"
-    assert tail[10].startswith("test: make test took ") and tail[10].endswith(" s")
-    assert len(tail) == 11
+    assert tail[8] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
+                       "42 simulations and 1 extraction in 155 s")
+    assert tail[9] == f"test: {pending_rows()} pending rows"
+    assert tail[10] == "test: 2 bench runs in the SKY130 sign-off"
+    assert tail[11].startswith("test: make test took ") and tail[11].endswith(" s")
+    assert len(tail) == 12
 
 
 def test_every_earlier_line_stays(tmp_path):
     _, lines = run_script(tmp_path, PYTEST_PASSED)
-    for line in ("test: unit tests", "test: sizing of sky130", "test: views of sky130", "test: views of the second input-pair size",
+    for line in ("test: unit tests", "test: sizing of sky130", "test: neutralization study of sky130",
+                 "test: views of sky130", "test: views of the second input-pair size",
                  "test: connectivity of the rings that hold no device", "test: geometry checks",
                  "test: sign-off of the second input-pair size (drc, lvs, pex)", "test: sign-off of sky130",
                  "test: sign-off of ihp-sg13g2", "test: pending rows"):
@@ -175,4 +191,22 @@ def test_sizing_that_fails_fails_the_run(tmp_path):
     status, lines = run_script(tmp_path, PYTEST_PASSED, sized=None)
     assert status == 1
     assert "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s" in lines
+    assert summary(lines)[-1] == "test: FAILED"
+
+
+def test_study_outside_the_factor_fails_the_run_and_names_the_point(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, study=STUDY_MISSED, study_status=1)
+    assert status == 1
+    tail = summary(lines)
+    assert ("test: neutralization study of sky130: study: 47 of 48 judged points within 1.2; "
+            "42 simulations and 1 extraction in 155 s") in tail
+    assert "test:   OUTSIDE k ratio 1.250, extracted at Cx = 2 Cgd, 5.01 GHz" in tail
+    assert tail[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("study_status", [0, 1])
+def test_study_with_no_count_of_judged_points_fails(tmp_path, study_status):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, study=STUDY_CRASHED, study_status=study_status)
+    assert status == 1
+    assert "test: neutralization study of sky130: no count of judged points" in summary(lines)
     assert summary(lines)[-1] == "test: FAILED"

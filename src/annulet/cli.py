@@ -11,6 +11,8 @@ COMMANDS = {
                      "run the tail mirror's deck at ss, 125 C, 1.62 V and the capacitor pair's at tt"),
     "size": ("annulet.sizing", "choose the pair's length, vcm, the MIM and RG from ngspice runs, confirm them on "
                                "the extracted block and write them into the recipe"),
+    "study": ("annulet.study", "run the neutralization study on driver_nocx, schematic and extracted, and write its "
+                               "document and plots"),
 }
 
 
