@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from annulet import ymodel
 from annulet.kits import drawer
 from annulet.primitives import bias_pair
 from annulet.primitives.driver import Driver
@@ -31,14 +32,12 @@ def ideal_y(f, gm, rl, ro, rg, cgd, cx, cgs, cdb):
 
 
 def rollett(y11, y12, y21, y22):
-    return (2 * y11.real * y22.real - (y12 * y21).real) / abs(y12 * y21)
+    return ymodel.rollett((y11, y12, y21, y22))
 
 
 def closed_form(f, residual, rg, rd, gm):
     """The reference's Eq. (6): k of its equivalent circuit with Cgd - Cx = residual."""
-    w = 2 * math.pi * f
-    return ((2 + (w * residual) ** 2 * rg * rd)
-            / (w * abs(residual) * rg * rd * math.sqrt((w * residual) ** 2 + gm ** 2)))
+    return ymodel.k_eq6(ymodel.Pair(gm=gm, cgs=0.0, cgd=residual, cdg=residual, cdb=0.0, rg=rg, rd=rd), f, 0.0)
 
 
 def parallel(a, b):

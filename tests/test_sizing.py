@@ -150,18 +150,6 @@ def test_rejection_of_a_matched_and_a_missing_cx():
     assert sizing.rejection_db(y12, CGD, 1e9) == math.inf
 
 
-def test_rollett_by_hand():
-    # Y11 = 1 mS, Y22 = 2 mS, Y12 = j0.1 mS, Y21 = -4 mS: Y12 Y21 = -j0.4 uS^2, |Y12 Y21| = 0.4e-6
-    # k = (2 x 1e-3 x 2e-3 - 0) / 0.4e-6 = 10
-    k = sizing.rollett((1e-3 + 0j, 0.1e-3j, -4e-3 + 0j, 2e-3 + 0j))
-    assert k == pytest.approx(10.0)
-
-
-def test_rollett_without_feedback_fails():
-    with pytest.raises(SizingError, match="undefined"):
-        sizing.rollett((1e-3 + 0j, 0j, -4e-3 + 0j, 2e-3 + 0j))
-
-
 # The recipe's lines that sizing writes
 
 RECIPE = """kit = "sky130"

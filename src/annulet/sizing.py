@@ -38,7 +38,7 @@ from pathlib import Path
 from annulet import ngspice
 from annulet import recipe as recipes
 from annulet import tech as techs
-from annulet import views
+from annulet import views, ymodel
 from annulet.inputs import InputError
 from annulet.kits import drawer
 from annulet.ngspice import Case, RunError
@@ -172,15 +172,6 @@ def choose_rg(k_min, aim=K_AIM):
 
 
 # The Y matrix and what is read from it; every matrix is (Y11, Y12, Y21, Y22), differential mode
-
-def rollett(y):
-    """Rollett's k of a two-port Y matrix; undefined where Y12 Y21 is zero."""
-    y11, y12, y21, y22 = y
-    product = y12 * y21
-    if abs(product) == 0:
-        raise SizingError("Rollett k is undefined where Y12 Y21 = 0")
-    return (2 * y11.real * y22.real - product.real) / abs(product)
-
 
 def with_mims(y, capacitance, frequency):
     """The Y matrix with Cx1 from inp to outp and Cx2 from inn to outn added, each of capacitance F.
@@ -570,7 +561,7 @@ def ymatrices(run, tag, netlist, cases, vcm, iref, sides):
 
 def k_min_of(frequencies, matrices, capacitance):
     """The least Rollett k over the sweep, with two MIMs of the capacitance added, and its frequency."""
-    ks = [(rollett(with_mims(y, capacitance, f)), f) for f, y in zip(frequencies, matrices)]
+    ks = [(ymodel.rollett(with_mims(y, capacitance, f)), f) for f, y in zip(frequencies, matrices)]
     return min(ks)
 
 
@@ -871,7 +862,7 @@ def main(argv=None):
         out.mkdir(parents=True)
         values, run = size(root, args.kit, recipe_path, out, args.cores)
         text = rewrite(recipe_path.read_text(), values)
-    except (InputError, ValueError, RunError, SizingError, OSError) as error:
+    except (InputError, ValueError, RunError, SizingError, ymodel.ModelError, OSError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     target = Path(args.write or recipe_path)
