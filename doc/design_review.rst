@@ -18,9 +18,10 @@ connectivity check of the guard ring and the tap row, the LEF writer, the
 centroid, ring and crossing checks with the two SKY130 ring faults,
 characterisation runs of the tail mirror and the capacitor pair, sizing in
 code (``annulet size``) and the circuit faults ``cx_to_own_drain`` and
-``cx_doubled``. The primitives are drawn to the block's floorplan (Annulet
-architecture, section The block). Rows 1, 2, 5, 7, 10, 14, 15, 16, 17, 18 and
-22 are tested, and rows 3, 4, 6 and 13 in part. For
+``cx_doubled``, and the Y-parameter model (``annulet.ymodel``). The
+primitives are drawn to the block's floorplan (Annulet architecture, section
+The block). Rows 1, 2, 5, 7, 10, 14, 15, 16, 17, 18, 21 and 22 are tested, and
+rows 3, 4, 6 and 13 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -456,9 +457,18 @@ rows from the pending list in the same change.
      - Cdg and the gate resistance are fitted together over frequency, from
        Re Y11 and the phase of Y21 between 1 and 10 GHz (Annulet
        architecture, section The Y-parameter model).
-     - Not built yet. The fit's test, which recovers a known gate resistor
-       added to a schematic pair, belongs to the Y-parameter model and study
-       step.
+     - ``annulet.ymodel.extract`` takes the gate's delay from the phase of
+       Y12, the channel's capacitance from Re Y11 above 1/RG, and Cdg and gm
+       from Y21 with the delay taken out, from 1 to 10 GHz. In
+       ``tests/test_ymodel.py``, ``test_fit_recovers_a_known_gate_resistor``
+       adds 100 Ohm between each gate line and its device in the schematic
+       ``driver_nocx`` and reads 99.9 Ohm (0 without it), and
+       ``test_fit_does_not_count_the_delay_twice`` holds Cdg to the same
+       21.34 fF with and without the resistor. ``test_fit_recovers_an_ideal_pair``
+       fits ideal sweeps with 0, 35 and 200 Ohm. On the extracted
+       ``driver_nocx`` at tt the fit gives 112 Ohm of gate resistance and a
+       Cdg of 23.3 fF, near the schematic's 21.3 fF, where +2 Im(Y21,dd)/w
+       at 100 MHz reads 65.6 fF.
    * - 22
      - The sizing step let a row stay failing after three recorded attempts,
        yet dropped all three circuit-fault rows from the pending list. A

@@ -179,6 +179,7 @@ def fitted(sky130, default_recipe, tmp_path_factory):
 def test_fit_recovers_a_known_gate_resistor(fitted):
     # The schematic has no gate resistance of its own; with 100 Ohm added the fit must find it
     assert fitted["drawn"].rgate < 5
+    assert fitted["drawn"].cline == 0 and fitted["resistive"].cline > 0
     assert fitted["resistive"].rgate == pytest.approx(GATE, rel=0.05)
 
 

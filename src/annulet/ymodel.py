@@ -188,8 +188,9 @@ def extract(frequencies, matrices, load=0.0):
         raise ModelError(f"the sweep gives gm {gm:g} S, RD {rd:g} Ohm, Cgd {cgd:g} F and Cgg {cgg:g} F; "
                          "each must be positive")
 
-    # With no delay the gate resistance is nil and the gate line and the channel cannot be told apart
-    if tau * 2 * math.pi * FIT_BAND[1] < 1e-4 or inner <= cgd:
+    # With no delay, or a channel capacitance outside what the gate can hold, the gate resistance is taken as
+    # nil, and the gate line and the channel cannot be told apart
+    if tau * 2 * math.pi * FIT_BAND[1] < 1e-4 or not cgd < inner < cgg:
         return Pair(gm=gm, cgs=cgg - cgd, cgd=cgd, cdg=cdg, cdb=cdb, rg=rg, rd=rd)
 
     # The gate resistance also feeds the drain back on itself through Cgd and gm, which Y22 carries
