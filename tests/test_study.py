@@ -209,7 +209,20 @@ def test_least_and_peak_from_sweeps_in_either_order(order):
 def test_vertex_of_y12_is_exact_in_either_order(order):
     # |Y12| = |0.3 - j (1.04 - x)| has its least at x = 1.04, between steps
     curve = [(x / 10, abs(complex(0.3, 1.04 - x / 10))) for x in range(21)][::order]
-    assert study.vertex(curve) == pytest.approx(1.04, rel=1e-9)
+    assert study.vertex(curve) == pytest.approx((1.04, 0.3), rel=1e-9)
+
+
+def test_vertex_of_a_swept_netlist_is_the_real_part_that_no_cx_cancels():
+    # The least |Y12,dd| over Cx is |Re Y12,dd| of the netlist without Cx, where Cx cancels the imaginary part
+    frequencies, bare = model_sweep(0.0)
+    index = study.near(frequencies, 5e9)
+    curve = []
+    for multiple in study.STEPS:
+        _, matrices = model_sweep(multiple * CGD)
+        curve.append((multiple * CGD, abs(matrices[index][1])))
+    cx, y12 = study.vertex(curve)
+    assert y12 == pytest.approx(abs(bare[index][1].real), rel=1e-6)
+    assert cx == pytest.approx(2 * bare[index][1].imag / (2 * math.pi * frequencies[index]), rel=1e-6)
 
 
 def test_vertex_at_the_grids_end_is_none():
