@@ -18,10 +18,11 @@ connectivity check of the guard ring and the tap row, the LEF writer, the
 centroid, ring and crossing checks with the two SKY130 ring faults,
 characterisation runs of the tail mirror and the capacitor pair, sizing in
 code (``annulet size``) and the circuit faults ``cx_to_own_drain`` and
-``cx_doubled``, and the Y-parameter model (``annulet.ymodel``). The
-primitives are drawn to the block's floorplan (Annulet architecture, section
-The block). Rows 1, 2, 5, 7, 10, 14, 15, 16, 17, 18, 21 and 22 are tested, and
-rows 3, 4, 6 and 13 in part. For
+``cx_doubled``, the Y-parameter model (``annulet.ymodel``) and the
+neutralization study on SKY130 (``annulet study``). The primitives are drawn
+to the block's floorplan (Annulet architecture, section The block). Rows 1,
+2, 3, 5, 7, 10, 14, 15, 16, 17, 18, 21 and 22 are tested, and rows 4, 6 and
+13 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -97,8 +98,11 @@ rows from the pending list in the same change.
        ``driver_nocx``'s Y matrix at tt and reads 2.09 and 1.58. On the
        schematic, which has no gate resistance, the same sums give 0.44 and
        0.22 at the sized 4.7 kOhm, so the margin rests on the gate wiring's
-       resistance that the extraction finds. The second belongs to the
-       Y-parameter model and the study.
+       resistance that the extraction finds. The second is built too:
+       ``make study KIT=sky130`` at the sized RG of 4.7 kOhm judges 48
+       well-conditioned points, schematic and extracted, and all lie within
+       1.2 (worst 0.982 for k and 1.002 for G_MS), and ``make test`` runs it
+       with ``--check`` (Neutralization study, SKY130).
    * - 4
      - A ring with one segment deleted merges into one polygon with no hole,
        which is what a ``taprow`` is. Two rings that share a side merge into

@@ -275,11 +275,6 @@ def test_deck_without_cx_holds_no_mim_between_the_ports(sky130):
     assert "XCx1" not in text and "XCx2" not in text
 
 
-def test_deck_edit_of_a_line_it_lacks_fails():
-    with pytest.raises(StudyError, match="holds 0 lines"):
-        study.edit("* a deck\n", "ac dec 40", "ac dec 20", 2)
-
-
 BARE = to_dd(ymodel.y(PAIR, 1e9, 0.0))
 
 

@@ -305,18 +305,20 @@ print m1_id m1_gm m1_gds m1_vth m1_vdsat m1_cgdo m1_vgs m1_vds load_drop
 """
 
 
-def ymatrix_deck(case, header, netlist, vcm, iref, sides):
-    """driver_nocx's Y matrix from 10 MHz to 10 GHz, and the kit's MIM capacitance for each side at the case.
+def ymatrix_deck(case, header, netlist, vcm, iref, sides, stop=SWEEP[1], extra="", title=None):
+    """driver_nocx's Y matrix from 10 MHz to stop, and the kit's MIM capacitance for each side at the case.
 
     The outputs are held at their operating point as the yparams bench holds them, through a copy of the
-    block whose outputs are open.
+    block whose outputs are open. extra is netlist lines placed beside the block's ports, before its loads,
+    and title replaces the deck's first line.
     """
-    start, stop, per_decade = SWEEP
+    start, _, per_decade = SWEEP
     mims = "\n".join(["Vmim mim 0 0"] + [f"XC{i} mim 0 sky130_fd_pr__cap_mim_m3_1 W={side / 1000:g} L={side / 1000:g}"
                                           for i, side in enumerate(sides)])
     reads = "\n".join(f"let cmim_{side} = @c.xc{i}.c1[capacitance] * 1e15" for i, side in enumerate(sides))
     prints = "\n".join(f"print cmim_{side}" for side in sides)
-    return f"""* sizing: Y matrix of driver_nocx, {case.name}
+    title = title or f"sizing: Y matrix of driver_nocx, {case.name}"
+    return f"""* {title}
 {header}{bias_lines(iref)}.param vcm = {vcm / 1000:g}
 .include "{netlist}"
 Vdd vdd 0 {{vdd}}
@@ -331,7 +333,7 @@ Eoutn holdn 0 outn_copy 0 1
 Voutp outp holdp dc 0 ac 0
 Voutn outn holdn dc 0 ac 0 180
 xdut inp inn outp outn vcm ibias vdd 0 driver_nocx
-Cloadp outp 0 {LOAD}
+{extra}Cloadp outp 0 {LOAD}
 Cloadn outn 0 {LOAD}
 
 * One MIM of each candidate side across a source of its own, for its capacitance at this corner
@@ -344,7 +346,7 @@ op
 {prints}
 alter vinp acmag = 0.5
 alter vinn acmag = 0.5
-ac dec {per_decade} {start:g} {stop:g}
+ac dec {per_decade} {start:g} {stop:.12g}
 let y11 = (i(vinn) - i(vinp)) / 2
 let y21 = (i(voutn) - i(voutp)) / 2
 set port1 = $curplot
@@ -352,7 +354,7 @@ alter vinp acmag = 0
 alter vinn acmag = 0
 alter voutp acmag = 0.5
 alter voutn acmag = 0.5
-ac dec {per_decade} {start:g} {stop:g}
+ac dec {per_decade} {start:g} {stop:.12g}
 let y12 = (i(vinn) - i(vinp)) / 2
 let y22 = (i(voutn) - i(voutp)) / 2
 let y11 = {{$port1}}.y11
@@ -540,11 +542,17 @@ def signoff_corners(run):
     return ngspice.corners(run.root / "signoff" / f"driver-{run.kit}.limits.toml")
 
 
-def read_ymatrix(folder, sides):
-    """The Y matrix at every sweep point and the MIM capacitance of each side in F, from one ymatrix run."""
+YMATRIX = ("y11_re", "y11_im", "y12_re", "y12_im", "y21_re", "y21_im", "y22_re", "y22_im")
+
+
+def read_ymatrix(folder, sides, points=None):
+    """The Y matrix at every sweep point and the MIM capacitance of each side in F, from one ymatrix run.
+
+    points is the sweep's length, sizing's own when None.
+    """
+    folder = Path(folder)
     found = ngspice.read((folder / "run.log").read_text(), [f"cmim_{side}" for side in sides] + ["points"])
-    rows = table(folder / "ymatrix.txt", ("y11_re", "y11_im", "y12_re", "y12_im", "y21_re", "y21_im", "y22_re",
-                                          "y22_im"), sweep_points())
+    rows = table(folder / "ymatrix.txt", YMATRIX, points or sweep_points())
     frequencies = [row[0] for row in rows]
     matrices = [(complex(r[1], r[2]), complex(r[3], r[4]), complex(r[5], r[6]), complex(r[7], r[8])) for r in rows]
     capacitance = {side: found[f"cmim_{side}"] * 1e-15 for side in sides}

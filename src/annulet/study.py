@@ -49,7 +49,7 @@ MIM_TOLERANCE = 0.005
 
 VIEWS = ("schematic", "extracted")
 NAMES = {"schematic": "schematic", "extracted": "extracted netlist"}
-COLUMNS = tuple(f"y{port}_{part}" for port in ("11", "12", "21", "22") for part in ("re", "im"))
+COLUMNS = sizing.YMATRIX
 
 
 class StudyError(Exception):
@@ -117,51 +117,32 @@ def mim_side(tech, capacitance):
     return min((low, high), key=lambda side: abs(kit.capacitance(side, side) - target))
 
 
-def edit(deck, old, new, count):
-    """The deck with old replaced by new, which it must hold exactly count times."""
-    if deck.count(old) != count:
-        raise StudyError(f"the Y deck holds {deck.count(old)} lines of {old.strip()!r}, not {count}")
-    return deck.replace(old, new)
-
-
 def study_deck(case, header, netlist, bias, tech, side, label):
     """sizing's Y deck of driver_nocx, swept to 20 GHz, with Cx1 and Cx2 as the kit's MIM of a square side in nm.
 
     bias is (vcm in mV, iref in uA). A side of 0 leaves both out.
     """
     vcm, iref = bias
-    deck = sizing.ymatrix_deck(case, header, netlist, vcm, iref, [side] if side else [])
-    _, body = deck.split("\n", 1)
-    deck = f"* study: Y matrix of driver_nocx with Cx = {label}, {case.name}\n{body}"
-
-    # Carry sizing's sweep on to 20 GHz, in both of its ac runs
-    start, stop, per_decade = sizing.SWEEP
-    old, new = (f"ac dec {per_decade} {start:g} {end}\n" for end in (f"{stop:g}", f"{sweep_stop():.12g}"))
-    deck = edit(deck, old, new, 2)
-    if not side:
-        return deck
-
-    # Place the MIMs between the port nodes, where the port sources see their current
-    least = tech.rules["capm_width"]
-    device = tech.devices["mim"]
-    size = f"W={side / 1000:g} L={side / 1000:g}"
-    note = (f"* A side under {least} nm (capm.1) is for simulation only; no drawn MIM can be that small.\n"
-            if side < least else "")
-    mims = (f"* Cx1 from inp to outp and Cx2 from inn to outn, each the kit's MIM of {side} nm square\n{note}"
-            f"XCx1 inp outp {device} {size}\nXCx2 inn outn {device} {size}\n")
-    return edit(deck, "Cloadp outp 0", mims + "Cloadp outp 0", 1)
+    title = f"study: Y matrix of driver_nocx with Cx = {label}, {case.name}"
+    mims = ""
+    if side:
+        # Place the MIMs between the port nodes, where the port sources see their current
+        least = tech.rules["capm_width"]
+        device = tech.devices["mim"]
+        size = f"W={side / 1000:g} L={side / 1000:g}"
+        note = (f"* A side under {least} nm (capm.1) is for simulation only; no drawn MIM can be that small.\n"
+                if side < least else "")
+        mims = (f"* Cx1 from inp to outp and Cx2 from inn to outn, each the kit's MIM of {side} nm square\n{note}"
+                f"XCx1 inp outp {device} {size}\nXCx2 inn outn {device} {size}\n")
+    return sizing.ymatrix_deck(case, header, netlist, vcm, iref, [side] if side else [], stop=sweep_stop(),
+                               extra=mims, title=title)
 
 
 def read_sweep(folder, side):
     """The frequencies, mixed-mode Y matrices and the MIM's capacitance in F (0 without one) of one run."""
-    names = ([f"cmim_{side}"] if side else []) + ["points"]
-    found = ngspice.read((Path(folder) / "run.log").read_text(), names)
-    rows = sizing.table(Path(folder) / "ymatrix.txt", COLUMNS, sweep_points())
-    frequencies = [row[0] for row in rows]
+    frequencies, matrices, capacitance = sizing.read_ymatrix(folder, [side] if side else [], sweep_points())
     on_grid(frequencies)
-    matrices = [tuple(complex(row[i], row[i + 1]) for i in range(1, len(row), 2)) for row in rows]
-    capacitance = found[f"cmim_{side}"] * 1e-15 if side else 0.0
-    return frequencies, matrices, capacitance
+    return frequencies, matrices, capacitance.get(side, 0.0)
 
 
 def check_stamp(bare, loaded, capacitance, frequency):

@@ -19,7 +19,7 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 
 | tool | used for |
 | --- | --- |
-| Python 3.11 | the package, with gdstk and klayout from PyPI |
+| Python 3.11 | the package, with gdstk, klayout and matplotlib (the study's plots) from PyPI |
 | `signoff` | the project's sign-off: DRC with Magic's full rules and the kit's KLayout deck, LVS, extraction and the specification |
 | Magic, Netgen, KLayout | called by `signoff` |
 | ngspice | sizing in `make size`, the characterisation of the tail mirror and the capacitor pair in `make characterise`, and the block's benches in `make test` and in signoff's runs |
@@ -306,6 +306,22 @@ Tests in `tests/test_sizing.py` hold each choice on fixed tables, with every wor
 
 The sign-off configuration plants three circuit faults, each a patch in `tests/faults/sky130/` that changes the code, so layout and schematic change together and the patches still apply after sizing. `cx_to_own_drain` wires each MIM to its own side's drain line in the netlist and the drawing, and `y12_rejection_db` reads -6.52 to -4.63 dB over the six corners. `cx_doubled` doubles each MIM's length, and so its area, and the row reads -3.21 to 4.58 dB. Both are caught in the full sign-off of this release. `tail_ratio_halved` halves N, and is not caught: the sized block still reads 12.50 dB of gain at ss_hot_rlow with N halved, over the 12 dB row, and its row `driver-sky130:faults:tail_ratio_halved` stays on the pending list. The design is not made weaker to catch it.
 
+## The Y-parameter model
+
+`annulet.ymodel` holds the capacitive cross-coupling reference's equations (A 60 GHz CMOS Power Amplifier Using Capacitive Cross-Coupling Neutralization with 16 % PAE, section II, Eqs. (1) to (10)) for one side of the pair, `ymodel.y(pair, f, cx)`, and the general forms that take any two-port Y matrix: Rollett's k (`rollett`, Eq. 5), G_MA (`g_ma`, Eq. 7, which refuses a point where k < 1 and names its frequency) and G_MS (`g_ms`, Eq. 9). Sizing, the study and the benches' tests take k from `rollett`, so the project has one Rollett k.
+
+The reference puts Cgd into Y21, but the kit's models give a Cdg of their own, and the extracted pair has a gate resistance between the gate line, where RG and Cx join, and the channel. The model's `Pair` therefore carries gm, Cgs, Cgd, Cdg, Cdb, RG, RD, the gate resistance and the gate line's own capacitance ahead of it. With Cdg = Cgd and neither of the last two it is the reference's form, and tests hold the closed forms (6), (8) and (10) equal to the general forms on Eqs. (1) to (4) at three points, one with Cx above Cgd, and one point of k, G_MS and G_MA to a hand calculation written out in the test.
+
+`ymodel.extract` reads a `Pair` from the mixed-mode Y sweep of `driver_nocx`, each netlist on its own. The gate resistance delays all that lies behind it by tau = Rgate Cin, Cin being the channel's gate capacitance. Both Y12 and Y21 carry that delay, while Y11 gains a real part above 1/RG. The fit takes tau from the phase of Y12, Cin from Re Y11, and Cdg and gm from Y21 with the delay taken out, from 1 to 10 GHz, so the delay is counted once. A test adds 100 Ohm between each gate line and its device in the schematic and reads 99.9 Ohm back, with Cdg unchanged. On this release's extracted `driver_nocx` at tt the fit gives 112.4 Ohm of gate resistance in front of 58.2 fF, and a Cdg of 23.3 fF against the schematic's 21.3 fF. The 65.6 fF that +2 Im(Y21,dd)/w reads at 100 MHz on the extracted netlist is mostly that delay, gm Rgate (Cgs + Cgd).
+
+## The neutralization study
+
+`make study KIT=sky130` runs `annulet study --kit sky130`. It repeats the reference's stability and gain figures on the block's input pair, and writes `doc/study-neutralization-sky130.md` with four PNG plots beside it. The study simulates the recipe's `driver_nocx` at tt with port sources, once as the schematic and once as the netlist that `signoff extract` writes. Cgd of each netlist is read from its own sweep without Cx (+2 Im(Y12,dd)/w at 100 MHz). Cx1 and Cx2 are placed as the kit's `sky130_fd_pr__cap_mim_m3_1`, sized by the kit's formula for 21 steps of Cx from 0 to 2 Cgd. The sweep runs from 10 MHz to 21.1 GHz at 40 points a decade. The Y-parameter model is fitted to each netlist's sweep without Cx and evaluated with each Cx. Every run is kept in `build/study/sky130/`, and the study fails unless each run with MIMs equals the run without them plus the MIMs' stamp at 1 GHz.
+
+The model and ngspice must agree within a factor of 1.2 on k and G_MS at 100 MHz, 1 GHz and 5 GHz (read at 5.01 GHz) wherever |Cgd - Cx| >= 0.25 Cgd. Closer points are reported with their ratio and marked ill-conditioned. `make test` runs the study with `--check`, which fails on any judged point outside the factor. On this release all 48 judged points agree. The worst ratios are 0.982 for k (extracted, Cx = 2 Cgd, 5.01 GHz) and 1.002 for G_MS (extracted, Cx = 1.5 Cgd, 5.01 GHz).
+
+On the schematic, |Y12| is least and k peaks at Cx = Cgd within 1 % at all three frequencies, as the reference says. On the extracted netlist they move below Cgd as the frequency rises. At 5.01 GHz the least |Y12| lies at 0.959 Cgd and k peaks at 0.945 Cgd. The fitted gate resistance delays the channel's Cgd current by 6.5 ps, while Cx at the gate line is not delayed. Taking that resistance out of the model puts both back at Cgd, and setting Cdg equal to Cgd moves them by at most 0.4 %. Cx = Cgd lowers |Y12,dd| of the extracted pair by 27.7 dB at 1 GHz but by only 1.2 dB at 21.1 GHz. `make study` writes the same document and plots again on a second run; only the named commit changes after a new commit. A full run takes about 90 s (42 simulations, 1 extraction).
+
 ## Inputs
 
 The technology file `tech/sky130.toml` holds the manufacturing grid, the layers from the kit's layer properties, the project's subset of the kit's design rules (each with the kit's rule name in a comment), the cuts that join each conductor to the next as the kit's LVS deck joins them, the layer each label names, the LEF name of each metal, the layers a guard ring is closed on, the top plate of each MIM with its bottom plate's metal, the device names and the figures that sizing needs. Lengths are integers in nm. The loader rejects an unknown key, a missing key, a length off the grid and a kit that is not installed, with a message that names the file, the key and the reason.
@@ -333,10 +349,11 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check |
 | `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
 | `make size KIT=sky130` | sizing (section Sizing): writes the sized lines of `recipes/driver-sky130.toml` and the table into `doc/sizing-sky130.md`, with every run in `build/size/sky130/` |
+| `make study KIT=sky130` | the neutralization study: `doc/study-neutralization-sky130.md` and its plots, with every run in `build/study/sky130/`; `annulet study --check` fails on a judged point outside 1.2 |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
-| `make test` | the unit tests, sizing against the committed recipe, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
+| `make test` | the unit tests, sizing against the committed recipe, the study's agreement test, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
 
-`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise` and `make size` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its four commands, `views`, `check`, `characterise` and `size`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
+`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise`, `make size` and `make study` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its five commands, `views`, `check`, `characterise`, `size` and `study`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
 
 `make test` prints the output of every step as it runs and ends with a summary, read from the logs that it keeps in `build/test/`:
 
@@ -346,6 +363,7 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `test: listed misses: N xfailed` | the count of listed misses, followed by the name of each on a line of its own |
 | `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
 | `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
+| `test: neutralization study of sky130: ...` | the count of the study's judged points within 1.2, with each point outside listed under it as `test:   OUTSIDE ...` |
 | `test: N pending rows` | the rows of `signoff/pending` |
 | `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
 | `test: make test took N s` | the run time |
