@@ -436,7 +436,7 @@ The five cells of the block and the block itself are drawn with their lower left
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-The summary at the end of `make test` gives the last line of each run. In this release's run, `.ci/run` on a clean clone, it also counted 18 bench runs in the SKY130 sign-off (three benches at six corners), 141 simulations and 5 extractions in sizing (190 s of the whole), and 31 pending rows, and gave a run time of 364 s on this machine.
+The summary at the end of `make test` gives the last line of each run. In this release's run, `.ci/run` on a clean clone, it also counted 18 bench runs in the SKY130 sign-off (three benches at six corners), 141 simulations and 5 extractions in sizing (235 s of the whole), 48 of 48 judged points of the study within 1.2 (87 s), and 29 pending rows, and gave a run time of 547 s on this machine.
 
 Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
 
