@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views check characterise size study signoff test
+.PHONY: all install views check characterise size study crossings signoff test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -34,6 +34,9 @@ size: install
 
 study: install
 	$(BIN)/annulet study --kit $(KIT)
+
+crossings: install
+	$(BIN)/annulet crossings --kit $(KIT) --doc doc/crossings-$(KIT).md
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml

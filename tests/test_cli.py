@@ -34,7 +34,8 @@ def test_unknown_command_fails(argv, capsys):
     assert cli.main(argv) == 2
     out, err = capsys.readouterr()
     assert out == ""
-    assert err == f"annulet: unknown command '{argv[0]}'. The commands are views, check, characterise, size and study.\n"
+    assert err == (f"annulet: unknown command '{argv[0]}'. The commands are views, check, characterise, size, study "
+                   "and crossings.\n")
 
 
 def test_unknown_command_from_the_installed_command_fails():

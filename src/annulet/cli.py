@@ -13,6 +13,8 @@ COMMANDS = {
                                "the extracted block and write them into the recipe"),
     "study": ("annulet.study", "run the neutralization study on driver_nocx, schematic and extracted, and write its "
                                "document and plots"),
+    "crossings": ("annulet.crossings", "run the ac, yparams and supply benches on the extracted block at every corner "
+                                       "crossing and list the binding rows that any crossing misses"),
 }
 
 

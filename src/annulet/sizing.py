@@ -720,45 +720,99 @@ def agreement(estimates, results, cases):
     return found
 
 
+# The binding rows of the specification
+
+@dataclass(frozen=True)
+class Row:
+    """A binding row: the bench figure that it reads, its limit, and the side of the limit that passes.
+
+    sense is +1 where the figure must reach the limit and -1 where it must stay under it. A strict row
+    misses at the limit itself.
+    """
+    name: str
+    figure: str
+    limit: float
+    sense: int
+    unit: str
+    strict: bool = False
+
+    def margin(self, value):
+        return (value - self.limit) * self.sense
+
+    def meets(self, value):
+        margin = self.margin(value)
+        return margin > 0 or (margin == 0 and not self.strict)
+
+
+ROWS = (Row("gain_db", "gain_db", GAIN_LIMIT_DB, 1, "dB"), Row("bw_mhz", "bw_mhz", BW_LIMIT_MHZ, 1, "MHz"),
+        Row("y12_rejection_db", "y12_rejection_db", REJECTION_LIMIT_DB, 1, "dB"),
+        Row("k_min", "k_min", K_LIMIT, 1, "", strict=True), Row("supply_ma", "idd_ma", SUPPLY_LIMIT_MA, -1, "mA"))
+
+
+def worst(results, cases, row):
+    """The worst value of a row over the cases and the case that gives it.
+
+    results: {case name: {figure: value}}. Equal values are settled by the case's name, so the order of the
+    cases does not change the answer.
+    """
+    if not cases:
+        raise SizingError(f"no case to take the worst {row.name} from")
+    values = [(results[case.name][row.figure], case.name) for case in cases]
+    return min(values) if row.sense > 0 else max(values)
+
+
+def extracted_block(run, recipe, tag):
+    """Draw a recipe and extract driver and driver_nocx: the netlists and the benches' bias."""
+    folder = run.draw(recipe, tag)
+    extracted = run.extract(folder, ["driver", "driver_nocx"])
+    return [extracted / "driver.spice", extracted / "driver_nocx.spice"], folder / "spice" / "bias.spice"
+
+
+def run_benches(run, tag, cases, netlists, bias):
+    """Every bench of BENCH_FIGURES at each case, one run folder each: {case name: {figure: value}}."""
+    jobs = [(run.out / tag / f"{bench}-{case.name}", bench_deck(run.root, case, run.header(case), bench, netlists, bias),
+             BENCH_FIGURES[bench]) for case in cases for bench in BENCH_FIGURES]
+    found = iter(run.simulate(jobs))
+    results = {}
+    for case in cases:
+        results[case.name] = {}
+        for _ in BENCH_FIGURES:
+            results[case.name].update(next(found))
+    return results
+
+
+# The table of the benches' figures, one line a case
+TABLE_HEAD = (f"  {'case':20s} {'gain dB':>9s} {'bw MHz':>8s} {'rej dB':>8s} {'k_min':>7s} {'mA':>7s}  "
+              "Cgd - Cx per side, fF")
+
+
+def table_line(name, figures):
+    return (f"  {name:20s} {figures['gain_db']:9.2f} {figures['bw_mhz']:8.0f} {figures['y12_rejection_db']:8.2f} "
+            f"{figures['k_min']:7.3f} {figures['idd_ma']:7.3f}  {figures['dc_side1_ff']:+.2f} "
+            f"{figures['dc_side2_ff']:+.2f}")
+
+
 def confirm(run, recipe, estimates):
     """Draw and extract the sized block and run the benches at every sign-off corner and crossing."""
     run.say("confirmation: the drawn, extracted driver and driver_nocx")
     tag = "confirm"
-    folder = run.draw(recipe, tag)
-    extracted = run.extract(folder, ["driver", "driver_nocx"])
-    netlists = [extracted / "driver.spice", extracted / "driver_nocx.spice"]
-    bias = folder / "spice" / "bias.spice"
+    netlists, bias = extracted_block(run, recipe, tag)
     corners = signoff_corners(run)
     same = {conditions(c) for c in corners}
     groups = [("sign-off corner", corners), ("crossing", [c for c in CROSSINGS if conditions(c) not in same])]
     cases = [case for _, group in groups for case in group]
-    jobs = [(run.out / tag / f"{bench}-{case.name}", bench_deck(run.root, case, run.header(case), bench, netlists, bias),
-             BENCH_FIGURES[bench]) for case in cases for bench in BENCH_FIGURES]
-    found = run.simulate(jobs)
-    results = {}
-    for index, case in enumerate(cases):
-        merged = {}
-        for offset in range(len(BENCH_FIGURES)):
-            merged.update(found[index * len(BENCH_FIGURES) + offset])
-        results[case.name] = merged
-    rows = [("gain_db", GAIN_LIMIT_DB, 1, "dB"), ("bw_mhz", BW_LIMIT_MHZ, 1, "MHz"),
-            ("y12_rejection_db", REJECTION_LIMIT_DB, 1, "dB"), ("k_min", K_LIMIT, 1, ""),
-            ("idd_ma", SUPPLY_LIMIT_MA, -1, "mA")]
-    run.say(f"  {'case':20s} {'gain dB':>9s} {'bw MHz':>8s} {'rej dB':>8s} {'k_min':>7s} {'mA':>7s}  "
-            "Cgd - Cx per side, fF")
+    results = run_benches(run, tag, cases, netlists, bias)
+    run.say(TABLE_HEAD)
     for name, group in groups:
         run.say(f"  {name}")
         for case in group:
-            f = results[case.name]
-            run.say(f"  {case.name:20s} {f['gain_db']:9.2f} {f['bw_mhz']:8.0f} {f['y12_rejection_db']:8.2f} "
-                    f"{f['k_min']:7.3f} {f['idd_ma']:7.3f}  {f['dc_side1_ff']:+.2f} {f['dc_side2_ff']:+.2f}")
+            run.say(table_line(case.name, results[case.name]))
     run.say("  worst of each row, margin against its limit:")
-    for row, limit, sense, unit in rows:
+    for row in ROWS:
         for name, group in groups:
-            values = [(results[case.name][row], case.name) for case in group]
-            worst = min(values) if sense > 0 else max(values)
-            margin = (worst[0] - limit) * sense
-            run.say(f"    {row:17s} {name:16s} {worst[0]:9.3f} {unit:3s} at {worst[1]:20s} margin {margin:+.3f}")
+            value, where = worst(results, group, row)
+            run.say(f"    {row.figure:17s} {name:16s} {value:9.3f} {row.unit:3s} at {where:20s} "
+                    f"margin {row.margin(value):+.3f}")
 
     # The tail current at the slow, hot corner against tt, from the supply less the reference
     iref = recipe.tailmirror.reference_current * 1e-3
@@ -844,6 +898,18 @@ def size(root, kit, recipe_path, out, cores=2):
     return values, run
 
 
+def empty_run_folder(root, out):
+    """Empty or make a run folder, which must lie inside build/ and must not be build/ itself."""
+    # Keep the runs in build/, because signoff extract reads the views drawn there, and empty nothing else
+    build = (Path(root) / "build").resolve()
+    if not out.resolve().is_relative_to(build) or out.resolve() == build:
+        raise SizingError(f"the run folder {out} must lie inside build/, where signoff extract reads the views "
+                          "that sizing draws")
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="annulet size",
                                      description="Size the pair's length, vcm, the MIM and RG from ngspice runs, "
@@ -861,13 +927,7 @@ def main(argv=None):
     recipe_path = Path(args.recipe or root / "recipes" / f"driver-{args.kit}.toml")
     out = Path(args.out or root / "build" / "size" / args.kit)
     try:
-        # signoff extract reads the views it draws from build/, so the runs go there, and nothing else is emptied
-        if not out.resolve().is_relative_to((root / "build").resolve()) or out.resolve() == (root / "build").resolve():
-            raise SizingError(f"the run folder {out} must lie inside build/, where signoff extract reads the views "
-                              "that sizing draws")
-        if out.exists():
-            shutil.rmtree(out)
-        out.mkdir(parents=True)
+        empty_run_folder(root, out)
         values, run = size(root, args.kit, recipe_path, out, args.cores)
         text = rewrite(recipe_path.read_text(), values)
     except (InputError, ValueError, RunError, SizingError, ymodel.ModelError, OSError) as error:
