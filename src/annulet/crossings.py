@@ -84,7 +84,9 @@ def document(kit, commit, recipe_name, results, missed, run, elapsed):
              f"{len(CROSSINGS)} crossings, which are four device cases, each at the four pairings of the resistor "
              "and capacitor corners. The models of each crossing are composed from the kit's combined library "
              "the way its own `hl` and `lh` sections compose theirs, with the device parameters of the case's "
-             "process corner. Every ngspice run uses one thread.", ""]
+             "process corner. Note that the kit's device parameters also hold the poly CD, so a resistor at a "
+             "crossing moves with the process corner as well as with the resistor corner. Every ngspice run uses "
+             "one thread.", ""]
     lines += study.markdown(["device case", "crossings' names", "process", "temperature", "supply"],
                             [[meaning, f"{name}_...", process, f"{temp:g} C", f"{vdd:g} V"]
                              for name, meaning, process, temp, vdd in device_cases()])
