@@ -217,10 +217,11 @@ def typical(sky130, default_recipe, tmp_path_factory):
     header = benches.kit_header(sky130, default_recipe, folder)
     found = {}
     for name, deck in (("ac", BENCHES / "ac.sp"), ("yparams", BENCHES / "yparams.sp"),
-                       ("supply", BENCHES / "supply.sp"), ("op", benches.OPERATING_POINT)):
+                       ("supply", BENCHES / "supply.sp"), ("cmrr", BENCHES / "cmrr.sp"),
+                       ("op", benches.OPERATING_POINT)):
         found[name] = benches.run(folder / name, f"{name} at tt", header, deck, ())
         print(f"benches: {name} at tt: {found[name]}")
-    print("benches: 4 ngspice runs at tt")
+    print("benches: 5 ngspice runs at tt")
     return found
 
 
@@ -329,3 +330,23 @@ def test_supply_against_the_mirror(typical, default_recipe):
     # Allow 10 % under: MT sits at the tail's lower vds than MR's, so the tail runs a few per cent under
     # N iref; leaving the reference out would read 11 % under, and a factor of 2 far more
     assert 0.9 * expected < found <= expected
+
+
+def test_common_mode_gain_against_the_tail_resistance(typical, side, default_recipe):
+    # Both inputs move together, so each side is M1 over half the tail: gm RD / (1 + 2 gm Ro), with Ro the
+    # output resistance of every MT finger together, 2 N fingers of the op's one, and nearly RD / (2 Ro)
+    fingers = 2 * default_recipe.tailmirror.ratio
+    ro_tail = 1 / (fingers * typical["op"]["mt_gds_us"] * 1e-6)
+    expected = 20 * math.log10(side["gm"] * side["rd"] / (1 + 2 * side["gm"] * ro_tail))
+    found = typical["cmrr"]["acm_db_10meg"]
+    print(f"benches: common-mode gain {found:.2f} dB at 10 MHz, gm RD / (1 + 2 gm Ro) with Ro {ro_tail:.0f} Ohm "
+          f"= {expected:.2f} dB")
+    # Allow 1 dB: the tail node's capacitance already lowers its impedance a little at 10 MHz; a factor
+    # of 2 is 6 dB
+    assert found == pytest.approx(expected, abs=1.0)
+
+
+def test_cmrr_is_the_two_gains_apart(typical):
+    # The differential gain at 10 MHz less the common-mode gain there, both from the same deck's runs
+    found = typical["cmrr"]
+    assert found["cmrr_db_10meg"] == pytest.approx(typical["ac"]["gain_db"] - found["acm_db_10meg"], abs=0.05)

@@ -23,6 +23,10 @@ let tail_mv = v(xdut.tail) * 1e3
 let m1_vds_mv = outn_mv - tail_mv
 print m1_id_ua m1_gm_ms m1_gds_us m1_vdsat_mv mt_vdsat_mv outn_mv tail_mv m1_vds_mv
 
+* Read one MT finger's output conductance; the tail's output resistance is that of all MT fingers together
+let mt_gds_us = @m.xdut.xtail.xmt_0.msky130_fd_pr__nfet_01v8[gds] * 1e6
+print mt_gds_us
+
 * Read what loads outn: M1's drain junction and gate overlap, BSIM's own gate-drain term, RL1's end and Cx2
 * BSIM's cgd leaves the overlap out, so cgdo is read beside it.
 let m1_capbd_ff = @m.xdut.xpair.xm1_0.msky130_fd_pr__nfet_01v8[capbd] * 1e15
