@@ -206,7 +206,7 @@ Where a route must jog between two cells, they stand 700 nm apart, room for a 38
 | `vcm`, `ibias` | bottom, on the axis | met2, met3 |
 | `vss` | the rings | met1 |
 
-`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.5 um of that height. The full sign-off of `make test` gives 2669.1 um2.
+`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.52 um of that height, `loadpair` 33.43 um, `tailmirror` 10.75 um, `diffpair` 10.21 um and `cxpair` 4.61 um. The full sign-off of `make test` gives 2669.1 um2 for the stretch row `area_um2`, which allows 20000 um2, the bounding box of everything drawn in `driver`. A shorter RG would buy most of the height back: the block's width is the resistor pairs' row of ten 1.41 um segments, and its height the five cells' stacked with their gaps.
 
 A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
 
