@@ -239,6 +239,7 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 | `ac` | drives the inputs around `vcm`, half the AC on each in opposite phase, 40 points a decade from 1 MHz to 20 GHz | `gain_db` at 10 MHz, and `bw_mhz` where the gain falls 3 dB below it; a sweep that never reaches that edge fails the run |
 | `yparams` | `driver` and `driver_nocx` in one deck. After op it drives each mixed-mode port in turn, 40 points a decade from 10 MHz to 10 GHz, while a copy of each block with no AC holds the other port at its operating point through unity-gain sources | `y12_rejection_db` at 1 GHz, `k_min` at the sweep's least point with the frequency there and the four Y entries, each block's +2 Im(Y12,dd)/w at 1 GHz (`cgd_ff`, `dc_ff`), and each side's residual Cgd - Cx from single-ended drives (`dc_side1_ff`, `dc_side2_ff`) |
 | `supply` | the block at its operating point | `idd_ma`, the current from `vdd`, the reference's included |
+| `cmrr` | drives the inputs differentially and then together, 1 V of AC around `vcm`, 40 points a decade from 1 MHz to 10 GHz, and reads the outputs as their difference and their mean | `cmrr_db` at 1 GHz for the stretch row, with `cmrr_db_10meg` and the common-mode gain at 10 MHz and 1 GHz (`acm_db_10meg`, `acm_db_1g`); the stretch row misses 30 dB, and Common-mode rejection of the SKY130 driver stage gives the figures and the routes to it |
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
