@@ -68,6 +68,12 @@ for kit in $KITS; do
     [ "$(cat "$logs/signoff-$kit.status")" -eq 0 ] || status=1
 done
 
+# Judge the SKY130 sign-off's mismatch samples against the second calculation of the gain's sigma
+echo "test: mismatch table of sky130"
+{ $PYTHON -m annulet.cli mismatch --kit sky130; echo $? > "$logs/mismatch-sky130.status"; } 2>&1 \
+    | tee "$logs/mismatch-sky130.log"
+[ "$(cat "$logs/mismatch-sky130.status")" -eq 0 ] || status=1
+
 # Count the bench runs of the SKY130 sign-off, one folder per bench and corner
 runs=$(find build/signoff/driver-sky130/spec -mindepth 2 -maxdepth 2 -type d 2>/dev/null | wc -l)
 
@@ -103,6 +109,14 @@ if [ -z "$study" ]; then
 fi
 echo "test: neutralization study of sky130: $study"
 grep '^study: OUTSIDE ' "$logs/study-sky130.log" | sed -e 's/^study: /test:   /'
+yield=$(grep -E '^yield: [0-9]+ of [0-9]+' "$logs/mismatch-sky130.log")
+ratio=$(grep -E '^ratio: [0-9.]+, ' "$logs/mismatch-sky130.log")
+if [ -z "$yield" ] || [ -z "$ratio" ]; then
+    echo "test: mismatch of sky130: no yield or ratio line"
+    status=1
+else
+    echo "test: mismatch of sky130: $yield, sigma $ratio"
+fi
 rows=$(grep -c '^[^#[:space:]]' signoff/pending)
 echo "test: $rows pending rows"
 

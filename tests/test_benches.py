@@ -209,6 +209,54 @@ def test_supply_on_an_ideal_block(tmp_path, ratio):
     assert found["idd_ma"] == pytest.approx(expected, rel=1e-6)
 
 
+# The mismatch bench's pass rule on ideal blocks
+
+def solve(function, low, high, steps=80):
+    """The root of a monotonic function between low and high, by halving on a log scale."""
+    rising = function(high) > function(low)
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == rising:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def mismatch_block(gain_db, k_min):
+    """An ideal block near the SKY130 one with the given gain at 10 MHz and least k over the bench's sweep."""
+    block = dict(NEAR, cgd=10e-15, cx=8e-15)
+
+    def gain(rl):
+        _, _, y21, y22 = ideal_y(10e6, **dict(block, rl=rl))
+        return 20 * math.log10(abs(y21 / y22))
+
+    block["rl"] = solve(lambda rl: gain(rl) - gain_db, 100, 1e5)
+
+    def least(rg):
+        return min(rollett(*ideal_y(f, **dict(block, rg=rg))) for f in GRID)
+
+    block["rg"] = solve(lambda rg: least(rg) - k_min, 10, 1e7)
+    return dict(block, cgd=(block["cgd"],) * 2, cx=(block["cx"],) * 2)
+
+
+@pytest.mark.parametrize("gain_db, k_min, expected", [
+    (12.01, 1.001, 1),
+    (11.99, 1.001, 0),
+    (12.01, 0.999, 0),
+    (11.99, 0.999, 0),
+], ids=["both_met", "gain_under", "k_under", "both_under"])
+def test_mismatch_pass_rule(tmp_path, gain_db, k_min, expected):
+    found = ideal_run(tmp_path, "mismatch", mismatch_block(gain_db, k_min), names=("gain_db", "k_min", "pass"))
+    print(f"benches: mismatch: gain {found['gain_db']:.5f} dB against {gain_db} dB, k_min {found['k_min']:.6f} "
+          f"against {k_min}, pass {found['pass']:g}")
+
+    # Hold both figures to the block's own well inside the margins, so each case sits on its side of the limit
+    assert found["gain_db"] == pytest.approx(gain_db, abs=0.001)
+    assert found["k_min"] == pytest.approx(k_min, abs=1e-4)
+    assert found["pass"] == expected
+
+
 # Second calculations on the schematic at tt, one run of each bench and one of the operating point
 
 @pytest.fixture(scope="module")

@@ -19,7 +19,7 @@ def test_help_lists_every_command(argv, capsys):
     assert err == ""
     lines = out.splitlines()
     assert lines[0] == "usage: annulet COMMAND [options]"
-    for name in ("views", "check", "characterise"):
+    for name in ("views", "check", "characterise", "size", "study", "mismatch"):
         assert len([line for line in lines if line.startswith(f"  {name} ")]) == 1
 
 
@@ -34,7 +34,8 @@ def test_unknown_command_fails(argv, capsys):
     assert cli.main(argv) == 2
     out, err = capsys.readouterr()
     assert out == ""
-    assert err == f"annulet: unknown command '{argv[0]}'. The commands are views, check, characterise, size and study.\n"
+    assert err == (f"annulet: unknown command '{argv[0]}'. The commands are views, check, characterise, size, study "
+                   "and mismatch.\n")
 
 
 def test_unknown_command_from_the_installed_command_fails():

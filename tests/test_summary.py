@@ -56,6 +56,7 @@ case "$*" in
         [ -e "$STUB/sized.toml" ] || exit 1
         cp "$STUB/sized.toml" build/size/driver-sky130.toml ;;
     "-m annulet.cli study"*) cat "$STUB/study.out"; exit "$(cat "$STUB/study.status")" ;;
+    "-m annulet.cli mismatch --kit sky130") cat "$STUB/mismatch.out"; exit "$(cat "$STUB/mismatch.status")" ;;
     *) echo "python stub: $*" ;;
 esac
 """
@@ -71,6 +72,20 @@ study: 47 of 48 judged points within 1.2; 42 simulations and 1 extraction in 155
 
 STUDY_CRASHED = "Traceback (most recent call last):\n"
 
+# The last lines of annulet mismatch, as it prints them after the samples' table
+MISMATCH_PASSED = """\
+| 40 | 17.6825 | 3.4765 | 1 |
+
+yield: 40 of 40 (1.000)
+sigma of the gain: 0.0161 dB over 40 samples
+estimate: 0.0200 dB
+ratio: 0.805, inside 0.667 to 1.500
+"""
+
+MISMATCH_OUTSIDE = MISMATCH_PASSED.replace("ratio: 0.805, inside", "ratio: 1.610, OUTSIDE")
+
+MISMATCH_CRASHED = "mismatch: sample 17: no log at build/signoff/driver-sky130/spec/mismatch/tt_low_sample_17/run.log\n"
+
 
 
 def executable(path, text):
@@ -79,7 +94,7 @@ def executable(path, text):
 
 
 def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, sized=RECIPE, study=STUDY_PASSED,
-               study_status=0):
+               study_status=0, mismatch=MISMATCH_PASSED, mismatch_status=0):
     """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines."""
     project = tmp_path / "project"
     stub = tmp_path / "stub"
@@ -96,6 +111,8 @@ def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, size
     (stub / "pytest.status").write_text(f"{pytest_status}\n")
     (stub / "study.out").write_text(study)
     (stub / "study.status").write_text(f"{study_status}\n")
+    (stub / "mismatch.out").write_text(mismatch)
+    (stub / "mismatch.status").write_text(f"{mismatch_status}\n")
     if signoff_broken:
         (stub / "signoff.broken").write_text("")
     executable(stub / "signoff", SIGNOFF)
@@ -133,10 +150,12 @@ def test_summary_of_a_clean_run(tmp_path):
     assert tail[7] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
     assert tail[8] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
                        "42 simulations and 1 extraction in 155 s")
-    assert tail[9] == f"test: {pending_rows()} pending rows"
-    assert tail[10] == "test: 2 bench runs in the SKY130 sign-off"
-    assert tail[11].startswith("test: make test took ") and tail[11].endswith(" s")
-    assert len(tail) == 12
+    assert tail[9] == ("test: mismatch of sky130: yield: 40 of 40 (1.000), sigma ratio: 0.805, inside 0.667 "
+                       "to 1.500")
+    assert tail[10] == f"test: {pending_rows()} pending rows"
+    assert tail[11] == "test: 2 bench runs in the SKY130 sign-off"
+    assert tail[12].startswith("test: make test took ") and tail[12].endswith(" s")
+    assert len(tail) == 13
 
 
 def test_every_earlier_line_stays(tmp_path):
@@ -145,7 +164,7 @@ def test_every_earlier_line_stays(tmp_path):
                  "test: views of sky130", "test: views of the second input-pair size",
                  "test: connectivity of the rings that hold no device", "test: geometry checks",
                  "test: sign-off of the second input-pair size (drc, lvs, pex)", "test: sign-off of sky130",
-                 "test: sign-off of ihp-sg13g2", "test: pending rows"):
+                 "test: sign-off of ihp-sg13g2", "test: mismatch table of sky130", "test: pending rows"):
         assert line in lines
     assert "142 passed, 2 xfailed in 3.21s" in lines
     assert "signoff stub: run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex" in lines
@@ -209,4 +228,22 @@ def test_study_with_no_count_of_judged_points_fails(tmp_path, study_status):
     status, lines = run_script(tmp_path, PYTEST_PASSED, study=STUDY_CRASHED, study_status=study_status)
     assert status == 1
     assert "test: neutralization study of sky130: no count of judged points" in summary(lines)
+    assert summary(lines)[-1] == "test: FAILED"
+
+
+def test_mismatch_outside_the_band_fails_the_run(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, mismatch=MISMATCH_OUTSIDE, mismatch_status=1)
+    assert status == 1
+    assert lines.index("test: mismatch table of sky130") > lines.index("test: sign-off of ihp-sg13g2")
+    tail = summary(lines)
+    assert ("test: mismatch of sky130: yield: 40 of 40 (1.000), sigma ratio: 1.610, OUTSIDE 0.667 to 1.500"
+            in tail)
+    assert tail[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("mismatch_status", [0, 1])
+def test_mismatch_with_no_ratio_line_fails(tmp_path, mismatch_status):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, mismatch=MISMATCH_CRASHED, mismatch_status=mismatch_status)
+    assert status == 1
+    assert "test: mismatch of sky130: no yield or ratio line" in summary(lines)
     assert summary(lines)[-1] == "test: FAILED"
