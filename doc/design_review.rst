@@ -448,8 +448,12 @@ rows from the pending list in the same change.
        through the gain's dependence on the tail current, and adds the
        mismatch of the mean load resistance (Annulet architecture, section
        Sign-off).
-     - Not built yet. The comparison of the bench's gain sigma with that
-       estimate belongs to the mismatch and crossings step.
+     - ``annulet mismatch --kit sky130``, which ``make test`` runs after the
+       SKY130 sign-off, compares the sigma of the gain over the 40 samples of
+       ``mismatch_yield`` with that estimate and fails outside 2/3 to 3/2. In
+       this release's run the sigma was 0.0161 dB against 0.0200 dB (mirror
+       0.0165 dB, loads 0.0113 dB), and ``tests/test_mismatch.py`` holds the
+       band's edges on both sides and a factor of 2.
    * - 21
      - The gate resistance behind the extracted pair adds gm Rg Cg to
        +2 Im(Y21,dd)/w, the same term that Cdg gives. The extracted 62 fF is

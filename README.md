@@ -270,6 +270,14 @@ Each kind of figure is held at tt, on the schematic, to a second calculation in 
 
 The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
 
+## Mismatch
+
+The `mismatch` bench runs one fixed-seed mismatch sample of the extracted `driver` at tt_low. It prints the differential gain at 10 MHz, the least Rollett k from 10 MHz to 10 GHz and `pass`, 1 when the gain is at least 12 dB and k_min is above 1. The bench feeds its output sources through 1 F, so each sample keeps its own operating point; a copy of the block holding the outputs, as `yparams` does, draws its own mismatch and would hold them at the wrong point. The `mismatch_yield` row takes the mean of `pass` over 40 samples.
+
+After the SKY130 sign-off, `make test` runs `annulet mismatch --kit sky130`. It reads each sample's figures from the sign-off run and prints each sample's gain and k_min, the worst of each, the yield and the sigma of the gain, and compares that sigma with a second calculation (Design review of the plan, finding 20). The calculation carries the tail mirror's threshold mismatch (MR against MT, from the kit's matching constants and the fingers' areas) through the gain's dependence on the tail current, taken from two schematic runs at tt_low, and adds the mismatch of the mean load resistance from the kit's resistor model. The command fails when the ratio lies outside 2/3 to 3/2, which 40 samples leave to chance about once in a thousand runs while a factor of 2 stays outside, or when a sample is missing or unreadable.
+
+In the sign-off run `signoff run signoff/driver-sky130.toml --only spec` of this release, 40 of 40 samples passed. The worst gain was 17.659 dB and the worst k_min 3.461. The gain's sigma was 0.0161 dB against an estimate of 0.0200 dB (mirror 0.0165 dB, loads 0.0113 dB), a ratio of 0.805. The pair's own mismatch moves the differential gain only to second order, so the spread is small.
+
 ## Sizing
 
 `make size KIT=sky130` runs `annulet size --kit sky130`, which chooses four values of `recipes/driver-sky130.toml` from ngspice runs and writes them back, each line marked `# written by annulet size`: the input pair's gate length, `vcm`, the MIM side and RG's segment length. The rest of the recipe, the pair's fingers, the tail mirror and the loads, is set by hand and read as it stands. It also writes the whole table of the run into `doc/sizing-sky130.md`. `make test` runs the same command into `build/size/driver-sky130.toml` and fails unless that file equals the committed recipe, so the recipe in the repository is always the one the code chose. Sizing follows Annulet architecture, section Sizing:
