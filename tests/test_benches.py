@@ -209,6 +209,54 @@ def test_supply_on_an_ideal_block(tmp_path, ratio):
     assert found["idd_ma"] == pytest.approx(expected, rel=1e-6)
 
 
+# The mismatch bench's pass rule on ideal blocks
+
+def solve(function, low, high, steps=80):
+    """The root of a monotonic function between low and high, by halving on a log scale."""
+    rising = function(high) > function(low)
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if (function(middle) > 0) == rising:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def mismatch_block(gain_db, k_min):
+    """An ideal block near the SKY130 one with the given gain at 10 MHz and least k over the bench's sweep."""
+    block = dict(NEAR, cgd=10e-15, cx=8e-15)
+
+    def gain(rl):
+        _, _, y21, y22 = ideal_y(10e6, **dict(block, rl=rl))
+        return 20 * math.log10(abs(y21 / y22))
+
+    block["rl"] = solve(lambda rl: gain(rl) - gain_db, 100, 1e5)
+
+    def least(rg):
+        return min(rollett(*ideal_y(f, **dict(block, rg=rg))) for f in GRID)
+
+    block["rg"] = solve(lambda rg: least(rg) - k_min, 10, 1e7)
+    return dict(block, cgd=(block["cgd"],) * 2, cx=(block["cx"],) * 2)
+
+
+@pytest.mark.parametrize("gain_db, k_min, expected", [
+    (12.01, 1.001, 1),
+    (11.99, 1.001, 0),
+    (12.01, 0.999, 0),
+    (11.99, 0.999, 0),
+], ids=["both_met", "gain_under", "k_under", "both_under"])
+def test_mismatch_pass_rule(tmp_path, gain_db, k_min, expected):
+    found = ideal_run(tmp_path, "mismatch", mismatch_block(gain_db, k_min), names=("gain_db", "k_min", "pass"))
+    print(f"benches: mismatch: gain {found['gain_db']:.5f} dB against {gain_db} dB, k_min {found['k_min']:.6f} "
+          f"against {k_min}, pass {found['pass']:g}")
+
+    # Hold both figures to the block's own well inside the margins, so each case sits on its side of the limit
+    assert found["gain_db"] == pytest.approx(gain_db, abs=0.001)
+    assert found["k_min"] == pytest.approx(k_min, abs=1e-4)
+    assert found["pass"] == expected
+
+
 # Second calculations on the schematic at tt, one run of each bench and one of the operating point
 
 @pytest.fixture(scope="module")
@@ -217,10 +265,11 @@ def typical(sky130, default_recipe, tmp_path_factory):
     header = benches.kit_header(sky130, default_recipe, folder)
     found = {}
     for name, deck in (("ac", BENCHES / "ac.sp"), ("yparams", BENCHES / "yparams.sp"),
-                       ("supply", BENCHES / "supply.sp"), ("op", benches.OPERATING_POINT)):
+                       ("supply", BENCHES / "supply.sp"), ("cmrr", BENCHES / "cmrr.sp"),
+                       ("op", benches.OPERATING_POINT)):
         found[name] = benches.run(folder / name, f"{name} at tt", header, deck, ())
         print(f"benches: {name} at tt: {found[name]}")
-    print("benches: 4 ngspice runs at tt")
+    print("benches: 5 ngspice runs at tt")
     return found
 
 
@@ -329,3 +378,23 @@ def test_supply_against_the_mirror(typical, default_recipe):
     # Allow 10 % under: MT sits at the tail's lower vds than MR's, so the tail runs a few per cent under
     # N iref; leaving the reference out would read 11 % under, and a factor of 2 far more
     assert 0.9 * expected < found <= expected
+
+
+def test_common_mode_gain_against_the_tail_resistance(typical, side, default_recipe):
+    # Both inputs move together, so each side is M1 over half the tail: gm RD / (1 + 2 gm Ro), with Ro the
+    # output resistance of every MT finger together, 2 N fingers of the op's one, and nearly RD / (2 Ro)
+    fingers = 2 * default_recipe.tailmirror.ratio
+    ro_tail = 1 / (fingers * typical["op"]["mt_gds_us"] * 1e-6)
+    expected = 20 * math.log10(side["gm"] * side["rd"] / (1 + 2 * side["gm"] * ro_tail))
+    found = typical["cmrr"]["acm_db_10meg"]
+    print(f"benches: common-mode gain {found:.2f} dB at 10 MHz, gm RD / (1 + 2 gm Ro) with Ro {ro_tail:.0f} Ohm "
+          f"= {expected:.2f} dB")
+    # Allow 1 dB: the tail node's capacitance already lowers its impedance a little at 10 MHz; a factor
+    # of 2 is 6 dB
+    assert found == pytest.approx(expected, abs=1.0)
+
+
+def test_cmrr_is_the_two_gains_apart(typical):
+    # The differential gain at 10 MHz less the common-mode gain there, both from the same deck's runs
+    found = typical["cmrr"]
+    assert found["cmrr_db_10meg"] == pytest.approx(typical["ac"]["gain_db"] - found["acm_db_10meg"], abs=0.05)

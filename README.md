@@ -206,7 +206,7 @@ Where a route must jog between two cells, they stand 700 nm apart, room for a 38
 | `vcm`, `ibias` | bottom, on the axis | met2, met3 |
 | `vss` | the rings | met1 |
 
-`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.5 um of that height. The full sign-off of `make test` gives 2669.1 um2.
+`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.52 um of that height, `loadpair` 33.43 um, `tailmirror` 10.75 um, `diffpair` 10.21 um and `cxpair` 4.61 um. The full sign-off of `make test` gives 2669.1 um2 for the stretch row `area_um2`, which allows 20000 um2, the bounding box of everything drawn in `driver`. A shorter RG would buy most of the height back: the block's width is the resistor pairs' row of ten 1.41 um segments, and its height the five cells' stacked with their gaps.
 
 A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
 
@@ -239,6 +239,7 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 | `ac` | drives the inputs around `vcm`, half the AC on each in opposite phase, 40 points a decade from 1 MHz to 20 GHz | `gain_db` at 10 MHz, and `bw_mhz` where the gain falls 3 dB below it; a sweep that never reaches that edge fails the run |
 | `yparams` | `driver` and `driver_nocx` in one deck. After op it drives each mixed-mode port in turn, 40 points a decade from 10 MHz to 10 GHz, while a copy of each block with no AC holds the other port at its operating point through unity-gain sources | `y12_rejection_db` at 1 GHz, `k_min` at the sweep's least point with the frequency there and the four Y entries, each block's +2 Im(Y12,dd)/w at 1 GHz (`cgd_ff`, `dc_ff`), and each side's residual Cgd - Cx from single-ended drives (`dc_side1_ff`, `dc_side2_ff`) |
 | `supply` | the block at its operating point | `idd_ma`, the current from `vdd`, the reference's included |
+| `cmrr` | drives the inputs differentially and then together, 1 V of AC around `vcm`, 40 points a decade from 1 MHz to 10 GHz, and reads the outputs as their difference and their mean | `cmrr_db` at 1 GHz for the stretch row, with `cmrr_db_10meg` and the common-mode gain at 10 MHz and 1 GHz (`acm_db_10meg`, `acm_db_1g`); the stretch row misses 30 dB, and Common-mode rejection of the SKY130 driver stage gives the figures and the routes to it |
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
@@ -268,6 +269,14 @@ Each kind of figure is held at tt, on the schematic, to a second calculation in 
 | `idd_ma` | 1.0968 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
 
 The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
+
+## Mismatch
+
+The `mismatch` bench runs one fixed-seed mismatch sample of the extracted `driver` at tt_low. It prints the differential gain at 10 MHz, the least Rollett k from 10 MHz to 10 GHz and `pass`, 1 when the gain is at least 12 dB and k_min is above 1. The bench feeds its output sources through 1 F, so each sample keeps its own operating point; a copy of the block holding the outputs, as `yparams` does, draws its own mismatch and would hold them at the wrong point. The `mismatch_yield` row takes the mean of `pass` over 40 samples.
+
+After the SKY130 sign-off, `make test` runs `annulet mismatch --kit sky130`. It reads each sample's figures from the sign-off run and prints each sample's gain and k_min, the worst of each, the yield and the sigma of the gain, and compares that sigma with a second calculation (Design review of the plan, finding 20). The calculation carries the tail mirror's threshold mismatch (MR against MT, from the kit's matching constants and the fingers' areas) through the gain's dependence on the tail current, taken from two schematic runs at tt_low, and adds the mismatch of the mean load resistance from the kit's resistor model. The command fails when the ratio lies outside 2/3 to 3/2, which 40 samples leave to chance about once in a thousand runs while a factor of 2 stays outside, or when a sample is missing or unreadable.
+
+In the sign-off run `signoff run signoff/driver-sky130.toml --only spec` of this release, 40 of 40 samples passed. The worst gain was 17.659 dB and the worst k_min 3.461. The gain's sigma was 0.0161 dB against an estimate of 0.0200 dB (mirror 0.0165 dB, loads 0.0113 dB), a ratio of 0.805. The pair's own mismatch moves the differential gain only to second order, so the spread is small.
 
 ## Sizing
 
