@@ -19,10 +19,12 @@ centroid, ring and crossing checks with the two SKY130 ring faults,
 characterisation runs of the tail mirror and the capacitor pair, sizing in
 code (``annulet size``) and the circuit faults ``cx_to_own_drain`` and
 ``cx_doubled``, the Y-parameter model (``annulet.ymodel``) and the
-neutralization study on SKY130 (``annulet study``). The primitives are drawn
+neutralization study on SKY130 (``annulet study``), the mismatch and
+common-mode benches and the SKY130 corner crossings (``annulet crossings``).
+The primitives are drawn
 to the block's floorplan (Annulet architecture, section The block). Rows 1,
-2, 3, 5, 7, 10, 14, 15, 16, 17, 18, 21 and 22 are tested, and rows 4, 6 and
-13 in part. For
+2, 3, 5, 7, 10, 12, 14, 15, 16, 17, 18, 19, 20, 21 and 22 are tested on
+SKY130, and rows 4, 6 and 13 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -281,8 +283,12 @@ rows from the pending list in the same change.
        high and the capacitors low Cgd rises to 11.23 fF, against 9.31 fF at
        ss, -40 C (both read at 1 GHz), and isolation reads 10.81 dB, the block's thinnest figure, with
        the MIM centred over all sixteen (Sizing of the driver stage, SKY130).
-       ``make crossings`` and its document belong to the mismatch and
-       crossings step.
+       ``make crossings KIT=sky130`` runs the same three benches at the
+       sixteen crossings outside CI and writes Corner crossings, SKY130:
+       every crossing meets every binding row, and the thinnest figure is
+       that isolation of 10.81 dB. ``tests/test_crossings.py`` holds the
+       command to fail on a miss just past each limit, a failed deck and a
+       missing or garbled log.
    * - 13
      - The floorplan routes ``outn`` and ``outp`` through ``cxpair`` on their
        way up to ``loadpair``. The plan built ``driver_nocx`` by leaving the
@@ -431,12 +437,13 @@ rows from the pending list in the same change.
      - Each of the four device cases (slow and cold, fast and hot at low
        supply, and the two sign-off extremes) runs at all four resistor and
        capacitor pairings (Annulet architecture, section Corner crossings).
-     - The test is ``make crossings KIT=<kit>``, printing 16 cases into
-       ``doc/crossings-<kit>.md``, which belongs to the mismatch and
-       crossings step. Sizing already runs the 16 cases with the ``ac``,
-       ``yparams`` and ``supply`` benches on the drawn, extracted block:
-       isolation is thinnest exactly there, 10.81 dB against the 10 dB row
-       (Sizing of the driver stage, SKY130).
+     - ``make crossings KIT=sky130`` prints the 16 cases and writes them
+       into ``doc/crossings-sky130.md`` (Corner crossings, SKY130). Every
+       crossing meets every binding row; isolation is thinnest exactly at ff,
+       125 C, 1.62 V with the resistors high and the capacitors low, 10.81 dB
+       against the 10 dB row, and k_min at ss, -40 C with the passives high,
+       1.79. Sizing runs the same cases in its confirmation. The SG13G2
+       crossings belong to the SG13G2 block step.
    * - 20
      - The check of the mismatch bench's gain spread was to be a Pelgrom
        estimate from the input pair's area. A gm mismatch between M1 and M2

@@ -315,6 +315,10 @@ Tests in `tests/test_sizing.py` hold each choice on fixed tables, with every wor
 
 The sign-off configuration plants three circuit faults, each a patch in `tests/faults/sky130/` that changes the code, so layout and schematic change together and the patches still apply after sizing. `cx_to_own_drain` wires each MIM to its own side's drain line in the netlist and the drawing, and `y12_rejection_db` reads -6.52 to -4.63 dB over the six corners. `cx_doubled` doubles each MIM's length, and so its area, and the row reads -3.21 to 4.58 dB. Both are caught in the full sign-off of this release. `tail_ratio_halved` halves N, and is not caught: the sized block still reads 12.50 dB of gain at ss_hot_rlow with N halved, over the 12 dB row, and its row `driver-sky130:faults:tail_ratio_halved` stays on the pending list. The design is not made weaker to catch it.
 
+## Corner crossings
+
+`make crossings KIT=sky130` runs `annulet crossings --kit sky130`, outside CI. It draws and extracts the committed recipe's block into `build/crossings/sky130`, then runs the `ac`, `yparams` and `supply` benches on the extracted `driver` and `driver_nocx` at 16 corner crossings: slow and cold (ss, -40 C, 1.62 V), fast and hot at low supply (ff, 125 C, 1.62 V), and the two sign-off extremes (ss, 125 C, 1.62 V and ff, -40 C, 1.98 V), each with the resistor and capacitor corners low and high. Each case's models are composed from the kit's combined library the way its own `hl` and `lh` sections compose theirs, with the device parameters of the case's process corner. Sizing's confirmation runs the same cases through the same code. The command prints the five binding rows at each crossing, each row's worst with its margin and every miss, exits with 1 on a miss or a failed run, and writes `doc/crossings-sky130.md`. In this release's run (48 ngspice runs and one extraction in 106 s) every crossing meets every binding row. The tightest is `y12_rejection_db`, 10.81 dB at ff, 125 C, 1.62 V with the resistors high and the capacitors low, 0.81 dB over its limit, and the least `k_min` is 1.79, at ss, -40 C with the passives high.
+
 ## The Y-parameter model
 
 `annulet.ymodel` holds the capacitive cross-coupling reference's equations (A 60 GHz CMOS Power Amplifier Using Capacitive Cross-Coupling Neutralization with 16 % PAE, section II, Eqs. (1) to (10)) for one side of the pair, `ymodel.y(pair, f, cx)`, and the general forms that take any two-port Y matrix: Rollett's k (`rollett`, Eq. 5), G_MA (`g_ma`, Eq. 7, which refuses a point where k < 1 and names its frequency) and G_MS (`g_ms`, Eq. 9). Sizing, the study and the benches' tests take k from `rollett`, so the project has one Rollett k.
@@ -358,11 +362,12 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check |
 | `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
 | `make size KIT=sky130` | sizing (section Sizing): writes the sized lines of `recipes/driver-sky130.toml` and the table into `doc/sizing-sky130.md`, with every run in `build/size/sky130/` |
+| `make crossings KIT=sky130` | the 16 corner crossings on the extracted block, outside CI: the five rows at each and `doc/crossings-sky130.md`, with every run in `build/crossings/sky130/` |
 | `make study KIT=sky130` | the neutralization study: `doc/study-neutralization-sky130.md` and its plots, with every run in `build/study/sky130/`; `annulet study --check` fails on a judged point outside 1.2 |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
 | `make test` | the unit tests, sizing against the committed recipe, the study's agreement test, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
 
-`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise`, `make size` and `make study` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its five commands, `views`, `check`, `characterise`, `size` and `study`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
+`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise`, `make size`, `make study` and `make crossings` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its commands, `views`, `check`, `characterise`, `size`, `study`, `mismatch` and `crossings`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
 
 `make test` prints the output of every step as it runs and ends with a summary, read from the logs that it keeps in `build/test/`:
 
@@ -373,6 +378,7 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
 | `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
 | `test: neutralization study of sky130: ...` | the count of the study's judged points within 1.2, with each point outside listed under it as `test:   OUTSIDE ...` |
+| `test: mismatch of sky130: ...` | the yield of the 40 mismatch samples and the ratio of the gain's sigma to its second calculation |
 | `test: N pending rows` | the rows of `signoff/pending` |
 | `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
 | `test: make test took N s` | the run time |
