@@ -451,7 +451,7 @@ The five cells of the block and the block itself are drawn with their lower left
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-The summary at the end of `make test` gives the last line of each run. In this release's run, `.ci/run` on a clean clone, it also counted 18 bench runs in the SKY130 sign-off (three benches at six corners), 141 simulations and 5 extractions in sizing (235 s of the whole), 48 of 48 judged points of the study within 1.2 (87 s), and 29 pending rows, and gave a run time of 547 s on this machine.
+The summary at the end of `make test` gives the last line of each run. In this release's run, `.ci/run` on a clean clone held to two cores (`taskset -c 0,1`), it also counted 64 bench runs in the SKY130 sign-off (four benches at six corners and 40 mismatch samples), 141 simulations and 5 extractions in sizing (209 s of the whole), 48 of 48 judged points of the study within 1.2 (97 s), 40 of 40 mismatch samples passing with the gain's sigma at 0.805 of its estimate, and 27 pending rows, and gave a run time of 645 s, within the plan's budget of 60 minutes.
 
 Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
 
