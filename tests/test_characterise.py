@@ -4,8 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from annulet import characterise
-from annulet.characterise import TAILMIRROR, RunError, figures
+from annulet import characterise, ngspice
+from annulet.characterise import TAILMIRROR
+from annulet.ngspice import RunError
+from annulet.ngspice import read as figures
 from annulet.primitives import TailMirror
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -48,7 +50,7 @@ def test_missing_pdk_root_fails(sky130, default_recipe, tmp_path, monkeypatch):
 
 def test_written_files_name_their_command(sky130, default_recipe, tmp_path, monkeypatch):
     # Hide ngspice, so the run stops just after both files are written
-    monkeypatch.setattr(characterise.shutil, "which", lambda name: None)
+    monkeypatch.setattr(ngspice.shutil, "which", lambda name: None)
     with pytest.raises(RunError, match="ngspice is not on PATH"):
         characterise.tailmirror(sky130, default_recipe, DECK, tmp_path / "run")
     bodies = {"header": characterise.header(sky130, default_recipe),

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from annulet import characterise
+from annulet import characterise, ngspice
 from annulet.checks import centroid, crossing, devices
 from annulet.checks.gds import CheckError, Drawing, Nets, ports_of
 from annulet.primitives import CxPair
@@ -165,5 +165,5 @@ def test_mim_under_the_kit_width_fails(sky130, default_recipe):
 
 def test_bad_log_fails():
     log = "cx_left_ff = 10.17\ncross_ff = 0\n"
-    with pytest.raises(characterise.RunError, match="no cx_right_ff in the log"):
-        characterise.figures(log, characterise.CXPAIR)
+    with pytest.raises(ngspice.RunError, match="no cx_right_ff in the log"):
+        ngspice.read(log, characterise.CXPAIR)

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from annulet.characterise import figures
+from annulet.ngspice import read as figures
 from annulet.checks.gds import Drawing, Nets, ports_of
 from annulet.kits import drawer
 from annulet.primitives import bias_pair, load_pair

@@ -1,18 +1,15 @@
 """Characterisation runs of single cells"""
 
 import argparse
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from annulet import ngspice
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
 from annulet.kits import drawer
 from annulet.ngspice import RunError
-from annulet.ngspice import read as figures
 from annulet.primitives import CxPair, TailMirror
 
 # Figures that the tail mirror's deck must print, in its order
@@ -35,27 +32,16 @@ def written(name, recipe):
 
 
 def run(tech, recipe, cell, corner, deck, folder, names):
-    """Run one cell's deck at a corner in its own folder and return its figures."""
+    """Run one cell's deck at a corner in its own folder and return its figures.
+
+    The deck includes header.spice and the cell's netlist by name, and both are written beside it.
+    """
     if tech.kit != "sky130":
         raise RunError(f"the {cell.name} deck is written for sky130, not {tech.kit}")
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "header.spice").write_text(written("header", recipe) + header(tech, recipe, corner))
-    (folder / f"{cell.name}.spice").write_text(written(cell.name, recipe) + cell.netlist(tech))
-    shutil.copy(deck, folder / f"{cell.name}.sp")
-    ngspice = shutil.which("ngspice")
-    if not ngspice:
-        raise RunError("ngspice is not on PATH")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", f"{cell.name}.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    log = result.stdout + result.stderr
-    (folder / f"{cell.name}.log").write_text(log)
-    if result.returncode:
-        raise RunError(f"ngspice exited with {result.returncode}")
-    return figures(log, names)
+    text = Path(deck).read_text()
+    files = {"header.spice": written("header", recipe) + header(tech, recipe, corner),
+             f"{cell.name}.spice": written(cell.name, recipe) + cell.netlist(tech)}
+    return ngspice.run(folder, text, names, files)
 
 
 def tailmirror(tech, recipe, deck, folder):

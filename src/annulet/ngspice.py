@@ -132,15 +132,18 @@ def read(log, names):
     return found
 
 
-def run(folder, deck, names):
+def run(folder, deck, names, files=None):
     """Run one deck in its own folder, on one thread, and return the named figures.
 
-    The log is kept beside the deck as run.log, and an exit status other than 0 fails.
+    files: {name: text} written beside the deck, for decks that include them by name. The log is kept
+    beside the deck as run.log, and an exit status other than 0 fails.
     """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    for name, text in (files or {}).items():
+        (folder / name).write_text(text)
     (folder / "run.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     ngspice = shutil.which("ngspice")
