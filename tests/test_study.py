@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from annulet import sizing, study, ymodel
+from annulet import documents, sizing, study, ymodel
 from annulet.kits import drawer
 from annulet.ngspice import Case, RunError
 from annulet.study import Point, StudyError
@@ -372,6 +372,6 @@ def test_the_studys_own_outputs_do_not_mark_the_sources_dirty(tmp_path):
     git(tmp_path, "add", ".")
     git(tmp_path, "-c", "user.name=study", "-c", "user.email=study@invalid", "commit", "-q", "-m", "first")
     (tmp_path / "study.md").write_text("second\n")
-    assert not study.describe(tmp_path, ["study.md"]).endswith("-dirty")
+    assert not documents.describe(tmp_path, ["study.md"]).endswith("-dirty")
     (tmp_path / "source.py").write_text("second\n")
-    assert study.describe(tmp_path, ["study.md"]).endswith("-dirty")
+    assert documents.describe(tmp_path, ["study.md"]).endswith("-dirty")

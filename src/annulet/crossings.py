@@ -6,8 +6,9 @@ import time
 from pathlib import Path
 
 from annulet import recipe as recipes
-from annulet import sizing, study
+from annulet import sizing
 from annulet import tech as techs
+from annulet.documents import describe, markdown
 from annulet.inputs import InputError
 from annulet.ngspice import RunError
 from annulet.sizing import CROSSINGS, ROWS, SizingError
@@ -87,7 +88,7 @@ def document(kit, commit, recipe_name, results, missed, run, elapsed):
              "process corner. Note that the kit's device parameters also hold the poly CD, so a resistor at a "
              "crossing moves with the process corner as well as with the resistor corner. Every ngspice run uses "
              "one thread.", ""]
-    lines += study.markdown(["device case", "crossings' names", "process", "temperature", "supply"],
+    lines += markdown(["device case", "crossings' names", "process", "temperature", "supply"],
                             [[meaning, f"{name}_...", process, f"{temp:g} C", f"{vdd:g} V"]
                              for name, meaning, process, temp, vdd in device_cases()])
     lines += ["A crossing is named by its device case, then r and the resistor corner, then c and the capacitor "
@@ -96,17 +97,17 @@ def document(kit, commit, recipe_name, results, missed, run, elapsed):
     headings = ["crossing"] + [f"{row.name} ({rule(row)})" for row in ROWS] + ["sign-off corner"]
     rows = [[case.name] + [f"{results[case.name][row.figure]:.3f}" for row in ROWS]
             + [signoff.get(sizing.conditions(case), "")] for case in CROSSINGS]
-    lines += study.markdown(headings, rows)
+    lines += markdown(headings, rows)
     lines += ["## Worst of each row", "",
               "The margin is the worst value's distance from the limit, positive on the passing side.", ""]
     worst_rows = []
     for row in ROWS:
         value, where = sizing.worst(results, CROSSINGS, row)
         worst_rows.append([row.name, rule(row), f"{value:.3f} {row.unit}".rstrip(), where, f"{row.margin(value):+.3f}"])
-    lines += study.markdown(["row", "limit", "worst", "crossing", "margin"], worst_rows)
+    lines += markdown(["row", "limit", "worst", "crossing", "margin"], worst_rows)
     lines += ["## Misses", ""]
     if missed:
-        lines += study.markdown(["row", "crossing", "value", "limit"],
+        lines += markdown(["row", "crossing", "value", "limit"],
                                 [[row.name, name, f"{value:.3f} {row.unit}".rstrip(), rule(row)]
                                  for row, name, value in missed])
     else:
@@ -120,7 +121,7 @@ def write_document(root, doc, kit, recipe_name, results, missed, run, elapsed):
         outputs = [str(doc.resolve().relative_to(Path(root).resolve()))]
     except ValueError:
         outputs = []
-    commit = study.describe(root, outputs)
+    commit = describe(root, outputs)
     doc.parent.mkdir(parents=True, exist_ok=True)
     doc.write_text(document(kit, commit, recipe_name, results, missed, run, elapsed))
 

@@ -3,7 +3,6 @@
 import argparse
 import math
 import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, fields, replace
@@ -12,6 +11,7 @@ from pathlib import Path
 import matplotlib
 
 from annulet import ngspice, sizing, ymodel
+from annulet.documents import describe, markdown
 from annulet import recipe as recipes
 from annulet import tech as techs
 from annulet.inputs import InputError
@@ -492,24 +492,6 @@ def plot_y12(path, title, studied):
 
 # The document
 
-def describe(root, outputs):
-    """git describe --always --dirty of the sources, in which the study's own outputs do not count as a change.
-
-    A first run rewrites the committed document, so counting it would mark a second run dirty and the two
-    documents would differ.
-    """
-    def git(*words):
-        done = subprocess.run(["git", *words], cwd=root, capture_output=True, text=True)
-        return done.stdout if done.returncode == 0 else None
-
-    commit = (git("describe", "--always") or "").strip()
-    status = git("status", "--porcelain", "--untracked-files=no")
-    if not commit or status is None:
-        return "no git commit"
-    changed = {line[3:].strip() for line in status.splitlines() if line.strip()}
-    return commit + ("-dirty" if changed - set(outputs) else "")
-
-
 def number(value):
     """Three significant figures, and whole numbers from 10 000 up."""
     return f"{value:.3g}" if abs(value) < 1e4 else f"{value:.0f}"
@@ -586,13 +568,6 @@ def answer(netlist, found):
         lines.append("Cdg is not Cgd in the kit's models, but it enters Y21, not Y12, so it is the gate resistance "
                      "that moves the optimum off Cgd.")
     return lines
-
-
-def markdown(headings, rows):
-    """The lines of a Markdown table, with a pipe inside a cell escaped."""
-    def line(cells):
-        return "| " + " | ".join(str(cell).replace("|", "\\|") for cell in cells) + " |"
-    return [line(headings), line(["---"] * len(headings)), *(line(row) for row in rows), ""]
 
 
 def pair_section(studied):
