@@ -8,6 +8,7 @@ import pytest
 from annulet import ngspice, sizing
 from annulet.kits import drawer
 from annulet.ngspice import Case, RunError
+from annulet.inputs import read_toml
 from annulet.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -420,3 +421,14 @@ def test_ymatrix_run_with_a_truncated_table_fails(tmp_path):
     (tmp_path / "ymatrix.txt").write_text(columns + "\n" + "1e7 " + " ".join(["1e-3"] * 8) + "\n")
     with pytest.raises(RunError, match="has 1 points, not 121"):
         sizing.read_ymatrix(tmp_path, [2070])
+
+
+def test_rows_hold_the_specifications_limits():
+    # The binding rows' limits are written in sizing for its margins; they must be the locked specification's
+    spec = {row["figure"]: row for row in read_toml(ROOT / "signoff" / "driver-sky130.limits.toml")["spec"]}
+    for row in sizing.ROWS:
+        figures = [name for name in spec if name.split(".", 1)[1] == row.figure]
+        assert len(figures) == 1
+        locked = spec[figures[0]]
+        assert locked["name"] == row.name
+        assert locked.get("min" if row.sense > 0 else "max") == row.limit

@@ -15,13 +15,14 @@ from annulet.inputs import InputError, read_toml
 from annulet.kits import drawer
 from annulet.ngspice import RunError
 from annulet.primitives.driver import Driver
+from annulet.sizing import GAIN_LIMIT_DB, K_LIMIT
 
 # The figures that the mismatch bench prints for each sample
 NAMES = ("gain_db", "k_min", "pass")
 
-# The pass rule that the bench applies
-GAIN_LEAST_DB = 12.0
-K_ABOVE = 1.0
+# The pass rule that the bench applies: the binding rows' gain and k_min limits
+GAIN_LEAST_DB = GAIN_LIMIT_DB
+K_ABOVE = K_LIMIT
 
 # Accept the measured sigma of the gain between 2/3 and 3/2 of the estimate. The sigma of 40 samples lies between
 # 0.72 and 1.30 of its true value in 99 % of runs (chi with 39 degrees of freedom), so a sound estimate falls
