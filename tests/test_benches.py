@@ -6,7 +6,6 @@ import re
 import pytest
 
 from annulet import ymodel
-from annulet.kits import drawer
 from annulet.primitives import bias_pair
 from annulet.primitives.driver import Driver
 from cases import benches
@@ -85,11 +84,6 @@ def test_bad_log_fails(change, reason):
 def test_missing_figure_fails(tmp_path):
     with pytest.raises(RunError, match="no k_min in the log"):
         ideal_run(tmp_path, "supply", NEAR, names=("idd_ma", "k_min"))
-
-
-def test_missing_kit_section_fails(sky130):
-    with pytest.raises(RunError, match="no whole section nokit"):
-        benches.section(drawer(sky130).model_library(), "nokit")
 
 
 # Cells shared by driver and driver_nocx
@@ -280,7 +274,7 @@ def side(typical, default_recipe):
     fingers = default_recipe.diffpair.fingers
     gm = fingers * op["m1_gm_ms"] * 1e-3
     ro = 1 / (fingers * op["m1_gds_us"] * 1e-6)
-    rl = (benches.TYPICAL["vdd"] - op["outn_mv"] * 1e-3) / (fingers * op["m1_id_ua"] * 1e-6)
+    rl = (benches.TYPICAL.vdd - op["outn_mv"] * 1e-3) / (fingers * op["m1_id_ua"] * 1e-6)
     return {"gm": gm, "ro": ro, "rl": rl, "rd": parallel(rl, ro)}
 
 

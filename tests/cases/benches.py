@@ -4,7 +4,7 @@ from pathlib import Path
 
 from annulet import ngspice
 from annulet.kits import drawer
-from annulet.ngspice import RunError, figures  # the tests take both from here
+from annulet.ngspice import Case, RunError, figures  # the tests take RunError and figures from here
 from annulet.primitives.driver import Driver
 from annulet.views import bench_bias
 
@@ -13,7 +13,7 @@ BENCHES = ROOT / "benches"
 OPERATING_POINT = Path(__file__).resolve().parent / "driver-op-sky130.sp"
 
 # Typical corner of the sign-off table
-TYPICAL = {"section": "tt", "vdd": 1.8, "temp": 27}
+TYPICAL = Case("tt", "tt", 1.8, 27)
 
 
 def body(deck):
@@ -29,42 +29,18 @@ def run(folder, title, header, deck, names):
     return ngspice.run(folder, f"* {title}\n{header}{body(deck)}", names)
 
 
-def section(library, name):
-    """The lines of one section of the kit's library, with each include made absolute.
-
-    ngspice's own .lib reads the whole library and takes about 7 s a run, against 2 s for the section alone.
-    """
-    library = Path(library)
-    lines = library.read_text().splitlines()
-    try:
-        start = next(i for i, line in enumerate(lines) if line.split() == [".lib", name])
-        end = next(i for i in range(start, len(lines)) if lines[i].split() == [".endl", name])
-    except StopIteration:
-        raise RunError(f"{library} has no whole section {name}") from None
-    kept = []
-    for line in lines[start + 1:end]:
-        words = line.split()
-        if words[:1] == [".include"] and len(words) == 2:
-            path = library.parent / words[1].strip('"')
-            line = f'.include "{path}"'
-        kept.append(line)
-    return kept
-
-
 def kit_header(tech, recipe, folder, corner=TYPICAL):
-    """The kit's model section, the corner's supply and temperature, the recipe's bench bias, and the
+    """The kit's models at a corner, composed as sign-off composes them, the recipe's bench bias, and the
     schematic netlists of driver and driver_nocx written into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines = section(drawer(tech).model_library(), corner["section"])
-    lines += [f".temp {corner['temp']}",
-             f".param vdd = {corner['vdd']}"]
+    header = ngspice.header(corner, drawer(tech).model_library().parent)
     for with_cx in (True, False):
         block = Driver(recipe, with_cx)
         netlist = folder / f"{block.name}.spice"
         netlist.write_text(block.netlist(tech))
-        lines.append(f'.include "{netlist}"')
-    return "\n".join(lines) + "\n" + bench_bias(recipe)
+        header += f'.include "{netlist}"\n'
+    return header + bench_bias(recipe)
 
 
 def ideal_header(blocks, vdd=1.8, vcm=1.2, iref=130e-6):
