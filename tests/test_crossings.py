@@ -166,7 +166,7 @@ def test_value_just_past_and_just_inside_each_limit(figure, value, meets, capsys
         assert missed == [] and "  misses: 0" in out
     else:
         assert [(row.figure, name, found) for row, name, found in missed] == [(figure, PLANTED, value)]
-        assert f"MISS {missed[0][0].name} {value:.3f} at {PLANTED}" in out
+        assert f"MISS {missed[0][0].name} {sizing.quantity(missed[0][0], value)} at {PLANTED}" in out
 
 
 def test_rules_as_printed():
@@ -213,7 +213,7 @@ def test_command_with_a_miss_exits_1_and_lists_it(command, tmp_path, capsys):
 
     given["results"] = missing
     assert crossings.main(argv) == 1
-    assert f"MISS y12_rejection_db 9.990 at {PLANTED}" in capsys.readouterr().out
+    assert f"MISS y12_rejection_db 9.990 dB at {PLANTED}" in capsys.readouterr().out
     assert f"| y12_rejection_db | {PLANTED} | 9.990 dB | >= 10 dB |" in (tmp_path / "crossings.md").read_text()
 
 

@@ -86,6 +86,44 @@ def test_mim_with_no_side_fails():
         sizing.choose_mim({})
 
 
+def test_mim_whose_best_misses_the_row_fails_naming_it():
+    # The case that showed the step had no aim: the best worst case, 6 dB, lies under the 10 dB row
+    with pytest.raises(SizingError, match="the best, 2070 nm, gives 6.000 dB at the crossings"):
+        sizing.choose_mim({2000: [5.0, 9.0], 2070: [6.0, 8.0]})
+
+
+@pytest.mark.parametrize("least, chosen", [(10.0, True), (9.999, False)], ids=["at_the_row", "just_under"])
+def test_mim_at_a_crossing_just_at_and_just_under_the_row(least, chosen):
+    table = {2000: [15.0, least, 14.0], 2005: [9.0, 16.0, 14.0]}
+    if chosen:
+        assert sizing.choose_mim(table, signoff={2}) == 2000
+    else:
+        with pytest.raises(SizingError, match=r"the best, 2000 nm, gives 9.999 dB at the crossings and 14.000 dB"):
+            sizing.choose_mim(table, signoff={2})
+
+
+@pytest.mark.parametrize("least, chosen", [(11.5, True), (11.499, False)], ids=["at_the_aim", "just_under"])
+def test_mim_at_a_sign_off_corner_just_at_and_just_under_the_aim(least, chosen):
+    # The crossing at 10.5 dB keeps the row; only the sign-off corner is held to the aim
+    table = {2000: [10.5, least]}
+    if chosen:
+        assert sizing.choose_mim(table, signoff={1}) == 2000
+    else:
+        with pytest.raises(SizingError, match="keeps 10 dB of rejection at every crossing and 11.5 dB at the "
+                                              "sign-off corners; the best, 2000 nm, gives 10.500 dB at the crossings "
+                                              "and 11.499 dB at the sign-off corners"):
+            sizing.choose_mim(table, signoff={1})
+
+
+@pytest.mark.parametrize("order", ["given", "swapped"])
+def test_mim_passes_over_a_best_worst_case_that_misses_the_aim(order):
+    # 2005 has the best worst case, 10.8 dB at a crossing, but 11.4 dB at the sign-off corner; 2010 keeps both
+    values = {"best": [10.8, 11.4], "keeping": [10.6, 12.0]}
+    sides = (2005, 2010) if order == "given" else (2010, 2005)
+    table = dict(zip(sides, (values["best"], values["keeping"])))
+    assert sizing.choose_mim(table, signoff={1}) == sides[1]
+
+
 @pytest.mark.parametrize("k, chosen", [(1.2001, 2200), (1.1999, 1800)], ids=["just_above", "just_below"])
 def test_rg_with_k_just_above_and_just_below_the_aim_at_one_pairing(k, chosen):
     # Only the second pairing at 2.2 kOhm sits near the aim
@@ -432,3 +470,66 @@ def test_rows_hold_the_specifications_limits():
         locked = spec[figures[0]]
         assert locked["name"] == row.name
         assert locked.get("min" if row.sense > 0 else "max") == row.limit
+
+
+# The confirmation on stubbed bench results: every binding row at every sign-off corner and crossing
+
+FIGURES = {"gain_db": 15.5, "bw_mhz": 650.0, "y12_rejection_db": 12.5, "k_min": 2.0, "idd_ma": 1.1,
+           "dc_side1_ff": 0.0, "dc_side2_ff": 0.0}
+
+# Each row's figure just past its limit and just inside it
+PAST = {"gain_db": (11.99, 12.0), "bw_mhz": (499.9, 500.0), "y12_rejection_db": (9.99, 10.0), "k_min": (1.0, 1.001),
+        "idd_ma": (3.001, 3.0)}
+
+
+def confirm_on(monkeypatch, sky130, default_recipe, tmp_path, planted):
+    """Run confirm with the benches stubbed: every case reads FIGURES, except the planted {case: {figure: value}}."""
+    run = sizing.Run(ROOT, "sky130", sky130, tmp_path / "runs", cores=1)
+
+    def benches(run, tag, cases, netlists, bias):
+        return {case.name: {**FIGURES, **planted.get(case.name, {})} for case in cases}
+
+    monkeypatch.setattr(sizing, "extracted_block", lambda run, recipe, tag: ([], None))
+    monkeypatch.setattr(sizing, "run_benches", benches)
+    corner = sizing.signoff_corners(run)[0]
+    estimates = {"y12_rejection_db": {sizing.conditions(corner): FIGURES["y12_rejection_db"]}}
+    return sizing.confirm(run, default_recipe, estimates)
+
+
+def test_confirmation_of_a_block_that_meets_every_row(monkeypatch, sky130, default_recipe, tmp_path, capsys):
+    results = confirm_on(monkeypatch, sky130, default_recipe, tmp_path, {})
+    assert len(results) == 6 + 12
+    assert "  misses: 0" in capsys.readouterr().out
+
+
+def test_confirmation_fails_on_the_stubbed_fast_hot_crossing(monkeypatch, sky130, default_recipe, tmp_path):
+    # The case that showed the confirmation compared nothing: every row missed at one crossing
+    planted = {"ff_hot_rhigh_clow": {"gain_db": 9.0, "bw_mhz": 300.0, "y12_rejection_db": 4.0, "k_min": 0.6,
+                                     "idd_ma": 3.5}}
+    with pytest.raises(SizingError) as failed:
+        confirm_on(monkeypatch, sky130, default_recipe, tmp_path, planted)
+    print(failed.value)
+    for text in ("gain_db 9.000 dB at ff_hot_rhigh_clow, where the row needs >= 12 dB",
+                 "bw_mhz 300.000 MHz at ff_hot_rhigh_clow, where the row needs >= 500 MHz",
+                 "y12_rejection_db 4.000 dB at ff_hot_rhigh_clow, where the row needs >= 10 dB",
+                 "k_min 0.600 at ff_hot_rhigh_clow, where the row needs > 1",
+                 "supply_ma 3.500 mA at ff_hot_rhigh_clow, where the row needs <= 3 mA"):
+        assert text in str(failed.value)
+
+
+@pytest.mark.parametrize("case", ["ss_cold_rhigh_chigh", "ss_hot_rhigh"], ids=["crossing", "sign_off_corner"])
+@pytest.mark.parametrize("figure", list(PAST))
+def test_confirmation_with_a_row_just_past_and_just_inside_its_limit(monkeypatch, sky130, default_recipe, tmp_path,
+                                                                     case, figure):
+    past, inside = PAST[figure]
+    confirm_on(monkeypatch, sky130, default_recipe, tmp_path, {case: {figure: inside}})
+    with pytest.raises(SizingError, match=rf" {past:.3f}.* at {case}, where the row needs"):
+        confirm_on(monkeypatch, sky130, default_recipe, tmp_path, {case: {figure: past}})
+
+
+def test_confirmation_outside_the_estimates_still_fails(monkeypatch, sky130, default_recipe, tmp_path):
+    # Every row met, but the drawn rejection 1 dB from its estimate at the first sign-off corner
+    run = sizing.Run(ROOT, "sky130", sky130, tmp_path / "runs", cores=1)
+    first = sizing.signoff_corners(run)[0].name
+    with pytest.raises(SizingError, match="outside the estimates of steps 4 and 5 at 1 of 1 points"):
+        confirm_on(monkeypatch, sky130, default_recipe, tmp_path, {first: {"y12_rejection_db": 13.5}})

@@ -11,7 +11,7 @@ from annulet import tech as techs
 from annulet.documents import describe, markdown
 from annulet.inputs import InputError
 from annulet.ngspice import RunError
-from annulet.sizing import CROSSINGS, ROWS, SizingError
+from annulet.sizing import CROSSINGS, ROWS, SizingError, misses, quantity, rule
 
 # What each device case of the crossings stands for, by the start of its crossings' names
 DEVICE_CASES = {"ss_cold": "slow and cold", "ff_hot": "fast and hot at low supply",
@@ -25,18 +25,6 @@ def device_cases():
         name = case.name.rsplit("_r", 1)[0]
         found.setdefault(name, (name, DEVICE_CASES[name], case.process, case.temp, case.vdd))
     return list(found.values())
-
-
-def rule(row):
-    """The row's pass rule, such as >= 12 dB."""
-    sign = (">" if row.sense > 0 else "<") + ("" if row.strict else "=")
-    return f"{sign} {row.limit:g} {row.unit}".rstrip()
-
-
-def misses(results, cases):
-    """(row, case name, value) for every row that a case misses, in the rows' order and then the cases'."""
-    return [(row, case.name, results[case.name][row.figure]) for row in ROWS for case in cases
-            if not row.meets(results[case.name][row.figure])]
 
 
 def judge(results, cases, say):
@@ -54,7 +42,7 @@ def judge(results, cases, say):
     missed = misses(results, cases)
     say(f"  misses: {len(missed)}")
     for row, name, value in missed:
-        say(f"    MISS {row.name} {value:.3f} at {name}, where the row needs {rule(row)}")
+        say(f"    MISS {row.name} {quantity(row, value)} at {name}, where the row needs {rule(row)}")
     return missed
 
 
@@ -89,8 +77,8 @@ def document(kit, commit, recipe_name, results, missed, run, elapsed):
              "crossing moves with the process corner as well as with the resistor corner. Every ngspice run uses "
              "one thread.", ""]
     lines += markdown(["device case", "crossings' names", "process", "temperature", "supply"],
-                            [[meaning, f"{name}_...", process, f"{temp:g} C", f"{vdd:g} V"]
-                             for name, meaning, process, temp, vdd in device_cases()])
+                      [[meaning, f"{name}_...", process, f"{temp:g} C", f"{vdd:g} V"]
+                       for name, meaning, process, temp, vdd in device_cases()])
     lines += ["A crossing is named by its device case, then r and the resistor corner, then c and the capacitor "
               "corner. Four of the crossings are sign-off corners, as the last column shows.", "",
               "## Results", ""]
@@ -103,13 +91,12 @@ def document(kit, commit, recipe_name, results, missed, run, elapsed):
     worst_rows = []
     for row in ROWS:
         value, where = sizing.worst(results, CROSSINGS, row)
-        worst_rows.append([row.name, rule(row), f"{value:.3f} {row.unit}".rstrip(), where, f"{row.margin(value):+.3f}"])
+        worst_rows.append([row.name, rule(row), quantity(row, value), where, f"{row.margin(value):+.3f}"])
     lines += markdown(["row", "limit", "worst", "crossing", "margin"], worst_rows)
     lines += ["## Misses", ""]
     if missed:
         lines += markdown(["row", "crossing", "value", "limit"],
-                                [[row.name, name, f"{value:.3f} {row.unit}".rstrip(), rule(row)]
-                                 for row, name, value in missed])
+                          [[row.name, name, quantity(row, value), rule(row)] for row, name, value in missed])
     else:
         lines += ["Every crossing meets every binding row.", ""]
     return "\n".join(lines)

@@ -143,14 +143,29 @@ def choose_vcm(headroom):
     return best
 
 
-def choose_mim(rejection):
-    """The side in nm whose worst rejection is greatest, the smaller of equal ones.
+def choose_mim(rejection, signoff=(), limit=REJECTION_LIMIT_DB, aim=REJECTION_AIM_DB):
+    """The side in nm whose worst rejection is greatest, the smaller of equal ones, among the sides that keep
+    the row at every crossing and the aim at every sign-off corner.
 
-    rejection: {side: [y12_rejection_db at each pairing]}.
+    rejection: {side: [y12_rejection_db at each case]}; signoff: the indices of the cases that are sign-off
+    corners, every other case being a crossing.
     """
     if not rejection:
         raise SizingError("no MIM side was evaluated")
-    return max(sorted(rejection), key=lambda side: min(rejection[side]))
+
+    def least(side, at_corners):
+        values = [value for i, value in enumerate(rejection[side]) if (i in signoff) == at_corners]
+        return min(values) if values else math.inf
+
+    keeping = [side for side in sorted(rejection) if least(side, False) >= limit and least(side, True) >= aim]
+    if keeping:
+        return max(keeping, key=lambda side: min(rejection[side]))
+    best = max(sorted(rejection), key=lambda side: min(rejection[side]))
+    found = " and ".join(f"{least(best, at_corners):.3f} dB at the {group}"
+                         for at_corners, group in ((False, "crossings"), (True, "sign-off corners"))
+                         if least(best, at_corners) < math.inf)
+    raise SizingError(f"no MIM side keeps {limit:g} dB of rejection at every crossing and {aim:g} dB at the "
+                      f"sign-off corners; the best, {best} nm, gives {found}")
 
 
 def choose_rg(k_min, aim=K_AIM):
@@ -590,6 +605,8 @@ def mim_and_rg(run, recipe):
     sides = mim_sides(run, recipe)
     drawn_side = recipe.cxpair.width if recipe.cxpair.width == recipe.cxpair.length else None
     drawn_rg = next((rg for rg in RG_SERIES if rg_length(run.tech, recipe, rg) == recipe.biaspair.length), None)
+    same = {conditions(case) for case in signoff_corners(run)}
+    corners = {i for i, case in enumerate(MIM_CASES) if conditions(case) in same}
     for attempt in range(1, 5):
         run.say(f"step 4: the MIM, on the extracted driver_nocx (pass {attempt})")
         tag = f"mim-{attempt}"
@@ -599,16 +616,20 @@ def mim_and_rg(run, recipe):
         rejection = {side: [rejection_db(ys[case.name][1][at(ys[case.name][0], REJECTION_AT)][1],
                                          ys[case.name][2][side], REJECTION_AT) for case in MIM_CASES]
                      for side in sides}
-        side = choose_mim(rejection)
-        run.say(f"  sides {sides[0]} to {sides[-1]} nm in steps of {run.tech.grid} nm; at each pairing:")
+        run.say(f"  sides {sides[0]} to {sides[-1]} nm in steps of {run.tech.grid} nm")
+        side = choose_mim(rejection, corners)
+        run.say("  at each pairing, with the sign-off corners marked:")
         for index, case in enumerate(MIM_CASES):
             frequencies, matrices, capacitance = ys[case.name]
             y = matrices[at(frequencies, REJECTION_AT)]
             cgd = per_side_ff(y, REJECTION_AT)[0]
+            mark = "  sign-off corner" if index in corners else ""
             run.say(f"    {case.name:20s} Cgd {cgd:6.2f} fF, Cx {capacitance[side] * 1e15:6.2f} fF, "
-                    f"rejection {rejection[side][index]:6.2f} dB")
-        run.say(f"  chosen: {side} nm square, worst rejection {min(rejection[side]):.2f} dB "
-                f"(aim {REJECTION_AIM_DB:g}, limit {REJECTION_LIMIT_DB:g})")
+                    f"rejection {rejection[side][index]:6.2f} dB{mark}")
+        at_corners = min(rejection[side][i] for i in corners)
+        at_crossings = min(value for i, value in enumerate(rejection[side]) if i not in corners)
+        run.say(f"  chosen: {side} nm square, worst rejection {at_corners:.2f} dB at the sign-off corners "
+                f"(aim {REJECTION_AIM_DB:g}) and {at_crossings:.2f} dB at the crossings (limit {REJECTION_LIMIT_DB:g})")
         recipe = with_values(recipe, side=side)
 
         run.say(f"step 5: RG, on the extracted driver_nocx with the MIMs of step 4 (pass {attempt})")
@@ -750,6 +771,23 @@ ROWS = (Row("gain_db", "gain_db", GAIN_LIMIT_DB, 1, "dB"), Row("bw_mhz", "bw_mhz
         Row("k_min", "k_min", K_LIMIT, 1, "", strict=True), Row("supply_ma", "idd_ma", SUPPLY_LIMIT_MA, -1, "mA"))
 
 
+def rule(row):
+    """The row's pass rule, such as >= 12 dB."""
+    sign = (">" if row.sense > 0 else "<") + ("" if row.strict else "=")
+    return f"{sign} {row.limit:g} {row.unit}".rstrip()
+
+
+def quantity(row, value):
+    """A row's figure with its unit, such as 11.990 dB."""
+    return f"{value:.3f} {row.unit}".rstrip()
+
+
+def misses(results, cases):
+    """(row, case name, value) for every row that a case misses, in the rows' order and then the cases'."""
+    return [(row, case.name, results[case.name][row.figure]) for row in ROWS for case in cases
+            if not row.meets(results[case.name][row.figure])]
+
+
 def worst(results, cases, row):
     """The worst value of a row over the cases and the case that gives it.
 
@@ -831,9 +869,20 @@ def confirm(run, recipe, estimates):
     for row, name, estimate, drawn, allowed, within in checked:
         run.say(f"    {row:17s} {name:20s} estimate {estimate:7.3f}  drawn {drawn:7.3f}  {'' if within else 'OUTSIDE'}")
     outside = [item for item in checked if not item[5]]
+
+    # Every binding row at every sign-off corner and crossing
+    missed = misses(results, cases)
+    run.say(f"  misses: {len(missed)}")
+    for row, name, value in missed:
+        run.say(f"    MISS {row.name} {quantity(row, value)} at {name}, where the row needs {rule(row)}")
+
+    failures = [f"{row.name} {quantity(row, value)} at {name}, where the row needs {rule(row)}"
+                for row, name, value in missed]
     if not checked or outside:
-        raise SizingError(f"the drawn block lies outside the estimates of steps 4 and 5 at {len(outside)} of "
-                          f"{len(checked)} points")
+        failures.append(f"the drawn block lies outside the estimates of steps 4 and 5 at {len(outside)} of "
+                        f"{len(checked)} points")
+    if failures:
+        raise SizingError("the confirmation fails: " + "; ".join(failures))
     return results
 
 
