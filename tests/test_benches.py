@@ -2,10 +2,15 @@
 
 import math
 import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from annulet import ymodel
+from annulet import ngspice, sizing, ymodel
+from annulet.kits import drawer
 from annulet.primitives import bias_pair
 from annulet.primitives.driver import Driver
 from cases import benches
@@ -392,3 +397,73 @@ def test_cmrr_is_the_two_gains_apart(typical):
     # The differential gain at 10 MHz less the common-mode gain there, both from the same deck's runs
     found = typical["cmrr"]
     assert found["cmrr_db_10meg"] == pytest.approx(typical["ac"]["gain_db"] - found["acm_db_10meg"], abs=0.05)
+
+
+# A second calculation of the rejection that can disagree with the bench: each Cx at half of the Cgd that sizing
+# reads, so the rejection must be 20 log10(Cgd / |Cgd - Cx|), 6.0 dB, whatever the bench computes
+
+PLANTED = Path(__file__).resolve().parent / "cases" / "planted"
+
+
+def half_side(tech, target_ff):
+    """The square MIM side on the grid whose capacitance by the kit's formula lies nearest target_ff."""
+    kit = drawer(tech)
+    return min(range(500, 5001, tech.grid), key=lambda side: abs(kit.capacitance(side, side) - target_ff))
+
+
+def expected_rejection(cgd_ff, cx_ff):
+    return 20 * math.log10(cgd_ff / abs(cgd_ff - cx_ff))
+
+
+@pytest.fixture(scope="module")
+def half(sky130, default_recipe, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("half")
+
+    # Read Cgd as sizing reads it, +2 Im(Y12,dd)/w at 100 MHz on the schematic driver_nocx at tt
+    header = ngspice.header(sizing.TYPICAL, drawer(sky130).model_library().parent)
+    nocx = folder / "driver_nocx.spice"
+    nocx.write_text(Driver(default_recipe, False).netlist(sky130))
+    vcm, iref = default_recipe.bias.vcm, default_recipe.tailmirror.reference_current
+    ngspice.run(folder / "y", sizing.ymatrix_deck(sizing.TYPICAL, header, nocx, vcm, iref, []), ["points"])
+    frequencies, matrices, _ = sizing.read_ymatrix(folder / "y", [])
+    cgd = sizing.per_side_ff(matrices[sizing.at(frequencies, sizing.CGD_AT)], sizing.CGD_AT)[0]
+
+    # Size each MIM by the kit's formula to half of it, and run the yparams bench on that block
+    side = half_side(sky130, cgd / 2)
+    cx = drawer(sky130).capacitance(side, side)
+    recipe = replace(default_recipe, cxpair=replace(default_recipe.cxpair, width=side, length=side))
+    block = folder / "block"
+    kit = benches.kit_header(sky130, recipe, block)
+    found = benches.run(block / "yparams", "yparams at tt, Cx at Cgd / 2", kit, BENCHES / "yparams.sp", ())
+    print(f"benches: Cgd {cgd:.4f} fF read as sizing reads it; {side} nm MIMs, {cx:.4f} fF by the kit's formula")
+    return {"cgd": cgd, "cx": cx, "kit": kit, "block": block, "yparams": found}
+
+
+def test_rejection_at_half_of_cgd_against_its_closed_form(half):
+    expected = expected_rejection(half["cgd"], half["cx"])
+    found = half["yparams"]["y12_rejection_db"]
+    print(f"benches: rejection {found:.3f} dB with Cx = {half['cx']:.4f} fF, 20 log10(Cgd / |Cgd - Cx|) = "
+          f"{expected:.3f} dB")
+
+    # Hold the MIMs to half of Cgd within 2 %, so the closed form lies near 6.0 dB
+    assert half["cx"] / half["cgd"] == pytest.approx(0.5, rel=0.02)
+    assert expected == pytest.approx(6.02, abs=0.4)
+
+    # Allow 0.5 dB for the MIM model's corner-free deviation from the formula and Cgd's change from 100 MHz to
+    # 1 GHz; a factor of 2 in |Y12| of either block is 6 dB
+    assert found == pytest.approx(expected, abs=0.5)
+
+
+def test_rejection_off_by_a_factor_of_two_disagrees(half, tmp_path):
+    # Apply the planted bench bug to a copy: Y12 of driver read twice its value
+    copy = tmp_path / "copy"
+    (copy / "benches").mkdir(parents=True)
+    shutil.copy(BENCHES / "yparams.sp", copy / "benches" / "yparams.sp")
+    patch = PLANTED / "yparams_y12_doubled.patch"
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=copy, check=True)
+    found = benches.run(tmp_path / "yparams", "yparams at tt, planted bug", half["kit"],
+                        copy / "benches" / "yparams.sp", ())["y12_rejection_db"]
+    expected = expected_rejection(half["cgd"], half["cx"])
+    print(f"benches: planted bench reads {found:.3f} dB against {expected:.3f} dB")
+    assert found != pytest.approx(expected, abs=0.5)
+    assert found == pytest.approx(expected - 20 * math.log10(2), abs=0.5)
