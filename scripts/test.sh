@@ -99,6 +99,35 @@ for run in sky130-small $KITS; do
     esac
     echo "test: sign-off $run: $last"
 done
+
+# Print each stretch row as the sign-off reports it, and hold every row not met to the pending list
+for kit in $KITS; do
+    grep -E '^ *note: stretch row [a-z0-9_]+, ' "$logs/signoff-$kit.log" | sed -e 's/^ *note: stretch row //' \
+        > "$logs/stretch-$kit.txt"
+    while IFS= read -r line; do
+        name=${line%%,*}
+        state=${line#*, }
+        key="annulet:stretch:$kit:$name"
+        echo "test: stretch row $kit $name: $state"
+        listed=$(grep -c "^$key[[:space:]]" signoff/pending)
+        case "$state" in
+            met:*) if [ "$listed" -ne 0 ]; then
+                       echo "test: stretch row $kit $name is met but still on the pending list as $key"
+                       status=1
+                   fi ;;
+            *) if [ "$listed" -eq 0 ]; then
+                   echo "test: stretch row $kit $name is not met and not on the pending list as $key"
+                   status=1
+               fi ;;
+        esac
+    done < "$logs/stretch-$kit.txt"
+    for key in $(grep -oE "^annulet:stretch:$kit:[a-z0-9_]+" signoff/pending); do
+        if ! grep -q "^${key##*:}, " "$logs/stretch-$kit.txt"; then
+            echo "test: pending row $key has no stretch row in the sign-off of $kit"
+            status=1
+        fi
+    done
+done
 for kit in $DRAWN_KITS; do
     echo "test: sizing of $kit: $(grep -E '^size: [0-9]+ simulations' "$logs/size-$kit.log" || echo 'no count')"
 done

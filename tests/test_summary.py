@@ -32,18 +32,29 @@ PYTEST_CRASHED = """\
 Fatal Python error: Segmentation fault
 """
 
-# Print each run's last line as signoff does, and make two bench folders for the count
+# Print each run's stretch rows and last line as signoff does, and make two bench folders for the count
 SIGNOFF = """\
 #!/bin/sh
 echo "signoff stub: $*"
 case "$*" in
     *views=sky130-small*) echo "SIGNOFF PARTIAL driver-sky130 (not signed off): 3 passed" ;;
-    *ihp-sg13g2*) echo "SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" ;;
+    *ihp-sg13g2*) cat "$STUB/stretch-ihp-sg13g2.txt"
+                  echo "SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" ;;
     *) mkdir -p build/signoff/driver-sky130/spec/ac/tt build/signoff/driver-sky130/spec/ac/ss
        [ -e "$STUB/signoff.broken" ] && { echo "Traceback (most recent call last):"; exit 1; }
+       cat "$STUB/stretch-sky130.txt"
        echo "SIGNOFF OPEN driver-sky130 (not signed off): 6 passed; open: lvs, spec" ;;
 esac
 """
+
+# The stretch rows as the sign-off notes them: SKY130 misses cmrr_db and meets area_um2, SG13G2 measures neither
+CMRR_MISSED = ("        note: stretch row cmrr_db, missed: 18.24191 dB (at least 30) at ss_hot_rhigh; "
+               "6 values from 18.242 to 20.979, 6 outside\n")
+AREA_MET = "        note: stretch row area_um2, met: 2669.144 um2 (at most 20000) at the bounding box of driver\n"
+STRETCH = {"sky130": CMRR_MISSED + AREA_MET,
+           "ihp-sg13g2": ("        note: stretch row cmrr_db, not measured: there is no [[bench]] named cmrr yet\n"
+                          "        note: stretch row area_um2, not measured: layout of driver: there is no file "
+                          "build/ihp-sg13g2/gds/driver.gds\n")}
 
 # Sizing writes the recipe that the stub holds, and prints its count as annulet size does
 PYTHON = """\
@@ -94,8 +105,11 @@ def executable(path, text):
 
 
 def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, sized=RECIPE, study=STUDY_PASSED,
-               study_status=0, mismatch=MISMATCH_PASSED, mismatch_status=0):
-    """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines."""
+               study_status=0, mismatch=MISMATCH_PASSED, mismatch_status=0, stretch=None, pending=None):
+    """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines.
+
+    stretch replaces a kit's stretch notes, and pending the pending list's text.
+    """
     project = tmp_path / "project"
     stub = tmp_path / "stub"
     (project / "scripts").mkdir(parents=True)
@@ -106,7 +120,10 @@ def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, size
     if sized is not None:
         (stub / "sized.toml").write_text(sized)
     shutil.copy(ROOT / "scripts" / "test.sh", project / "scripts" / "test.sh")
-    shutil.copy(ROOT / "signoff" / "pending", project / "signoff" / "pending")
+    (project / "signoff" / "pending").write_text(pending if pending is not None else
+                                                 (ROOT / "signoff" / "pending").read_text())
+    for kit, notes in {**STRETCH, **(stretch or {})}.items():
+        (stub / f"stretch-{kit}.txt").write_text(notes)
     (stub / "pytest.out").write_text(pytest_out)
     (stub / "pytest.status").write_text(f"{pytest_status}\n")
     (stub / "study.out").write_text(study)
@@ -147,15 +164,22 @@ def test_summary_of_a_clean_run(tmp_path):
                          "test: sign-off sky130: SIGNOFF OPEN driver-sky130 (not signed off): 6 passed; open: lvs, spec",
                          "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; "
                          "open: drc"]
-    assert tail[7] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
-    assert tail[8] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
-                       "42 simulations and 1 extraction in 155 s")
-    assert tail[9] == ("test: mismatch of sky130: yield: 40 of 40 (1.000), sigma ratio: 0.805, inside 0.667 "
-                       "to 1.500")
-    assert tail[10] == f"test: {pending_rows()} pending rows"
-    assert tail[11] == "test: 2 bench runs in the SKY130 sign-off"
-    assert tail[12].startswith("test: make test took ") and tail[12].endswith(" s")
-    assert len(tail) == 13
+    assert tail[7:11] == ["test: stretch row sky130 cmrr_db: missed: 18.24191 dB (at least 30) at ss_hot_rhigh; "
+                          "6 values from 18.242 to 20.979, 6 outside",
+                          "test: stretch row sky130 area_um2: met: 2669.144 um2 (at most 20000) at the bounding box "
+                          "of driver",
+                          "test: stretch row ihp-sg13g2 cmrr_db: not measured: there is no [[bench]] named cmrr yet",
+                          "test: stretch row ihp-sg13g2 area_um2: not measured: layout of driver: there is no file "
+                          "build/ihp-sg13g2/gds/driver.gds"]
+    assert tail[11] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
+    assert tail[12] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
+                        "42 simulations and 1 extraction in 155 s")
+    assert tail[13] == ("test: mismatch of sky130: yield: 40 of 40 (1.000), sigma ratio: 0.805, inside 0.667 "
+                        "to 1.500")
+    assert tail[14] == f"test: {pending_rows()} pending rows"
+    assert tail[15] == "test: 2 bench runs in the SKY130 sign-off"
+    assert tail[16].startswith("test: make test took ") and tail[16].endswith(" s")
+    assert len(tail) == 17
 
 
 def test_every_earlier_line_stays(tmp_path):
@@ -247,3 +271,52 @@ def test_mismatch_with_no_ratio_line_fails(tmp_path, mismatch_status):
     assert status == 1
     assert "test: mismatch of sky130: no yield or ratio line" in summary(lines)
     assert summary(lines)[-1] == "test: FAILED"
+
+
+# Stretch rows against the pending list
+
+def without(key):
+    """The pending list's text less one row."""
+    text = (ROOT / "signoff" / "pending").read_text()
+    assert f"\n{key} " in text
+    return "".join(line for line in text.splitlines(keepends=True) if not line.startswith(f"{key} "))
+
+
+def test_missed_stretch_row_off_the_pending_list_fails(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, pending=without("annulet:stretch:sky130:cmrr_db"))
+    assert status == 1
+    assert ("test: stretch row sky130 cmrr_db is not met and not on the pending list as "
+            "annulet:stretch:sky130:cmrr_db") in summary(lines)
+    assert summary(lines)[-1] == "test: FAILED"
+
+
+def test_unmeasured_stretch_row_off_the_pending_list_fails(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, pending=without("annulet:stretch:ihp-sg13g2:area_um2"))
+    assert status == 1
+    assert ("test: stretch row ihp-sg13g2 area_um2 is not met and not on the pending list as "
+            "annulet:stretch:ihp-sg13g2:area_um2") in summary(lines)
+
+
+def test_met_stretch_row_still_on_the_pending_list_fails(tmp_path):
+    met = CMRR_MISSED.replace("missed: 18.24191 dB (at least 30)", "met: 30.0 dB (at least 30)")
+    status, lines = run_script(tmp_path, PYTEST_PASSED, stretch={"sky130": met + AREA_MET})
+    assert status == 1
+    assert ("test: stretch row sky130 cmrr_db is met but still on the pending list as "
+            "annulet:stretch:sky130:cmrr_db") in summary(lines)
+
+
+def test_pending_stretch_row_that_the_sign_off_does_not_report_fails(tmp_path):
+    # The sign-off notes area_um2 only, so the pending cmrr_db row has nothing behind it
+    status, lines = run_script(tmp_path, PYTEST_PASSED, stretch={"sky130": AREA_MET})
+    assert status == 1
+    assert "test: pending row annulet:stretch:sky130:cmrr_db has no stretch row in the sign-off of sky130" in \
+        summary(lines)
+
+
+def test_stretch_note_in_another_form_is_not_taken_for_a_row(tmp_path):
+    # A note that does not name a row is no report, so the pending row still has nothing behind it
+    garbled = CMRR_MISSED.replace("stretch row cmrr_db,", "stretch row: cmrr_db")
+    status, lines = run_script(tmp_path, PYTEST_PASSED, stretch={"sky130": garbled + AREA_MET})
+    assert status == 1
+    assert "test: pending row annulet:stretch:sky130:cmrr_db has no stretch row in the sign-off of sky130" in \
+        summary(lines)
