@@ -7,7 +7,7 @@ plan and the test or run that shows the change holds. Rows 1 to 10 follow the
 first ten findings of Design review of the plan. Rows 11 and 12 come from its
 section Second review, which gives no severity, so they are rated on the same
 scale (blocker, serious, minor). Rows 13 to 17 come from its section Review of
-the block floorplan and rows 18 to 22 from its section Review of the sizing,
+the block floorplan and rows 18 to 27 from its section Review of the sizing,
 model and mismatch steps, each keeping the severity that its section gives it.
 
 So far the project holds the SKY130 technology file and its loader, the
@@ -24,7 +24,7 @@ common-mode benches and the SKY130 corner crossings (``annulet crossings``).
 The primitives are drawn
 to the block's floorplan (Annulet architecture, section The block). Rows 1,
 2, 3, 5, 7, 10, 12, 14, 15, 16, 17, 18, 19, 20, 21 and 22 are tested on
-SKY130, and rows 4, 6 and 13 in part. For
+SKY130, and rows 4, 6, 13 and 26 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -501,3 +501,74 @@ rows from the pending list in the same change.
        still keeps the gain row (12.50 dB at ss, 125 C with the passives
        low), so its row ``driver-sky130:faults:tail_ratio_halved`` stays with
        that figure.
+   * - 23
+     - Drawing ``guardring``, ``taprow`` and ``diffpair`` on SG13G2 and
+       running ``make views KIT=ihp-sg13g2`` fails before any check runs. The
+       recipe loader's limits read SKY130 rule names, ``annulet views``
+       writes nothing if one of the nine cells fails, ``annulet check`` fails
+       on every missing GDS and ``make test`` sizes every drawn kit. Both
+       ring faults would then fail without the fault, which signoff does not
+       count as a catch.
+     - serious
+     - The technology file lists the cells drawn on its kit. The loader,
+       ``annulet views``, ``annulet check`` and the sign-off judge only
+       those, the limits become kit-neutral, and ``make test`` tells drawn
+       kits from sized ones (Annulet architecture, section Inputs).
+     - Not built yet. The SG13G2 technology file, drawer and first cells
+       (step 9 of the order of work) bring the tests: the SG13G2 recipe
+       loads and ``views`` and ``check`` pass with three cells, and the
+       SKY130 loader still refuses each limit just past its edge.
+   * - 24
+     - At a fixed pair width, sizing's current step cannot buy bandwidth. The
+       extracted SG13G2 pair with 40 fingers, RG of 700 Ohm and 0.5 mA reads
+       459 MHz at the slow, cold crossing against the 550 MHz aim, and cutting
+       RL while holding the gain costs 35 to 55 % more current and leaves M1
+       35 mV from triode at ff, 125 C, 1.08 V.
+     - serious
+     - Step 6 scales the pair's width with the current and RL inversely, and
+       chooses the gate length again in the same loop (Annulet architecture,
+       section Sizing).
+     - Not built yet. Sizing step 6 (step 11a of the order of work) records
+       whether the aims are reachable and the best figures found in its first
+       run on SG13G2.
+   * - 25
+     - Removing the kit's prefix from sizing's source would leave SKY130 in
+       it. The ``vcm`` grid runs from 0.9 to 1.5 V, where M1 on SG13G2 sits
+       77 mV into triode at ff, 125 C, 1.08 V, and the decks read BSIM's
+       ``vdsat``, ``id`` and ``cgdo``, which PSP 103 calls ``vdss``, ``ids``
+       and ``cgdol``. None of these names carries the prefix a search would
+       find.
+     - serious
+     - Candidate grids, operating-point names, instance paths and model
+       sections come from the technology file or the drawer (Annulet
+       architecture, section Sizing).
+     - Not built yet. Sizing for a second kit (step 10b of the order of
+       work) brings the test: each sizing deck written for SG13G2 runs one
+       operating point at tt and at the slow, cold, high-supply case with
+       every vector present.
+   * - 26
+     - The crossings ran slow and cold at the low supply only. SG13G2's RG
+       is decided at ss, -40 C, 1.32 V, and on SKY130 a held-out bench of
+       the extracted block read its least k, 1.646, at ss, -40 C, 1.98 V
+       with the passives high, a case that no run of the project covered.
+     - serious
+     - The crossings are every combination of process, temperature and
+       supply at the four passive pairings, 32 cases a kit (Annulet
+       architecture, section Corner crossings).
+     - In part. Sizing's confirmation now fails, naming the row, the case
+       and the figure, on a missed row at any of the six sign-off corners or
+       the twelve crossings it runs. ``tests/test_sizing.py`` holds each row
+       just past its limit at a crossing and at a sign-off corner, and the
+       stubbed fast, hot crossing that once passed. The 32 cases come with
+       step 10b of the order of work.
+   * - 27
+     - Searching again in every ``make test`` breaks the budget. A search
+       over 4 tail ratios, 6 reference currents and 6 load lengths, judged
+       at 18 cases with 3 benches, takes about 4.8 hours on 2 cores.
+     - serious
+     - The search runs in ``make size``. ``make test`` confirms the
+       committed recipe at every case and shows that each cheaper neighbour
+       misses an aim (Annulet architecture, section Sizing).
+     - Not built yet. Sizing step 6 (step 11a of the order of work) brings
+       the count of runs and the time of that confirmation, and a test that
+       fails a recipe whose cheaper neighbour still meets every aim.

@@ -25,7 +25,7 @@ The flow needs the following on your PATH, with `PDK_ROOT` set to a folder that 
 | ngspice | sizing in `make size`, the characterisation of the tail mirror and the capacitor pair in `make characterise`, and the block's benches in `make test` and in signoff's runs |
 | GNU make | the flow |
 
-`.ci/run` installs make if it is missing, installs the Python packages into `.venv` and calls `make test`.
+`.ci/run` installs make and patch if they are missing, installs the Python packages into `.venv` and calls `make test`. The tests apply planted bench bugs with patch.
 
 ## What is built
 
@@ -258,15 +258,19 @@ Every row holds at every corner, with the plan's margins at the worst one: 3.51 
 
 The supply falls about 6 % short of (N + 1) iref, 1.17 mA, because MT's drain sits lower than MR's. At tt the schematic gives 18.27 dB, 920 MHz and 1.097 mA, and the extracted block 18.15 dB, 723 MHz and 1.095 mA. At the same load resistance, the fall of the bandwidth means about 38 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions.
 
-Each kind of figure is held at tt, on the schematic, to a second calculation in `tests/test_benches.py`:
+Each kind of figure is held at tt, on the schematic, to a second calculation in `tests/test_benches.py` that can disagree with the bench, because it takes its inputs from another run or from the kit's figures:
 
 | figure | bench | second calculation | tolerance |
 | --- | --- | --- | --- |
 | `gain_db` | 18.272 dB | gm (RL \|\| ro) from the operating point: 6.686 mS times 1238.1 Ohm, 18.359 dB | 0.5 dB |
 | `bw_mhz` | 920.1 MHz | 1 / (2 pi R C), with R the same 1238.1 Ohm and C = 139.27 fF (100 fF, M1's drain junction and gate overlap 20.67 fF, four load segment ends 8.75 fF, Cx2 9.86 fF), 923.0 MHz | 10 % |
-| `k_min` | 3.8613 | Rollett's k in Python from the Y entries the deck prints at 10 GHz, 3.8613, and the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 3.7381 | 0.1 % and 10 % |
-| `y12_rejection_db` | 32.872 dB | Cgd / \|Cgd - Cx\| from the two +2 Im(Y12,dd)/w reads: 9.6378 / 0.2190 fF, 32.872 dB | 0.5 dB |
+| `k_min` | 3.8613 | the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 3.7381 | 10 % |
+| `y12_rejection_db` | 5.996 dB, with each Cx at half of Cgd | 20 log10(Cgd / \|Cgd - Cx\|) with Cgd read as sizing reads it (9.638 fF, +2 Im(Y12,dd)/w at 100 MHz from sizing's own deck on `driver_nocx`) and Cx from the kit's formula for the 1400 nm MIM that comes nearest to half of it (4.805 fF), 5.996 dB | 0.5 dB |
 | `idd_ma` | 1.0968 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
+
+For the rejection, the block is built with each MIM sized to half of Cgd, because at the committed Cx the residual is too small to read from a second run. A planted bench bug in `tests/cases/planted/`, which a test applies to a copy of `yparams.sp`, forms Y12 of `driver` without the halving of Id. The copy reads -0.025 dB on the same block, and the second calculation rejects it.
+
+Two further tests check the bench's own arithmetic and cannot disagree with it, so they count as consistency tests only. Rollett's k in Python from the Y entries that the deck prints at its least point gives the deck's 3.8613, and Cgd / |Cgd - Cx| from the deck's two +2 Im(Y12,dd)/w reads at the committed Cx (9.6378 / 0.2190 fF) gives its 32.872 dB.
 
 The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
 
@@ -289,7 +293,9 @@ In the sign-off run `signoff run signoff/driver-sky130.toml --only spec` of this
 | 4 | extracted `driver_nocx` | the square MIM side on the 5 nm grid, from 2 um to the widest top plate the block leaves room for, with the best worst-case `y12_rejection_db` over the sixteen corner crossings: ss and ff, hot and cold, each with the resistors and capacitors low and high. Each side's two MIMs are added to the extracted Y matrix as the kit's model gives them at that corner, so one run per corner judges every side. |
 | 5 | extracted `driver_nocx`, drawn for each value | the largest RG of the E12 series from 680 Ohm to 4.7 kOhm whose least Rollett k from 10 MHz to 10 GHz keeps 1.2 with the resistors high, the capacitors high and low (Cgd - Cx of both signs) at all four device cases |
 
-Steps 4 and 5 repeat until the MIM and RG they choose are those their extraction was drawn with. The sized recipe is then drawn, `driver` and `driver_nocx` are extracted, and the `ac`, `yparams` and `supply` benches run at the six sign-off corners and at the twelve crossings that the sign-off corners do not hold. Sizing fails if the drawn block lies more than 0.5 dB of rejection or 15 % of k_min from the estimates of steps 4 and 5 at any case that both cover. Every run is kept in `build/size/sky130/`, one folder per deck with its log.
+Step 4 takes the best worst case only among the sides that keep the rejection row (10 dB) at every crossing and the plan's aim (11.5 dB) at each sign-off corner that the sixteen cases hold. When no side keeps both, sizing fails and names the best side with its worst figure at the crossings and at the sign-off corners.
+
+Steps 4 and 5 repeat until the MIM and RG they choose are those their extraction was drawn with. The sized recipe is then drawn, `driver` and `driver_nocx` are extracted, and the `ac`, `yparams` and `supply` benches run at the six sign-off corners and at the twelve crossings that the sign-off corners do not hold. Sizing fails when any binding row misses its limit at any of these cases, and prints a `MISS` line for each that names the row, the case and the figure. It also fails if the drawn block lies more than 0.5 dB of rejection or 15 % of k_min from the estimates of steps 4 and 5 at any case that both cover. Because `make test` runs sizing, a recipe that misses a row at a crossing fails `make test`. Every run is kept in `build/size/sky130/`, one folder per deck with its log.
 
 These are the results of `make size KIT=sky130` on this release, 141 simulations and 5 extractions in 197 s:
 
@@ -311,7 +317,7 @@ The drawn, extracted block at every case (worst of each row and its margin):
 
 Every binding row holds at every sign-off corner and every crossing. The tail current at both slow, hot corners lies within 0.2 % of its tt value, and the estimates of steps 4 and 5 lie within 0.22 dB of rejection and 11 % of k_min of the drawn block, the estimates of k below the drawn figures. The figures at the sign-off corners are those of the full sign-off above, to the printed digit.
 
-Tests in `tests/test_sizing.py` hold each choice on fixed tables, with every worst case in several orders and each aim just met and just missed, and hold sizing's reading of ngspice's output to fail on a missing, truncated, garbled or erroneous log. Three second calculations run at tt on the schematic: gm from the operating point against the `ac` bench's gain over RD (6.686 against 6.620 mS, within 5 %), Cgd from Y12 against BSIM's overlap capacitance of the pair's 40 um (9.64 against 9.85 fF, within 10 %), and the MIM's capacitance from the kit's model against the technology file's area and edge figures (within 2 %).
+Tests in `tests/test_sizing.py` hold each choice on fixed tables, with every worst case in several orders and each aim just met and just missed, and hold the confirmation, on stubbed bench figures, to fail on each row just past its limit at a crossing and at a sign-off corner, and hold sizing's reading of ngspice's output to fail on a missing, truncated, garbled or erroneous log. Three second calculations run at tt on the schematic: gm from the operating point against the `ac` bench's gain over RD (6.686 against 6.620 mS, within 5 %), Cgd from Y12 against BSIM's overlap capacitance of the pair's 40 um (9.64 against 9.85 fF, within 10 %), and the MIM's capacitance from the kit's model against the technology file's area and edge figures (within 2 %).
 
 The sign-off configuration plants three circuit faults, each a patch in `tests/faults/sky130/` that changes the code, so layout and schematic change together and the patches still apply after sizing. `cx_to_own_drain` wires each MIM to its own side's drain line in the netlist and the drawing, and `y12_rejection_db` reads -6.52 to -4.63 dB over the six corners. `cx_doubled` doubles each MIM's length, and so its area, and the row reads -3.21 to 4.58 dB. Both are caught in the full sign-off of this release. `tail_ratio_halved` halves N, and is not caught: the sized block still reads 12.50 dB of gain at ss_hot_rlow with N halved, over the 12 dB row, and its row `driver-sky130:faults:tail_ratio_halved` stays on the pending list. The design is not made weaker to catch it.
 
@@ -376,13 +382,14 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `test: unit tests: ...` | pytest's own result line, with the counts of passed, failed and xfailed tests and the time |
 | `test: listed misses: N xfailed` | the count of listed misses, followed by the name of each on a line of its own |
 | `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
+| `test: stretch row KIT ROW: ...` | each stretch row as the kit's sign-off notes it, `met`, `missed` or `not measured`, with its figure |
 | `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
 | `test: neutralization study of sky130: ...` | the count of the study's judged points within 1.2, with each point outside listed under it as `test:   OUTSIDE ...` |
 | `test: mismatch of sky130: ...` | the yield of the 40 mismatch samples and the ratio of the gain's sigma to its second calculation |
 | `test: N pending rows` | the rows of `signoff/pending` |
 | `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
 | `test: make test took N s` | the run time |
-| `test: FAILED` | printed when any step failed, including a pytest log with no result line, a sign-off log that does not end in a `SIGNOFF` line, and sizing that fails or writes another recipe than the committed one |
+| `test: FAILED` | printed when any step failed, including a pytest log with no result line, a sign-off log that does not end in a `SIGNOFF` line, sizing that fails or writes another recipe than the committed one, a stretch row that is not met and has no row `annulet:stretch:KIT:ROW` in `signoff/pending`, a met stretch row that still has one, and a pending stretch row that the sign-off does not report |
 
 A test runs a copy of the script with pytest and signoff replaced by stubs, and holds the summary to these lines.
 
