@@ -1,13 +1,16 @@
-Driver stage: one mismatch sample, differential gain and least Rollett k
+Driver stage: one mismatch sample, differential gain, least Rollett k, tail current and mean load
 
 * Feed the block and its ideal reference from vdd, and hold the common mode on vcm
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 
+* Sense the reference's current on its own, so the tail current is the supply's less it
+Vref vdd reference 0
+Iref reference ibias {iref}
+
 * Hold the inputs at vcm, and couple the output sources through 1 F, so the sample keeps its own operating point
 * A copy of the block, as the yparams bench uses, draws its own mismatch, and holding the outputs at its operating
 * point moved the gain by up to 0.05 dB, about three times the sigma of the samples.
-Iref vdd ibias {iref}
 Vinp inp 0 dc {vcm} ac 0
 Vinn inn 0 dc {vcm} ac 0 180
 Voutp holdp 0 dc 0 ac 0
@@ -20,6 +23,13 @@ Cloadn outn 0 100f
 
 .control
 set num_threads=1
+
+* Take the tail current as the supply current less the reference, and the mean load resistance as both
+* loads' drop over it; the extracted block's devices are renumbered, so no device is read by name
+op
+let tail_ua = (-i(vdd) - i(vref)) * 1e6
+let rl_ohm = (2 * v(vdd) - v(outp) - v(outn)) / (tail_ua * 1e-6)
+print tail_ua rl_ohm
 
 * Drive port 1 with 1 V differential
 alter vinp acmag = 0.5

@@ -251,6 +251,38 @@ def test_mismatch_pass_rule(tmp_path, gain_db, k_min, expected):
     assert found["pass"] == expected
 
 
+# The mismatch bench's tail current and mean load on ideal blocks
+
+def weighted_load(loads, ro):
+    """Both loads' drop over the tail current, with each side's share of the tail set by its load and ro.
+
+    Each side's current is gm vgs + (vdd - I RL - vt) / ro, alike on both sides but for I RL / ro, so it goes
+    as 1 / (1 + RL / ro); with no ro each side carries half the tail.
+    """
+    shares = [1 / (1 + load / ro) if ro else 1.0 for load in loads]
+    return sum(load * share for load, share in zip(loads, shares)) / sum(shares)
+
+
+@pytest.mark.parametrize("ratio, loads, ro", [
+    (8, (1500, 1700), None),
+    (8, (1700, 1500), None),
+    (4, (1500, 1700), None),
+    (8, (1500, 1700), 2500),
+], ids=["side2_larger", "side1_larger", "half_tail", "with_ro"])
+def test_mismatch_tail_and_load_on_an_ideal_block(tmp_path, ratio, loads, ro):
+    block = dict(NEAR, rl=loads, ro=ro, ratio=ratio, cgd=(10e-15, 10e-15), cx=(8e-15, 8e-15))
+    found = ideal_run(tmp_path, "mismatch", block, names=("tail_ua", "rl_ohm"))
+    tail = ratio * IREF * 1e6
+    load = weighted_load(loads, ro)
+    print(f"benches: mismatch: tail {found['tail_ua']:.4f} uA against N iref = {tail:.4f} uA, mean load "
+          f"{found['rl_ohm']:.4f} Ohm against {load:.4f} Ohm")
+
+    # Hold the tail to N iref, which the supply's (N + 1) iref would miss by one reference, and the load to the
+    # mean of both sides, which one side's would miss by 100 Ohm
+    assert found["tail_ua"] == pytest.approx(tail, rel=1e-6)
+    assert found["rl_ohm"] == pytest.approx(load, rel=1e-6)
+
+
 # Second calculations on the schematic at tt, one run of each bench and one of the operating point
 
 @pytest.fixture(scope="module")

@@ -51,17 +51,19 @@ def ideal_header(blocks, vdd=1.8, vcm=1.2, iref=130e-6):
 def ideal_block(name, gm, rl, rg, ro=None, cgd=(0, 0), cx=(0, 0), cgs=0, cdb=0, ratio=8):
     """A driver stage of ideal elements with the block's ports: the reference's equivalent circuit per side.
 
-    cgd and cx give side 1 and side 2 (Cgd1 from inp to outn, Cx1 from inp to outp, and their mirrors).
-    The tail sinks ratio times the current into ibias, so the supply takes (ratio + 1) times the reference.
+    cgd and cx give side 1 and side 2 (Cgd1 from inp to outn, Cx1 from inp to outp, and their mirrors), and rl
+    either both loads or side 1's and side 2's (RL1 from vdd to outn, RL2 to outp). The tail sinks ratio times the
+    current into ibias, so the supply takes (ratio + 1) times the reference.
     """
+    rl1, rl2 = rl if isinstance(rl, tuple) else (rl, rl)
     lines = [f".subckt {name} inp inn outp outn vcm ibias vdd vss",
              "Vsense ibias reference 0",
              "Rreference reference vss 5k",
              f"Ftail tail vss Vsense {ratio}",
              f"G1 outn tail inp tail {gm}",
              f"G2 outp tail inn tail {gm}",
-             f"RL1 vdd outn {rl}",
-             f"RL2 vdd outp {rl}",
+             f"RL1 vdd outn {rl1}",
+             f"RL2 vdd outp {rl2}",
              f"RG1 inp vcm {rg}",
              f"RG2 inn vcm {rg}"]
     if ro:
