@@ -68,7 +68,7 @@ for kit in $KITS; do
     [ "$(cat "$logs/signoff-$kit.status")" -eq 0 ] || status=1
 done
 
-# Judge the SKY130 sign-off's mismatch samples against the second calculation of the gain's sigma
+# Judge each term of the gain's sigma in the SKY130 sign-off's mismatch samples against its second calculation
 echo "test: mismatch table of sky130"
 { $PYTHON -m annulet.cli mismatch --kit sky130; echo $? > "$logs/mismatch-sky130.status"; } 2>&1 \
     | tee "$logs/mismatch-sky130.log"
@@ -110,12 +110,20 @@ fi
 echo "test: neutralization study of sky130: $study"
 grep '^study: OUTSIDE ' "$logs/study-sky130.log" | sed -e 's/^study: /test:   /'
 yield=$(grep -E '^yield: [0-9]+ of [0-9]+' "$logs/mismatch-sky130.log")
-ratio=$(grep -E '^ratio: [0-9.]+, ' "$logs/mismatch-sky130.log")
-if [ -z "$yield" ] || [ -z "$ratio" ]; then
-    echo "test: mismatch of sky130: no yield or ratio line"
+ratios=""
+for term in mirror loads remainder; do
+    ratio=$(grep -E "^$term ratio: [0-9.]+, " "$logs/mismatch-sky130.log")
+    if [ -z "$ratio" ]; then
+        ratio="no $term ratio line"
+        status=1
+    fi
+    ratios="$ratios; $ratio"
+done
+if [ -z "$yield" ]; then
+    echo "test: mismatch of sky130: no yield line$ratios"
     status=1
 else
-    echo "test: mismatch of sky130: $yield, sigma $ratio"
+    echo "test: mismatch of sky130: $yield$ratios"
 fi
 rows=$(grep -c '^[^#[:space:]]' signoff/pending)
 echo "test: $rows pending rows"

@@ -74,15 +74,20 @@ STUDY_CRASHED = "Traceback (most recent call last):\n"
 
 # The last lines of annulet mismatch, as it prints them after the samples' table
 MISMATCH_PASSED = """\
-| 40 | 17.6825 | 3.4765 | 1 |
+| 40 | 17.6825 | 3.4765 | 961.22 | 1644.31 | 1 |
 
 yield: 40 of 40 (1.000)
-sigma of the gain: 0.0161 dB over 40 samples
-estimate: 0.0200 dB
-ratio: 0.805, inside 0.667 to 1.500
+sigma of the gain: 0.0161 dB over 40 samples, 0.0179 dB estimated from the recipe driver-sky130.toml
+remainder term: 0.0073 dB about the regression, against 0.0070 dB estimated from the loads and the input pair
+mirror ratio: 0.872, inside 0.667 to 1.500
+loads ratio: 0.873, inside 0.667 to 1.500
+remainder ratio: 1.047, inside 0.667 to 1.500
 """
 
-MISMATCH_OUTSIDE = MISMATCH_PASSED.replace("ratio: 0.805, inside", "ratio: 1.610, OUTSIDE")
+MISMATCH_SUMMARY = ("test: mismatch of sky130: yield: 40 of 40 (1.000); mirror ratio: 0.872, inside 0.667 to 1.500; "
+                    "loads ratio: 0.873, inside 0.667 to 1.500; remainder ratio: 1.047, inside 0.667 to 1.500")
+
+MISMATCH_OUTSIDE = MISMATCH_PASSED.replace("loads ratio: 0.873, inside", "loads ratio: 1.746, OUTSIDE")
 
 MISMATCH_CRASHED = "mismatch: sample 17: no log at build/signoff/driver-sky130/spec/mismatch/tt_low_sample_17/run.log\n"
 
@@ -150,8 +155,7 @@ def test_summary_of_a_clean_run(tmp_path):
     assert tail[7] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
     assert tail[8] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
                        "42 simulations and 1 extraction in 155 s")
-    assert tail[9] == ("test: mismatch of sky130: yield: 40 of 40 (1.000), sigma ratio: 0.805, inside 0.667 "
-                       "to 1.500")
+    assert tail[9] == MISMATCH_SUMMARY
     assert tail[10] == f"test: {pending_rows()} pending rows"
     assert tail[11] == "test: 2 bench runs in the SKY130 sign-off"
     assert tail[12].startswith("test: make test took ") and tail[12].endswith(" s")
@@ -236,8 +240,7 @@ def test_mismatch_outside_the_band_fails_the_run(tmp_path):
     assert status == 1
     assert lines.index("test: mismatch table of sky130") > lines.index("test: sign-off of ihp-sg13g2")
     tail = summary(lines)
-    assert ("test: mismatch of sky130: yield: 40 of 40 (1.000), sigma ratio: 1.610, OUTSIDE 0.667 to 1.500"
-            in tail)
+    assert MISMATCH_SUMMARY.replace("loads ratio: 0.873, inside", "loads ratio: 1.746, OUTSIDE") in tail
     assert tail[-1] == "test: FAILED"
 
 
@@ -245,5 +248,19 @@ def test_mismatch_outside_the_band_fails_the_run(tmp_path):
 def test_mismatch_with_no_ratio_line_fails(tmp_path, mismatch_status):
     status, lines = run_script(tmp_path, PYTEST_PASSED, mismatch=MISMATCH_CRASHED, mismatch_status=mismatch_status)
     assert status == 1
-    assert "test: mismatch of sky130: no yield or ratio line" in summary(lines)
+    assert ("test: mismatch of sky130: no yield line; no mirror ratio line; no loads ratio line; no remainder ratio "
+            "line") in summary(lines)
+    assert summary(lines)[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("line", ["yield: ", "mirror ratio: ", "loads ratio: ", "remainder ratio: "])
+def test_mismatch_without_one_line_fails(tmp_path, line):
+    # Drop one line from a passing run, which still exits 0, so only the summary can fail it
+    kept = "".join(text for text in MISMATCH_PASSED.splitlines(keepends=True) if not text.startswith(line))
+    status, lines = run_script(tmp_path, PYTEST_PASSED, mismatch=kept)
+    assert status == 1
+    name = line.split(":")[0]
+    found = [text for text in summary(lines) if text.startswith("test: mismatch of sky130: ")]
+    print(f"summary: without the {name} line: {found}")
+    assert len(found) == 1 and f"no {name} line" in found[0]
     assert summary(lines)[-1] == "test: FAILED"

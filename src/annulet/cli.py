@@ -13,8 +13,8 @@ COMMANDS = {
                                "the extracted block and write them into the recipe"),
     "study": ("annulet.study", "run the neutralization study on driver_nocx, schematic and extracted, and write its "
                                "document and plots"),
-    "mismatch": ("annulet.mismatch", "print the sign-off run's mismatch samples and the gain's sigma against a second "
-                                     "calculation from the tail mirror and the loads"),
+    "mismatch": ("annulet.mismatch", "print the sign-off run's mismatch samples and hold each term of the gain's "
+                                     "sigma to a second calculation from the tail mirror, the loads and the input pair"),
     "crossings": ("annulet.crossings", "run the ac, yparams and supply benches on the extracted block at every corner "
                                        "crossing and list the binding rows that any crossing misses"),
 }
