@@ -272,11 +272,39 @@ The same tests run the benches on ideal blocks (transconductors, resistors and c
 
 ## Mismatch
 
-The `mismatch` bench runs one fixed-seed mismatch sample of the extracted `driver` at tt_low. It prints the differential gain at 10 MHz, the least Rollett k from 10 MHz to 10 GHz and `pass`, 1 when the gain is at least 12 dB and k_min is above 1. The bench feeds its output sources through 1 F, so each sample keeps its own operating point; a copy of the block holding the outputs, as `yparams` does, draws its own mismatch and would hold them at the wrong point. The `mismatch_yield` row takes the mean of `pass` over 40 samples.
+The `mismatch` bench runs one fixed-seed mismatch sample of the extracted `driver` at tt_low. It prints the differential gain at 10 MHz, the least Rollett k from 10 MHz to 10 GHz and `pass`, 1 when the gain is at least 12 dB and k_min is above 1. At the operating point it also prints the tail current `tail_ua`, which is the current from `vdd` less the reference's, and the mean load resistance `rl_ohm`, which is the drop over both loads divided by that current. The bench senses the reference's current through a source of its own, and it reads only the block's ports, so both figures work on the extracted netlist, whose devices are renumbered. The bench feeds its output sources through 1 F, so each sample keeps its own operating point. A copy of the block holding the outputs, as `yparams` does, would draw its own mismatch and hold them at the wrong point. The `mismatch_yield` row takes the mean of `pass` over 40 samples.
 
-After the SKY130 sign-off, `make test` runs `annulet mismatch --kit sky130`. It reads each sample's figures from the sign-off run and prints each sample's gain and k_min, the worst of each, the yield and the sigma of the gain, and compares that sigma with a second calculation (Design review of the plan, finding 20). The calculation carries the tail mirror's threshold mismatch (MR against MT, from the kit's matching constants and the fingers' areas) through the gain's dependence on the tail current, taken from two schematic runs at tt_low, and adds the mismatch of the mean load resistance from the kit's resistor model. The command fails when the ratio lies outside 2/3 to 3/2, which 40 samples leave to chance about once in a thousand runs while a factor of 2 stays outside, or when a sample is missing or unreadable.
+After the SKY130 sign-off, `make test` runs `annulet mismatch --kit sky130`. It reads each sample's figures from the sign-off run and prints them, the worst gain and k_min, the yield and the sigma of the gain. It then holds each part of that sigma to its own second calculation (Design review of the plan, finding 20). The second calculation runs the schematic nine times at tt_low and carries three sources of mismatch into the gain:
 
-In the sign-off run `signoff run signoff/driver-sky130.toml --only spec` of this release, 40 of 40 samples passed. The worst gain was 17.659 dB and the worst k_min 3.461. The gain's sigma was 0.0161 dB against an estimate of 0.0200 dB (mirror 0.0165 dB, loads 0.0113 dB), a ratio of 0.805. The pair's own mismatch moves the differential gain only to second order, so the spread is small.
+| term | mismatch | gain's sensitivity |
+| --- | --- | --- |
+| mirror | MR's mean threshold against MT's, from the kit's matching constant and the fingers' areas, times MT's gm/Id | the gain's change per unit of ln Itail, with the reference current 5 % under and over |
+| loads | the mean load resistance, from the kit's body and head constants over both sides' segments | the gain's change per unit of ln RL, with the loads 5 % shorter and longer and the tail current's part taken out |
+| input pair | the mean threshold of the pair's fingers, and to second order its two sides and its fingers apart | the gain's change with every finger's threshold 2 mV lower and higher, and with the sides and two fingers of each side 10 mV apart |
+
+The loads' sensitivity comes from runs because a longer load lowers M1's drain, and with it ro and gm. It is 3.66 dB per unit of ln RL at tt_low, about 0.58 of the 6.32 dB that (RL || ro) / RL gives with ro and gm held. The input pair's mean threshold moves the gain to first order through the tail node, which sets M1's drain-source voltage. Its sides and fingers apart move it to second order, and the pair's term comes out as large as the loads'.
+
+The command measures each term from the samples and compares it with its estimate:
+
+| term | measured from the samples | estimate |
+| --- | --- | --- |
+| mirror | the gain's regression on ln Itail, times the sigma of ln Itail | the mirror's term |
+| loads | the sigma of ln RL, times the loads' sensitivity | the loads' term |
+| remainder | the gain's sigma about the regression | the loads' and the input pair's terms together |
+
+The command fails when any ratio lies outside 2/3 to 3/2. With 40 samples each measured term is 11 % to 13 % from its true value at one sigma, so a sound estimate falls outside in under 1 % of runs, while an estimate off by a factor of 2 falls inside in about 3 % at most. The command also fails when a sample is missing or when its gain, k_min, `pass`, tail current or load resistance is missing, garbled or, for the last two, not positive. With `--recipe` you hold the samples of a size of your own to that recipe's estimate, and with `--run` you read another run's folder, such as the one that `signoff sim signoff/driver-sky130.toml mismatch --corner tt_low --samples 40 --out FOLDER` writes.
+
+Note that 40 samples cannot hold the loads' sensitivity or the input pair's term on their own. The loads' check takes its sensitivity from the estimate, because a regression on ln RL would be about 20 % off at one sigma, and the pair's term is held only together with the loads' in the remainder. Halving either passes, and two listed misses in `tests/test_mismatch.py` record this.
+
+The figures below come from `signoff run signoff/driver-sky130.toml --only spec -j 2 --out build/signoff-spec` on this release, followed by `annulet mismatch --kit sky130 --run build/signoff-spec`. All 40 samples passed, with a worst gain of 17.659 dB and a worst k_min of 3.461. The gain's sigma was 0.0161 dB against 0.0179 dB from all three terms (input pair 0.0052 dB).
+
+| term | measured | estimate | ratio |
+| --- | --- | --- | --- |
+| mirror | 0.0144 dB (1.360 % of tail current) | 0.0165 dB (1.500 %) | 0.872 |
+| loads | 0.0042 dB (0.114 % of RL) | 0.0048 dB (0.130 %) | 0.873 |
+| remainder | 0.0073 dB | 0.0070 dB | 1.047 |
+
+The remainder is not the loads' alone. Against the loads' term by itself its ratio would be 1.54, outside the band, and the input pair's thresholds make up the difference.
 
 ## Sizing
 
@@ -378,7 +406,7 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
 | `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
 | `test: neutralization study of sky130: ...` | the count of the study's judged points within 1.2, with each point outside listed under it as `test:   OUTSIDE ...` |
-| `test: mismatch of sky130: ...` | the yield of the 40 mismatch samples and the ratio of the gain's sigma to its second calculation |
+| `test: mismatch of sky130: ...` | the yield of the 40 mismatch samples and the ratio of each term (mirror, loads and remainder) to its second calculation, with `no ... line` and a failed run for any line that the mismatch log lacks |
 | `test: N pending rows` | the rows of `signoff/pending` |
 | `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
 | `test: make test took N s` | the run time |
