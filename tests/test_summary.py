@@ -244,15 +244,6 @@ def test_mismatch_outside_the_band_fails_the_run(tmp_path):
     assert tail[-1] == "test: FAILED"
 
 
-@pytest.mark.parametrize("mismatch_status", [0, 1])
-def test_mismatch_with_no_ratio_line_fails(tmp_path, mismatch_status):
-    status, lines = run_script(tmp_path, PYTEST_PASSED, mismatch=MISMATCH_CRASHED, mismatch_status=mismatch_status)
-    assert status == 1
-    assert ("test: mismatch of sky130: no yield line; no mirror ratio line; no loads ratio line; no remainder ratio "
-            "line") in summary(lines)
-    assert summary(lines)[-1] == "test: FAILED"
-
-
 @pytest.mark.parametrize("line", ["yield: ", "mirror ratio: ", "loads ratio: ", "remainder ratio: "])
 def test_mismatch_without_one_line_fails(tmp_path, line):
     # Drop one line from a passing run, which still exits 0, so only the summary can fail it
@@ -263,4 +254,13 @@ def test_mismatch_without_one_line_fails(tmp_path, line):
     found = [text for text in summary(lines) if text.startswith("test: mismatch of sky130: ")]
     print(f"summary: without the {name} line: {found}")
     assert len(found) == 1 and f"no {name} line" in found[0]
+    assert summary(lines)[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("mismatch_status", [0, 1])
+def test_mismatch_with_no_ratio_line_fails(tmp_path, mismatch_status):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, mismatch=MISMATCH_CRASHED, mismatch_status=mismatch_status)
+    assert status == 1
+    assert ("test: mismatch of sky130: no yield line; no mirror ratio line; no loads ratio line; no remainder ratio "
+            "line") in summary(lines)
     assert summary(lines)[-1] == "test: FAILED"
