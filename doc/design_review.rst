@@ -454,13 +454,21 @@ rows from the pending list in the same change.
      - The second calculation takes the mirror's mismatch (MR against MT)
        through the gain's dependence on the tail current, and adds the
        mismatch of the mean load resistance (Annulet architecture, section
-       Sign-off).
+       Sign-off). The input pair enters through its mean threshold, which
+       moves the tail node and so M1's drain, and to second order through
+       its sides and fingers apart.
      - ``annulet mismatch --kit sky130``, which ``make test`` runs after the
-       SKY130 sign-off, compares the sigma of the gain over the 40 samples of
-       ``mismatch_yield`` with that estimate and fails outside 2/3 to 3/2. In
-       this release's run the sigma was 0.0161 dB against 0.0200 dB (mirror
-       0.0165 dB, loads 0.0113 dB), and ``tests/test_mismatch.py`` holds the
-       band's edges on both sides and a factor of 2.
+       SKY130 sign-off, holds each term to its own estimate and fails outside
+       2/3 to 3/2: the gain's regression on the samples' tail current against
+       the mirror's term, the spread of their mean load resistance against
+       the loads' term, and the gain's remainder about the regression against
+       the loads' and the input pair's terms together. In the spec run of
+       ``signoff run signoff/driver-sky130.toml --only spec`` on this release
+       the ratios were 0.872, 0.873 and 1.047. ``tests/test_mismatch.py``
+       fails the estimate with either the mirror's or the loads' term left
+       out or halved. Two cases stay listed misses, because 40 samples cannot
+       hold them: the loads' sensitivity and the input pair's term on its
+       own, each halved, still pass.
    * - 21
      - The gate resistance behind the extracted pair adds gm Rg Cg to
        +2 Im(Y21,dd)/w, the same term that Cdg gives. The extracted 62 fF is
