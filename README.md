@@ -325,7 +325,7 @@ Step 4 takes the best worst case only among the sides that keep the rejection ro
 
 Steps 4 and 5 repeat until the MIM and RG they choose are those their extraction was drawn with. The sized recipe is then drawn, `driver` and `driver_nocx` are extracted, and the `ac`, `yparams` and `supply` benches run at the six sign-off corners and at the twelve crossings that the sign-off corners do not hold. Sizing fails when any binding row misses its limit at any of these cases, and prints a `MISS` line for each that names the row, the case and the figure. It also fails if the drawn block lies more than 0.5 dB of rejection or 15 % of k_min from the estimates of steps 4 and 5 at any case that both cover. Because `make test` runs sizing, a recipe that misses a row at a crossing fails `make test`. Every run is kept in `build/size/sky130/`, one folder per deck with its log.
 
-These are the results of `make size KIT=sky130` on this release, 141 simulations and 5 extractions in 197 s:
+These are the results of `make size KIT=sky130` on this release, the run that wrote `doc/sizing-sky130.md` from the sources of commit 1c35b02, 141 simulations and 5 extractions in 187 s:
 
 - Length: 180 nm. At the fast, hot, low-supply crossing 150 nm gives 11.36 dB with the resistors high, below the 12 dB row, because M1's output resistance falls to about RL there, and 180 nm gives 16.20 dB. Against 150 nm the longer gate costs 60 MHz of the least bandwidth at the sign-off corners on the schematic.
 - `vcm`: 1200 mV, which leaves MT 134 mV above its saturation voltage at ss, 125 C with the resistors high, and M1 142 mV above its own at ff, 125 C, 1.62 V with them high.
