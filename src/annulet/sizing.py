@@ -13,7 +13,8 @@ the resistors' segments) and chooses the rest in this order:
    and Cgd and Cdg of the pair as +2 Im(Y12,dd)/w and +2 Im(Y21,dd)/w at 100 MHz on driver_nocx, on
    the schematic and on the extracted netlist.
 4. The MIM: the square side on the kit's grid, at least 2 um, with the best worst-case
-   y12_rejection_db over the sixteen corner crossings, on the extracted driver_nocx with each side's
+   y12_rejection_db over the sixteen corner crossings among the sides that keep the row at every
+   crossing and the aim at the sign-off corners, on the extracted driver_nocx with each side's
    two MIMs added to its Y matrix as the kit's model gives them at that corner.
 5. RG: the largest value of a list whose least Rollett k from 10 MHz to 10 GHz keeps the k aim with
    the resistors high and the capacitors high and low (Cgd - Cx of both signs) at every device case,
@@ -21,8 +22,8 @@ the resistors' segments) and chooses the rest in this order:
 
 Steps 4 and 5 repeat until the MIM and RG they choose are the ones their extraction was drawn with.
 The recipe is then drawn, extracted and confirmed with the ac, yparams and supply benches at the six
-sign-off corners and at the crossings that those do not hold, and the drawn block is held to the
-estimates of steps 4 and 5.
+sign-off corners and at the crossings that those do not hold, where every binding row must hold, and
+the drawn block is held to the estimates of steps 4 and 5.
 """
 
 import argparse
@@ -626,10 +627,12 @@ def mim_and_rg(run, recipe):
             mark = "  sign-off corner" if index in corners else ""
             run.say(f"    {case.name:20s} Cgd {cgd:6.2f} fF, Cx {capacitance[side] * 1e15:6.2f} fF, "
                     f"rejection {rejection[side][index]:6.2f} dB{mark}")
-        at_corners = min(rejection[side][i] for i in corners)
-        at_crossings = min(value for i, value in enumerate(rejection[side]) if i not in corners)
-        run.say(f"  chosen: {side} nm square, worst rejection {at_corners:.2f} dB at the sign-off corners "
-                f"(aim {REJECTION_AIM_DB:g}) and {at_crossings:.2f} dB at the crossings (limit {REJECTION_LIMIT_DB:g})")
+        groups = ((True, "sign-off corners", f"aim {REJECTION_AIM_DB:g}"),
+                  (False, "crossings", f"limit {REJECTION_LIMIT_DB:g}"))
+        worst_of = [f"{min(v for i, v in enumerate(rejection[side]) if (i in corners) == signoff):.2f} dB at the "
+                    f"{group} ({bound})" for signoff, group, bound in groups
+                    if any((i in corners) == signoff for i in range(len(MIM_CASES)))]
+        run.say(f"  chosen: {side} nm square, worst rejection {' and '.join(worst_of)}")
         recipe = with_values(recipe, side=side)
 
         run.say(f"step 5: RG, on the extracted driver_nocx with the MIMs of step 4 (pass {attempt})")
