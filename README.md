@@ -486,7 +486,7 @@ The five cells of the block and the block itself are drawn with their lower left
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-The summary at the end of `make test` gives the last line of each run. In this release's run, `.ci/run` on a clean clone held to two cores (`taskset -c 0,1`), it also counted 64 bench runs in the SKY130 sign-off (four benches at six corners and 40 mismatch samples), 141 simulations and 5 extractions in sizing (209 s of the whole), 48 of 48 judged points of the study within 1.2 (97 s), 40 of 40 mismatch samples passing with the gain's sigma at 0.805 of its estimate, and 27 pending rows, and gave a run time of 645 s, within the plan's budget of 60 minutes.
+The summary at the end of `make test` gives the last line of each run. In the run of `.ci/run` on a clean clone of commit 5d9c6d9, held to two cores (`taskset -c 0,1`), it also counted 64 bench runs in the SKY130 sign-off (four benches at six corners and 40 mismatch samples), 141 simulations and 5 extractions in sizing (135 s of the whole) with no row missed, 48 of 48 judged points of the study within 1.2 (61 s), 40 of 40 mismatch samples passing with the mirror's, the loads' and the remainder's ratios at 0.872, 0.873 and 1.047, one stretch row missed (`cmrr_db`, 18.24 dB) and on the pending list, and 32 pending rows. It gave a run time of 426 s, within the plan's budget of 60 minutes.
 
 Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
 
