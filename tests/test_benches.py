@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from annulet import ngspice, sizing, ymodel
+from annulet import ngspice, sizing, study, ymodel
 from annulet.kits import drawer
 from annulet.primitives import bias_pair
 from annulet.primitives.driver import Driver
@@ -437,12 +437,6 @@ def test_cmrr_is_the_two_gains_apart(typical):
 PLANTED = Path(__file__).resolve().parent / "cases" / "planted"
 
 
-def half_side(tech, target_ff):
-    """The square MIM side on the grid whose capacitance by the kit's formula lies nearest target_ff."""
-    kit = drawer(tech)
-    return min(range(500, 5001, tech.grid), key=lambda side: abs(kit.capacitance(side, side) - target_ff))
-
-
 def expected_rejection(cgd_ff, cx_ff):
     return 20 * math.log10(cgd_ff / abs(cgd_ff - cx_ff))
 
@@ -461,7 +455,7 @@ def half(sky130, default_recipe, tmp_path_factory):
     cgd = sizing.per_side_ff(matrices[sizing.at(frequencies, sizing.CGD_AT)], sizing.CGD_AT)[0]
 
     # Size each MIM by the kit's formula to half of it, and run the yparams bench on that block
-    side = half_side(sky130, cgd / 2)
+    side = study.mim_side(sky130, cgd / 2 * 1e-15)
     cx = drawer(sky130).capacitance(side, side)
     recipe = replace(default_recipe, cxpair=replace(default_recipe.cxpair, width=side, length=side))
     block = folder / "block"

@@ -265,10 +265,10 @@ Each kind of figure is held at tt, on the schematic, to a second calculation in 
 | `gain_db` | 18.272 dB | gm (RL \|\| ro) from the operating point: 6.686 mS times 1238.1 Ohm, 18.359 dB | 0.5 dB |
 | `bw_mhz` | 920.1 MHz | 1 / (2 pi R C), with R the same 1238.1 Ohm and C = 139.27 fF (100 fF, M1's drain junction and gate overlap 20.67 fF, four load segment ends 8.75 fF, Cx2 9.86 fF), 923.0 MHz | 10 % |
 | `k_min` | 3.8613 | the reference's Eq. (6) with gm, RD and RG from the operating point and the library, 3.7381 | 10 % |
-| `y12_rejection_db` | 5.996 dB, with each Cx at half of Cgd | 20 log10(Cgd / \|Cgd - Cx\|) with Cgd read as sizing reads it (9.638 fF, +2 Im(Y12,dd)/w at 100 MHz from sizing's own deck on `driver_nocx`) and Cx from the kit's formula for the 1400 nm MIM that comes nearest to half of it (4.805 fF), 5.996 dB | 0.5 dB |
+| `y12_rejection_db` | 6.018 dB, with each Cx at half of Cgd | 20 log10(Cgd / \|Cgd - Cx\|) with Cgd read as sizing reads it (9.638 fF, +2 Im(Y12,dd)/w at 100 MHz from sizing's own deck on `driver_nocx`) and Cx from the kit's formula for the square MIM that comes nearest to half of it, sized as the study sizes its MIMs (1402 nm, 4.817 fF), 6.018 dB | 0.5 dB |
 | `idd_ma` | 1.0968 mA | (N + 1) iref = 1.170 mA | 0.9 to 1.0 times it |
 
-For the rejection, the block is built with each MIM sized to half of Cgd, because at the committed Cx the residual is too small to read from a second run. A planted bench bug in `tests/cases/planted/`, which a test applies to a copy of `yparams.sp`, forms Y12 of `driver` without the halving of Id. The copy reads -0.025 dB on the same block, and the second calculation rejects it.
+For the rejection, the block is built with each MIM sized to half of Cgd, because at the committed Cx the residual is too small to read from a second run. A planted bench bug in `tests/cases/planted/`, which a test applies to a copy of `yparams.sp`, forms Y12 of `driver` without the halving of Id. The copy reads -0.003 dB on the same block, and the second calculation rejects it.
 
 Two further tests check the bench's own arithmetic and cannot disagree with it, so they count as consistency tests only. Rollett's k in Python from the Y entries that the deck prints at its least point gives the deck's 3.8613, and Cgd / |Cgd - Cx| from the deck's two +2 Im(Y12,dd)/w reads at the committed Cx (9.6378 / 0.2190 fF) gives its 32.872 dB.
 
