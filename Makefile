@@ -1,13 +1,14 @@
 # Annulet flow
 
 KIT ?= sky130
+VIEWS ?= $(KIT)
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views check characterise size study crossings signoff test
+.PHONY: all install views redraw check characterise size study crossings signoff datasheet test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -23,8 +24,12 @@ $(BIN)/annulet: pyproject.toml
 views: install
 	$(BIN)/annulet views --kit $(KIT)
 
+# Draw build/$(VIEWS) again from the recipe it was drawn from, as each planted fault's build does
+redraw: install
+	$(BIN)/annulet views --kit $(KIT) --again build/$(VIEWS)
+
 check: install
-	$(BIN)/annulet check --kit $(KIT)
+	$(BIN)/annulet check --kit $(KIT) --views build/$(VIEWS)
 
 characterise: install
 	$(BIN)/annulet characterise --kit $(KIT)
@@ -40,6 +45,10 @@ crossings: install
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml
+
+# Write the datasheet from the last full sign-off run of the kit
+datasheet: install
+	$(BIN)/annulet datasheet --kit $(KIT)
 
 test: install
 	PYTHON=$(BIN)/python DRAWN_KITS="$(DRAWN_KITS)" KITS="$(KITS)" sh scripts/test.sh

@@ -170,3 +170,45 @@ def test_one_resistor_body_too_many_fails(built, capsys, sky130):
 
 def test_make_check_names_every_check():
     assert set(run.CHECKS) == {"centroid", "rings", "crossing"}
+
+
+# The recipe that the views were drawn from
+
+SMALL = ROOT / "tests" / "cases" / "driver-sky130-small.toml"
+
+
+@pytest.fixture
+def small(tmp_path):
+    views.write_views("sky130", ROOT, tmp_path, SMALL)
+    return tmp_path
+
+
+def test_views_are_judged_with_their_own_recipe(small, capsys):
+    status = run.run("sky130", ROOT, small, CHECKS)
+    print(capsys.readouterr().out)
+    assert status == 0
+
+
+def test_the_same_recipe_given_again_passes(small, capsys):
+    assert run.run("sky130", ROOT, small, ["rings"], SMALL) == 0
+
+
+def test_another_recipe_is_refused(small, capsys):
+    other = ROOT / "recipes" / "driver-sky130.toml"
+    assert run.run("sky130", ROOT, small, CHECKS, other) == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err == (f"check: {other} is not the recipe that the views in {small} were drawn from "
+                   f"(driver-sky130-small.toml), so draw them again with annulet views\n")
+
+
+def test_a_missing_recipe_given_is_named(small, capsys):
+    assert run.main(["--root", str(ROOT), "--views", str(small), "--recipe", "nothere.toml"]) == 2
+    assert capsys.readouterr().err == "check: nothere.toml: file not found\n"
+
+
+def test_views_without_their_recipe_fail(small, capsys):
+    (small / "recipe" / "driver-sky130-small.toml").unlink()
+    assert run.main(["--root", str(ROOT), "--views", str(small)]) == 2
+    assert capsys.readouterr().err == (f"check: {small / 'recipe'}: holds no recipe where one is expected, so draw "
+                                       f"the views again with annulet views\n")

@@ -103,7 +103,7 @@ def test_other_kit_fails(tmp_path, sky130):
 
 
 def test_garbled_recipe_fails(tmp_path, sky130):
-    expect_error(tmp_path, sky130, SOURCE.replace("[diffpair]", "[diffpair"), "-", "not valid TOML")
+    expect_error(tmp_path, sky130, SOURCE.replace("[diffpair]", "[diffpair"), None, "not valid TOML")
 
 
 def test_gate_one_step_under_poly_width_fails(tmp_path, sky130):

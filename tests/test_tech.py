@@ -89,11 +89,11 @@ def test_kit_folder_missing_fails(tmp_path, monkeypatch):
 
 
 def test_missing_file_fails(tmp_path):
-    expect_error(tmp_path / "absent.toml", "-", "file not found")
+    expect_error(tmp_path / "absent.toml", None, "file not found")
 
 
 def test_garbled_file_fails(tmp_path):
-    expect_error(write(tmp_path, SOURCE[:400] + "\n[rules\npoly = "), "-", "not valid TOML")
+    expect_error(write(tmp_path, SOURCE[:400] + "\n[rules\npoly = "), None, "not valid TOML")
 
 
 def test_garbled_layer_fails(tmp_path):

@@ -66,7 +66,7 @@ def main(argv=None):
     root = Path(args.root)
     runs = {"tailmirror": tailmirror, "cxpair": cxpair}
     try:
-        tech = techs.load(root / "tech" / f"{args.kit}.toml")
+        tech = techs.load_kit(root, args.kit)
         recipe = recipes.load(args.recipe or root / "recipes" / f"driver-{args.kit}.toml", tech)
         out = Path(args.out or root / "build" / args.kit / "characterise")
         found = {name: run_deck(tech, recipe, root / "characterisation" / f"{name}-{args.kit}.sp", out / name)

@@ -48,7 +48,7 @@ def judge(results, cases, say):
 
 def run_crossings(root, kit, recipe_path, out, cores):
     """Draw and extract the recipe's block and run every bench at every crossing: (results, run)."""
-    tech = techs.load(Path(root) / "tech" / f"{kit}.toml")
+    tech = techs.load_kit(root, kit)
     recipe = recipes.load(recipe_path, tech)
     run = sizing.Run(Path(root).resolve(), kit, tech, Path(out).resolve(), cores)
     run.say(f"crossings: the drawn, extracted driver and driver_nocx of {Path(recipe_path).name} at "

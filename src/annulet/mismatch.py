@@ -285,7 +285,7 @@ def estimate(root, kit, out, recipe_path=None):
     """The gain's sigma from the mirror's, the loads' and the input pair's mismatch, with each term, from
     schematic runs; recipe_path defaults to the kit's own recipe."""
     root = Path(root)
-    tech = techs.load(root / "tech" / f"{kit}.toml")
+    tech = techs.load_kit(root, kit)
     recipe = recipes.load(Path(recipe_path or root / "recipes" / f"driver-{kit}.toml"), tech)
     corner_name, _ = row(root / "signoff" / f"driver-{kit}.limits.toml")
     case = next((case for case in ngspice.corners(root / "signoff" / f"driver-{kit}.limits.toml")

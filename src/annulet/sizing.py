@@ -931,7 +931,7 @@ def report(run, kit, recipe_name, outputs=()):
 def size(root, kit, recipe_path, out, cores=2):
     """Run every step and return the sized recipe's values and the run."""
     root = Path(root)
-    tech = techs.load(root / "tech" / f"{kit}.toml")
+    tech = techs.load_kit(root, kit)
     if kit != "sky130":
         raise SizingError(f"sizing's decks are written for sky130's devices, not {kit}")
     recipe = recipes.load(recipe_path, tech)

@@ -385,7 +385,7 @@ def study_netlist(run, view, netlist, bias):
 def run_study(root, kit, out, cores):
     """Draw and extract the recipe's driver_nocx, and run the study on the schematic and the extracted netlist."""
     root = Path(root).resolve()
-    tech = techs.load(root / "tech" / f"{kit}.toml")
+    tech = techs.load_kit(root, kit)
     if kit != "sky130":
         raise StudyError(f"the study's decks are sizing's, written for sky130's devices, not {kit}")
     recipe = recipes.load(root / "recipes" / f"driver-{kit}.toml", tech)

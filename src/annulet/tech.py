@@ -229,3 +229,14 @@ def load(path):
     return Tech(path, kit, pdk, grid, layers, cuts, labels, lef, rings, bodies, plates, routing, rules, devices,
                 figures)
 
+
+
+def load_kit(root, kit):
+    """Read tech/<kit>.toml under the project's root, naming --root when the root holds no tech/ folder."""
+    root = Path(root)
+    path = root / "tech" / f"{kit}.toml"
+    if not (root / "tech").is_dir():
+        where = "the current folder" if root == Path(".") else str(root)
+        raise InputError(path, None, f"file not found: {where} holds no tech/ folder, so give the project's root "
+                                     f"with --root")
+    return load(path)

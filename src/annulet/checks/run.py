@@ -59,8 +59,17 @@ def run(kit, root, folder, names, recipe_path=None):
         print(f"check: views folder {folder} holds no {' and no '.join(missing)} folder", file=sys.stderr)
         return 2
 
-    tech = techs.load(root / "tech" / f"{kit}.toml")
-    recipe = recipes.load(recipe_path or root / "recipes" / f"driver-{kit}.toml", tech)
+    tech = techs.load_kit(root, kit)
+
+    # Judge the views with the recipe they were drawn from, and refuse another one
+    drawn_from = views.drawn_recipe(folder)
+    if recipe_path is not None and not Path(recipe_path).is_file():
+        raise InputError(recipe_path, None, "file not found")
+    if recipe_path is not None and Path(recipe_path).read_bytes() != drawn_from.read_bytes():
+        print(f"check: {recipe_path} is not the recipe that the views in {folder} were drawn from "
+              f"({drawn_from.name}), so draw them again with annulet views", file=sys.stderr)
+        return 2
+    recipe = recipes.load(recipe_path or drawn_from, tech)
     failed = False
     for cell in views.cells(tech, recipe):
         lines, bad = judge_cell(tech, folder, cell.name, names)
@@ -75,7 +84,8 @@ def main(argv=None):
                                      description="Run the geometry checks on every built cell of a kit.")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--root", default=".", help="project root holding tech/ and recipes/")
-    parser.add_argument("--recipe", help="block recipe (default recipes/driver-<kit>.toml)")
+    parser.add_argument("--recipe", help="block recipe, which must be the one the views were drawn from "
+                                             "(default the copy that the views folder holds)")
     parser.add_argument("--views", help="folder holding gds/ and spice/ (default build/<kit>)")
     parser.add_argument("--only", action="append", choices=sorted(CHECKS), help="run only this check")
     args = parser.parse_args(argv)
