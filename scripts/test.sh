@@ -39,6 +39,9 @@ done
 echo "test: views of the second input-pair size"
 $PYTHON -m annulet.cli views --kit sky130 --recipe tests/cases/driver-sky130-small.toml \
     --out build/sky130-small || status=1
+echo "test: views of a size of one's own"
+$PYTHON -m annulet.cli views --kit sky130 --recipe tests/cases/driver-sky130-own.toml \
+    --out build/sky130-own || status=1
 
 echo "test: connectivity of the rings that hold no device"
 for kit in $DRAWN_KITS; do
@@ -52,14 +55,20 @@ echo "test: geometry checks"
 for kit in $DRAWN_KITS; do
     $PYTHON -m annulet.cli check --kit "$kit" || status=1
 done
-$PYTHON -m annulet.cli check --kit sky130 --recipe tests/cases/driver-sky130-small.toml \
-    --views build/sky130-small || status=1
+$PYTHON -m annulet.cli check --kit sky130 --views build/sky130-small || status=1
 
 # Run the second size first: every sign-off run empties its own report folder
 echo "test: sign-off of the second input-pair size (drc, lvs, pex)"
 { signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex; \
   echo $? > "$logs/signoff-sky130-small.status"; } 2>&1 | tee "$logs/signoff-sky130-small.log"
 [ "$(cat "$logs/signoff-sky130-small.status")" -eq 0 ] || status=1
+
+# Each planted fault's build must draw the views that the run judges, so sign off the faults of a size of one's own
+echo "test: planted faults on the views of a size of one's own (spec, faults)"
+{ signoff run signoff/driver-sky130.toml -D views=sky130-own --only spec,faults \
+    --out build/signoff/driver-sky130-own; echo $? > "$logs/signoff-sky130-own.status"; } 2>&1 \
+    | tee "$logs/signoff-sky130-own.log"
+[ "$(cat "$logs/signoff-sky130-own.status")" -eq 0 ] || status=1
 
 for kit in $KITS; do
     echo "test: sign-off of $kit"
@@ -73,6 +82,12 @@ echo "test: mismatch table of sky130"
 { $PYTHON -m annulet.cli mismatch --kit sky130; echo $? > "$logs/mismatch-sky130.status"; } 2>&1 \
     | tee "$logs/mismatch-sky130.log"
 [ "$(cat "$logs/mismatch-sky130.status")" -eq 0 ] || status=1
+
+# Hold the committed datasheet to the SKY130 sign-off, figure by figure
+echo "test: datasheet of sky130"
+{ $PYTHON -m annulet.cli datasheet --kit sky130 --check; echo $? > "$logs/datasheet-sky130.status"; } 2>&1 \
+    | tee "$logs/datasheet-sky130.log"
+[ "$(cat "$logs/datasheet-sky130.status")" -eq 0 ] || status=1
 
 # Count the bench runs of the SKY130 sign-off, one folder per bench and corner
 runs=$(find build/signoff/driver-sky130/spec -mindepth 2 -maxdepth 2 -type d 2>/dev/null | wc -l)
@@ -91,7 +106,7 @@ echo "test: unit tests: $result"
 misses=$(grep -c '^XFAIL ' "$logs/pytest.log")
 echo "test: listed misses: $misses xfailed"
 grep '^XFAIL ' "$logs/pytest.log" | sed -e 's/^XFAIL \([^ ]*\).*/test:   \1/'
-for run in sky130-small $KITS; do
+for run in sky130-small sky130-own $KITS; do
     last=$(tail -n 1 "$logs/signoff-$run.log")
     case "$last" in
         SIGNOFF*) ;;
@@ -154,6 +169,12 @@ if [ -z "$yield" ]; then
 else
     echo "test: mismatch of sky130: $yield$ratios"
 fi
+sheet=$(grep -E '^datasheet: .* agrees with the run in ' "$logs/datasheet-sky130.log")
+if [ -z "$sheet" ]; then
+    sheet="differs from its run or could not be written"
+    status=1
+fi
+echo "test: datasheet of sky130: $sheet"
 rows=$(grep -c '^[^#[:space:]]' signoff/pending)
 echo "test: $rows pending rows"
 

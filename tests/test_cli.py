@@ -19,7 +19,7 @@ def test_help_lists_every_command(argv, capsys):
     assert err == ""
     lines = out.splitlines()
     assert lines[0] == "usage: annulet COMMAND [options]"
-    for name in ("views", "check", "characterise", "size", "study", "mismatch", "crossings"):
+    for name in ("views", "check", "characterise", "size", "study", "mismatch", "crossings", "datasheet"):
         assert len([line for line in lines if line.startswith(f"  {name} ")]) == 1
 
 
@@ -35,7 +35,7 @@ def test_unknown_command_fails(argv, capsys):
     out, err = capsys.readouterr()
     assert out == ""
     assert err == (f"annulet: unknown command '{argv[0]}'. The commands are views, check, characterise, size, study, "
-                   "mismatch and crossings.\n")
+                   "mismatch, crossings and datasheet.\n")
 
 
 def test_unknown_command_from_the_installed_command_fails():

@@ -38,6 +38,11 @@ SIGNOFF = """\
 echo "signoff stub: $*"
 case "$*" in
     *views=sky130-small*) echo "SIGNOFF PARTIAL driver-sky130 (not signed off): 3 passed" ;;
+    *views=sky130-own*) if [ -e "$STUB/faults.missed" ]; then
+                            echo "SIGNOFF FAIL driver-sky130 (not signed off): 0 passed; failed: faults; open: spec"
+                            exit 1
+                        fi
+                        echo "SIGNOFF PARTIAL driver-sky130 (not signed off): 0 passed; open: spec, faults" ;;
     *ihp-sg13g2*) cat "$STUB/stretch-ihp-sg13g2.txt"
                   echo "SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" ;;
     *) mkdir -p build/signoff/driver-sky130/spec/ac/tt build/signoff/driver-sky130/spec/ac/ss
@@ -68,9 +73,15 @@ case "$*" in
         cp "$STUB/sized.toml" build/size/driver-sky130.toml ;;
     "-m annulet.cli study"*) cat "$STUB/study.out"; exit "$(cat "$STUB/study.status")" ;;
     "-m annulet.cli mismatch --kit sky130") cat "$STUB/mismatch.out"; exit "$(cat "$STUB/mismatch.status")" ;;
+    "-m annulet.cli datasheet --kit sky130 --check") cat "$STUB/datasheet.out"; exit "$(cat "$STUB/datasheet.status")" ;;
     *) echo "python stub: $*" ;;
 esac
 """
+
+DATASHEET_AGREES = "datasheet: doc/datasheet-sky130.md agrees with the run in build/signoff/driver-sky130\n"
+
+DATASHEET_DIFFERS = ("datasheet: line 39: committed '| `driver` | 60 | 8 | 2669 | 110.8 | 60 | 96 | 3735 |', this run "
+                     "'| `driver` | 60 | 8 | 2669 | 110.8 | 60 | 96 | 3736 |'\n")
 
 RECIPE = 'kit = "sky130"\n[bias]\nvcm = 1200               # written by annulet size\n'
 
@@ -110,7 +121,8 @@ def executable(path, text):
 
 
 def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, sized=RECIPE, study=STUDY_PASSED,
-               study_status=0, mismatch=MISMATCH_PASSED, mismatch_status=0, stretch=None, pending=None):
+               study_status=0, mismatch=MISMATCH_PASSED, mismatch_status=0, stretch=None, pending=None,
+               faults_missed=False, sheet=DATASHEET_AGREES, sheet_status=0):
     """Run a copy of scripts/test.sh with pytest, annulet and signoff stubbed; return status and lines.
 
     stretch replaces a kit's stretch notes, and pending the pending list's text.
@@ -137,6 +149,10 @@ def run_script(tmp_path, pytest_out, pytest_status=0, signoff_broken=False, size
     (stub / "mismatch.status").write_text(f"{mismatch_status}\n")
     if signoff_broken:
         (stub / "signoff.broken").write_text("")
+    if faults_missed:
+        (stub / "faults.missed").write_text("")
+    (stub / "datasheet.out").write_text(sheet)
+    (stub / "datasheet.status").write_text(f"{sheet_status}\n")
     executable(stub / "signoff", SIGNOFF)
     executable(stub / "python", PYTHON)
     env = dict(os.environ, PATH=f"{stub}{os.pathsep}{os.environ['PATH']}", STUB=str(stub),
@@ -165,25 +181,29 @@ def test_summary_of_a_clean_run(tmp_path):
                         "test: listed misses: 2 xfailed",
                         "test:   tests/test_rings.py::test_one_miss",
                         "test:   tests/test_rings.py::test_other_miss"]
-    assert tail[4:7] == ["test: sign-off sky130-small: SIGNOFF PARTIAL driver-sky130 (not signed off): 3 passed",
+    assert tail[4:8] == ["test: sign-off sky130-small: SIGNOFF PARTIAL driver-sky130 (not signed off): 3 passed",
+                         "test: sign-off sky130-own: SIGNOFF PARTIAL driver-sky130 (not signed off): 0 passed; "
+                         "open: spec, faults",
                          "test: sign-off sky130: SIGNOFF OPEN driver-sky130 (not signed off): 6 passed; open: lvs, spec",
                          "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; "
                          "open: drc"]
-    assert tail[7:11] == ["test: stretch row sky130 cmrr_db: missed: 18.24191 dB (at least 30) at ss_hot_rhigh; "
+    assert tail[8:12] == ["test: stretch row sky130 cmrr_db: missed: 18.24191 dB (at least 30) at ss_hot_rhigh; "
                           "6 values from 18.242 to 20.979, 6 outside",
                           "test: stretch row sky130 area_um2: met: 2669.144 um2 (at most 20000) at the bounding box "
                           "of driver",
                           "test: stretch row ihp-sg13g2 cmrr_db: not measured: there is no [[bench]] named cmrr yet",
                           "test: stretch row ihp-sg13g2 area_um2: not measured: layout of driver: there is no file "
                           "build/ihp-sg13g2/gds/driver.gds"]
-    assert tail[11] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
-    assert tail[12] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
+    assert tail[12] == "test: sizing of sky130: size: 141 simulations and 5 extractions in 206 s"
+    assert tail[13] == ("test: neutralization study of sky130: study: 48 of 48 judged points within 1.2; "
                         "42 simulations and 1 extraction in 155 s")
-    assert tail[13] == MISMATCH_SUMMARY
-    assert tail[14] == f"test: {pending_rows()} pending rows"
-    assert tail[15] == "test: 2 bench runs in the SKY130 sign-off"
-    assert tail[16].startswith("test: make test took ") and tail[16].endswith(" s")
-    assert len(tail) == 17
+    assert tail[14] == MISMATCH_SUMMARY
+    assert tail[15] == ("test: datasheet of sky130: datasheet: doc/datasheet-sky130.md agrees with the run in "
+                        "build/signoff/driver-sky130")
+    assert tail[16] == f"test: {pending_rows()} pending rows"
+    assert tail[17] == "test: 2 bench runs in the SKY130 sign-off"
+    assert tail[18].startswith("test: make test took ") and tail[18].endswith(" s")
+    assert len(tail) == 19
 
 
 def test_every_earlier_line_stays(tmp_path):
@@ -191,11 +211,16 @@ def test_every_earlier_line_stays(tmp_path):
     for line in ("test: unit tests", "test: sizing of sky130", "test: neutralization study of sky130",
                  "test: views of sky130", "test: views of the second input-pair size",
                  "test: connectivity of the rings that hold no device", "test: geometry checks",
-                 "test: sign-off of the second input-pair size (drc, lvs, pex)", "test: sign-off of sky130",
-                 "test: sign-off of ihp-sg13g2", "test: mismatch table of sky130", "test: pending rows"):
+                 "test: views of a size of one's own",
+                 "test: sign-off of the second input-pair size (drc, lvs, pex)",
+                 "test: planted faults on the views of a size of one's own (spec, faults)", "test: sign-off of sky130",
+                 "test: sign-off of ihp-sg13g2", "test: mismatch table of sky130", "test: datasheet of sky130",
+                 "test: pending rows"):
         assert line in lines
     assert "142 passed, 2 xfailed in 3.21s" in lines
     assert "signoff stub: run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex" in lines
+    assert ("signoff stub: run signoff/driver-sky130.toml -D views=sky130-own --only spec,faults "
+            "--out build/signoff/driver-sky130-own") in lines
     assert (ROOT / "signoff" / "pending").read_text().splitlines()[0] in lines
 
 
@@ -223,6 +248,26 @@ def test_sign_off_with_no_last_line_fails(tmp_path):
     tail = summary(lines)
     assert "test: sign-off sky130: no SIGNOFF line" in tail
     assert "test: sign-off ihp-sg13g2: SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" in tail
+    assert tail[-1] == "test: FAILED"
+
+
+@pytest.mark.parametrize("sheet_status", [1, 0], ids=["differs", "no_line"])
+def test_a_datasheet_that_differs_from_its_run_fails(tmp_path, sheet_status):
+    # A run that prints no agreement fails even when its exit status says 0
+    status, lines = run_script(tmp_path, PYTEST_PASSED, sheet=DATASHEET_DIFFERS, sheet_status=sheet_status)
+    assert status == 1
+    assert DATASHEET_DIFFERS.strip() in lines
+    tail = summary(lines)
+    assert "test: datasheet of sky130: differs from its run or could not be written" in tail
+    assert tail[-1] == "test: FAILED"
+
+
+def test_faults_missed_on_a_size_of_ones_own_fail_the_run(tmp_path):
+    status, lines = run_script(tmp_path, PYTEST_PASSED, faults_missed=True)
+    assert status == 1
+    tail = summary(lines)
+    assert ("test: sign-off sky130-own: SIGNOFF FAIL driver-sky130 (not signed off): 0 passed; failed: faults; "
+            "open: spec") in tail
     assert tail[-1] == "test: FAILED"
 
 

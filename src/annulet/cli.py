@@ -17,6 +17,8 @@ COMMANDS = {
                                      "sigma to a second calculation from the tail mirror, the loads and the input pair"),
     "crossings": ("annulet.crossings", "run the ac, yparams and supply benches on the extracted block at every corner "
                                        "crossing and list the binding rows that any crossing misses"),
+    "datasheet": ("annulet.datasheet", "write the datasheet of the full sign-off run, or hold the committed one to "
+                                       "it with --check"),
 }
 
 

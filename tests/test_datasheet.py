@@ -1,0 +1,238 @@
+"""Datasheet of the full sign-off"""
+
+import csv
+import json
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from annulet import datasheet
+from annulet.datasheet import DatasheetError
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = tomllib.loads((ROOT / "signoff" / "driver-sky130.toml").read_text())
+LIMITS = tomllib.loads((ROOT / CONFIG["include"]).read_text())
+CELLS = CONFIG["library"]["cells"]
+CORNERS = [corner["name"] for corner in LIMITS["corner"]]
+
+# Each cell's matched devices, ports and extracted lines (X, Cw, Rw) in the made-up run
+LINES = {"guardring": (0, 0, 0), "taprow": (0, 0, 0), "diffpair": (18, 60, 516), "tailmirror": (20, 12, 816),
+         "loadpair": (10, 4, 0), "biaspair": (10, 4, 0), "cxpair": (2, 9, 0), "driver": (60, 96, 3735),
+         "driver_nocx": (58, 96, 3737)}
+PORTS = {"diffpair": 6, "tailmirror": 3, "loadpair": 4, "biaspair": 4, "cxpair": 4, "driver": 8, "driver_nocx": 8}
+
+
+def values():
+    """A made-up value of each row at each corner, every one met except the stretch row's."""
+    found = {}
+    for offset, corner in enumerate(CORNERS):
+        found.update({("gain_db", corner): 18.0 - offset, ("bw_mhz", corner): 700.0 + offset,
+                      ("y12_rejection_db", corner): 20.0 - 0.5 * offset, ("k_min", corner): 3.0 + offset,
+                      ("supply_ma", corner): 1.09 + 0.001 * offset, ("cmrr_db", corner): 19.0 + offset})
+    found[("mismatch_yield", "tt_low, mean of 40 samples")] = 1.0
+    found[("area_um2", "the bounding box of driver")] = 2669.1445
+    return found
+
+
+def make_run(folder, found=None, lines=None, report_change=None):
+    """A sign-off run folder as signoff writes it, with the parts that the datasheet reads."""
+    found = values() if found is None else found
+    lines = {**LINES, **(lines or {})}
+    (folder / "netlists").mkdir(parents=True)
+    (folder / "spec").mkdir()
+    lvs, pex = [], []
+    for name in CELLS:
+        devices, capacitors, resistors = lines[name]
+        text = [".subckt x"] + ["X1 a b"] * devices + ["Cw1 a b 1f"] * capacitors + ["Rw1 a b 1"] * resistors
+        (folder / "netlists" / f"{name}.spice").write_text("\n".join(text + [".ends"]) + "\n")
+        lvs.append({"name": name, "status": "pass", "text": f"{devices} devices and {PORTS[name]} ports match"}
+                   if devices else {"name": name, "status": "fail", "text": "the schematic holds no device"})
+        pex.append({"name": name, "status": "pass",
+                    "text": f"{1.5 * capacitors:.4g} fF and {resistors} resistors of wiring in netlists/{name}.spice"})
+    report = {"checks": {"lvs": {"items": lvs}, "pex": {"items": pex}, "spec": {"items": []}}, "not_run": [],
+              "inputs": {f"build/sky130/gds/{name}.gds": "0" for name in CELLS} | {"benches/ac.sp": "0"},
+              "figures": {f"{name}.area_um2": 100.0 + index for index, name in enumerate(CELLS)}}
+    if report_change:
+        report_change(report)
+    (folder / "report.json").write_text(json.dumps(report))
+    with open(folder / "spec" / "values.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        for (row, where), value in found.items():
+            writer.writerow([row, where, repr(value), "", "layout"])
+    for corner in CORNERS:
+        (folder / "spec" / "ac" / corner).mkdir(parents=True)
+    return folder
+
+
+def write(folder, commit="abc1234"):
+    return datasheet.document(ROOT, "sky130", folder, commit)
+
+
+def table_line(text, start):
+    found = [line for line in text.splitlines() if line.startswith(start)]
+    assert len(found) == 1, start
+    return found[0]
+
+
+def test_a_whole_run_gives_every_row_and_cell(tmp_path):
+    text = write(make_run(tmp_path / "run"))
+    print(text)
+    assert "on the sources of commit abc1234; do not edit." in text.splitlines()[datasheet.RUN_LINE]
+    assert table_line(text, "| `gain_db` ") == ("| `gain_db` | at least 12 | dB | 18 | 17 | 16 | 15 | 14 | 13 | "
+                                                "ff_cold_rhigh | met |")
+    assert table_line(text, "| `supply_ma` ").endswith("| 1.095 | ff_cold_rhigh | met |")
+    assert table_line(text, "| `cmrr_db` ").endswith("| tt | missed (stretch) |")
+    assert table_line(text, "| `mismatch_yield` ") == ("| `mismatch_yield` | at least 0.95 |  | 1 | tt_low, mean of "
+                                                       "40 samples | met |  |")
+    assert table_line(text, "| `area_um2` ").endswith("| 2669 | the bounding box of driver | met (stretch) |  |")
+    assert table_line(text, "| `va_gain_err_db` ").endswith(
+        "| not measured | the Verilog-A model and its va bench are not written yet |")
+    assert table_line(text, "| `driver` ") == "| `driver` | 60 | 8 | 107 | 144 | 60 | 96 | 3735 |"
+    assert table_line(text, "| `guardring` ") == "| `guardring` | none | - | 100 | 0 | 0 | 0 | 0 |"
+    assert "The run made 6 bench runs" in text
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_worst_of_a_lower_limit_is_the_least_in_either_order(order):
+    places = ["tt", "ss_hot_rlow"][::order]
+    found = dict(zip(places, [12.5, 11.0][::order]))
+    assert datasheet.worst({"name": "gain_db", "min": 12}, found) == (11.0, "ss_hot_rlow")
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_worst_of_an_upper_limit_is_the_greatest_in_either_order(order):
+    places = ["tt", "ff_cold_rlow"][::order]
+    found = dict(zip(places, [1.09, 1.11][::order]))
+    assert datasheet.worst({"name": "supply_ma", "max": 3}, found) == (1.11, "ff_cold_rlow")
+
+
+@pytest.mark.parametrize("row, value, expected", [({"min": 12}, 12.0, "met"), ({"min": 12}, 11.999, "missed"),
+                                                  ({"max": 3}, 3.0, "met"), ({"max": 3}, 3.001, "missed"),
+                                                  ({"min": 30, "stretch": True}, 29.99, "missed (stretch)")])
+def test_status_just_past_each_limit(row, value, expected):
+    assert datasheet.status(row, value) == expected
+
+
+def test_a_gain_just_under_its_row_reads_missed(tmp_path):
+    found = values()
+    found[("gain_db", "tt")] = 11.99
+    text = write(make_run(tmp_path / "run", found))
+    assert table_line(text, "| `gain_db` ").endswith("| 11.99 | 17 | 16 | 15 | 14 | 13 | tt | missed |")
+
+
+# Holding the committed datasheet to its run
+
+def test_the_same_run_agrees_whatever_commit_it_names(tmp_path):
+    run = make_run(tmp_path / "run")
+    assert datasheet.compare(write(run, "abc1234"), write(run, "def5678-dirty")) == []
+
+
+@pytest.mark.parametrize("old, new", [("| 3735 |", "| 3736 |"), ("| 17 | 16 |", "| 17 | 17 |"),
+                                      ("| 1.095 |", "| 1.096 |"), ("The run made 6 bench", "The run made 7 bench")],
+                         ids=["rw_lines", "gain", "supply", "bench_runs"])
+def test_one_figure_changed_by_one_unit_fails(tmp_path, capsys, old, new):
+    run = make_run(tmp_path / "run")
+    text = write(run)
+    assert text.count(old) == 1
+    doc = tmp_path / "datasheet.md"
+    doc.write_text(text.replace(old, new))
+    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--doc", str(doc), "--check"]) == 1
+    out, err = capsys.readouterr()
+    print(out + err)
+    assert len([line for line in out.splitlines() if line.startswith("datasheet: line ")]) == 1
+    assert "differs from the run" in err
+
+    doc.write_text(text)
+    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--doc", str(doc), "--check"]) == 0
+
+
+def test_a_missing_line_fails(tmp_path):
+    text = write(make_run(tmp_path / "run"))
+    shorter = "\n".join(text.splitlines()[:-2])
+    assert datasheet.compare(text, shorter) != []
+
+
+def test_check_without_a_committed_datasheet_fails(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--doc", str(tmp_path / "none.md"),
+                           "--check"]) == 1
+    assert "none.md: file not found" in capsys.readouterr().err
+
+
+# Runs that cannot give a datasheet
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="report.json: file not found, so run the full sign-off first"):
+        write(tmp_path)
+
+
+def test_a_garbled_report_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "report.json").write_text("{\"checks\": ")
+    with pytest.raises(DatasheetError, match="not a sign-off report"):
+        write(run)
+
+
+def test_a_partial_run_fails(tmp_path):
+    run = make_run(tmp_path / "run", report_change=lambda report: report.update(not_run=["drc", "lvs"]))
+    with pytest.raises(DatasheetError, match="a partial run, which left out drc, lvs"):
+        write(run)
+
+
+def test_the_views_of_another_size_fail(tmp_path):
+    def other(report):
+        report["inputs"] = {name.replace("build/sky130/", "build/sky130-own/"): digest
+                            for name, digest in report["inputs"].items()}
+    run = make_run(tmp_path / "run", report_change=other)
+    with pytest.raises(DatasheetError, match="read the views of build/sky130-own, where the datasheet takes"):
+        write(run)
+
+
+def test_a_garbled_value_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("18.0,", "18.0.1,", 1))
+    with pytest.raises(DatasheetError, match="line 2: the value '18.0.1' is not a number"):
+        write(run)
+
+
+def test_a_corner_without_its_value_fails(tmp_path):
+    found = values()
+    del found[("k_min", "ff_cold_rlow")]
+    with pytest.raises(DatasheetError, match="k_min has values at .*, which are neither every corner nor one place"):
+        write(make_run(tmp_path / "run", found))
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "netlists" / "cxpair.spice").unlink()
+    with pytest.raises(DatasheetError, match="cxpair.spice: file not found"):
+        write(run)
+
+
+def test_resistors_that_the_netlist_does_not_hold_fail(tmp_path):
+    def more(report):
+        for item in report["checks"]["pex"]["items"]:
+            if item["name"] == "diffpair":
+                item["text"] = item["text"].replace("516 resistors", "517 resistors")
+    with pytest.raises(DatasheetError, match="pex counts 517 resistors of wiring in diffpair, and its netlist "
+                                             "holds 516 Rw lines"):
+        write(make_run(tmp_path / "run", report_change=more))
+
+
+@pytest.mark.parametrize("check, text", [("pex", "some wiring"), ("lvs", "18 devices match")])
+def test_an_unread_item_fails(tmp_path, check, text):
+    def garble(report):
+        for item in report["checks"][check]["items"]:
+            if item["name"] == "diffpair":
+                item["text"] = text
+    with pytest.raises(DatasheetError, match=f"the {check} item of diffpair does not read"):
+        write(make_run(tmp_path / "run", report_change=garble))
+
+
+def test_a_cell_without_its_area_fails(tmp_path):
+    run = make_run(tmp_path / "run", report_change=lambda report: report["figures"].pop("taprow.area_um2"))
+    with pytest.raises(DatasheetError, match="the report holds no area of taprow"):
+        write(run)

@@ -206,6 +206,12 @@ Where a route must jog between two cells, they stand 700 nm apart, room for a 38
 | `vcm`, `ibias` | bottom, on the axis | met2, met3 |
 | `vss` | the rings | met1 |
 
+The `[bias]` table of the recipe holds the block's bias, which `annulet views` writes into `bias.spice` for the benches.
+
+| key | meaning | default | second size |
+| --- | --- | --- | --- |
+| `vcm` | input common mode, mV, which the benches set on `vcm` and RG1 and RG2 carry to the gates, written by `annulet size` | 1200 | 1200 |
+
 `driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.52 um of that height, `loadpair` 33.43 um, `tailmirror` 10.75 um, `diffpair` 10.21 um and `cxpair` 4.61 um. The full sign-off of `make test` gives 2669.1 um2 for the stretch row `area_um2`, which allows 20000 um2, the bounding box of everything drawn in `driver`. A shorter RG would buy most of the height back: the block's width is the resistor pairs' row of ten 1.41 um segments, and its height the five cells' stacked with their gaps.
 
 A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
@@ -393,15 +399,18 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | target | result |
 | --- | --- |
 | `make views KIT=sky130` | GDS in `build/sky130/gds/`, SPICE in `build/sky130/spice/` and LEF in `build/sky130/lef/` for every drawn cell |
-| `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check |
+| `make check KIT=sky130` | the centroid, ring and crossing checks on every drawn cell, one line per cell and check, with the recipe the views were drawn from |
+| `make redraw KIT=sky130 VIEWS=NAME` | the views in `build/NAME/` drawn again from the copy of the recipe that the folder holds, as each planted fault's build does |
 | `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
 | `make size KIT=sky130` | sizing (section Sizing): writes the sized lines of `recipes/driver-sky130.toml` and the table into `doc/sizing-sky130.md`, with every run in `build/size/sky130/` |
 | `make crossings KIT=sky130` | the 16 corner crossings on the extracted block, outside CI: the five rows at each and `doc/crossings-sky130.md`, with every run in `build/crossings/sky130/` |
 | `make study KIT=sky130` | the neutralization study: `doc/study-neutralization-sky130.md` and its plots, with every run in `build/study/sky130/`; `annulet study --check` fails on a judged point outside 1.2 |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
-| `make test` | the unit tests, sizing against the committed recipe, the study's agreement test, the views of both sizes, the ring connectivity check, the geometry checks on both sizes, the sign-off runs below, the pending list and a summary |
+| `make test` | the unit tests, sizing against the committed recipe, the study's agreement test, the views of the three sizes, the ring connectivity check, the geometry checks, the sign-off runs below, the pending list and a summary |
 
-`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise`, `make size`, `make study` and `make crossings` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its commands, `views`, `check`, `characterise`, `size`, `study`, `mismatch` and `crossings`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing.
+`make` installs the command `annulet` into `.venv/bin`, and `make views`, `make check`, `make characterise`, `make size`, `make study` and `make crossings` call it. `annulet --help`, `annulet -h` and `annulet` with no argument list its commands, `views`, `check`, `characterise`, `size`, `study`, `mismatch`, `crossings` and `datasheet`, one line each, and exit 0. `annulet COMMAND --help` lists the options of one command. An unknown command fails with exit status 2 and a message that names it. `annulet check` also exits with status 2, naming the folder, when its views folder or the `gds` or `spice` folder in it is missing. `make check` and `make redraw` take the views folder `build/$(VIEWS)/`, which is `build/<kit>/` unless `VIEWS` is given.
+
+A file that is not there is named with the words `file not found`, for example `views: nothere.toml: file not found`. When the root holds no `tech/` folder, the message says so and names `--root`, as it does when you run `annulet` from outside the project without it.
 
 `make test` prints the output of every step as it runs and ends with a summary, read from the logs that it keeps in `build/test/`:
 
@@ -409,7 +418,7 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | --- | --- |
 | `test: unit tests: ...` | pytest's own result line, with the counts of passed, failed and xfailed tests and the time |
 | `test: listed misses: N xfailed` | the count of listed misses, followed by the name of each on a line of its own |
-| `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130` and `ihp-sg13g2` |
+| `test: sign-off RUN: ...` | the last line of each sign-off run, for `sky130-small`, `sky130-own`, `sky130` and `ihp-sg13g2` |
 | `test: stretch row KIT ROW: ...` | each stretch row as the kit's sign-off notes it, `met`, `missed` or `not measured`, with its figure |
 | `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
 | `test: neutralization study of sky130: ...` | the count of the study's judged points within 1.2, with each point outside listed under it as `test:   OUTSIDE ...` |
@@ -427,27 +436,29 @@ A size of your own is a copy of a recipe with your values, drawn, checked and si
 
     cp recipes/driver-sky130.toml mine.toml
     .venv/bin/annulet views --kit sky130 --recipe mine.toml --out build/mine
-    .venv/bin/annulet check --kit sky130 --recipe mine.toml --views build/mine
+    .venv/bin/annulet check --kit sky130 --views build/mine
     signoff run signoff/driver-sky130.toml -D views=mine
 
-`.venv/bin/annulet size --kit sky130 --recipe mine.toml --out build/size/mine` sizes it from its hand-set parts and writes the four sized lines back into `mine.toml` (`--write` names another file). A recipe whose hand-set parts cannot meet an aim fails with the step and the best figure it found, and leaves the file as it was. The keys of each table are described with their cells above. `annulet views` writes the GDS, SPICE and LEF of every cell and the benches' bias into `build/mine/`, and `annulet check` judges that folder with the same recipe. The sign-off configuration reads its views from `build/$views/`, so the output folder must lie in `build/` and `-D views` is given its name. An absolute folder is put after `build/` as it stands, so every check that reads a view fails with a line such as `layout of driver: there is no file build//<folder>/gds/driver.gds`, and the run ends in `SIGNOFF FAIL`.
+`.venv/bin/annulet size --kit sky130 --recipe mine.toml --out build/size/mine` sizes it from its hand-set parts and writes the four sized lines back into `mine.toml` (`--write` names another file). A recipe whose hand-set parts cannot meet an aim fails with the step and the best figure it found, and leaves the file as it was. The keys of each table are described with their cells above. `annulet views` writes the GDS, SPICE and LEF of every cell and the benches' bias into `build/mine/`, with a copy of `mine.toml` in `build/mine/recipe/`. `annulet check` judges that folder with the recipe it was drawn from. It refuses a `--recipe` that differs from the copy, because checks of views drawn from another recipe would judge the wrong sizes, so edit `mine.toml` and draw the views again. `annulet views --kit sky130 --again build/mine` (or `make redraw VIEWS=mine`) draws the folder again from its copy. The sign-off configuration reads its views from `build/$views/`, so the output folder must lie in `build/` and `-D views` is given its name. An absolute folder is put after `build/` as it stands, so every check that reads a view fails with a line such as `layout of driver: there is no file build//<folder>/gds/driver.gds`, and the run ends in `SIGNOFF FAIL`.
 
 `--root` names the project's root, the folder that holds `tech/` and `recipes/`, and defaults to the current folder. Both commands read `tech/<kit>.toml` under it, and `recipes/driver-<kit>.toml` when no `--recipe` is given. Their default views folder is `build/<kit>/` under it too. Give `--root` when you run `annulet` from another folder. The paths given to `--recipe`, `--out` and `--views` are taken from the current folder, not from the root.
 
-A full sign-off of your own size fails `rebuilt`, and this is expected. The two `[[rebuilt]]` entries hold the built netlists and LEFs to those committed in `views/sky130/`, which are the default recipe's, so every view differs. The netlists of `guardring` and `taprow` differ only in their first line, which names the recipe. Every other check judges your size, and the benches take `vcm` and `iref` from its bias view. The run reports into `build/signoff/driver-sky130/`, as the default run does, and empties that folder first.
+A full sign-off of your own size fails `rebuilt`, and this is expected. The two `[[rebuilt]]` entries hold the built netlists and LEFs to those committed in `views/sky130/`, which are the default recipe's, so every view differs. The netlists of `guardring` and `taprow` differ only in their first line, which names the recipe. Every other check judges your size, and the benches take `vcm` and `iref` from its bias view. The run reports into `build/signoff/driver-sky130/`, as the default run does, and empties that folder first, unless you name another with `--out`.
 
-On this release, `signoff run signoff/driver-sky130.toml -D views=sky130-small` on the second size (`tests/cases/driver-sky130-small.toml`, built into `build/sky130-small/` as `make test` builds it) gave these results:
+Each planted fault's build is `make redraw KIT=sky130 VIEWS=$views`, so the patch reaches the views that the run judges, drawn from the recipe they were drawn with, and the ring faults judge them with `make check KIT=sky130 VIEWS=$views`. `tests/cases/driver-sky130-own.toml` is such a size of one's own, the committed recipe with the loads' segments 30000 nm long in place of 27205 nm. `make test` draws it into `build/sky130-own/` and runs `signoff run signoff/driver-sky130.toml -D views=sky130-own --only spec,faults`, which fails unless each Cx fault and each ring fault is caught on those views. A full sign-off of that size, `signoff run signoff/driver-sky130.toml -D views=sky130-own --out build/signoff/own-full` on commit RUNCOMMIT, gave these results:
 
 | check | result |
 | --- | --- |
 | `lock`, `lef`, `pex`, `drc` | pass |
-| `rebuilt` | fails, 0 of 19 items, because every committed netlist and LEF differs from the second size's |
+| `rebuilt` | fails, 0 of 19 items, because every committed netlist and LEF differs from this size's |
 | `lvs` | open, 12 of 14 items, with the two `tool:` rows of `guardring` and `taprow` |
-| `spec` | fails, 4 of 9 items. `gain_db` reads 0.68 to 6.02 dB (at least 12) and `y12_rejection_db` -16.39 to -11.36 dB (at least 10) over the six corners. The other three are the pending rows of the mismatch and Verilog-A benches. |
-| `faults` | fails, 2 of 5 items. The two ring faults are caught. The three circuit faults cannot be, because their rows fail without them, and signoff says so for each. |
+| `spec` | open, 7 of 9 items. Every binding row holds at the six corners: `gain_db` 14.56 to 20.82 dB, `bw_mhz` 611.7 to 795.6 MHz, `y12_rejection_db` 12.65 to 27.87 dB, `k_min` 2.00 to 4.47 and `supply_ma` 1.091 to 1.095 mA, and `mismatch_yield` is 1. The two open items are the pending rows of the Verilog-A bench. |
+| `faults` | open, 4 of 5 items. `cx_doubled` takes `y12_rejection_db` to -2.04 dB and `cx_to_own_drain` to -6.21 dB at ff_cold_rhigh, and both ring faults fail `make check` on `driver`. `tail_ratio_halved` is not caught, as on the committed size, and stays on the pending list. |
 | `goals` | not applicable |
 
-Its last line was `SIGNOFF FAIL driver-sky130 (not signed off): 4 passed; failed: spec, rebuilt, faults; open: lvs; not applicable: goals`. The second size exists to test the drawers and was never sized to the specification, so its gain and isolation fail as well. `make test` runs it with `--only drc,lvs,pex` for that reason.
+Its last line was `SIGNOFF FAIL driver-sky130 (not signed off): 4 passed; failed: rebuilt; open: lvs, spec, faults; not applicable: goals`, so `rebuilt` alone fails.
+
+The second input-pair size (`tests/cases/driver-sky130-small.toml`, built into `build/sky130-small/`) exists to test the drawers and was never sized to the specification. Its gain and isolation fail at every corner, so a Cx fault cannot turn the isolation row from pass to fail on it, and signoff says so for each circuit fault. `make test` runs it with `--only drc,lvs,pex` for that reason.
 
 ## Python interface
 
