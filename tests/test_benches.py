@@ -208,6 +208,42 @@ def test_supply_on_an_ideal_block(tmp_path, ratio):
     assert found["idd_ma"] == pytest.approx(expected, rel=1e-6)
 
 
+# The offset bench on ideal blocks
+
+def output_offset(loads, ro, ratio=8):
+    """v(outp) - v(outn) in mV: each side's share of the tail, as weighted_load takes it, times its own load."""
+    shares = [1 / (1 + load / ro) if ro else 1.0 for load in loads]
+    drops = [ratio * IREF * share / sum(shares) * load for load, share in zip(loads, shares)]
+    return (drops[0] - drops[1]) * 1e3
+
+
+@pytest.mark.parametrize("loads, ro", [
+    ((1610, 1600), None),
+    ((1600, 1610), None),
+    ((1600, 1600), None),
+    ((1610, 1600), 2500),
+], ids=["rl1_larger", "rl2_larger", "equal", "with_ro"])
+def test_offset_on_an_ideal_block(tmp_path, loads, ro):
+    found = ideal_run(tmp_path, "offset", dict(NEAR, rl=loads, ro=ro), names=("offset_mv",))
+    expected = output_offset(loads, ro)
+    print(f"benches: offset {found['offset_mv']:.6f} mV against {expected:.6f} mV")
+
+    # Hold the figure to the half tail times the load difference, 520 uA x 10 Ohm = +5.2 mV with RL1 the larger,
+    # which a swapped sign or a whole tail in place of its half would miss by 10.4 or 5.2 mV
+    assert found["offset_mv"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_offset_without_a_block_fails(tmp_path):
+    with pytest.raises(RunError, match="ngspice"):
+        benches.run(tmp_path, "offset without a driver", benches.ideal_header([]), BENCHES / "offset.sp",
+                    ("offset_mv",))
+
+
+def test_garbled_offset_fails():
+    with pytest.raises(RunError, match="is not a number"):
+        benches.figures("offset_mv = 7.22416O-02\n")
+
+
 # The mismatch bench's pass rule on ideal blocks
 
 def solve(function, low, high, steps=80):

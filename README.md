@@ -239,7 +239,10 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 | `ac` | drives the inputs around `vcm`, half the AC on each in opposite phase, 40 points a decade from 1 MHz to 20 GHz | `gain_db` at 10 MHz, and `bw_mhz` where the gain falls 3 dB below it; a sweep that never reaches that edge fails the run |
 | `yparams` | `driver` and `driver_nocx` in one deck. After op it drives each mixed-mode port in turn, 40 points a decade from 10 MHz to 10 GHz, while a copy of each block with no AC holds the other port at its operating point through unity-gain sources | `y12_rejection_db` at 1 GHz, `k_min` at the sweep's least point with the frequency there and the four Y entries, each block's +2 Im(Y12,dd)/w at 1 GHz (`cgd_ff`, `dc_ff`), and each side's residual Cgd - Cx from single-ended drives (`dc_side1_ff`, `dc_side2_ff`) |
 | `supply` | the block at its operating point | `idd_ma`, the current from `vdd`, the reference's included |
+| `offset` | holds both inputs at `vcm` and runs op | `offset_mv`, v(`outp`) - v(`outn`) in mV, positive when M1 carries more current than M2 |
 | `cmrr` | drives the inputs differentially and then together, 1 V of AC around `vcm`, 40 points a decade from 1 MHz to 10 GHz, and reads the outputs as their difference and their mean | `cmrr_db` at 1 GHz for the stretch row, with `cmrr_db_10meg` and the common-mode gain at 10 MHz and 1 GHz (`acm_db_10meg`, `acm_db_1g`); the stretch row misses 30 dB, and Common-mode rejection of the SKY130 driver stage gives the figures and the routes to it |
+
+The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=2.5297` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. Neither `signoff help spec` nor `signoff help settings` says whether a full `signoff run` simulates such a bench.
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
@@ -272,7 +275,7 @@ For the rejection, the block is built with each MIM sized to half of Cgd, becaus
 
 Two further tests check the bench's own arithmetic and cannot disagree with it, so they count as consistency tests only. Rollett's k in Python from the Y entries that the deck prints at its least point gives the deck's 3.8613, and Cgd / |Cgd - Cx| from the deck's two +2 Im(Y12,dd)/w reads at the committed Cx (9.6378 / 0.2190 fF) gives its 32.872 dB.
 
-The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
+The same tests run the benches on ideal blocks (transconductors, resistors and capacitors, no kit device) and hold each figure to its closed form. For `offset_mv` that is each side's share of the tail times its own load, +5.2 mV with RL1 10 Ohm above RL2 and -5.2 mV the other way round, and a deck run with no `driver` to simulate fails. A test fails one of them for a sweep that never reaches the 3 dB edge and for a block with no forward coupling, where `k_min` is undefined.
 
 ## Mismatch
 
