@@ -9,6 +9,8 @@ section Second review, which gives no severity, so they are rated on the same
 scale (blocker, serious, minor). Rows 13 to 17 come from its section Review of
 the block floorplan and rows 18 to 27 from its section Review of the sizing,
 model and mismatch steps, each keeping the severity that its section gives it.
+Row 28 comes from a measurement of the extracted block's output offset with
+both inputs at ``vcm``, rated on the same scale.
 
 So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow``,
@@ -23,8 +25,8 @@ neutralization study on SKY130 (``annulet study``), the mismatch and
 common-mode benches and the SKY130 corner crossings (``annulet crossings``).
 The primitives are drawn
 to the block's floorplan (Annulet architecture, section The block). Rows 1,
-2, 3, 5, 7, 10, 12, 14, 15, 16, 17, 18, 19, 20, 21 and 22 are tested on
-SKY130, and rows 4, 6, 13 and 26 in part. For
+2, 3, 5, 7, 10, 12, 14, 15, 16, 17, 18, 19, 20, 21, 22 and 28 are tested
+on SKY130, and rows 4, 6, 13 and 26 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -580,3 +582,22 @@ rows from the pending list in the same change.
      - Not built yet. Sizing step 6 (step 11a of the order of work) brings
        the count of runs and the time of that confirmation, and a test that
        fails a recipe whose cheaper neighbour still meets every aim.
+   * - 28
+     - A one-row pair of units ABBA repeated puts M1 at both row ends. The
+       tail strip at a row end carries one finger's current, because the
+       dummy beside it is off, where every other tail strip carries two, so
+       M1's sources sat 0.25 mV below M2's. With both inputs at ``vcm`` the
+       extracted ``driver`` put ``outp`` 2.53 mV above ``outn`` at tt and
+       1.91 to 3.21 mV over the six sign-off corners, where the schematic
+       gives 0.
+     - minor
+     - ``diffpair`` stands its units in blocks of ABBA and BAAB in turn and
+       ends on BAAB, so each device ends the row once. Its netlist does not
+       change. A row of one block (4 fingers a side) cannot split its ends
+       and keeps ABBA.
+     - The ``offset`` bench (``signoff sim signoff/driver-sky130.toml
+       offset``) reads 0.056 to 0.080 mV at the six corners after the
+       change. ``test_built_diffpair_gives_each_device_one_row_end`` in
+       ``tests/test_centroid.py`` reads the row ends from the built GDS, and
+       ``test_offset_on_an_ideal_block`` in ``tests/test_benches.py`` holds
+       the bench to the half tail times a load difference in both signs.

@@ -120,6 +120,22 @@ def test_diffpair_is_common_centroid(sky130, default_recipe, small_recipe):
         assert regions[0] == regions[-1] == "tail"
 
 
+@pytest.mark.parametrize("fingers, units", [
+    (4, "ABBA"),
+    (8, "ABBABAAB"),
+    (12, "ABBABAABBAAB"),
+    (16, "ABBABAABABBABAAB"),
+])
+def test_diffpair_units_end_on_both_devices(fingers, units):
+    # Each device takes one row end from two blocks on; one block keeps ABBA, with M1 at both ends
+    order = DiffPair(DiffPairRecipe(fingers=fingers, finger_width=5000, length=180, dummies=1)).units()
+    print(f"units: {fingers} fingers a side: {order}")
+    assert order == units
+    places = {letter: [i for i, unit in enumerate(order) if unit == letter] for letter in "AB"}
+    assert len(places["A"]) == len(places["B"]) == fingers // 2
+    assert sum(places["A"]) == sum(places["B"])
+
+
 def test_diffpair_netlist(sky130, default_recipe):
     pair = DiffPair(default_recipe.diffpair)
     devices = pair.devices(sky130)

@@ -45,6 +45,27 @@ def test_small_diffpair_passes(sky130, small_recipe, tmp_path):
     assert summary == "2 devices, centroids coincide at (2.3750, 3.5450) um, dummies at both ends"
 
 
+def row_ends(tech, recipe, folder):
+    """Gate nets of the first and last active fingers along a built diffpair's row, read from its GDS."""
+    gds, spice = cases.diffpair(tech, recipe, folder)
+    drawing = Drawing(gds, tech)
+    rows = centroid.mos_rows(drawing, Nets(drawing, ports_of(spice, drawing.name)))
+    active = [finger.gate for finger in rows[0].units if not finger.dummy]
+    print(f"centroid: {drawing.name}: {len(active)} active fingers, {active[0]} and {active[-1]} at the row ends")
+    return active[0], active[-1]
+
+
+def test_built_diffpair_gives_each_device_one_row_end(sky130, default_recipe, tmp_path):
+    # The tail strip at a row end carries one finger's current where every other carries two; with M1 at both
+    # ends the extracted driver's outputs parted by 2.5 mV at tt
+    assert row_ends(sky130, default_recipe.diffpair, tmp_path) == ("inp", "inn")
+
+
+def test_small_diffpair_keeps_both_row_ends_on_m1(sky130, small_recipe, tmp_path):
+    # One ABBA block cannot split its ends; the reading tells the two devices apart
+    assert row_ends(sky130, small_recipe.diffpair, tmp_path) == ("inp", "inp")
+
+
 def test_diffpair_with_room_to_move_passes(sky130, small_recipe, tmp_path):
     tech = cases.roomy(sky130)
     failures, summary = judge(tech, cases.diffpair(tech, small_recipe.diffpair, tmp_path))
@@ -83,12 +104,13 @@ def test_moved_unit_shifts_its_side_by_half_a_step(sky130, small_recipe, tmp_pat
     assert m2.centroid[0] == m1.centroid[0]
 
 
-@pytest.mark.parametrize("end", ["bottom", "top"])
-def test_missing_dummy_fails(sky130, default_recipe, tmp_path, end):
+# M1 ends the default row at the bottom and M2 at the top
+@pytest.mark.parametrize("end, device", [("bottom", "inp/outn/tail"), ("top", "inn/outp/tail")])
+def test_missing_dummy_fails(sky130, default_recipe, tmp_path, end, device):
     paths = cases.diffpair(sky130, default_recipe.diffpair, tmp_path, f"no_{end}_dummy",
                            partial(cases.drop_end_dummy, end=end))
     failures, summary = judge(sky130, paths)
-    assert failures == [f"dummy missing: diffpair: the row at (3.875, 5.105) um ends in inp/outn/tail at its {end} end"]
+    assert failures == [f"dummy missing: diffpair: the row at (3.875, 5.105) um ends in {device} at its {end} end"]
     assert summary.endswith(f"no dummy at the {end} end")
 
 

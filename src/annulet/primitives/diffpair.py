@@ -6,7 +6,7 @@ from annulet.netlist import finger, numbered, subcircuit
 
 
 class DiffPair:
-    """M1 and M2 interdigitated ABBA in one upright row, dummies at the ends, inside a guard ring.
+    """M1 and M2 interdigitated ABBA BAAB in one upright row, dummies at the ends, inside a guard ring.
 
     M1 has gate inp and drain outn, M2 gate inn and drain outp; both sources are tail.
     Each unit is two fingers around a shared drain, so a device has fingers / 2 units.
@@ -25,8 +25,17 @@ class DiffPair:
             raise ValueError(f"diffpair: {recipe.fingers} fingers is not a multiple of 4")
 
     def units(self):
-        """Device letter of each two-finger unit, ABBA repeated."""
-        return "ABBA" * (self.recipe.fingers // 4)
+        """Device letter of each two-finger unit: blocks of ABBA and BAAB in turn, the last one BAAB.
+
+        The tail strip at a row end carries one finger's current, as the dummy beside it carries
+        none, where every other tail strip carries two. Ending on BAAB gives each device one row
+        end, so both see the same source drop; with M1 at both ends the extracted outputs parted
+        by 2.5 mV. A row of one block cannot split its ends, and keeps ABBA.
+        """
+        blocks = self.recipe.fingers // 4
+        if blocks == 1:
+            return "ABBA"
+        return "".join("BAAB" if k % 2 else "ABBA" for k in range(blocks - 1)) + "BAAB"
 
     def row(self):
         """Gate nets and diffusion-region nets along the row, from the bottom end of the upright cell."""

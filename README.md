@@ -35,7 +35,7 @@ The seven primitives and the two forms of the block are drawn on SKY130 only. Th
 | --- | --- | --- |
 | `guardring` | a closed p+ tap ring with contacts up to met1, of any inner size | `vss` |
 | `taprow` | a straight row of contacted p+ taps up to met1 | `vss` |
-| `diffpair` | M1 and M2 of `sky130_fd_pr__nfet_01v8`, interdigitated ABBA in one row, with dummy gates at both row ends, inside its own guard ring | `inp inn outp outn tail vss` |
+| `diffpair` | M1 and M2 of `sky130_fd_pr__nfet_01v8`, interdigitated ABBA BAAB in one row, with dummy gates at both row ends, inside its own guard ring | `inp inn outp outn tail vss` |
 | `tailmirror` | MR and MT of `sky130_fd_pr__nfet_01v8` in one row, MT split in two halves about MR, with dummy gates at both row ends, inside its own guard ring | `ibias tail vss` |
 | `loadpair` | RL1 and RL2 of `sky130_fd_pr__res_high_po`, interdigitated ABBA BAAB segments in one row, with dummy segments at both row ends, inside its own guard ring | `outp outn vdd vss` |
 | `biaspair` | RG1 and RG2, the `loadpair` drawing with its own sizes, turned upside down | `inp inn vcm vss` |
@@ -49,13 +49,24 @@ Magic gives a finger whose drain and source are one net only one of its two regi
 
 ### The input pair
 
-`diffpair` is drawn to the block's floorplan. M1 has gate `inp` and drain `outn`, M2 has gate `inn` and drain `outp`, and both sources are on `tail`. Each unit is two fingers around a shared drain. The ABBA row of units is turned by 90 degrees, so the row runs from bottom to top and the gate fingers run from left to right.
+`diffpair` is drawn to the block's floorplan. M1 has gate `inp` and drain `outn`, M2 has gate `inn` and drain `outp`, and both sources are on `tail`. Each unit is two fingers around a shared drain. The units stand in blocks of ABBA and BAAB in turn, and the last block is BAAB (ABBA BAAB at the default 8 fingers a side), so M1 ends the row at the bottom and M2 at the top. The row is turned by 90 degrees, so it runs from bottom to top and the gate fingers run from left to right.
 
 The gate bar of M1 (contacted poly, up to met1) lies along the left side of the row and the gate bar of M2 along the right side. Both bars span every active finger of the row, so both gates see the same wiring. Three met2 buses run vertically over the source and drain strips, with `outn` left of the vertical axis, `tail` on the axis and `outp` right of it.
 
 The recipe key `dummies` sets the number of dummy gates at each row end. Their diffusion is shorted to `tail`. Each dummy gate is contacted at both of its ends by poly pads, which are tied to the guard ring on li.
 
 The cell is its own mirror image about its vertical axis on every layer except poly and via1, and the mirror maps `inp` onto `inn`, `outn` onto `outp` and `tail` onto itself. Because the row runs along the axis, the mirror maps each unit onto itself, not onto the other device, so two parts of the drawing are not mirrored. Each active finger runs from its own gate bar and stops 210 nm short of the other bar, so both ends of every active finger differ from the mirror image. Each drain strip has its via1 cuts only over its own device's bus, M1's left of the axis and M2's right. An XOR of the default size's built GDS with its mirror image, layer by layer in KLayout, found 32 pieces of 210 by 180 nm on poly (1.2096 um2) and 24 of the 63 via1 cuts with no image (48 pieces, 1.08 um2), and nothing on any other layer. The dummy gates, the metal and every other cut are mirrored exactly.
+
+Each device must end the row once because of the source wiring. Every tail strip between two units carries the current of two active fingers, but a strip at a row end carries one, because the dummy beside it is off. The finger there sees half the drop of the strip's contacts (14 licons, 13 mcons and 3 via1 cuts, about 15.6 Ohm with the resistances of the kit's Magic rules). With ABBA ABBA, M1 held both row ends, its sources sat 0.25 mV below M2's, and the extracted `driver` at tt put `outp` 2.53 mV above `outn` with both inputs at `vcm`. A row of a single block (4 fingers a side, as in the second size) cannot split its ends, so it keeps ABBA and M1 holds both. The second size's extracted `driver` reads +1.561 mV at tt (`signoff sim signoff/driver-sky130.toml offset -D views=sky130-small --corner tt` on this change).
+
+| order | offset of the extracted `diffpair`, ideal loads and tail |
+| --- | --- |
+| ABBA ABBA | +2.723 mV |
+| BAAB BAAB | -2.723 mV |
+| ABBA BAAB | +0.017 mV |
+| BAAB ABBA | -0.017 mV |
+
+These figures come from the default size at tt, with 1638.3 Ohm from 1.8 V to each drain, 1.04 mA drawn from `tail` and both gates at 1.2 V. ABBA ABBA and ABBA BAAB were extracted by `signoff extract signoff/driver-sky130.toml diffpair`, and the two others by Magic with the same extraction script on the cell drawn in that order. Swapping the device at the row ends swaps the sign, and nothing else in the cell changes with the order. The same cell with its `tail` wiring scaled to a thousandth gave +0.007 mV, and with the wiring of any other net scaled the same way it gave +2.72 mV.
 
 Every port is labelled on metal in the top cell. `inp` is a met2 stub that runs from the middle of M1's bar across the ring to the left edge, and `inn` is its mirror image on the right.
 
@@ -242,7 +253,18 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 | `offset` | holds both inputs at `vcm` and runs op | `offset_mv`, v(`outp`) - v(`outn`) in mV, positive when M1 carries more current than M2 |
 | `cmrr` | drives the inputs differentially and then together, 1 V of AC around `vcm`, 40 points a decade from 1 MHz to 10 GHz, and reads the outputs as their difference and their mean | `cmrr_db` at 1 GHz for the stretch row, with `cmrr_db_10meg` and the common-mode gain at 10 MHz and 1 GHz (`acm_db_10meg`, `acm_db_1g`); the stretch row misses 30 dB, and Common-mode rejection of the SKY130 driver stage gives the figures and the routes to it |
 
-The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=2.5297` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. Neither `signoff help spec` nor `signoff help settings` says whether a full `signoff run` simulates such a bench.
+The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=0.072242` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. Neither `signoff help spec` nor `signoff help settings` says whether a full `signoff run` simulates such a bench. On the extracted `driver` the bench gave these figures (`signoff sim signoff/driver-sky130.toml offset` at the six corners, on the views of commit b78854b, with M1 at both row ends of `diffpair`, and on the views of this change):
+
+| corner | ABBA ABBA | ABBA BAAB |
+| --- | --- | --- |
+| tt | +2.5297 mV | +0.0722 mV |
+| tt_low | +2.4146 mV | +0.0690 mV |
+| ss_hot_rlow | +1.9123 mV | +0.0667 mV |
+| ss_hot_rhigh | +2.0186 mV | +0.0560 mV |
+| ff_cold_rlow | +2.6517 mV | +0.0797 mV |
+| ff_cold_rhigh | +3.2095 mV | +0.0785 mV |
+
+A hand calculation at tt gives the figure before the change to within 8 %. M1's two row-end fingers each see 60.4 uA (the schematic's 483.4 uA a side over 8 fingers) less through the strip's 15.6 Ohm, so M1's sources lie lower by 2 / 8 x 60.4 uA x 15.6 Ohm = 0.236 mV, against 0.252 mV between the two devices' mean source voltages in the op of the extracted block. The source moves the body's bias too, so the outputs part by (gm + gmb) (RL || ro) times that, with 6.686 mS, 1.085 mS and 1238 Ohm from the schematic's op, which gives 2.27 mV. The loads' wiring adds 0.075 mV, for 2.34 mV against the bench's 2.53 mV. The rest after the change, 0.072 mV at tt, is mostly that wiring. In `loadpair` side 1's bus lies above side 2's, so `outn`'s current runs one bus height and one met2 space further down its stub, 1.24 squares of met2 or 0.155 Ohm, and 483.4 uA through it gives 0.075 mV. Scaling the `outn` and `outp` wiring of the extracted `driver` to a thousandth leaves 0.016 mV.
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
