@@ -46,8 +46,9 @@ crossings: install
 signoff:
 	signoff run signoff/driver-$(KIT).toml
 
-# Write the datasheet from the last full sign-off run of the kit
+# Write the datasheet from the last full sign-off run of the kit and a run of its offset bench
 datasheet: install
+	signoff sim signoff/driver-$(KIT).toml offset --out build/signoff/offset-$(KIT)
 	$(BIN)/annulet datasheet --kit $(KIT)
 
 test: install

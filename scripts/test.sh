@@ -83,9 +83,10 @@ echo "test: mismatch table of sky130"
     | tee "$logs/mismatch-sky130.log"
 [ "$(cat "$logs/mismatch-sky130.status")" -eq 0 ] || status=1
 
-# Hold the committed datasheet to the SKY130 sign-off, figure by figure
+# Hold the committed datasheet to the SKY130 sign-off and a run of the offset bench, figure by figure
 echo "test: datasheet of sky130"
-{ $PYTHON -m annulet.cli datasheet --kit sky130 --check; echo $? > "$logs/datasheet-sky130.status"; } 2>&1 \
+{ signoff sim signoff/driver-sky130.toml offset --out build/signoff/offset-sky130 && \
+  $PYTHON -m annulet.cli datasheet --kit sky130 --check; echo $? > "$logs/datasheet-sky130.status"; } 2>&1 \
     | tee "$logs/datasheet-sky130.log"
 [ "$(cat "$logs/datasheet-sky130.status")" -eq 0 ] || status=1
 

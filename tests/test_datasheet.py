@@ -61,13 +61,28 @@ def make_run(folder, found=None, lines=None, report_change=None):
         writer.writerow(["row", "where", "value", "unit", "netlist"])
         for (row, where), value in found.items():
             writer.writerow([row, where, repr(value), "", "layout"])
-    for corner in CORNERS:
-        (folder / "spec" / "ac" / corner).mkdir(parents=True)
+    for index, corner in enumerate(CORNERS):
+        (folder / "spec" / "yparams" / corner).mkdir(parents=True)
+        (folder / "spec" / "yparams" / corner / "run.log").write_text(
+            f"No. of Data Rows : 1\ndc_side1_ff = {0.02 + 0.01 * index:.10e}\ndc_side2_ff = {-0.5:.10e}\n")
     return folder
 
 
-def write(folder, commit="abc1234"):
-    return datasheet.document(ROOT, "sky130", folder, commit)
+def make_offset(folder, offsets=None):
+    """A signoff sim run of the offset bench, one folder per corner."""
+    offsets = offsets or {corner: 0.07 + 0.001 * index for index, corner in enumerate(CORNERS)}
+    for corner, value in offsets.items():
+        (folder / "spec" / "offset" / corner).mkdir(parents=True)
+        (folder / "spec" / "offset" / corner / "run.log").write_text(f"offset_mv = {value:.10e}\n")
+    return folder
+
+
+def write(folder, commit="abc1234", offset=None):
+    if offset is None:
+        offset = folder / "offset-run"
+        if not offset.exists():
+            make_offset(offset)
+    return datasheet.document(ROOT, "sky130", folder, offset, commit)
 
 
 def table_line(text, start):
@@ -91,6 +106,9 @@ def test_a_whole_run_gives_every_row_and_cell(tmp_path):
         "| not measured | the Verilog-A model and its va bench are not written yet |")
     assert table_line(text, "| `driver` ") == "| `driver` | 60 | 8 | 107 | 144 | 60 | 96 | 3735 |"
     assert table_line(text, "| `guardring` ") == "| `guardring` | none | - | 100 | 0 | 0 | 0 | 0 |"
+    assert table_line(text, "| `offset_mv` ").endswith("| 0.07 | 0.071 | 0.072 | 0.073 | 0.074 | 0.075 |")
+    assert table_line(text, "| `dc_side1_ff` ").endswith("| 0.02 | 0.03 | 0.04 | 0.05 | 0.06 | 0.07 |")
+    assert table_line(text, "| `dc_side2_ff` ").endswith("| -0.5 | -0.5 | -0.5 | -0.5 | -0.5 | -0.5 |")
     assert "The run made 6 bench runs" in text
 
 
@@ -138,14 +156,15 @@ def test_one_figure_changed_by_one_unit_fails(tmp_path, capsys, old, new):
     assert text.count(old) == 1
     doc = tmp_path / "datasheet.md"
     doc.write_text(text.replace(old, new))
-    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--doc", str(doc), "--check"]) == 1
+    offset = ["--offset", str(run / "offset-run")]
+    assert datasheet.main(["--root", str(ROOT), "--run", str(run), *offset, "--doc", str(doc), "--check"]) == 1
     out, err = capsys.readouterr()
     print(out + err)
     assert len([line for line in out.splitlines() if line.startswith("datasheet: line ")]) == 1
     assert "differs from the run" in err
 
     doc.write_text(text)
-    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--doc", str(doc), "--check"]) == 0
+    assert datasheet.main(["--root", str(ROOT), "--run", str(run), *offset, "--doc", str(doc), "--check"]) == 0
 
 
 def test_a_missing_line_fails(tmp_path):
@@ -156,8 +175,9 @@ def test_a_missing_line_fails(tmp_path):
 
 def test_check_without_a_committed_datasheet_fails(tmp_path, capsys):
     run = make_run(tmp_path / "run")
-    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--doc", str(tmp_path / "none.md"),
-                           "--check"]) == 1
+    write(run)
+    assert datasheet.main(["--root", str(ROOT), "--run", str(run), "--offset", str(run / "offset-run"),
+                           "--doc", str(tmp_path / "none.md"), "--check"]) == 1
     assert "none.md: file not found" in capsys.readouterr().err
 
 
@@ -235,4 +255,53 @@ def test_an_unread_item_fails(tmp_path, check, text):
 def test_a_cell_without_its_area_fails(tmp_path):
     run = make_run(tmp_path / "run", report_change=lambda report: report["figures"].pop("taprow.area_um2"))
     with pytest.raises(DatasheetError, match="the report holds no area of taprow"):
+        write(run)
+
+
+# The offset and the residuals, which no row holds
+
+@pytest.mark.parametrize("value", [0.5, -0.5], ids=["positive", "negative"])
+def test_an_offset_at_its_aim_is_written(tmp_path, value):
+    offsets = {corner: 0.1 for corner in CORNERS} | {"ss_hot_rlow": value}
+    text = write(make_run(tmp_path / "run"), offset=make_offset(tmp_path / "offset", offsets))
+    assert f"| {value:g} |" in table_line(text, "| `offset_mv` ")
+
+
+@pytest.mark.parametrize("value", [0.501, -0.501], ids=["positive", "negative"])
+def test_an_offset_just_past_its_aim_fails(tmp_path, value):
+    offsets = {corner: 0.1 for corner in CORNERS} | {"ff_cold_rlow": value}
+    with pytest.raises(DatasheetError, match=f"offset_mv reads {value:g} mV at ff_cold_rlow, beyond the 0.5 mV"):
+        write(make_run(tmp_path / "run"), offset=make_offset(tmp_path / "offset", offsets))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_the_worst_offset_is_named_in_either_order(tmp_path, order):
+    values = [0.6, -0.7][::order]
+    offsets = {corner: 0.1 for corner in CORNERS} | dict(zip(["tt", "tt_low"], values))
+    with pytest.raises(DatasheetError, match="offset_mv reads -0.7 mV at "):
+        write(make_run(tmp_path / "run"), offset=make_offset(tmp_path / "offset", offsets))
+
+
+def test_a_missing_offset_run_fails(tmp_path):
+    offsets = {corner: 0.1 for corner in CORNERS[:-1]}
+    with pytest.raises(DatasheetError, match="ff_cold_rhigh/run.log: file not found"):
+        write(make_run(tmp_path / "run"), offset=make_offset(tmp_path / "offset", offsets))
+
+
+@pytest.mark.parametrize("text, message", [("offset_mv = 7.2e-02x\n", "is not a number"),
+                                           ("No. of Data Rows : 1\n", "0 lines of offset_mv"),
+                                           ("offset_mv = 0.1\noffset_mv = 0.2\n", "2 lines of offset_mv")],
+                         ids=["garbled", "missing", "twice"])
+def test_an_unread_offset_fails(tmp_path, text, message):
+    offset = make_offset(tmp_path / "offset")
+    (offset / "spec" / "offset" / "tt" / "run.log").write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        write(make_run(tmp_path / "run"), offset=offset)
+
+
+def test_a_missing_residual_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    log = run / "spec" / "yparams" / "ss_hot_rhigh" / "run.log"
+    log.write_text(log.read_text().replace("dc_side2_ff", "dc_side3_ff"))
+    with pytest.raises(DatasheetError, match="0 lines of dc_side2_ff"):
         write(run)

@@ -43,6 +43,7 @@ case "$*" in
                             exit 1
                         fi
                         echo "SIGNOFF PARTIAL driver-sky130 (not signed off): 0 passed; open: spec, faults" ;;
+    sim*) echo "offset tt: offset_mv=0.072242" ;;
     *ihp-sg13g2*) cat "$STUB/stretch-ihp-sg13g2.txt"
                   echo "SIGNOFF OPEN driver-ihp-sg13g2 (not signed off): 1 passed; open: drc" ;;
     *) mkdir -p build/signoff/driver-sky130/spec/ac/tt build/signoff/driver-sky130/spec/ac/ss

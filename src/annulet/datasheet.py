@@ -13,6 +13,14 @@ from annulet.documents import describe, markdown
 # The line of the document that names the sources it was run on, which --check leaves out
 RUN_LINE = 2
 
+# The most output offset, in mV, that the pair drawn symmetric may show at any corner
+OFFSET_AIM_MV = 0.5
+
+# Figures that no row holds: (bench, figure, what it is), each read from its bench's runs at every corner
+UNLISTED = [("offset", "offset_mv", "v(outp) - v(outn) with both inputs at vcm, mV"),
+            ("yparams", "dc_side1_ff", "side 1's residual Cgd - Cx, fF"),
+            ("yparams", "dc_side2_ff", "side 2's residual Cgd - Cx, fF")]
+
 DEVICES = re.compile(r"(\d+) devices and (\d+) ports match")
 WIRING = re.compile(r"([0-9.]+) fF and (\d+) resistors of wiring in \S+")
 NUMBER = re.compile(r"-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?")
@@ -166,15 +174,44 @@ def pending_rows(root, name):
     return reasons
 
 
+def bench_figure(log, name):
+    """One figure that a bench printed as 'name = number' in its run's log."""
+    if not log.is_file():
+        raise DatasheetError(f"{log}: file not found")
+    found = [line.split("=", 1)[1].strip() for line in log.read_text().splitlines()
+             if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(found) != 1:
+        raise DatasheetError(f"{log}: {len(found)} lines of {name}, where one is expected")
+    if not NUMBER.fullmatch(found[0]):
+        raise DatasheetError(f"{log}: {name} = {found[0]!r} is not a number")
+    return float(found[0])
+
+
+def unlisted(run, offset, corners):
+    """Each figure that no row holds, at every corner: the offset from its own signoff sim run, the rest from the
+    sign-off run. Fail when the offset passes its aim at any corner."""
+    rows = []
+    for bench, name, meaning in UNLISTED:
+        folder = Path(offset if bench == "offset" else run) / "spec" / bench
+        found = {corner: bench_figure(folder / corner / "run.log", name) for corner in corners}
+        if bench == "offset":
+            corner = max(found, key=lambda place: abs(found[place]))
+            if abs(found[corner]) > OFFSET_AIM_MV:
+                raise DatasheetError(f"offset_mv reads {found[corner]:g} mV at {corner}, beyond the "
+                                     f"{OFFSET_AIM_MV:g} mV that the pair drawn symmetric must stay within")
+        rows.append([f"`{name}`", f"`{bench}`", meaning, *(figure(found[corner]) for corner in corners)])
+    return rows
+
+
 def bench_runs(run):
     """The count of bench runs, one folder per bench and corner or sample."""
     folder = Path(run) / "spec"
     return sum(1 for bench in folder.iterdir() if bench.is_dir() for place in bench.iterdir() if place.is_dir())
 
 
-def document(root, kit, run, commit):
-    """The datasheet's text, from the sign-off run in the folder run."""
-    root, run = Path(root), Path(run)
+def document(root, kit, run, offset, commit):
+    """The datasheet's text, from the sign-off run in the folder run and the offset bench's run in offset."""
+    root, run, offset = Path(root), Path(run), Path(offset)
     config_path = root / "signoff" / f"driver-{kit}.toml"
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
@@ -196,6 +233,12 @@ def document(root, kit, run, commit):
     lines += markdown(["row", "limit", "unit", *corners, "worst at", "status"], by_corner)
     lines += ["## Other rows", ""]
     lines += markdown(["row", "limit", "unit", "value", "where", "status", "pending"], elsewhere)
+    lines += ["## Figures that no row holds", "",
+              f"The `offset` bench is a `[[bench]]` that no row names, so the sign-off does not run it. Its figure "
+              f"comes from `signoff sim signoff/driver-{kit}.toml offset` on the same views, and this datasheet "
+              f"fails to write when it lies beyond {OFFSET_AIM_MV:g} mV at any corner. The residuals come from "
+              f"the sign-off's `yparams` runs.", ""]
+    lines += markdown(["figure", "bench", "meaning", *corners], unlisted(run, offset, corners))
     lines += ["## Cells", "",
               "LVS matches every device, dummies included. The area is that of the bounding box of everything "
               "drawn. The wiring's capacitance and resistor count are those of the extraction, and the last "
@@ -229,15 +272,18 @@ def main(argv=None):
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--root", default=".", help="project root holding signoff/ and doc/")
     parser.add_argument("--run", help="sign-off run folder (default build/signoff/driver-<kit>)")
+    parser.add_argument("--offset", help="the offset bench's signoff sim run folder (default "
+                                         "build/signoff/offset-<kit>)")
     parser.add_argument("--doc", help="datasheet (default doc/datasheet-<kit>.md)")
     parser.add_argument("--check", action="store_true",
                         help="write nothing, and fail unless the datasheet equals the one this run gives")
     args = parser.parse_args(argv)
     root = Path(args.root)
     run = Path(args.run or root / "build" / "signoff" / f"driver-{args.kit}")
+    offset = Path(args.offset or root / "build" / "signoff" / f"offset-{args.kit}")
     doc = Path(args.doc or root / "doc" / f"datasheet-{args.kit}.md")
     try:
-        text = document(root, args.kit, run, describe(root, [str(doc.relative_to(root))
+        text = document(root, args.kit, run, offset, describe(root, [str(doc.relative_to(root))
                                                              if doc.is_relative_to(root) else str(doc)]))
         if args.check:
             if not doc.is_file():
