@@ -7,7 +7,7 @@ BIN := $(VENV)/bin
 KITS := sky130 ihp-sg13g2
 DRAWN_KITS := sky130
 
-.PHONY: all install views check characterise size study crossings signoff test
+.PHONY: all install views check characterise size study crossings libraries signoff test
 
 all: install
 	$(MAKE) views KIT=sky130
@@ -37,6 +37,20 @@ study: install
 
 crossings: install
 	$(BIN)/annulet crossings --kit $(KIT) --doc doc/crossings-$(KIT).md
+
+# Compare the kit's two ngspice libraries on the extracted driver and on one load segment
+LIBRARIES_RUN ?= build/libraries/sky130
+libraries:
+	@if [ "$(KIT)" != sky130 ]; then \
+		echo "make libraries: KIT=$(KIT) has no library comparison; only KIT=sky130 has one" >&2; exit 2; fi
+	$(MAKE) views KIT=sky130
+	signoff extract signoff/driver-sky130.toml driver
+	sh characterisation/libraries-sky130/run-all.sh $(LIBRARIES_RUN)
+	sh characterisation/libraries-sky130/run-case.sh -s $(LIBRARIES_RUN) segment-combined combined
+	sh characterisation/libraries-sky130/run-case.sh -s $(LIBRARIES_RUN) segment-ngspice ngspice
+	@printf '%-36s %10s %10s\n' segment r_ohm c_end_ff
+	@awk '{printf "%-36s %10.1f %10.3f\n", $$1, $$3, $$5}' \
+		$(LIBRARIES_RUN)/segment-combined/figures $(LIBRARIES_RUN)/segment-ngspice/figures
 
 signoff:
 	signoff run signoff/driver-$(KIT).toml
