@@ -44,7 +44,10 @@ def make_run(folder, found=None, lines=None, report_change=None):
     lvs, pex = [], []
     for name in CELLS:
         devices, capacitors, resistors = lines[name]
-        text = [".subckt x"] + ["X1 a b"] * devices + ["Cw1 a b 1f"] * capacitors + ["Rw1 a b 1"] * resistors
+        # Half the wiring's capacitors on each drain, side 1's on nodes of its own
+        wires = [f"Cw{index} outn__{index} vss 1.0e-16" if index % 2 else f"Cw{index} outp vss 1.0e-16"
+                 for index in range(capacitors)]
+        text = [".subckt x"] + ["X1 a b"] * devices + wires + ["Rw1 a b 1"] * resistors
         (folder / "netlists" / f"{name}.spice").write_text("\n".join(text + [".ends"]) + "\n")
         lvs.append({"name": name, "status": "pass", "text": f"{devices} devices and {PORTS[name]} ports match"}
                    if devices else {"name": name, "status": "fail", "text": "the schematic holds no device"})
@@ -104,8 +107,8 @@ def test_a_whole_run_gives_every_row_and_cell(tmp_path):
     assert table_line(text, "| `area_um2` ").endswith("| 2669 | the bounding box of driver | met (stretch) |  |")
     assert table_line(text, "| `va_gain_err_db` ").endswith(
         "| not measured | the Verilog-A model and its va bench are not written yet |")
-    assert table_line(text, "| `driver` ") == "| `driver` | 60 | 8 | 107 | 144 | 60 | 96 | 3735 |"
-    assert table_line(text, "| `guardring` ") == "| `guardring` | none | - | 100 | 0 | 0 | 0 | 0 |"
+    assert table_line(text, "| `driver` | 60 ") == "| `driver` | 60 | 8 | 107 | 144 | 60 | 96 | 3735 |"
+    assert table_line(text, "| `guardring` | none") == "| `guardring` | none | - | 100 | 0 | 0 | 0 | 0 |"
     assert table_line(text, "| `offset_mv` ").endswith("| 0.07 | 0.071 | 0.072 | 0.073 | 0.074 | 0.075 |")
     assert table_line(text, "| `dc_side1_ff` ").endswith("| 0.02 | 0.03 | 0.04 | 0.05 | 0.06 | 0.07 |")
     assert table_line(text, "| `dc_side2_ff` ").endswith("| -0.5 | -0.5 | -0.5 | -0.5 | -0.5 | -0.5 |")
@@ -305,3 +308,36 @@ def test_a_missing_residual_fails(tmp_path):
     log.write_text(log.read_text().replace("dc_side2_ff", "dc_side3_ff"))
     with pytest.raises(DatasheetError, match="0 lines of dc_side2_ff"):
         write(run)
+
+
+# Side against side
+
+def netlist(tmp_path, lines):
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([".subckt cell inp inn outp outn vss", *lines, ".ends"]) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["side_1_first", "side_2_first"])
+def test_each_side_is_set_against_its_image_in_either_order(tmp_path, order):
+    lines = ["Cw0 outn vss 2.0e-15", "Cw1 outn__x1 vss 0.5e-15", "Cw2 outp vss 2.4e-15"][::order]
+    lines += ["Cw3 inp outp 0.4e-15", "Cw4 outn inn 0.3e-15", "Cw5 inn inp 1.0e-15", "Cw6 inp untied_substrate 0.2e-15"]
+    (tmp_path / "netlists").mkdir()
+    netlist(tmp_path / "netlists", lines).rename(tmp_path / "netlists" / "cell.spice")
+    rows = datasheet.sides(tmp_path, ["cell"])
+    print(rows)
+    assert rows == [["`cell`", "`inp` to `inn`, between the sides", "1", "-", "-"],
+                    ["`cell`", "`inp` to `outp`, `inn` to `outn`", "0.4", "0.3", "0.1"],
+                    ["`cell`", "`inp` to `substrate`, `inn` to `substrate`", "0.2", "0", "0.2"],
+                    ["`cell`", "`outn` to `vss`, `outp` to `vss`", "2.5", "2.4", "0.1"]]
+
+
+def test_a_garbled_wiring_line_fails(tmp_path):
+    path = netlist(tmp_path, ["Cw0 outn vss 2.0e-15", "Cw1 outp vss 2.0f"])
+    with pytest.raises(DatasheetError, match="line 3: a Cw line that is not 'Cw A B farads'"):
+        datasheet.wiring(path)
+
+
+def test_a_short_wiring_line_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="line 2: a Cw line"):
+        datasheet.wiring(netlist(tmp_path, ["Cw0 outn 2.0e-15"]))

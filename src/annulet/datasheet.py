@@ -101,6 +101,60 @@ def cells(report, run, names):
     return rows
 
 
+# The mirror maps each side's net onto the other side's, and every other net onto itself
+MIRROR = {"inp": "inn", "inn": "inp", "outp": "outn", "outn": "outp"}
+
+# Side 1 is the side of inp and outn, as the block's routes name it; a pair of nets that holds an input is named
+# by its input
+SIDE_1 = ("inp", "outn")
+
+
+def net(node):
+    """The net of an extracted node: Magic names a net's other nodes NET__suffix, and the substrate untied_substrate."""
+    name = node.split("__")[0]
+    return "substrate" if name == "untied_substrate" else name
+
+
+def wiring(netlist):
+    """The wiring's capacitance between each two nets, in fF, with every node of a net summed."""
+    totals = {}
+    for number, line in enumerate(netlist.read_text().splitlines(), start=1):
+        if not line.startswith("Cw"):
+            continue
+        words = line.split()
+        if len(words) != 4 or not NUMBER.fullmatch(words[3]):
+            raise DatasheetError(f"{netlist}: line {number}: a Cw line that is not 'Cw A B farads'")
+        pair = tuple(sorted((net(words[1]), net(words[2]))))
+        totals[pair] = totals.get(pair, 0.0) + float(words[3]) * 1e15
+    return totals
+
+
+def sides(run, names):
+    """Each capacitance of the wiring beside that of its mirror image, in every cell with a mirrored pair of nets."""
+    rows = []
+    for name in names:
+        totals = wiring(Path(run) / "netlists" / f"{name}.spice")
+        done = set()
+        for pair in sorted(totals):
+            if pair in done or pair[0] == pair[1]:
+                continue
+            image = tuple(sorted(MIRROR.get(side, side) for side in pair))
+            done.update({pair, image})
+            if not set(pair) & set(MIRROR):
+                continue
+            if image == pair:
+                ends = sorted(pair, key=lambda side: side not in SIDE_1)
+                rows.append([f"`{name}`", f"`{ends[0]}` to `{ends[1]}`, between the sides", figure(totals[pair]),
+                             "-", "-"])
+                continue
+            side_1 = next(net for net in SIDE_1 if net in pair or net in image)
+            first, second = (pair, image) if side_1 in pair else (image, pair)
+            one, two = totals.get(first, 0.0), totals.get(second, 0.0)
+            rows.append([f"`{name}`", f"`{first[0]}` to `{first[1]}`, `{second[0]}` to `{second[1]}`", figure(one),
+                         figure(two), figure(one - two)])
+    return rows
+
+
 def read_values(run):
     """Every value of the run's spec/values.csv, by row and place."""
     path = Path(run) / "spec" / "values.csv"
@@ -246,6 +300,14 @@ def document(root, kit, run, offset, commit):
               "wiring resistance (`Rw`).", ""]
     lines += markdown(["cell", "devices matched", "ports", "area (um2)", "wiring (fF)", "X", "Cw", "Rw"],
                       cells(report, run, config["library"]["cells"]))
+    lines += ["## Side against side", "",
+              "Each capacitance of the extracted wiring, with every node of a net summed, beside that of its mirror "
+              "image, which maps `inp` onto `inn` and `outn` onto `outp`. Side 1 is the side of `inp` and `outn`, and "
+              "a pair of nets that holds an input goes by its input. A "
+              "capacitance that its own image maps onto itself lies between the sides. In `cxpair` the substrate "
+              "is its node `untied_substrate`.", ""]
+    lines += markdown(["cell", "nets, side 1 and side 2", "side 1 (fF)", "side 2 (fF)", "difference (fF)"],
+                      sides(run, [name for name in config["library"]["cells"]]))
     lines += [f"The run made {bench_runs(run)} bench runs, one for each bench and corner and one for each "
               f"mismatch sample.", ""]
     return "\n".join(lines)
