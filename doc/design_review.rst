@@ -508,8 +508,9 @@ rows from the pending list in the same change.
        and ``cx_doubled`` caught by ``y12_rejection_db``, and their rows
        have left ``signoff/pending``. ``tail_ratio_halved`` runs in every
        sign-off and is not caught, because with N halved the sized block
-       still keeps the gain row (12.50 dB at ss, 125 C with the passives
-       low), so its row ``driver-sky130:faults:tail_ratio_halved`` stays with
+       still keeps the gain row (12.51 dB at ss, 125 C with the passives
+       low, in the sign-off of 287339d), so its row
+       ``driver-sky130:faults:tail_ratio_halved`` stays with
        that figure.
    * - 23
      - Drawing ``guardring``, ``taprow`` and ``diffpair`` on SG13G2 and

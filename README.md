@@ -43,7 +43,7 @@ The seven primitives and the two forms of the block are drawn on SKY130 only. Th
 | `driver` | the block: `loadpair`, `cxpair`, `diffpair`, `tailmirror` and `biaspair` stacked on the axis, with the routes between them | `inp inn outp outn vcm ibias vdd vss` |
 | `driver_nocx` | `driver` with the two MIMs' top plates and the cuts onto them left out, the reference of the isolation row | `inp inn outp outn vcm ibias vdd vss` |
 
-The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um and areas in um2 without a suffix, for example `W=5 L=0.15 AD=0.7 PD=5.28 AS=0.7 PS=5.28`. Each MOS finger carries the area and perimeter of its drawn drain and source, from the same region widths that the drawer uses: 280 nm between two gates (two licon.11 spaces and a licon) and 265 nm at a row end. The two fingers beside a shared region each take half of its area and half of its whole perimeter, gate edges included, as Magic's extraction writes them, and an end region goes whole to its one finger.
+The kit's device drawer writes the device parameters of each netlist in the kit's own units. SKY130's subcircuits take lengths in um and areas in um2 without a suffix, for example `W=5 L=0.18 AD=0.7 PD=5.28 AS=0.7 PS=5.28` in `views/sky130/diffpair.spice`. Each MOS finger carries the area and perimeter of its drawn drain and source, from the same region widths that the drawer uses: 280 nm between two gates (two licon.11 spaces and a licon) and 265 nm at a row end. The two fingers beside a shared region each take half of its area and half of its whole perimeter, gate edges included, as Magic's extraction writes them, and an end region goes whole to its one finger.
 
 Magic gives a finger whose drain and source are one net only one of its two regions, and writes 0 for the other. The dummies therefore carry more junction in the schematic than in the extraction: 2.025 um2 more on `tail` in `diffpair` and 3.24 um2 more on `vss` in `tailmirror` at the default size. Every active finger matches `signoff extract signoff/driver-sky130.toml diffpair tailmirror` exactly at both sizes.
 
@@ -57,7 +57,7 @@ The recipe key `dummies` sets the number of dummy gates at each row end. Their d
 
 The cell is its own mirror image about its vertical axis on every layer except poly and via1, and the mirror maps `inp` onto `inn`, `outn` onto `outp` and `tail` onto itself. Because the row runs along the axis, the mirror maps each unit onto itself, not onto the other device, so two parts of the drawing are not mirrored. Each active finger runs from its own gate bar and stops 210 nm short of the other bar, so both ends of every active finger differ from the mirror image. Each drain strip has its via1 cuts only over its own device's bus, M1's left of the axis and M2's right. An XOR of the default size's built GDS with its mirror image, layer by layer in KLayout, found 32 pieces of 210 by 180 nm on poly (1.2096 um2) and 24 of the 63 via1 cuts with no image (48 pieces, 1.08 um2), and nothing on any other layer. The dummy gates, the metal and every other cut are mirrored exactly.
 
-Each device must end the row once because of the source wiring. Every tail strip between two units carries the current of two active fingers, but a strip at a row end carries one, because the dummy beside it is off. The finger there sees half the drop of the strip's contacts (14 licons, 13 mcons and 3 via1 cuts, about 15.6 Ohm with the resistances of the kit's Magic rules). With ABBA ABBA, M1 held both row ends, its sources sat 0.25 mV below M2's, and the extracted `driver` at tt put `outp` 2.53 mV above `outn` with both inputs at `vcm`. A row of a single block (4 fingers a side, as in the second size) cannot split its ends, so it keeps ABBA and M1 holds both. The second size's extracted `driver` reads +1.561 mV at tt (`signoff sim signoff/driver-sky130.toml offset -D views=sky130-small --corner tt` on this change).
+Each device must end the row once because of the source wiring. Every tail strip between two units carries the current of two active fingers, but a strip at a row end carries one, because the dummy beside it is off. The finger there sees half the drop of the strip's contacts (14 licons, 13 mcons and 3 via1 cuts, about 15.6 Ohm with the resistances of the kit's Magic rules). With ABBA ABBA, M1 held both row ends, its sources sat 0.25 mV below M2's, and the extracted `driver` at tt put `outp` 2.53 mV above `outn` with both inputs at `vcm`. A row of a single block (4 fingers a side, as in the second size) cannot split its ends, so it keeps ABBA and M1 holds both. The second size's extracted `driver` reads +1.561 mV at tt (`signoff sim signoff/driver-sky130.toml offset -D views=sky130-small --corner tt` on commit 80c2d1e).
 
 | order | offset of the extracted `diffpair`, ideal loads and tail |
 | --- | --- |
@@ -110,17 +110,17 @@ The gate bar lies below the row and spans every active finger. MR's drain strip 
 | `dummies` | dummy gates at each row end | 1 | 2 |
 | `reference_current` | uA into MR | 130 | 100 |
 
-The default mirror carries N x 130 uA = 1040 uA in the tail, so the stage draws about 1.17 mA with the reference.
+The default mirror is sized for N x 130 uA = 1040 uA in the tail, so the stage would draw (N + 1) iref = 1.17 mA with the reference if MT copied the reference exactly. It draws a little less (section Benches).
 
-The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss and 125 C, with the recipe's reference current into MR from an ideal source and MT's drain held at 0.4 V. That drain voltage is an assumed bias for the block's tail node, which no run of the block gives yet. The deck's supply of 1.62 V feeds only the ideal reference source, so it changes no figure. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm.
+The length sets a trade between the output resistance of the mirror and the headroom that MT needs at the slow corner. `make characterise` runs the deck `characterisation/tailmirror-sky130.sp` at ss and 125 C, with the recipe's reference current into MR from an ideal source and MT's drain held at 0.4 V. That drain voltage is an assumed bias for the block's tail node, which no run of the block gives yet. The deck's supply of 1.62 V feeds only the ideal reference source, so it changes no figure. It prints MT's saturation voltage (BSIM's `vdsat`), its threshold and gate-source voltages, the tail current and the mirror's output resistance from a 20 mV step of the drain. The table gives that run for the default recipe and for the same recipe with the length changed to 300 nm and 800 nm, each by `annulet characterise --kit sky130` on the sources of commit 4caf2a7.
 
 | length | MT vdsat | tail current | output resistance |
 | --- | --- | --- | --- |
-| 300 nm | 157 mV | 964 uA | 3.41 kOhm |
-| 500 nm (default) | 202 mV | 983 uA | 4.25 kOhm |
-| 800 nm | 253 mV | 998 uA | 4.99 kOhm |
+| 300 nm | 157 mV | 964 uA | 3.43 kOhm |
+| 500 nm (default) | 202 mV | 983 uA | 4.33 kOhm |
+| 800 nm | 253 mV | 998 uA | 5.06 kOhm |
 
-500 nm is the default. Against 300 nm it adds 25 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. Given MT's saturation voltage at the default length, the tail node must stay above about 0.25 V at the slow corner, which `vcm` has to provide. The tail current reads 5.5 % below N times the reference current, because MR's drain sits at its own gate voltage of 0.78 V, well above MT's drain.
+500 nm is the default. Against 300 nm it adds 26 % to the output resistance for 45 mV of headroom, and 800 nm would cost another 50 mV for 17 % more. Given MT's saturation voltage at the default length, the tail node must stay above about 0.25 V at the slow corner, which `vcm` has to provide. The tail current reads 5.4 % below N times the reference current, because MR's drain sits at its own gate voltage of 0.78 V, well above MT's drain.
 
 ### The resistor pairs
 
@@ -147,16 +147,9 @@ In `loadpair` a met1 bar joins the upper heads of every active segment, and a me
 
 The library gives each side's resistance at the nominal corner from the technology's figures, which come from the kit's combined ngspice model: a head term of 345.8312 Ohm um over (w - 0.001 um + 0.1558 um) for both ends together, and 325 Ohm per square over a body of (l + 0.247 um) by (w - 0.001 um). A load segment of 27.205 um is 6553.1 Ohm and RL, four such segments in parallel, is 1638.3 Ohm. The load's length is the one on the 5 nm grid that comes nearest to the resistance of the former two segments a side (13 um long), within 0.01 Ohm. A bias segment of 80.3 um is 18800.0 Ohm and RG is 4700.0 Ohm, the length on the grid that sizing takes for 4.7 kOhm (section Sizing). At the second size a bias segment of 2.85 by 9.255 um is 1199.0 Ohm and each bias resistor is 299.8 Ohm.
 
-Because each side ends the row once, the two sides see nearly the same capacitance to `vss`. The table gives the capacitance between each net and `vss` from `signoff extract signoff/driver-sky130.toml loadpair biaspair diffpair` on the default views of this release, with every capacitor between the net and `vss` summed. `diffpair` is given for comparison. It is extracted with resistance, which splits each of its nets into several nodes, and the capacitors of all of them are summed.
+Because each side ends the row once, the two sides see nearly the same capacitance to `vss`. The datasheet `doc/datasheet-sky130.md` sets each capacitance of the extracted wiring of `loadpair`, `biaspair`, `diffpair`, `cxpair` and the block beside its mirror image's, with every node of a net summed, from the netlists of its sign-off run.
 
-| cell | side 1 | side 2 |
-| --- | --- | --- |
-| `loadpair` | `outn` 2.442 fF | `outp` 2.485 fF |
-| `biaspair` | `inp` 2.442 fF | `inn` 2.485 fF |
-| `diffpair` | `outn` 0.501 fF | `outp` 0.501 fF |
-| `diffpair` | `inp` 2.446 fF | `inn` 2.364 fF |
-
-With the former order ABBA of two segments a side, side 1 stood beside the dummies at both row ends, and the same extraction gave side 1 and side 2 1.966 and 1.181 fF in `loadpair`, and 1.939 and 1.155 fF in `biaspair`. The remaining 0.043 fF comes from the two buses under the lower heads, because side 2's bus lies between side 1's and the ring. A build with the two buses swapped gave the same two figures with the sides exchanged.
+With the former order ABBA of two segments a side, side 1 stood beside the dummies at both row ends, and the same extraction gave side 1 and side 2 1.966 and 1.181 fF in `loadpair`, and 1.939 and 1.155 fF in `biaspair`. The difference that remains comes from the two buses under the lower heads, because side 2's bus lies between side 1's and the ring. A build with the two buses swapped gave the same two figures with the sides exchanged.
 
 ### The capacitor pair
 
@@ -164,18 +157,9 @@ With the former order ABBA of two segments a side, side 1 stood beside the dummi
 
 The drain nets pass through the cell on two met2 lines from the bottom edge to the top edge, `outn` left of the axis and `outp` right of it. `annulet views` puts each line as far from the axis as the input pair's drain port on its side, so the drains of `diffpair` continue straight up through the cell. Each bottom plate drops on met3 at its inner edge to a channel below the capacitors. From there it runs across the axis to the other side's drain line, where one via2 lands it. The two branches therefore cross on the axis.
 
-The channel has two tracks, 680 nm apart on centres: a 380 nm wire and the 300 nm space of met3 and met4. Each branch runs along the lower track from its drop to the axis, jogs up to the upper track and runs on to its drain line. The two jogs lie over each other, so the branches must sit on different metals there. `outp` runs on met4 from 880 nm left of the axis on the lower track, over the jog, to 880 nm right of it on the upper track. `outn` stays on met3 through the jog, and runs a met4 stretch of the same length along its lower track, right of the axis. Each branch makes two changes of metal, each through two via3 cuts, and spends the same length on met3 and on met4. Every other shape is mirror-symmetric about the axis with the sides swapped, the via3 arrays on the top plates included. The crossing check finds the same area for `outp` and `outn` on each layer: met2 1.765 um2, met3 3.851 um2 and met4 1.224 um2.
+The channel has two tracks, 680 nm apart on centres: a 380 nm wire and the 300 nm space of met3 and met4. Each branch runs along the lower track from its drop to the axis, jogs up to the upper track and runs on to its drain line. The two jogs lie over each other, so the branches must sit on different metals there. `outp` runs on met4 from 880 nm left of the axis on the lower track, over the jog, to 880 nm right of it on the upper track. `outn` stays on met3 through the jog, and runs a met4 stretch of the same length along its lower track, right of the axis. Each branch makes two changes of metal, each through two via3 cuts, and spends the same length on met3 and on met4. Every other shape is mirror-symmetric about the axis with the sides swapped, the via3 arrays on the top plates included. The crossing check finds the same area and perimeter for `outp` and `outn` on each layer, and `make check` prints them.
 
-The capacitors stand beyond the ends of the channel, so no part of the crossing lies under either of them. A first drawing placed Cx2 over `outn`'s met4 stretch. `signoff extract signoff/driver-sky130.toml cxpair` of that drawing read 0.533 fF from `inn` to `outn` beside Cx2, and 0.474 fF from `inp` to `outp` beside Cx1. That is a difference between the sides that no Cx can cancel on both at once. The same extraction of this release's drawing reads the following wiring capacitances, equal for both sides:
-
-| between | side 1 | side 2 |
-| --- | --- | --- |
-| each top plate and its own bottom plate, beside Cx | `inp`, `outp` 0.461 fF | `inn`, `outn` 0.461 fF |
-| each top plate and the substrate | `inp` 0.259 fF | `inn` 0.259 fF |
-| each top plate and the other side's bottom plate | `inp`, `outn` 0.005 fF | `inn`, `outp` 0.005 fF |
-| each drain net and the substrate | `outn` 1.381 fF | `outp` 1.409 fF |
-
-The drain nets' 0.028 fF difference comes from the crossing's met3 and met4 over the substrate. It loads the outputs, which carry 100 fF each in the benches, and does not enter the residual Cgd - Cx of either side. The extraction also reads 0.822 fF between `outn` and `outp` and 0.022 fF between `inp` and `inn`.
+The capacitors stand beyond the ends of the channel, so no part of the crossing lies under either of them. A first drawing placed Cx2 over `outn`'s met4 stretch. `signoff extract signoff/driver-sky130.toml cxpair` of that drawing read 0.533 fF from `inn` to `outn` beside Cx2, and 0.474 fF from `inp` to `outp` beside Cx1. That is a difference between the sides that no Cx can cancel on both at once. In this release's drawing the capacitances beside Cx, from each top plate to the substrate and from each top plate to the other side's bottom plate are equal for both sides, as the datasheet's table Side against side gives them. Only the drain nets' capacitances to the substrate differ, because of the crossing's met3 and met4 over the substrate. That difference loads the outputs, which carry 100 fF each in the benches, and does not enter the residual Cgd - Cx of either side.
 
 | port | edge | layer |
 | --- | --- | --- |
@@ -223,7 +207,7 @@ The `[bias]` table of the recipe holds the block's bias, which `annulet views` w
 | --- | --- | --- | --- |
 | `vcm` | input common mode, mV, which the benches set on `vcm` and RG1 and RG2 carry to the gates, written by `annulet size` | 1200 | 1200 |
 
-`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.52 um of that height, `loadpair` 33.43 um, `tailmirror` 10.75 um, `diffpair` 10.21 um and `cxpair` 4.61 um. The full sign-off of `make test` gives 2669.1 um2 for the stretch row `area_um2`, which allows 20000 um2, the bounding box of everything drawn in `driver`. A shorter RG would buy most of the height back: the block's width is the resistor pairs' row of ten 1.41 um segments, and its height the five cells' stacked with their gaps.
+`driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.52 um of that height, `loadpair` 33.43 um, `tailmirror` 10.75 um, `diffpair` 10.21 um and `cxpair` 4.61 um. These sizes are the `SIZE` of each cell's LEF in `views/sky130/`, which `[[rebuilt]]` holds to the views of every sign-off. The datasheet gives the stretch row `area_um2`, the bounding box of everything drawn in `driver`, which allows 20000 um2. A shorter RG would buy most of the height back: the block's width is the resistor pairs' row of ten 1.41 um segments, and its height the five cells' stacked with their gaps.
 
 A missing ring side leaves the block without the tie to it, and the ring check then finds the ring missing or open. The planted ring faults build the block that way, and `make check KIT=sky130` fails on `driver` too.
 
@@ -259,7 +243,7 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 | `offset` | holds both inputs at `vcm` and runs op | `offset_mv`, v(`outp`) - v(`outn`) in mV, positive when M1 carries more current than M2 |
 | `cmrr` | drives the inputs differentially and then together, 1 V of AC around `vcm`, 40 points a decade from 1 MHz to 10 GHz, and reads the outputs as their difference and their mean | `cmrr_db` at 1 GHz for the stretch row, with `cmrr_db_10meg` and the common-mode gain at 10 MHz and 1 GHz (`acm_db_10meg`, `acm_db_1g`); the stretch row misses 30 dB, and Common-mode rejection of the SKY130 driver stage gives the figures and the routes to it |
 
-The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=0.072242` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. Neither `signoff help spec` nor `signoff help settings` says whether a full `signoff run` simulates such a bench. On the extracted `driver` the bench gave these figures (`signoff sim signoff/driver-sky130.toml offset` at the six corners, on the views of commit b78854b, with M1 at both row ends of `diffpair`, and on the views of this change):
+The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=0.072242` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. A full `signoff run` does not simulate such a bench: the full sign-off of commit 99264fe kept no `offset` run in its `spec/` folder. `make test` and `make datasheet` therefore run it with `signoff sim` into `build/signoff/offset-sky130/`, and the datasheet gives its figure at each corner and refuses to be written when it lies beyond 0.5 mV, the most that a pair drawn to be symmetric should show. On the extracted `driver` the bench gave these figures (`signoff sim signoff/driver-sky130.toml offset` at the six corners, on the views of commit b78854b, with M1 at both row ends of `diffpair`, and on those of commit 80c2d1e, which ends the row on BAAB):
 
 | corner | ABBA ABBA | ABBA BAAB |
 | --- | --- | --- |
@@ -274,20 +258,9 @@ A hand calculation at tt gives the figure before the change to within 8 %. M1's 
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
-These are the figures of the full SKY130 sign-off in `make test` on this release (sized recipe, extracted netlists):
+The datasheet `doc/datasheet-sky130.md` gives every row of the specification at every corner, as the full sign-off that it names measured them on the extracted netlists of the sized recipe, and `make test` holds it to its own sign-off run line by line. It also gives the `offset` bench's figure and each side's residual Cgd - Cx from the `yparams` bench at every corner. Every binding row holds at every corner. The thinnest is isolation at ss, 125 C with the resistors and capacitors high, where Cx sits at its high corner and both residuals are negative. The difference between the two sides' residuals is the coupling left unequal between them. The section Corner crossings gives the same rows at the corner crossings.
 
-| corner | gain_db | bw_mhz | y12_rejection_db | k_min | supply_ma |
-| --- | --- | --- | --- | --- | --- |
-| tt | 18.15 | 723.2 | 27.90 | 3.34 | 1.095 |
-| tt_low | 17.71 | 749.2 | 27.76 | 3.47 | 1.093 |
-| ss_hot_rlow | 15.51 | 819.9 | 16.73 | 4.63 | 1.096 |
-| ss_hot_rhigh | 15.90 | 720.6 | 12.56 | 2.38 | 1.093 |
-| ff_cold_rlow | 18.68 | 828.4 | 12.65 | 2.70 | 1.093 |
-| ff_cold_rhigh | 20.37 | 649.9 | 16.47 | 2.06 | 1.092 |
-
-Every row holds at every corner, with the plan's margins at the worst one: 3.51 dB of gain (aim 1 dB), 149.9 MHz of bandwidth, 2.56 dB of isolation (aim 1.5 dB), k_min 2.06 (aim 1.2) and 1.90 mA of supply. The thinnest is isolation at ss, 125 C with resistors and capacitors high, where Cx sits at its high corner and each side's residual Cgd - Cx is -2.24 and -2.27 fF. At tt the residuals are +0.03 and +0.02 fF. Their difference, about 0.01 fF, is the coupling left unequal between the two sides. The sizing section below gives the same rows at the corner crossings.
-
-The supply falls about 6 % short of (N + 1) iref, 1.17 mA, because MT's drain sits lower than MR's. At tt the schematic gives 18.27 dB, 920 MHz and 1.097 mA, and the extracted block 18.15 dB, 723 MHz and 1.095 mA. At the same load resistance, the fall of the bandwidth means about 38 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions.
+The supply falls short of (N + 1) iref because MT's drain sits lower than MR's. Against the schematic, whose figures at tt the table below gives, extraction takes about a fifth off the bandwidth at tt. At the same load resistance, 1 / (2 pi RL f) puts about 38 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions.
 
 Each kind of figure is held at tt, on the schematic, to a second calculation in `tests/test_benches.py` that can disagree with the bench, because it takes its inputs from another run or from the kit's figures:
 
@@ -356,33 +329,23 @@ Step 4 takes the best worst case only among the sides that keep the rejection ro
 
 Steps 4 and 5 repeat until the MIM and RG they choose are those their extraction was drawn with. The sized recipe is then drawn, `driver` and `driver_nocx` are extracted, and the `ac`, `yparams` and `supply` benches run at the six sign-off corners and at the twelve crossings that the sign-off corners do not hold. Sizing fails when any binding row misses its limit at any of these cases, and prints a `MISS` line for each that names the row, the case and the figure. It also fails if the drawn block lies more than 0.5 dB of rejection or 15 % of k_min from the estimates of steps 4 and 5 at any case that both cover. Because `make test` runs sizing, a recipe that misses a row at a crossing fails `make test`. Every run is kept in `build/size/sky130/`, one folder per deck with its log.
 
-These are the results of `make size KIT=sky130` on this release, the run that wrote `doc/sizing-sky130.md` from the sources of commit 1c35b02, 141 simulations and 5 extractions in 187 s:
+`doc/sizing-sky130.md` gives every figure of the run that wrote it, on the sources of commit 287339d (141 simulations and 5 extractions in 189 s). What that run chose, and why:
 
-- Length: 180 nm. At the fast, hot, low-supply crossing 150 nm gives 11.36 dB with the resistors high, below the 12 dB row, because M1's output resistance falls to about RL there, and 180 nm gives 16.20 dB. Against 150 nm the longer gate costs 60 MHz of the least bandwidth at the sign-off corners on the schematic.
-- `vcm`: 1200 mV, which leaves MT 134 mV above its saturation voltage at ss, 125 C with the resistors high, and M1 142 mV above its own at ff, 125 C, 1.62 V with them high.
-- Readings at tt: M1 carries 483 uA with gm 6.686 mS (gm / Id 13.8 per V) and ro 5.09 kOhm, so RD = RL || ro is 1238 Ohm. Cgd is 9.64 fF per side on the schematic and 9.89 fF extracted; Cdg is 21.45 and 65.60 fF. The extracted Cdg is three times the schematic's because the gate wiring's resistance delays gm (Annulet architecture, section The Y-parameter model).
-- MIM: 2070 nm, 9.86 fF at tt, 11.95 fF with the capacitors high and 8.04 fF with them low. Read at 1 GHz, Cgd runs from 9.31 fF (ss, -40 C) to 11.23 fF (ff, 125 C, 1.62 V, resistors high), so the best worst case is 10.83 dB, at ff, 125 C, 1.62 V with the resistors high and the capacitors low. The plan's aim of 11.5 dB is met at the six sign-off corners (12.56 dB) but not at the crossings.
-- RG: 4.7 kOhm. k keeps its aim over the whole list, 1.70 at the list's top (ss, -40 C, resistors and capacitors high). The list stops at 4.7 kOhm, where RG loads a 50 Ohm source by about 1 %, because more buys little for a longer `biaspair`. The margin rests on the gate wiring's resistance that the extraction finds: on the schematic, which has none, the same sums at tt give k_min of 0.44 and 0.22 with Cx at 0.7 and 1.3 Cgd.
+- Length: 180 nm. At the fast, hot, low-supply crossing 150 nm falls below the 12 dB row with the resistors high, because M1's output resistance falls to about RL there. The longer gate costs some of the least bandwidth at the sign-off corners on the schematic.
+- `vcm`: 1200 mV, which gives the most headroom to the worse of MT (at ss, 125 C with the resistors high) and M1 (at ff, 125 C, 1.62 V with them high).
+- Readings at tt: the extracted Cdg is about three times the schematic's because the gate wiring's resistance delays gm (Annulet architecture, section The Y-parameter model).
+- MIM: 2070 nm. Cgd at 1 GHz rises from the slow, cold cases to the fast, hot ones with the resistors high, so the best worst case lies at a crossing with the capacitors low, above the 10 dB row. The plan's aim of 11.5 dB is met at the sign-off corners but not at every crossing.
+- RG: 4.7 kOhm, the top of the list, which k does not bind. The list stops at 4.7 kOhm, where RG loads a 50 Ohm source by about 1 %, because more buys little for a longer `biaspair`. The margin rests on the gate wiring's resistance that the extraction finds: on the schematic, which has none, the same sums at tt give a k_min below 1 with Cx at 0.7 and 1.3 Cgd.
 
-The drawn, extracted block at every case (worst of each row and its margin):
-
-| row | six sign-off corners | twelve crossings |
-| --- | --- | --- |
-| `gain_db` | 15.51 dB at ss_hot_rlow, +3.51 | 15.51 dB at ss, 125 C, resistors low, capacitors high, +3.51 |
-| `bw_mhz` | 649.9 MHz at ff_cold_rhigh, +149.9 | 676.8 MHz at ff, -40 C, resistors high, capacitors low, +176.8 |
-| `y12_rejection_db` | 12.56 dB at ss_hot_rhigh, +2.56 | 10.81 dB at ff, 125 C, 1.62 V, resistors high, capacitors low, +0.81 |
-| `k_min` | 2.06 at ff_cold_rhigh, +1.06 | 1.79 at ss, -40 C, resistors and capacitors high, +0.79 |
-| `supply_ma` | 1.096 mA at ss_hot_rlow, +1.90 | 1.105 mA at ff, 125 C, 1.62 V, passives low, +1.90 |
-
-Every binding row holds at every sign-off corner and every crossing. The tail current at both slow, hot corners lies within 0.2 % of its tt value, and the estimates of steps 4 and 5 lie within 0.22 dB of rejection and 11 % of k_min of the drawn block, the estimates of k below the drawn figures. The figures at the sign-off corners are those of the full sign-off above, to the printed digit.
+The drawn, extracted block meets every binding row at every sign-off corner and every crossing, the tail current at both slow, hot corners lies within 0.2 % of its tt value, and the estimates of steps 4 and 5 lie within 0.5 dB of rejection and 15 % of k_min of the drawn block, the estimates of k below the drawn figures. The figures at the sign-off corners are those of the datasheet's sign-off.
 
 Tests in `tests/test_sizing.py` hold each choice on fixed tables, with every worst case in several orders and each aim just met and just missed, and hold the confirmation, on stubbed bench figures, to fail on each row just past its limit at a crossing and at a sign-off corner, and hold sizing's reading of ngspice's output to fail on a missing, truncated, garbled or erroneous log. Three second calculations run at tt on the schematic: gm from the operating point against the `ac` bench's gain over RD (6.686 against 6.620 mS, within 5 %), Cgd from Y12 against BSIM's overlap capacitance of the pair's 40 um (9.64 against 9.85 fF, within 10 %), and the MIM's capacitance from the kit's model against the technology file's area and edge figures (within 2 %).
 
-The sign-off configuration plants three circuit faults, each a patch in `tests/faults/sky130/` that changes the code, so layout and schematic change together and the patches still apply after sizing. `cx_to_own_drain` wires each MIM to its own side's drain line in the netlist and the drawing, and `y12_rejection_db` reads -6.52 to -4.63 dB over the six corners. `cx_doubled` doubles each MIM's length, and so its area, and the row reads -3.21 to 4.58 dB. Both are caught in the full sign-off of this release. `tail_ratio_halved` halves N, and is not caught: the sized block still reads 12.50 dB of gain at ss_hot_rlow with N halved, over the 12 dB row, and its row `driver-sky130:faults:tail_ratio_halved` stays on the pending list. The design is not made weaker to catch it.
+The sign-off configuration plants three circuit faults, each a patch in `tests/faults/sky130/` that changes the code, so layout and schematic change together and the patches still apply after sizing. `cx_to_own_drain` wires each MIM to its own side's drain line in the netlist and the drawing, and `y12_rejection_db` reads -6.52 to -4.63 dB over the six corners. `cx_doubled` doubles each MIM's length, and so its area, and the row reads -3.22 to 4.57 dB. Both are caught in the full sign-off on the sources of 287339d, which gave these figures. `tail_ratio_halved` halves N, and is not caught: the sized block still reads 12.51 dB of gain at ss_hot_rlow with N halved, over the 12 dB row, and its row `driver-sky130:faults:tail_ratio_halved` stays on the pending list. The design is not made weaker to catch it.
 
 ## Corner crossings
 
-`make crossings KIT=sky130` runs `annulet crossings --kit sky130`, outside CI. It draws and extracts the committed recipe's block into `build/crossings/sky130`, then runs the `ac`, `yparams` and `supply` benches on the extracted `driver` and `driver_nocx` at 16 corner crossings: slow and cold (ss, -40 C, 1.62 V), fast and hot at low supply (ff, 125 C, 1.62 V), and the two sign-off extremes (ss, 125 C, 1.62 V and ff, -40 C, 1.98 V), each with the resistor and capacitor corners low and high. Each case's models are composed from the kit's combined library the way its own `hl` and `lh` sections compose theirs, with the device parameters of the case's process corner. Sizing's confirmation runs the same cases through the same code. The command prints the five binding rows at each crossing, each row's worst with its margin and every miss, exits with 1 on a miss or a failed run, and writes `doc/crossings-sky130.md`. In this release's run (48 ngspice runs and one extraction in 106 s) every crossing meets every binding row. The tightest is `y12_rejection_db`, 10.81 dB at ff, 125 C, 1.62 V with the resistors high and the capacitors low, 0.81 dB over its limit, and the least `k_min` is 1.79, at ss, -40 C with the passives high.
+`make crossings KIT=sky130` runs `annulet crossings --kit sky130`, outside CI. It draws and extracts the committed recipe's block into `build/crossings/sky130`, then runs the `ac`, `yparams` and `supply` benches on the extracted `driver` and `driver_nocx` at 16 corner crossings: slow and cold (ss, -40 C, 1.62 V), fast and hot at low supply (ff, 125 C, 1.62 V), and the two sign-off extremes (ss, 125 C, 1.62 V and ff, -40 C, 1.98 V), each with the resistor and capacitor corners low and high. Each case's models are composed from the kit's combined library the way its own `hl` and `lh` sections compose theirs, with the device parameters of the case's process corner. Sizing's confirmation runs the same cases through the same code. The command prints the five binding rows at each crossing, each row's worst with its margin and every miss, exits with 1 on a miss or a failed run, and writes `doc/crossings-sky130.md`. `doc/crossings-sky130.md` gives every crossing of the run that wrote it, with the worst of each row and its margin. In that run every crossing meets every binding row, and the thinnest margin is that of `y12_rejection_db`, fast and hot at the low supply with the resistors high and the capacitors low.
 
 ## The Y-parameter model
 
@@ -390,15 +353,15 @@ The sign-off configuration plants three circuit faults, each a patch in `tests/f
 
 The reference puts Cgd into Y21, but the kit's models give a Cdg of their own, and the extracted pair has a gate resistance between the gate line, where RG and Cx join, and the channel. The model's `Pair` therefore carries gm, Cgs, Cgd, Cdg, Cdb, RG, RD, the gate resistance and the gate line's own capacitance ahead of it. With Cdg = Cgd and neither of the last two it is the reference's form, and tests hold the closed forms (6), (8) and (10) equal to the general forms on Eqs. (1) to (4) at three points, one with Cx above Cgd, and one point of k, G_MS and G_MA to a hand calculation written out in the test.
 
-`ymodel.extract` reads a `Pair` from the mixed-mode Y sweep of `driver_nocx`, each netlist on its own. The gate resistance delays all that lies behind it by tau = Rgate Cin, Cin being the channel's gate capacitance. Both Y12 and Y21 carry that delay, while Y11 gains a real part above 1/RG. The fit takes tau from the phase of Y12, Cin from Re Y11, and Cdg and gm from Y21 with the delay taken out, from 1 to 10 GHz, so the delay is counted once. A test adds 100 Ohm between each gate line and its device in the schematic and reads 99.9 Ohm back, with Cdg unchanged. On this release's extracted `driver_nocx` at tt the fit gives 112.4 Ohm of gate resistance in front of 58.2 fF, and a Cdg of 23.3 fF against the schematic's 21.3 fF. The 65.6 fF that +2 Im(Y21,dd)/w reads at 100 MHz on the extracted netlist is mostly that delay, gm Rgate (Cgs + Cgd).
+`ymodel.extract` reads a `Pair` from the mixed-mode Y sweep of `driver_nocx`, each netlist on its own. The gate resistance delays all that lies behind it by tau = Rgate Cin, Cin being the channel's gate capacitance. Both Y12 and Y21 carry that delay, while Y11 gains a real part above 1/RG. The fit takes tau from the phase of Y12, Cin from Re Y11, and Cdg and gm from Y21 with the delay taken out, from 1 to 10 GHz, so the delay is counted once. A test adds 100 Ohm between each gate line and its device in the schematic and reads 99.9 Ohm back, with Cdg unchanged. The study's document gives the fit of the extracted `driver_nocx` at tt, its gate resistance in front of the channel's gate capacitance and a Cdg close to the schematic's. The Cdg that +2 Im(Y21,dd)/w reads at 100 MHz on the extracted netlist, about three times the schematic's, is mostly that delay, gm Rgate (Cgs + Cgd).
 
 ## The neutralization study
 
 `make study KIT=sky130` runs `annulet study --kit sky130`. It repeats the reference's stability and gain figures on the block's input pair, and writes `doc/study-neutralization-sky130.md` with four PNG plots beside it. The study simulates the recipe's `driver_nocx` at tt with port sources, once as the schematic and once as the netlist that `signoff extract` writes. Cgd of each netlist is read from its own sweep without Cx (+2 Im(Y12,dd)/w at 100 MHz). Cx1 and Cx2 are placed as the kit's `sky130_fd_pr__cap_mim_m3_1`, sized by the kit's formula for 21 steps of Cx from 0 to 2 Cgd. The sweep runs from 10 MHz to 21.1 GHz at 40 points a decade. The Y-parameter model is fitted to each netlist's sweep without Cx and evaluated with each Cx. Every run is kept in `build/study/sky130/`, and the study fails unless each run with MIMs equals the run without them plus the MIMs' stamp at 1 GHz.
 
-The model and ngspice must agree within a factor of 1.2 on k and G_MS at 100 MHz, 1 GHz and 5 GHz (read at 5.01 GHz) wherever |Cgd - Cx| >= 0.25 Cgd. Closer points are reported with their ratio and marked ill-conditioned. `make test` runs the study with `--check`, which fails on any judged point outside the factor. On this release all 48 judged points agree. The worst ratios are 0.982 for k (extracted, Cx = 2 Cgd, 5.01 GHz) and 1.002 for G_MS (extracted, Cx = 1.5 Cgd, 5.01 GHz).
+The model and ngspice must agree within a factor of 1.2 on k and G_MS at 100 MHz, 1 GHz and 5 GHz (read at 5.01 GHz) wherever |Cgd - Cx| >= 0.25 Cgd. Closer points are reported with their ratio and marked ill-conditioned. `make test` runs the study with `--check`, which fails on any judged point outside the factor. In the run that wrote the document every judged point agrees, and the document gives the worst ratio of k and of G_MS.
 
-On the schematic, |Y12| is least and k peaks at Cx = Cgd within 1 % at all three frequencies, as the reference says. On the extracted netlist they move below Cgd as the frequency rises. At 5.01 GHz the least |Y12| lies at 0.959 Cgd and k peaks at 0.945 Cgd. The fitted gate resistance delays the channel's Cgd current by 6.5 ps, while Cx at the gate line is not delayed. Taking that resistance out of the model puts both back at Cgd, and setting Cdg equal to Cgd moves them by at most 0.4 %. Cx = Cgd lowers |Y12,dd| of the extracted pair by 27.7 dB at 1 GHz but by only 1.2 dB at 21.1 GHz. `make study` writes the same document and plots again on a second run; only the named commit changes after a new commit. A full run takes about 90 s (42 simulations, 1 extraction).
+On the schematic, |Y12| is least and k peaks at Cx = Cgd within 1 % at all three frequencies, as the reference says. On the extracted netlist they move below Cgd as the frequency rises. The fitted gate resistance delays the channel's Cgd current, while Cx at the gate line is not delayed. Taking that resistance out of the model puts both back at Cgd, and setting Cdg equal to Cgd hardly moves them. The document gives each of these places and figures. `make study` writes the same document and plots again on a second run; only the named commit changes after a new commit.
 
 ## Inputs
 
@@ -429,6 +392,8 @@ Lengths of 15, 100 and 150 nm, which shorted `outn`, `outp` and `vdd` through th
 | `make characterise` | the tail mirror's deck at the slow corner and the capacitor pair's at tt on the SKY130 recipe, in `build/sky130/characterise/tailmirror/` and `build/sky130/characterise/cxpair/` |
 | `make size KIT=sky130` | sizing (section Sizing): writes the sized lines of `recipes/driver-sky130.toml` and the table into `doc/sizing-sky130.md`, with every run in `build/size/sky130/` |
 | `make crossings KIT=sky130` | the 16 corner crossings on the extracted block, outside CI: the five rows at each and `doc/crossings-sky130.md`, with every run in `build/crossings/sky130/` |
+| `make libraries` | the kit's two ngspice libraries compared on the extracted `driver` at tt, one device swapped at a time, outside CI, with every run in `build/libraries/sky130/` (`doc/model-libraries-sky130.md` describes it) |
+| `make datasheet KIT=sky130` | the `offset` bench by `signoff sim` into `build/signoff/offset-sky130/`, then `doc/datasheet-sky130.md` from that run and the last full sign-off in `build/signoff/driver-sky130/` |
 | `make study KIT=sky130` | the neutralization study: `doc/study-neutralization-sky130.md` and its plots, with every run in `build/study/sky130/`; `annulet study --check` fails on a judged point outside 1.2 |
 | `make signoff KIT=<kit>` | `signoff run signoff/driver-<kit>.toml` on the built views |
 | `make test` | the unit tests, sizing against the committed recipe, the study's agreement test, the views of the three sizes, the ring connectivity check, the geometry checks, the sign-off runs below, the pending list and a summary |
@@ -448,10 +413,11 @@ A file that is not there is named with the words `file not found`, for example `
 | `test: sizing of KIT: ...` | the count of simulations and extractions that sizing ran and its time |
 | `test: neutralization study of sky130: ...` | the count of the study's judged points within 1.2, with each point outside listed under it as `test:   OUTSIDE ...` |
 | `test: mismatch of sky130: ...` | the yield of the 40 mismatch samples and the ratio of each term (mirror, loads and remainder) to its second calculation, with `no ... line` and a failed run for any line that the mismatch log lacks |
+| `test: datasheet of sky130: ...` | the agreement of `doc/datasheet-sky130.md` with this run's SKY130 sign-off and `offset` run, or `differs from its run or could not be written`, after a line for each line that differs |
 | `test: N pending rows` | the rows of `signoff/pending` |
-| `test: N bench runs in the SKY130 sign-off` | one run per bench and corner |
+| `test: N bench runs in the SKY130 sign-off` | one run per bench and corner, and one per mismatch sample |
 | `test: make test took N s` | the run time |
-| `test: FAILED` | printed when any step failed, including a pytest log with no result line, a sign-off log that does not end in a `SIGNOFF` line, sizing that fails or writes another recipe than the committed one, a stretch row that is not met and has no row `annulet:stretch:KIT:ROW` in `signoff/pending`, a met stretch row that still has one, and a pending stretch row that the sign-off does not report |
+| `test: FAILED` | printed when any step failed, including a pytest log with no result line, a sign-off log that does not end in a `SIGNOFF` line, sizing that fails or writes another recipe than the committed one, a planted fault of the size of one's own that is not caught, a datasheet that differs from its run, a stretch row that is not met and has no row `annulet:stretch:KIT:ROW` in `signoff/pending`, a met stretch row that still has one, and a pending stretch row that the sign-off does not report |
 
 A test runs a copy of the script with pytest and signoff replaced by stubs, and holds the summary to these lines.
 
@@ -514,29 +480,19 @@ The five cells of the block and the block itself are drawn with their lower left
 
 `signoff/driver-sky130.toml` and `signoff/driver-ihp-sg13g2.toml` include the locked specification (`signoff/driver-<kit>.limits.toml`, copied unchanged from the lock) and list all nine cells of the block. Cells that are not drawn yet fail, and each such failure is a row of `signoff/pending`.
 
-`make test` makes three sign-off runs:
+`make test` makes four sign-off runs and one `signoff sim` run:
 
 | run | last line | what it shows |
 | --- | --- | --- |
 | `signoff run signoff/driver-sky130.toml -D views=sky130-small --only drc,lvs,pex` | `SIGNOFF PARTIAL` | DRC, LVS and extraction of the second size. It is partial because `--only` leaves the other checks out. The drc, lvs and pex items of the drawn cells pass, except the two `tool:` rows for the `lvs` of `guardring` and `taprow`. |
+| `signoff run signoff/driver-sky130.toml -D views=sky130-own --only spec,faults --out build/signoff/driver-sky130-own` | `SIGNOFF PARTIAL` | the specification and the planted faults on the views of a size of one's own (section Your own size), which fails unless both Cx faults and both ring faults are caught on those views |
 | `signoff run signoff/driver-sky130.toml` | `SIGNOFF OPEN` | the full SKY130 sign-off at the default size, with every failure on `signoff/pending` |
+| `signoff sim signoff/driver-sky130.toml offset --out build/signoff/offset-sky130` | none | the `offset` bench at the six corners, which the datasheet reads |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
 The summary at the end of `make test` gives the last line of each run. In the run of `.ci/run` on a clean clone of commit 5d9c6d9, held to two cores (`taskset -c 0,1`), it also counted 64 bench runs in the SKY130 sign-off (four benches at six corners and 40 mismatch samples), 141 simulations and 5 extractions in sizing (135 s of the whole) with no row missed, 48 of 48 judged points of the study within 1.2 (61 s), 40 of 40 mismatch samples passing with the mirror's, the loads' and the remainder's ratios at 0.872, 0.873 and 1.047, one stretch row missed (`cmrr_db`, 18.24 dB) and on the pending list, and 32 pending rows. It gave a run time of 426 s, within the plan's budget of 60 minutes.
 
-Signoff's LVS matches every finger and segment, dummies included. At the default size the full SKY130 sign-off matches these devices, and gives these areas (run of `make test` in this release).
-
-| cell | devices matched | ports | area |
-| --- | --- | --- | --- |
-| `diffpair` | 18 (16 fingers, 2 dummy gates) | 6 | 79.127 um2 |
-| `tailmirror` | 20 (2 MR fingers, 16 MT fingers, 2 dummy gates) | 3 | 188.45 um2 |
-| `loadpair` | 10 (8 segments, 2 dummy segments) | 4 | 603.32 um2 |
-| `biaspair` | 10 (8 segments, 2 dummy segments) | 4 | 1561.7 um2 |
-| `cxpair` | 2 MIMs | 4 | 55.873 um2 |
-| `driver` | 60 (38 MOS fingers and 20 resistor segments, dummies included, and 2 MIMs) | 8 | 2669.1 um2 |
-| `driver_nocx` | 58, the same less the 2 MIMs | 8 | 2669.1 um2 |
-
-Signoff extracts both blocks with resistance. `signoff run signoff/driver-sky130.toml --only lvs,pex -v` on this release's default views gave 110.8 fF and 3735 resistors of wiring for `driver`, and 110.8 fF and 3737 resistors for `driver_nocx` (full sign-off of this release).
+Signoff's LVS matches every finger and segment, dummies included: in `diffpair` 16 fingers and 2 dummy gates, in `tailmirror` 2 MR fingers, 16 MT fingers and 2 dummy gates, in each resistor pair 8 segments and 2 dummy segments, in `cxpair` the 2 MIMs, and in `driver` all of these (38 MOS fingers, 20 resistor segments and 2 MIMs), which `driver_nocx` holds less the 2 MIMs. Signoff extracts `diffpair`, `tailmirror` and both blocks with resistance. The datasheet `doc/datasheet-sky130.md` gives, for each cell of its sign-off run, the devices and ports matched, the area, and the wiring's capacitance and resistor count.
 
 Magic extracts a 1.41 um segment as `sky130_fd_pr__res_high_po_1p41` with its `l` only, and netgen matches it to the netlist's `sky130_fd_pr__res_high_po W=1.41 L=27.205`. The plan extracts `loadpair` and `biaspair` with capacitance only (Annulet architecture, section Sign-off), and signoff's help names Magic's resistance extraction on cells with no MOS as a trap. An extraction of both cells with `parasitics = "rc"` passed nonetheless. That run was `signoff run --only pex` on this release's default views, with a copy of the configuration that set both cells to `"rc"`, and it gave 14.19 fF and 204 resistors of wiring for `loadpair` and 14.19 fF and 190 resistors for `biaspair`.
 
@@ -562,21 +518,25 @@ Each netlist is one flat subcircuit that Magic extracted from the GDS, with the 
 
 `signoff/driver-sky130.toml` extracts `diffpair`, `tailmirror`, `driver` and `driver_nocx` with `parasitics = "rc"`. `guardring`, `taprow`, `loadpair`, `biaspair` and `cxpair` take the library's `"c"`. In a `"c"` cell each net is one node, named after its port. In an `"rc"` cell each net is split into nodes that the `Rw` resistors join. One node keeps the net's own name (`outp`, or `tail` inside `driver`), and the others carry a suffix that Magic adds (`outp__label2xt1`). The devices sit on those inner nodes, so the wiring's resistance lies between a port and each finger. Probe a net at the node that carries its own name.
 
-`cxpair` has no `vss` port. Its capacitances to the substrate go to a node `untied_substrate`, which the netlist ties to SPICE ground through 1 mOhm (`Rsubstrate`). The netlists of `guardring` and `taprow` hold nothing between `.subckt` and `.ends`.
+`cxpair` has no `vss` port. Its capacitances to the substrate go to a node `untied_substrate`, which the netlist ties to SPICE ground through 1 mOhm (`Rsubstrate`) and through 1e15 Ohm (`Rfloat0`). The netlists of `guardring` and `taprow` hold nothing between `.subckt` and `.ends`.
 
-The full SKY130 sign-off of this release's `make test` wrote these netlists:
+The datasheet `doc/datasheet-sky130.md` gives the count of each kind of line in each netlist of its sign-off run, with the wiring's capacitance and the area of each cell.
 
-| cell | parasitics | `X` lines | `Cw` lines | `Rw` lines |
+An inner finger of `diffpair` reads `ad=0.7 pd=5.28` in its netlist. It shares a drain strip of 280 nm (a 170 nm contact with licon.11's 55 nm to the gate on each side) by 5 um with the next finger, and takes half of its area, 1.4 um2, and half of its perimeter, 10.56 um.
+
+To simulate a netlist in a bench of your own, include the kit's combined library `libs.tech/combined/sky130.lib.spice` under `$PDK_ROOT/sky130A/`, the bias view `build/sky130/spice/bias.spice` (it sets `vcm` and `iref`) and the netlist, and place the subcircuit by its ports. Set the corner's temperature and `vdd` yourself, because the library sets neither. Each bench run of a sign-off keeps its deck and the netlists it read in `build/signoff/driver-sky130/spec/<bench>/<corner>/`, as `run.sp` and `cells.spice`, and the first lines of `run.sp` are the corner's model includes, which you can copy.
+
+Signoff composes each corner from the files of the combined library. At `tt` and `tt_low` they are the files of the library's `tt` section, so `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` gives the same models. The library has no section that pairs ss or ff devices with low or high resistors and capacitors, so for the other four corners signoff takes the `ss` or `ff` section and puts the resistor and capacitor files of the `ll` or `hh` section in place of the nominal ones.
+
+| corner | devices | resistors and capacitors | vdd | temperature |
 | --- | --- | --- | --- | --- |
-| `guardring`, `taprow` | `"c"` | 0 | 0 | 0 |
-| `diffpair` | `"rc"` | 18 | 60 | 198 |
-| `tailmirror` | `"rc"` | 20 | 12 | 816 |
-| `loadpair` | `"c"` | 10 | 4 | 0 |
-| `biaspair` | `"c"` | 10 | 4 | 0 |
-| `cxpair` | `"c"` | 2 | 10 | 0 |
-| `driver` | `"rc"` | 60 | 96 | 3934 |
-| `driver_nocx` | `"rc"` | 58 | 96 | 3935 |
+| tt | tt | nominal | 1.8 V | 27 C |
+| tt_low | tt | nominal | 1.62 V | 27 C |
+| ss_hot_rlow | ss | low | 1.62 V | 125 C |
+| ss_hot_rhigh | ss | high | 1.62 V | 125 C |
+| ff_cold_rlow | ff | low | 1.98 V | -40 C |
+| ff_cold_rhigh | ff | high | 1.98 V | -40 C |
 
-An inner finger of `diffpair` reads `ad=0.7 pd=5.28` there. It shares a drain strip of 280 nm (a 170 nm contact with licon.11's 55 nm to the gate on each side) by 5 um with the next finger, and takes half of its area, 1.4 um2, and half of its perimeter, 10.56 um.
+The quickest route to a bench's figures is signoff itself. `signoff sim signoff/driver-sky130.toml ac --corner tt` extracts `driver`, runs the `ac` bench on it and prints the figures that the datasheet gives at tt, in a few seconds. Without `--corner` it runs all six corners.
 
-To simulate a netlist in a bench of your own, include the kit's models for a corner and the netlist, and place the subcircuit by its ports. Each bench run of a sign-off keeps its deck and the netlists it read in `build/signoff/driver-sky130/spec/<bench>/<corner>/`, as `run.sp` and `cells.spice`.
+Note that the kit's other library, `libs.tech/ngspice/sky130.lib.spice`, which many ngspice and xschem set-ups take, gives the extracted `driver` more gain and less bandwidth at tt. Most of the bandwidth's difference comes from `sky130_fd_pr__res_high_po_1p41`, whose model in that library adds a sidewall term to the substrate capacitance and so puts more capacitance on each segment's end. The gain's difference comes from `sky130_fd_pr__nfet_01v8`, which that library models in size bins without drain or source resistance. `make libraries` runs this comparison, swapping one device at a time between the two libraries, and `doc/model-libraries-sky130.md` gives its figures with the run that made them. Signoff and every run of this project use the combined library.
