@@ -290,7 +290,7 @@ After the SKY130 sign-off, `make test` runs `annulet mismatch --kit sky130`. It 
 | loads | the mean load resistance, from the kit's body and head constants over both sides' segments | the gain's change per unit of ln RL, with the loads 5 % shorter and longer and the tail current's part taken out |
 | input pair | the mean threshold of the pair's fingers, and to second order its two sides and its fingers apart | the gain's change with every finger's threshold 2 mV lower and higher, and with the sides and two fingers of each side 10 mV apart |
 
-The loads' sensitivity comes from runs because a longer load lowers M1's drain, and with it ro and gm. It is 3.66 dB per unit of ln RL at tt_low, about 0.58 of the 6.32 dB that (RL || ro) / RL gives with ro and gm held. The input pair's mean threshold moves the gain to first order through the tail node, which sets M1's drain-source voltage. Its sides and fingers apart move it to second order, and the pair's term comes out as large as the loads'.
+The loads' sensitivity comes from runs because a longer load lowers M1's drain, and with it ro and gm. It is 3.66 dB per unit of ln RL at tt_low, as the command prints it, about 0.56 of the 6.57 dB that 20 log10(e) ro / (RL + ro) gives with ro and gm held at their values at tt (RL 1636 Ohm and ro 5092 Ohm in `doc/sizing-sky130.md`). The input pair's mean threshold moves the gain to first order through the tail node, which sets M1's drain-source voltage. Its sides and fingers apart move it to second order, and the pair's term comes out as large as the loads'.
 
 The command measures each term from the samples and compares it with its estimate:
 
@@ -304,15 +304,15 @@ The command fails when any ratio lies outside 2/3 to 3/2. With 40 samples each m
 
 Note that 40 samples cannot hold the loads' sensitivity or the input pair's term on their own. The loads' check takes its sensitivity from the estimate, because a regression on ln RL would be about 20 % off at one sigma, and the pair's term is held only together with the loads' in the remainder. Halving either passes, and two listed misses in `tests/test_mismatch.py` record this.
 
-The figures below come from `signoff run signoff/driver-sky130.toml --only spec -j 2 --out build/signoff-spec` on this release, followed by `annulet mismatch --kit sky130 --run build/signoff-spec`. All 40 samples passed, with a worst gain of 17.659 dB and a worst k_min of 3.461. The gain's sigma was 0.0161 dB against 0.0179 dB from all three terms (input pair 0.0052 dB).
+The figures below come from the full sign-off of commit 0a2250f, followed by `annulet mismatch --kit sky130` on its run. All 40 samples passed, with a worst gain of 17.686 dB and a worst k_min of 3.456. The gain's sigma was 0.0150 dB against 0.0179 dB from all three terms (input pair 0.0052 dB).
 
 | term | measured | estimate | ratio |
 | --- | --- | --- | --- |
-| mirror | 0.0144 dB (1.360 % of tail current) | 0.0165 dB (1.500 %) | 0.872 |
-| loads | 0.0042 dB (0.114 % of RL) | 0.0048 dB (0.130 %) | 0.873 |
-| remainder | 0.0073 dB | 0.0070 dB | 1.047 |
+| mirror | 0.0134 dB (1.360 % of tail current) | 0.0165 dB (1.500 %) | 0.815 |
+| loads | 0.0041 dB (0.113 % of RL) | 0.0048 dB (0.130 %) | 0.871 |
+| remainder | 0.0068 dB | 0.0070 dB | 0.967 |
 
-The remainder is not the loads' alone. Against the loads' term by itself its ratio would be 1.54, outside the band, and the input pair's thresholds make up the difference.
+The remainder is not the loads' alone. Against the loads' term by itself its ratio would be 1.42, near the band's upper edge, and the input pair's thresholds make up the difference.
 
 ## Sizing
 
