@@ -28,31 +28,31 @@ A case fails, naming itself and the figure, when ngspice fails or when `gain_db`
 
 ## Results
 
-These are the figures of `make libraries` on commit 77754c5 of branch issue28-library, with nothing uncommitted. The whole target took 123 s, including the views and the extraction, while other work loaded the shared 8-core machine (load average 3.9 at the start and 1.6 at the end). A swapped device is taken from the other library.
+These are the figures of `make libraries` on commit 0a2250f of the main branch, with nothing uncommitted. The whole target took 119 s, including the views and the extraction, while other work loaded the shared 8-core machine (load average 3.3 at the start and 5.6 at the end). A swapped device is taken from the other library.
 
 | case | library | swapped devices | gain_db | bw_mhz |
 | --- | --- | --- | --- | --- |
-| combined | combined | none | 18.1496 | 723.24 |
-| ngspice | ngspice | none | 18.2926 | 687.85 |
-| combined+res_from_ngspice | combined | res_high_po_1p41 | 18.1255 | 693.05 |
-| ngspice+res_from_combined | ngspice | res_high_po_1p41 | 18.3168 | 717.79 |
-| combined+nfet_from_ngspice | combined | nfet_01v8 | 18.3168 | 718.04 |
-| ngspice+nfet_from_combined | ngspice | nfet_01v8 | 18.1255 | 692.82 |
-| combined+mim_from_ngspice | combined | cap_mim_m3_1 | 18.1496 | 722.98 |
-| ngspice+mim_from_combined | ngspice | cap_mim_m3_1 | 18.2926 | 688.08 |
-| combined+nfet_nrd0 | combined | nfet_01v8 of the combined library with nrd = nrs = 0 | 18.2359 | 725.00 |
-| combined+nfet+res+mim_from_ngspice | combined | all three | 18.2926 | 687.85 |
-| ngspice+nfet+res+mim_from_combined | ngspice | all three | 18.1496 | 723.24 |
+| combined | combined | none | 18.1749 | 723.92 |
+| ngspice | ngspice | none | 18.3184 | 688.49 |
+| combined+res_from_ngspice | combined | res_high_po_1p41 | 18.1508 | 693.71 |
+| ngspice+res_from_combined | ngspice | res_high_po_1p41 | 18.3426 | 718.46 |
+| combined+nfet_from_ngspice | combined | nfet_01v8 | 18.3426 | 718.71 |
+| ngspice+nfet_from_combined | ngspice | nfet_01v8 | 18.1508 | 693.47 |
+| combined+mim_from_ngspice | combined | cap_mim_m3_1 | 18.1749 | 723.67 |
+| ngspice+mim_from_combined | ngspice | cap_mim_m3_1 | 18.3184 | 688.72 |
+| combined+nfet_nrd0 | combined | nfet_01v8 of the combined library with nrd = nrs = 0 | 18.2615 | 725.70 |
+| combined+nfet+res+mim_from_ngspice | combined | all three | 18.3184 | 688.49 |
+| ngspice+nfet+res+mim_from_combined | ngspice | all three | 18.1749 | 723.92 |
 
 Swapping all three devices reproduces the other library to every printed digit, in both directions, so these three models are the whole difference. The effects of single swaps add up to within 0.0002 dB and 0.3 MHz.
 
-- **The resistor** sets the bandwidth. Its model in the ngspice library costs 30.2 MHz, because it puts 2.068 fF more on each segment's output end, and each output carries four load segments. A single-pole estimate agrees. The combined case's 723.24 MHz with RL = 6543.4 Ohm / 4 gives 134.5 fF at each output. Adding 4 x 2.068 fF and taking RL from the ngspice segment gives 684.4 MHz, 1.3 % below the 693.05 MHz of the swap run. Its resistance, 0.44 % lower, takes 0.024 dB of gain.
-- **The transistor** sets the gain. Its model in the ngspice library adds 0.167 dB and costs 5.2 MHz. About half of that gain, 0.086 dB, comes from the combined model's default diffusion resistance, which the extracted netlist does not override because it gives no nrd or nrs. The rest comes from the model parameters and was not broken down further.
+- **The resistor** sets the bandwidth. Its model in the ngspice library costs 30.2 MHz, because it puts 2.068 fF more on each segment's output end, and each output carries four load segments. A single-pole estimate agrees. The combined case's 723.92 MHz with RL = 6543.4 Ohm / 4 gives 134.4 fF at each output. Adding 4 x 2.068 fF and taking RL from the ngspice segment gives 685.0 MHz, 1.3 % below the 693.71 MHz of the swap run. Its resistance, 0.44 % lower, takes 0.024 dB of gain.
+- **The transistor** sets the gain. Its model in the ngspice library adds 0.168 dB and costs 5.2 MHz. About half of that gain, 0.087 dB, comes from the combined model's default diffusion resistance, which the extracted netlist does not override because it gives no nrd or nrs. The rest comes from the model parameters and was not broken down further.
 - **The MIM** costs 0.25 MHz and no gain.
 
 ## Segment capacitance
 
-The deck `segment.sp` holds one load segment (l = 27.205 um, w = 1.41 um) with its vdd end at 1.8 V and its substrate at ground. It draws 121 uA from the output end, a quarter of one side's current in the extracted block at tt. That current comes from one operating-point run of the combined case outside `make libraries`, which put `outp` at 1.008 V, so 0.79 V across RL. It reads the resistance at that operating point and the capacitance at the output end from the admittance at 1 GHz. Both models lump half of the substrate capacitance at each end, so the output end's admittance holds exactly one end's share.
+The deck `segment.sp` holds one load segment (l = 27.205 um, w = 1.41 um) with its vdd end at 1.8 V and its substrate at ground. It draws 121 uA from the output end, a quarter of one side's current in the extracted block at tt. That current comes from one operating-point run of the combined case of commit 0a2250f outside `make libraries`, which put `outp` at 1.007 V, so 0.79 V across RL. It reads the resistance at that operating point and the capacitance at the output end from the admittance at 1 GHz. Both models lump half of the substrate capacitance at each end, so the output end's admittance holds exactly one end's share.
 
 | library | r_ohm | c_end_ff | hand formula for c_end_ff | hand value |
 | --- | --- | --- | --- | --- |
@@ -63,4 +63,4 @@ Of the 2.068 fF between the two, the sidewall term is 1.911 fF. The longer head 
 
 ## Which library the sign-off uses
 
-`signoff sim signoff/driver-sky130.toml ac --corner tt`, run in the same session right after `make libraries`, gave 18.14962 dB and 723.2363 MHz, equal to the combined case above. It extracts the block itself, and its netlist was identical to `build/extracted/driver.spice`. That run took 4.3 s of wall time, its extraction included, at a load average of 1.6 on the shared 8-core machine. No other run of the project uses the ngspice library, and its figures here serve for comparison only. Only tt was compared. The other corners, the mismatch samples and the schematic netlists were not run under the ngspice library.
+`signoff sim signoff/driver-sky130.toml ac --corner tt`, run in the same session right after `make libraries`, gave 18.17490 dB and 723.9247 MHz, equal to the combined case above. It extracts the block itself, and its netlist was identical to `build/extracted/driver.spice`. That run took 3.9 s of wall time, its extraction included, at a load average of 5.6 on the shared 8-core machine. No other run of the project uses the ngspice library, and its figures here serve for comparison only. Only tt was compared. The other corners, the mismatch samples and the schematic netlists were not run under the ngspice library.
