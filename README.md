@@ -436,15 +436,15 @@ A size of your own is a copy of a recipe with your values, drawn, checked and si
 
 A full sign-off of your own size fails `rebuilt`, and this is expected. The two `[[rebuilt]]` entries hold the built netlists and LEFs to those committed in `views/sky130/`, which are the default recipe's, so every view differs. The netlists of `guardring` and `taprow` differ only in their first line, which names the recipe. Every other check judges your size, and the benches take `vcm` and `iref` from its bias view. The run reports into `build/signoff/driver-sky130/`, as the default run does, and empties that folder first, unless you name another with `--out`.
 
-Each planted fault's build is `make redraw KIT=sky130 VIEWS=$views`, so the patch reaches the views that the run judges, drawn from the recipe they were drawn with, and the ring faults judge them with `make check KIT=sky130 VIEWS=$views`. `tests/cases/driver-sky130-own.toml` is such a size of one's own, the committed recipe with the loads' segments 30000 nm long in place of 27205 nm. `make test` draws it into `build/sky130-own/` and runs `signoff run signoff/driver-sky130.toml -D views=sky130-own --only spec,faults`, which fails unless each Cx fault and each ring fault is caught on those views. A full sign-off of that size, `signoff run signoff/driver-sky130.toml -D views=sky130-own --out build/signoff/own-full` on commit RUNCOMMIT, gave these results:
+Each planted fault's build is `make redraw KIT=sky130 VIEWS=$views`, so the patch reaches the views that the run judges, drawn from the recipe they were drawn with, and the ring faults judge them with `make check KIT=sky130 VIEWS=$views`. `tests/cases/driver-sky130-own.toml` is such a size of one's own, the committed recipe with the loads' segments 30000 nm long in place of 27205 nm. `make test` draws it into `build/sky130-own/` and runs `signoff run signoff/driver-sky130.toml -D views=sky130-own --only spec,faults`, which fails unless each Cx fault and each ring fault is caught on those views. A full sign-off of that size, `signoff run signoff/driver-sky130.toml -D views=sky130-own --out build/signoff/own-full` on commit 0a2250f, gave these results:
 
 | check | result |
 | --- | --- |
 | `lock`, `lef`, `pex`, `drc` | pass |
 | `rebuilt` | fails, 0 of 19 items, because every committed netlist and LEF differs from this size's |
 | `lvs` | open, 12 of 14 items, with the two `tool:` rows of `guardring` and `taprow` |
-| `spec` | open, 7 of 9 items. Every binding row holds at the six corners: `gain_db` 14.56 to 20.82 dB, `bw_mhz` 611.7 to 795.6 MHz, `y12_rejection_db` 12.65 to 27.87 dB, `k_min` 2.00 to 4.47 and `supply_ma` 1.091 to 1.095 mA, and `mismatch_yield` is 1. The two open items are the pending rows of the Verilog-A bench. |
-| `faults` | open, 4 of 5 items. `cx_doubled` takes `y12_rejection_db` to -2.04 dB and `cx_to_own_drain` to -6.21 dB at ff_cold_rhigh, and both ring faults fail `make check` on `driver`. `tail_ratio_halved` is not caught, as on the committed size, and stays on the pending list. |
+| `spec` | open, 7 of 9 items. Every binding row holds at the six corners: `gain_db` 14.57 to 20.84 dB, `bw_mhz` 612.5 to 796.9 MHz, `y12_rejection_db` 12.66 to 27.91 dB, `k_min` 1.99 to 4.47 and `supply_ma` 1.091 to 1.095 mA, and `mismatch_yield` is 1. The two open items are the pending rows of the Verilog-A bench. |
+| `faults` | open, 4 of 5 items. `cx_doubled` takes `y12_rejection_db` to -2.04 dB and `cx_to_own_drain` to -6.22 dB at ff_cold_rhigh, and both ring faults fail `make check` on `driver`. `tail_ratio_halved` is not caught, as on the committed size, and stays on the pending list. |
 | `goals` | not applicable |
 
 Its last line was `SIGNOFF FAIL driver-sky130 (not signed off): 4 passed; failed: rebuilt; open: lvs, spec, faults; not applicable: goals`, so `rebuilt` alone fails.
