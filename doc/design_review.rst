@@ -10,7 +10,8 @@ scale (blocker, serious, minor). Rows 13 to 17 come from its section Review of
 the block floorplan and rows 18 to 27 from its section Review of the sizing,
 model and mismatch steps, each keeping the severity that its section gives it.
 Row 28 comes from a measurement of the extracted block's output offset with
-both inputs at ``vcm``, rated on the same scale.
+both inputs at ``vcm``, and row 29 from the datasheet's table of each wiring
+capacitance beside its mirror image's, both rated on the same scale.
 
 So far the project holds the SKY130 technology file and its loader, the
 SKY130 device drawer, the primitives ``guardring``, ``taprow``,
@@ -22,11 +23,12 @@ characterisation runs of the tail mirror and the capacitor pair, sizing in
 code (``annulet size``) and the circuit faults ``cx_to_own_drain`` and
 ``cx_doubled``, the Y-parameter model (``annulet.ymodel``) and the
 neutralization study on SKY130 (``annulet study``), the mismatch and
-common-mode benches and the SKY130 corner crossings (``annulet crossings``).
+common-mode benches, the SKY130 corner crossings (``annulet crossings``), the
+offset bench and the SKY130 datasheet (``annulet datasheet``).
 The primitives are drawn
 to the block's floorplan (Annulet architecture, section The block). Rows 1,
 2, 3, 5, 7, 10, 12, 14, 15, 16, 17, 18, 19, 20, 21, 22 and 28 are tested
-on SKY130, and rows 4, 6, 13 and 26 in part. For
+on SKY130, and rows 4, 6, 13, 26 and 29 in part. For
 every other row, the last column names the later part of the order of work
 that brings the test. Until that part lands, the rule stands in the plan but
 nothing checks it, and its rows stay on the pending list.
@@ -602,3 +604,27 @@ rows from the pending list in the same change.
        ``tests/test_centroid.py`` reads the row ends from the built GDS, and
        ``test_offset_on_an_ideal_block`` in ``tests/test_benches.py`` holds
        the bench to the half tail times a load difference in both signs.
+   * - 29
+     - ``loadpair`` stacks its two met2 buses, side 1's (``outn``) above
+       side 2's, and ``biaspair`` is the same drawing turned upside down.
+       Inside each cell the sides differ by 0.043 fF to ``vss``. In the
+       block, the output routes in the gap below ``loadpair`` face the
+       ``outn`` bus left of the axis and their own bus right of it, and
+       ``biaspair``'s ``inn`` bus fringes onto ``tailmirror``'s ``ibias``
+       gate bar and ``tail``. The extracted ``driver`` of 0a2250f gives
+       ``outn`` 0.199 fF more than ``outp`` to ``vss``, ``inp`` 0.080 fF
+       more than ``inn`` to ``vss``, and ``inn`` 0.091 fF more than ``inp``
+       to ``ibias``. An XOR of the block with its mirror image finds no
+       unmirrored piece outside the cells, and Magic gives the same figures
+       per net on the mirrored GDS, so these are differences of drawing.
+     - minor
+     - Not mended. Crossing each pair's buses at the axis, as ``cxpair``
+       crosses its branches, would face each route with the other side's
+       bus on both sides. A hand estimate of the output difference against
+       about 178 fF per output at tt, and a probe that added 0.2 fF to one
+       output of the ``cmrr`` bench, put the common-mode input's
+       differential output near -67 dB, which moves ``cmrr_db`` by under
+       0.01 dB.
+     - The table Side against side of ``doc/datasheet-sky130.md`` gives
+       every difference from the sign-off run that it names, and ``make
+       test`` holds it to its own run. No test bounds the differences yet.

@@ -516,7 +516,7 @@ Each netlist is one flat subcircuit that Magic extracted from the GDS, with the 
 | `Cw` | the wiring's capacitance in F between two nodes. The substrate is the `vss` net, except in `cxpair`. |
 | `Rw` | the wiring's resistance in Ohm, present only in the cells extracted with resistance |
 
-`signoff/driver-sky130.toml` extracts `diffpair`, `tailmirror`, `driver` and `driver_nocx` with `parasitics = "rc"`. `guardring`, `taprow`, `loadpair`, `biaspair` and `cxpair` take the library's `"c"`. In a `"c"` cell each net is one node, named after its port. In an `"rc"` cell each net is split into nodes that the `Rw` resistors join. One node keeps the net's own name (`outp`, or `tail` inside `driver`), and the others carry a suffix that Magic adds (`outp__label2xt1`). The devices sit on those inner nodes, so the wiring's resistance lies between a port and each finger. Probe a net at the node that carries its own name.
+`signoff/driver-sky130.toml` extracts `diffpair`, `tailmirror`, `driver` and `driver_nocx` with `parasitics = "rc"`. `guardring`, `taprow`, `loadpair`, `biaspair` and `cxpair` take the library's `"c"`. In a `"c"` cell each net is one node, named after its port. In an `"rc"` cell each net is split into nodes that the `Rw` resistors join. One node keeps the net's own name (`outp`, or `tail` inside `driver`), and the others carry a suffix that Magic adds (`outp__label2xt1`). The devices sit on those inner nodes, so the wiring's resistance lies between a port and each finger. Probe a net at the node that carries its own name. Note that Magic puts each net's wiring capacitance on a few of its nodes, in equal shares. In the extracted `driver` all four of `inp`'s shares sit on metal near the port, but one of `inn`'s four sits on a gate node of the input pair (`inn__label6xt10`, the gate of `X3`), behind the gate poly's resistance. A figure that rests on the balance of the two inputs, such as the differential output that a common-mode input makes, therefore reads worse in this netlist than the drawing gives. No row of the specification reads such a figure, and `cmrr_db` takes the mean of the outputs.
 
 `cxpair` has no `vss` port. Its capacitances to the substrate go to a node `untied_substrate`, which the netlist ties to SPICE ground through 1 mOhm (`Rsubstrate`) and through 1e15 Ohm (`Rfloat0`). The netlists of `guardring` and `taprow` hold nothing between `.subckt` and `.ends`.
 
