@@ -490,7 +490,7 @@ The five cells of the block and the block itself are drawn with their lower left
 | `signoff sim signoff/driver-sky130.toml offset --out build/signoff/offset-sky130` | none | the `offset` bench at the six corners, which the datasheet reads |
 | `signoff run signoff/driver-ihp-sg13g2.toml` | `SIGNOFF OPEN` | nothing drawn yet, with every item on `signoff/pending` |
 
-The summary at the end of `make test` gives the last line of each run. In the run of `.ci/run` on a clean clone of commit 5d9c6d9, held to two cores (`taskset -c 0,1`), it also counted 64 bench runs in the SKY130 sign-off (four benches at six corners and 40 mismatch samples), 141 simulations and 5 extractions in sizing (135 s of the whole) with no row missed, 48 of 48 judged points of the study within 1.2 (61 s), 40 of 40 mismatch samples passing with the mirror's, the loads' and the remainder's ratios at 0.872, 0.873 and 1.047, one stretch row missed (`cmrr_db`, 18.24 dB) and on the pending list, and 32 pending rows. It gave a run time of 426 s, within the plan's budget of 60 minutes.
+The summary at the end of `make test` gives the last line of each run. In the run of `.ci/run` on a clean clone of commit f153d37, held to two cores (`taskset -c 0,1`) while other runs shared the machine, it also counted 64 bench runs in the SKY130 sign-off (four benches at six corners and 40 mismatch samples), 141 simulations and 5 extractions in sizing (197 s of the whole) with no row missed, 48 of 48 judged points of the study within 1.2 (57 s), 40 of 40 mismatch samples passing with the mirror's, the loads' and the remainder's ratios at 0.815, 0.871 and 0.967, the datasheet in agreement with the sign-off, one stretch row missed (`cmrr_db`) and on the pending list, and 32 pending rows. The planted faults on the size of one's own took 188 s of spec and faults runs. It gave a run time of 739 s, within the plan's budget of 60 minutes.
 
 Signoff's LVS matches every finger and segment, dummies included: in `diffpair` 16 fingers and 2 dummy gates, in `tailmirror` 2 MR fingers, 16 MT fingers and 2 dummy gates, in each resistor pair 8 segments and 2 dummy segments, in `cxpair` the 2 MIMs, and in `driver` all of these (38 MOS fingers, 20 resistor segments and 2 MIMs), which `driver_nocx` holds less the 2 MIMs. Signoff extracts `diffpair`, `tailmirror` and both blocks with resistance. The datasheet `doc/datasheet-sky130.md` gives, for each cell of its sign-off run, the devices and ports matched, the area, and the wiring's capacitance and resistor count.
 

@@ -4,18 +4,18 @@ The stretch row `cmrr_db` asks for at least 30 dB of differential gain over comm
 
 ## The figures
 
-`signoff sim signoff/driver-sky130.toml cmrr` on the extracted `driver` of the sized recipe (the `cmrr` bench, 100 fF per output):
+`signoff sim signoff/driver-sky130.toml cmrr` on the extracted `driver` of the sized recipe (the `cmrr` bench, 100 fF per output), run on the sources of commit 4ec1541, with the input pair's ABBA BAAB row:
 
 | corner | cmrr_db at 1 GHz | at 10 MHz | common-mode gain at 10 MHz | at 1 GHz |
 | --- | --- | --- | --- | --- |
-| tt | 19.93 | 32.31 | -14.16 dB | -6.41 dB |
-| tt_low | 19.76 | 31.73 | -14.03 dB | -6.48 dB |
-| ss_hot_rlow | 18.51 | 29.79 | -14.28 dB | -6.94 dB |
-| ss_hot_rhigh | 18.24 | 27.45 | -11.55 dB | -6.99 dB |
-| ff_cold_rlow | 20.97 | 34.85 | -16.17 dB | -6.18 dB |
-| ff_cold_rhigh | 20.98 | 33.96 | -13.59 dB | -5.87 dB |
+| tt | 19.96 | 32.34 | -14.16 dB | -6.41 dB |
+| tt_low | 19.79 | 31.76 | -14.03 dB | -6.48 dB |
+| ss_hot_rlow | 18.53 | 29.81 | -14.28 dB | -6.94 dB |
+| ss_hot_rhigh | 18.27 | 27.47 | -11.55 dB | -6.99 dB |
+| ff_cold_rlow | 21.00 | 34.88 | -16.17 dB | -6.18 dB |
+| ff_cold_rhigh | 21.01 | 33.99 | -13.59 dB | -5.87 dB |
 
-The worst is 18.24 dB at ss, 125 C with the passives high, 11.8 dB short of the row.
+The worst is 18.27 dB at ss, 125 C with the passives high, 11.7 dB short of the row.
 
 ## What sets it
 
