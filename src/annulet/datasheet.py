@@ -42,7 +42,7 @@ def read_report(run):
         raise DatasheetError(f"{path}: file not found, so run the full sign-off first")
     try:
         report = json.loads(path.read_text())
-        checks, not_run, inputs = report["checks"], report["not_run"], report["inputs"]
+        checks, not_run, _ = report["checks"], report["not_run"], report["inputs"]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path}: not a sign-off report ({error})") from None
     if not_run:
