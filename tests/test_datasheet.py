@@ -292,9 +292,10 @@ def test_a_missing_offset_run_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [("offset_mv = 7.2e-02x\n", "is not a number"),
-                                           ("No. of Data Rows : 1\n", "0 lines of offset_mv"),
-                                           ("offset_mv = 0.1\noffset_mv = 0.2\n", "2 lines of offset_mv")],
-                         ids=["garbled", "missing", "twice"])
+                                           ("No. of Data Rows : 1\nother_mv = 0.1\n", "no offset_mv in the log"),
+                                           ("offset_mv = 0.1\noffset_mv = 0.2\n", "offset_mv is printed twice"),
+                                           ("Error: no such vector outp\noffset_mv = 0.1\n", "ngspice reported")],
+                         ids=["garbled", "missing", "twice", "error"])
 def test_an_unread_offset_fails(tmp_path, text, message):
     offset = make_offset(tmp_path / "offset")
     (offset / "spec" / "offset" / "tt" / "run.log").write_text(text)
@@ -306,7 +307,7 @@ def test_a_missing_residual_fails(tmp_path):
     run = make_run(tmp_path / "run")
     log = run / "spec" / "yparams" / "ss_hot_rhigh" / "run.log"
     log.write_text(log.read_text().replace("dc_side2_ff", "dc_side3_ff"))
-    with pytest.raises(DatasheetError, match="0 lines of dc_side2_ff"):
+    with pytest.raises(DatasheetError, match="no dc_side2_ff in the log"):
         write(run)
 
 

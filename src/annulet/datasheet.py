@@ -8,7 +8,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from annulet import ngspice
 from annulet.documents import describe, markdown
+from annulet.ngspice import RunError
 
 # The line of the document that names the sources it was run on, which --check leaves out
 RUN_LINE = 2
@@ -147,7 +149,7 @@ def sides(run, names):
                 rows.append([f"`{name}`", f"`{ends[0]}` to `{ends[1]}`, between the sides", figure(totals[pair]),
                              "-", "-"])
                 continue
-            side_1 = next(net for net in SIDE_1 if net in pair or net in image)
+            side_1 = next(side for side in SIDE_1 if side in pair or side in image)
             first, second = (pair, image) if side_1 in pair else (image, pair)
             one, two = totals.get(first, 0.0), totals.get(second, 0.0)
             rows.append([f"`{name}`", f"`{first[0]}` to `{first[1]}`, `{second[0]}` to `{second[1]}`", figure(one),
@@ -229,16 +231,13 @@ def pending_rows(root, name):
 
 
 def bench_figure(log, name):
-    """One figure that a bench printed as 'name = number' in its run's log."""
+    """One figure that a bench printed in its run's log, read as sizing reads ngspice's logs."""
     if not log.is_file():
         raise DatasheetError(f"{log}: file not found")
-    found = [line.split("=", 1)[1].strip() for line in log.read_text().splitlines()
-             if line.split("=", 1)[0].strip() == name and "=" in line]
-    if len(found) != 1:
-        raise DatasheetError(f"{log}: {len(found)} lines of {name}, where one is expected")
-    if not NUMBER.fullmatch(found[0]):
-        raise DatasheetError(f"{log}: {name} = {found[0]!r} is not a number")
-    return float(found[0])
+    try:
+        return ngspice.read(log.read_text(), [name])[name]
+    except RunError as error:
+        raise DatasheetError(f"{log}: {error}") from None
 
 
 def unlisted(run, offset, corners):
@@ -307,7 +306,7 @@ def document(root, kit, run, offset, commit):
               "capacitance that its own image maps onto itself lies between the sides. In `cxpair` the substrate "
               "is its node `untied_substrate`.", ""]
     lines += markdown(["cell", "nets, side 1 and side 2", "side 1 (fF)", "side 2 (fF)", "difference (fF)"],
-                      sides(run, [name for name in config["library"]["cells"]]))
+                      sides(run, config["library"]["cells"]))
     lines += [f"The run made {bench_runs(run)} bench runs, one for each bench and corner and one for each "
               f"mismatch sample.", ""]
     return "\n".join(lines)

@@ -230,7 +230,6 @@ def load(path):
                 figures)
 
 
-
 def load_kit(root, kit):
     """Read tech/<kit>.toml under the project's root, naming --root when the root holds no tech/ folder."""
     root = Path(root)
