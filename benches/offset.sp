@@ -1,4 +1,4 @@
-Driver stage: output offset with both inputs at vcm
+Driver stage: systematic output offset, with no mismatch, with both inputs at vcm
 
 * Feed the block and its ideal reference from vdd
 Vdd vdd 0 {vdd}

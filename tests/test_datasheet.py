@@ -115,6 +115,16 @@ def test_a_whole_run_gives_every_row_and_cell(tmp_path):
     assert "The run made 6 bench runs" in text
 
 
+def test_the_offset_and_the_bias_are_stated_for_what_they_are(tmp_path):
+    text = write(make_run(tmp_path / "run"))
+    assert "| `offset` | v(outp) - v(outn) with both inputs at vcm, on the nominal netlist with no mismatch, mV |" \
+        in table_line(text, "| `offset_mv` ")
+    assert "It holds no mismatch, and this datasheet gives no offset under mismatch." in text
+    opening = text.splitlines()[datasheet.RUN_LINE + 2]
+    assert "held at the recipe's values by ideal sources, and no tolerance on either is characterised." in opening
+    assert "an `iref` or a `vcm` well above these values fails the gain row." in opening
+
+
 @pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
 def test_worst_of_a_lower_limit_is_the_least_in_either_order(order):
     places = ["tt", "ss_hot_rlow"][::order]

@@ -15,13 +15,18 @@ from annulet.ngspice import RunError
 # The line of the document that names the sources it was run on, which --check leaves out
 RUN_LINE = 2
 
-# The most output offset, in mV, that the pair drawn symmetric may show at any corner
+# The most systematic output offset, with no mismatch, in mV, that the pair drawn symmetric may show at any corner
 OFFSET_AIM_MV = 0.5
 
 # Figures that no row holds: (bench, figure, what it is), each read from its bench's runs at every corner
-UNLISTED = [("offset", "offset_mv", "v(outp) - v(outn) with both inputs at vcm, mV"),
+UNLISTED = [("offset", "offset_mv", "v(outp) - v(outn) with both inputs at vcm, on the nominal netlist with no mismatch, mV"),
             ("yparams", "dc_side1_ff", "side 1's residual Cgd - Cx, fF"),
             ("yparams", "dc_side2_ff", "side 2's residual Cgd - Cx, fF")]
+
+# What each kit's block is known to do away from the recipe's bias, after the sentence that no tolerance on it
+# is characterised
+BIAS_NOTES = {"sky130": " At ss_hot_rhigh the input pair sits close to triode, and an `iref` or a `vcm` well above "
+                        "these values fails the gain row."}
 
 DEVICES = re.compile(r"(\d+) devices and (\d+) ports match")
 WIRING = re.compile(r"([0-9.]+) fF and (\d+) resistors of wiring in \S+")
@@ -279,7 +284,9 @@ def document(root, kit, run, offset, commit):
              f"`signoff run signoff/driver-{kit}.toml` on the sources of commit {commit}; do not edit.", "",
              f"Every figure here is signoff's, measured on the netlists that it extracted from the views in "
              f"`{folder}/`. `make test` writes this datasheet again from its own sign-off run and fails unless "
-             f"each line below equals the committed one. Figures are given to four significant digits.", "",
+             f"each line below equals the committed one. Figures are given to four significant digits. "
+             f"Every row is measured with `vcm` and `iref` held at the recipe's values by ideal sources, and no "
+             f"tolerance on either is characterised.{BIAS_NOTES.get(kit, '')}", "",
              "## Rows at each corner", "",
              "The worst corner is the one with the least value of a row with a lower limit and the greatest "
              "of a row with an upper limit.", ""]
@@ -288,8 +295,9 @@ def document(root, kit, run, offset, commit):
     lines += markdown(["row", "limit", "unit", "value", "where", "status", "pending"], elsewhere)
     lines += ["## Figures that no row holds", "",
               f"The `offset` bench is a `[[bench]]` that no row names, so the sign-off does not run it. Its figure "
-              f"comes from `signoff sim signoff/driver-{kit}.toml offset` on the same views, and this datasheet "
-              f"fails to write when it lies beyond {OFFSET_AIM_MV:g} mV at any corner. The residuals come from "
+              f"comes from `signoff sim signoff/driver-{kit}.toml offset` on the same views. It is the layout's "
+              f"systematic offset. It holds no mismatch, and this datasheet gives no offset under mismatch. "
+              f"The datasheet fails to write when the figure lies beyond {OFFSET_AIM_MV:g} mV at any corner. The residuals come from "
               f"the sign-off's `yparams` runs.", ""]
     lines += markdown(["figure", "bench", "meaning", *corners], unlisted(run, offset, corners))
     lines += ["## Cells", "",

@@ -108,7 +108,7 @@ The gate bar lies below the row and spans every active finger. MR's drain strip 
 | `finger_width` | nm | 8000 | 2000 |
 | `length` | gate length, nm | 500 | 300 |
 | `dummies` | dummy gates at each row end | 1 | 2 |
-| `reference_current` | uA into MR | 130 | 100 |
+| `reference_current` | uA into MR, the benches' `iref`. Every row is measured with `vcm` and `iref` held at the recipe's values by ideal sources, and no tolerance on either is characterised. At ss_hot_rhigh the input pair sits close to triode, and an `iref` or a `vcm` well above these values fails the gain row. | 130 | 100 |
 
 The default mirror is sized for N x 130 uA = 1040 uA in the tail, so the stage would draw (N + 1) iref = 1.17 mA with the reference if MT copied the reference exactly. It draws a little less (section Benches).
 
@@ -205,7 +205,7 @@ The `[bias]` table of the recipe holds the block's bias, which `annulet views` w
 
 | key | meaning | default | second size |
 | --- | --- | --- | --- |
-| `vcm` | input common mode, mV, which the benches set on `vcm` and RG1 and RG2 carry to the gates, written by `annulet size` | 1200 | 1200 |
+| `vcm` | input common mode, mV, which the benches set on `vcm` and RG1 and RG2 carry to the gates, written by `annulet size`. Every row is measured with `vcm` and `iref` held at the recipe's values by ideal sources, and no tolerance on either is characterised. At ss_hot_rhigh the input pair sits close to triode, and an `iref` or a `vcm` well above these values fails the gain row. | 1200 | 1200 |
 
 `driver_nocx` is the same drawing less the two MIM top plates and the 32 via3 cuts onto them (a 4 by 4 array on each, which a 2.07 um plate holds), and its netlist leaves out `cxpair`'s instance. Every other shape stays, including the routing inside `cxpair`, so the drains keep their loads. A test holds the two drawings to exactly that difference. At the default size the block is 18.05 by 147.875 um, set by the width of the resistor pairs and by the five cells' heights with the gaps between them. `biaspair`, whose 80.3 um segments give RG of 4.7 kOhm, takes 86.52 um of that height, `loadpair` 33.43 um, `tailmirror` 10.75 um, `diffpair` 10.21 um and `cxpair` 4.61 um. These sizes are the `SIZE` of each cell's LEF in `views/sky130/`, which `[[rebuilt]]` holds to the views of every sign-off. The datasheet gives the stretch row `area_um2`, the bounding box of everything drawn in `driver`, which allows 20000 um2. A shorter RG would buy most of the height back: the block's width is the resistor pairs' row of ten 1.41 um segments, and its height the five cells' stacked with their gaps.
 
@@ -240,10 +240,10 @@ The benches in `benches/` are plain ngspice decks, each a `[[bench]]` of the sig
 | `ac` | drives the inputs around `vcm`, half the AC on each in opposite phase, 40 points a decade from 1 MHz to 20 GHz | `gain_db` at 10 MHz, and `bw_mhz` where the gain falls 3 dB below it; a sweep that never reaches that edge fails the run |
 | `yparams` | `driver` and `driver_nocx` in one deck. After op it drives each mixed-mode port in turn, 40 points a decade from 10 MHz to 10 GHz, while a copy of each block with no AC holds the other port at its operating point through unity-gain sources | `y12_rejection_db` at 1 GHz, `k_min` at the sweep's least point with the frequency there and the four Y entries, each block's +2 Im(Y12,dd)/w at 1 GHz (`cgd_ff`, `dc_ff`), and each side's residual Cgd - Cx from single-ended drives (`dc_side1_ff`, `dc_side2_ff`) |
 | `supply` | the block at its operating point | `idd_ma`, the current from `vdd`, the reference's included |
-| `offset` | holds both inputs at `vcm` and runs op | `offset_mv`, v(`outp`) - v(`outn`) in mV, positive when M1 carries more current than M2 |
+| `offset` | holds both inputs at `vcm` and runs op on the nominal netlist | `offset_mv`, the systematic offset with no mismatch: v(`outp`) - v(`outn`) in mV, positive when M1 carries more current than M2 |
 | `cmrr` | drives the inputs differentially and then together, 1 V of AC around `vcm`, 40 points a decade from 1 MHz to 10 GHz, and reads the outputs as their difference and their mean | `cmrr_db` at 1 GHz for the stretch row, with `cmrr_db_10meg` and the common-mode gain at 10 MHz and 1 GHz (`acm_db_10meg`, `acm_db_1g`); the stretch row misses 30 dB, and Common-mode rejection of the SKY130 driver stage gives the figures and the routes to it |
 
-The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=0.072242` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. A full `signoff run` does not simulate such a bench: the full sign-off of commit 99264fe kept no `offset` run in its `spec/` folder. `make test` and `make datasheet` therefore run it with `signoff sim` into `build/signoff/offset-sky130/`, and the datasheet gives its figure at each corner and refuses to be written when it lies beyond 0.5 mV, the most that a pair drawn to be symmetric should show. On the extracted `driver` the bench gave these figures (`signoff sim signoff/driver-sky130.toml offset` at the six corners, on the views of commit b78854b, with M1 at both row ends of `diffpair`, and on those of commit 80c2d1e, which ends the row on BAAB):
+The `offset` bench has no row in the specification. `signoff validate` accepts a `[[bench]]` that no row names, and `signoff sim signoff/driver-sky130.toml offset --corner tt` prints its figure as `offset tt: offset_mv=0.072242` with no row line after it, and writes nothing for it into `spec/table.md` or `spec/values.csv`. A full `signoff run` does not simulate such a bench: the full sign-off of commit 99264fe kept no `offset` run in its `spec/` folder. `make test` and `make datasheet` therefore run it with `signoff sim` into `build/signoff/offset-sky130/`, and the datasheet gives its figure at each corner and refuses to be written when it lies beyond 0.5 mV, the most systematic offset, with no mismatch, that a pair drawn to be symmetric should show. No document gives the offset under mismatch. On the extracted `driver` the bench gave these figures (`signoff sim signoff/driver-sky130.toml offset` at the six corners, on the views of commit b78854b, with M1 at both row ends of `diffpair`, and on those of commit 80c2d1e, which ends the row on BAAB):
 
 | corner | ABBA ABBA | ABBA BAAB |
 | --- | --- | --- |
@@ -258,7 +258,7 @@ A hand calculation at tt gives the figure before the change to within 8 %. M1's 
 
 The `yparams` deck reads both blocks' netlists, which define the four shared cells twice. ngspice keeps the first definition and warns, so a test holds the shared cells to the same text in both netlists.
 
-The datasheet `doc/datasheet-sky130.md` gives every row of the specification at every corner, as the full sign-off that it names measured them on the extracted netlists of the sized recipe, and `make test` holds it to its own sign-off run line by line. It also gives the `offset` bench's figure and each side's residual Cgd - Cx from the `yparams` bench at every corner. Every binding row holds at every corner. The thinnest is isolation at ss, 125 C with the resistors and capacitors high, where Cx sits at its high corner and both residuals are negative. The difference between the two sides' residuals is the coupling left unequal between them. The section Corner crossings gives the same rows at the corner crossings.
+The datasheet `doc/datasheet-sky130.md` gives every row of the specification at every corner, as the full sign-off that it names measured them on the extracted netlists of the sized recipe, and `make test` holds it to its own sign-off run line by line. It also gives the `offset` bench's systematic offset, with no mismatch, and each side's residual Cgd - Cx from the `yparams` bench at every corner. Every binding row holds at every corner. The thinnest is isolation at ss, 125 C with the resistors and capacitors high, where Cx sits at its high corner and both residuals are negative. The difference between the two sides' residuals is the coupling left unequal between them. The section Corner crossings gives the same rows at the corner crossings.
 
 The supply falls short of (N + 1) iref because MT's drain sits lower than MR's. Against the schematic, whose figures at tt the table below gives, extraction takes about a fifth off the bandwidth at tt. At the same load resistance, 1 / (2 pi RL f) puts about 38 fF more on each output after extraction, mostly wiring, because both netlists hold the drawn junctions.
 
