@@ -19,7 +19,8 @@ RUN_LINE = 2
 OFFSET_AIM_MV = 0.5
 
 # Figures that no row holds: (bench, figure, what it is), each read from its bench's runs at every corner
-UNLISTED = [("offset", "offset_mv", "v(outp) - v(outn) with both inputs at vcm, on the nominal netlist with no mismatch, mV"),
+UNLISTED = [("offset", "offset_mv",
+             "v(outp) - v(outn) with both inputs at vcm, on the nominal netlist with no mismatch, mV"),
             ("yparams", "dc_side1_ff", "side 1's residual Cgd - Cx, fF"),
             ("yparams", "dc_side2_ff", "side 2's residual Cgd - Cx, fF")]
 
@@ -297,8 +298,8 @@ def document(root, kit, run, offset, commit):
               f"The `offset` bench is a `[[bench]]` that no row names, so the sign-off does not run it. Its figure "
               f"comes from `signoff sim signoff/driver-{kit}.toml offset` on the same views. It is the layout's "
               f"systematic offset. It holds no mismatch, and this datasheet gives no offset under mismatch. "
-              f"The datasheet fails to write when the figure lies beyond {OFFSET_AIM_MV:g} mV at any corner. The residuals come from "
-              f"the sign-off's `yparams` runs.", ""]
+              f"The datasheet fails to write when the figure lies beyond {OFFSET_AIM_MV:g} mV at any corner. "
+              f"The residuals come from the sign-off's `yparams` runs.", ""]
     lines += markdown(["figure", "bench", "meaning", *corners], unlisted(run, offset, corners))
     lines += ["## Cells", "",
               "LVS matches every device, dummies included. The area is that of the bounding box of everything "
